@@ -1,0 +1,44 @@
+CELLS := matching_stage suppression_divider cancelling_stage trim_dac bias_generator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: netlists
+.DELETE_ON_ERROR:
+netlists: $(NETLISTS)
+
+# Port order is taken from the .sym beside each schematic.
+# xschem can exit 0 with kit symbols missing, and exit 1 without a netlist
+# when HOME has no .xschem folder, so that folder is made first and the
+# netlist is checked afterwards.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem build/xschem
+	@rm -f $@
+	$(XSCHEM) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line for $*" >&2; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: symbols not found, check PDK_ROOT" >&2; rm -f $@; exit 1; }
+
+# CHECKS
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam stability iip3 power cancel trim
+
+.PHONY: test tt check design-point results
+test: netlists
+	python3 -m pytest -q tests
+
+# Every bench at the typical corner, figures printed
+tt: netlists
+	@for bench in $(BENCHES); do signoff sim signoff/rajah_hush.toml $$bench --corner tt || exit 1; done
+
+# What CI runs: netlists, tests, then the whole sign-off of each configuration
+check: test
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Regenerated documents: the design point in doc/design.rst, the results table in README.md
+design-point: netlists
+	signoff sim signoff/rajah_hush.toml oppoint --corner tt
+	python3 scripts/design_table.py
+
+results:
+	python3 scripts/results_table.py

@@ -1,0 +1,60 @@
+"""Design point at one corner: each signal-path device's operating point and the capacitance at the named nodes."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hush import bench, netlist  # noqa: E402
+
+CODE = 8
+NODES = {"x": "xdut.x", "y": "xdut.y", "a": "xdut.a", "g3": "xdut.g3", "out": "rf_out"}
+MIXER = 300e-15
+TERMINAL_CAPS = {"g": ("cgg", "cgsol", "cgdol"), "d": ("cdd", "cgdol", "cjd"), "s": ("css", "cgsol", "cjs")}
+
+
+def main():
+    setting = bench.Setting()
+    devices = setting.devices()
+    found = {
+        "mi": netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y"),
+        "mp": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbp", d="xdut.y"),
+        "m2": netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
+        "m3": netlist.find(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
+        "injector": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
+    }
+    found["m2c"] = netlist.find(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
+
+    # OPERATING POINT
+    lines = [f"alterparam code = {CODE}", "reset", "op"]
+    lines += [f"print {bench.mos_probe(device, parameter)}" for device in found.values()
+              for parameter in ("ids", "gm", "gds", "vds", "vdss")]
+
+    # NODE CAPACITANCE: every MOS terminal and wire load on the node; the coupling capacitors are left out
+    attached = [device for device in devices if device.model.startswith("sg13_lv") and {*device.nodes} & {*NODES.values()}]
+    lines += [f"print {bench.mos_probe(device, parameter)}" for device in attached for parameter in TERMINAL_CAPS["g"] +
+              TERMINAL_CAPS["d"] + TERMINAL_CAPS["s"]]
+    printed = bench.values(setting.run("oppoint", setting.deck("rajah-hush design point", "\n".join(lines))))
+    loads = {name: sum(netlist.value(device) for device in devices if device.model == "c" and node in device.nodes)
+             for name, node in NODES.items()}
+    loads["out"] += MIXER
+    for device in attached:
+        for terminal, node in zip("dgs", device.nodes):
+            for name in [name for name, wanted in NODES.items() if wanted == node]:
+                loads[name] += sum(abs(bench.probe(printed, bench.mos_probe(device, parameter)))
+                                   for parameter in TERMINAL_CAPS[terminal])
+
+
+    for label, device in found.items():
+        get = lambda parameter: abs(bench.probe(printed, bench.mos_probe(device, parameter)))  # noqa: E731
+        bench.emit(f"{label}_id_ma", get("ids") * 1e3)
+        bench.emit(f"{label}_gm_ms", get("gm") * 1e3)
+        bench.emit(f"{label}_gds_ms", get("gds") * 1e3)
+        bench.emit(f"{label}_gm_id", get("gm") / get("ids"))
+        bench.emit(f"{label}_margin_mv", (get("vds") - get("vdss")) * 1e3)
+    for name, farads in loads.items():
+        bench.emit(f"c_{name}_ff", farads * 1e15)
+
+
+if __name__ == "__main__":
+    main()

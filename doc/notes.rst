@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from the
+schematic at the typical corner (tt) unless a corner is named. Runs are ``signoff sim signoff/rajah_hush.toml
+BENCH --corner tt`` on the tree of the day, or the scratch decks named in the entry.
+
+Source resistor at the wrong temperature
+----------------------------------------
+
+The first noise decks gave the source resistor ``temp=16.85``. A one-resistor deck showed that ngspice 45 then
+computes its noise at about 317 K, not 290 K, so every NF read about 0.4 dB low. ``dtemp`` set to
+16.85 C less the circuit temperature gives exactly 4kT(290 K)R at 27, 85 and -40 C, and the command benches now
+write it from the corner's temperature.
+
+Cascode bias too low
+--------------------
+
+With vbc taken from a diode at M2's density and 5.2 kohm above it, vbc was 0.61 V and d2 sat at 0.09 V. M2 was
+in triode, and gm2 stopped rising with the code (43 mS at codes 8 to 15). Rc is now 16.6 kohm (rppd, 0.5 um by
+32 um), which puts vbc at 0.85 V and d2 at 0.27 to 0.30 V over the codes.
+
+Bias noise reaching the injector
+--------------------------------
+
+Without bypass capacitors the injector's reference diode gave 16 % of the output noise at 1 GHz, and Mp's
+reference another 2.5 %. Both reference lines now carry 3.75 pF to vdd, which removes them from the breakdown.
+
+M3's current followed the code
+------------------------------
+
+I3 is the difference of I2 and the injector's current. With an uncascoded copy of the replica pulling the
+injector reference, and a 0.3 um injector, I3 fell to 0.5 mA and rose 68 % from code 0 to 15, because the copy
+and the injector diode sat at other drain voltages than M2 and the injector. The copy is now cascoded like M2,
+and the injector and its diode are 0.5 um long and wide enough to keep vbinj above 0.38 V. I3 now moves
+15 % over the codes at tt and 25 % at slow, which the own row i3_flat still fails at slow and slow_lowr.
+
+Predicted code off by more than a code
+--------------------------------------
+
+With a DAC step of 0.13 mA of I2 the formula put the null at code 8.4 while Mi's share was least at code 10
+(cancel_typical 1.6 codes). Two effects of about 6 % pull in opposite directions and the formula has neither:
+the in-circuit Avc* at 1 GHz, from a test current at y, is 6.8 against 7.26 from the formula, and about 6 % of
+M2's current stays in M2's own gds instead of passing the cascode. Adding only the second effect moved the
+prediction to code 13. The DAC step is now 0.17 mA (three reference units instead of four), which widens the
+span of gm2/gm3 to 1.41 and brings the error to 0.42 codes. A narrower M2c (210 um) moved the null to code 11
+while the prediction stayed at 7.8, so the prediction holds only for the present cascode.
+
+MIM capacitor above the kit's size
+----------------------------------
+
+Cin was drawn as four 76 um squares (8.7 pF each). The kit's cmim PCell allows at most 8 pF, so Cin is five
+70 um squares (7.4 pF each, 36.8 pF in all).
+
+Noise figure above the limit
+----------------------------
+
+NF at 1 GHz is 4.03 to 4.17 dB at tt over the codes, above the specification's 4.0 dB, and 4.5 to 6.4 dB over
+the band at the corners. At code 8 the breakdown is the source 39 %, M2 28 %, the injector 20 %, M3 6 % and
+Rf 4 %. M2's and the injector's share scale as 1/(gm3 (r s + k3 A))^2, where r = gm2/gm3. An Rf of 800 ohm
+lowered NF by 0.3 dB but moved the null to code 14 and cost 0.3 dB of S11. Raising A through a larger load
+resistance at y (a cascode on Mi) is the next lever.
+
+S21 and S11 at 2.5 GHz
+----------------------
+
+S21 falls from 15 dB at 0.3 GHz to 7.6 dB at 2.5 GHz at tt (6.8 dB at slow), and S11 reaches -6.8 dB at
+2.5 GHz. Two poles sit near 1.5 to 2 GHz: node y (about 0.6 pF against some 180 ohm) and rf_out
+(757 fF with the mixer, against gm3 of 7.8 mS). Halving M2c cut the out capacitance and gained 0.9 dB of S21,
+but moved the null (above). These rows stay pending.
+
+Cascode headroom at slow
+------------------------
+
+At slow and slow_cold (1.14 V, ss) rf_out falls to about 0.36 V at code 15 and M2c leaves saturation
+(Vds - Vdsat of -38 mV and -27 mV). The cascode bias tracks M2's Vgs but not M3's, which sets rf_out.

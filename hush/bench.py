@@ -1,0 +1,105 @@
+"""Command benches: the deck around the core, one ngspice run, and devices found by their terminals."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "spice" / "rajah_hush.spice"
+FIXTURE = ROOT / "benches" / "fixture.sp"
+INSTANCE = "xdut rf_in rf_out trim3 trim2 trim1 trim0 iref vdd 0 rajah_hush"
+CODES = range(16)
+NOISE_KELVIN = 290.0
+FAILURES = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*|"
+                      r".*no such vector.*|.*not available or has zero length.*|.*\binvalid\b.*)$")
+
+
+class Setting:
+    """What signoff hands a command bench, read from the environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"missing {', '.join(missing)}: run this bench through signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist, CORE, FIXTURE):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+
+    def source_line(self):
+        # dtemp, not temp, holds the source resistor at 290 K whatever the corner
+        return f"rsource source rf_in 50 dtemp={NOISE_KELVIN - 273.15 - self.temp:.4f}"
+
+    def deck(self, title, control, *elements):
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{CORE}"',
+                 f'.include "{FIXTURE}"', "vsource source 0 dc 0 ac 1", self.source_line(), *elements, ".control",
+                 "set num_threads=1", control.strip(), ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, text):
+        """Run one deck in the bench's folder; any ngspice error fails the bench."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise SystemExit(f"ngspice exited {done.returncode} on {deck}")
+        if found := FAILURES.search(done.stdout + done.stderr):
+            raise SystemExit(f"ngspice failed on {deck}: {found.group(0).strip()}")
+        return done.stdout
+
+    def devices(self):
+        text = self.netlist.read_text() + "\n" + CORE.read_text()
+        return netlist.flatten(text, INSTANCE)
+
+
+def blocks(text, marker="@@code"):
+    """{code: text printed after its marker line}."""
+    parts = re.split(rf"(?m)^{marker} (\d+)\s*$", text)
+    found = {int(code): body for code, body in zip(parts[1::2], parts[2::2])}
+    if sorted(found) != list(CODES):
+        raise SystemExit(f"the run printed codes {sorted(found)}, not 0 to 15")
+    return found
+
+
+def values(text):
+    """Every 'name = number' line of a block, by name."""
+    found = {}
+    for name, number in re.findall(r"(?m)^(\S+)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found
+
+
+def probe(found, name):
+    value = found.get(name.lower())
+    if value is None:
+        raise SystemExit(f"the run printed no {name}")
+    return value
+
+
+def mos_probe(device, parameter):
+    return f"@n.{device.path}.n{device.model}[{parameter}]"
+
+
+def cap_probe(device):
+    return f"@c.{device.path}.c1[capacitance]"
+
+
+def code_loop(body):
+    """A control loop over the 16 codes that prints a marker before each code's block."""
+    return "\n".join(["let code = 0", "while code < 16", "  alterparam code = $&code", "  reset",
+                      '  echo "@@code $&code"', body.strip(), "  destroy all", "  let code = code + 1", "end"])
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,64 @@
+"""Write README.md's table of results from the last 'signoff run' (build/signoff/rajah_hush/spec/values.csv)."""
+
+import csv
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUES = ROOT / "build/signoff/rajah_hush/spec/values.csv"
+TRIM = ROOT / "build/signoff/rajah_hush/spec/trim/tt/command.log"
+README = ROOT / "README.md"
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+CORNERS = ["tt", "slow", "fast", "slow_cold", "slow_lowr"]
+# Row, what it shows, the bound, and which end of a range is the worst
+ROWS = [("s21_band", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min), ("s11_band", "S11, 0.3 to 2.5 GHz, dB", "<= -7", max),
+        ("iip3", "IIP3, codes 0 and 15, dBm", ">= -10", min), ("stability_k", "Rollett K, 10 MHz to 20 GHz", ">= 1", min),
+        ("cancel_typical", "predicted code against least Mi share, codes", "<= 1", max),
+        ("cancel_corners", "least Mi share of output noise, %", "<= 10", max),
+        ("power_max_code", "supply power at code 15, mW", "<= 10", max),
+        ("nf_band", "NF 0.3 to 2.5 GHz, worst code, dB", "<= 4.0", max),
+        ("headroom", "least saturation margin, mV", ">= 0", min),
+        ("trim_span", "gm2/gm3 at code 15 over code 0", ">= 1.5", min),
+        ("i3_flat", "spread of I3 over the codes, %", "<= 20", max)]
+
+
+def read():
+    if not VALUES.is_file():
+        raise SystemExit(f"{VALUES} is missing: run 'make check' first")
+    found = {}
+    for row in csv.DictReader(VALUES.open()):
+        if row["netlist"] != "schematic":
+            raise SystemExit(f"{row['row']} at {row['where']} is not from the schematic")
+        found.setdefault(row["row"], {}).setdefault(row["where"], []).append(float(row["value"]))
+    return found
+
+
+def table(found):
+    lines = [BEGIN, "", "Schematic view, from `signoff run signoff/rajah_hush.toml` (written by `make results`); the worst "
+             "value over the trim codes at each corner.", "",
+             "| Figure | Bound | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    for name, label, bound, worst in ROWS:
+        if name not in found:
+            raise SystemExit(f"the run has no row {name}")
+        cells = [f"{worst(found[name][corner]):.3g}" if corner in found[name] else "" for corner in CORNERS]
+        lines.append(f"| {label} ({name}) | {bound} | " + " | ".join(cells) + " |")
+    if not TRIM.is_file():
+        raise SystemExit(f"{TRIM} is missing")
+    trim = dict(re.findall(r"(?m)^(nf_best_db|best_code) = (\S+)$", TRIM.read_text()))
+    if len(trim) != 2:
+        raise SystemExit(f"{TRIM} has no nf_best_db or best_code")
+    lines += ["", f"NF at 1 GHz at tt is {float(trim['nf_best_db']):.2f} dB at its best code ({trim['best_code']}) "
+              "(trim bench, same run). The trim procedure is not built yet, so nf_trimmed is not measured."]
+    return "\n".join(lines + ["", END])
+
+
+def main():
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{README} has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    README.write_text(head + table(read()) + rest.split(END, 1)[1])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,211 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=n0_1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=n0_2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=n0_3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=n0_4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=n1_1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=n1_2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=n1_3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=n1_4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=n2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=p0 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 412 260 0 0 {name=pb2 l=0.3u w=4.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 712 260 0 0 {name=pfix l=0.3u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1056 260 0 0 {name=pc l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=pd_1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=pd_2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=pd_3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 520 0 0 {name=m2r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=m2cr l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=s2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 520 0 0 {name=s2c l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1356 260 0 0 {name=injr l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2120 780 0 0 {name=rc w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 780 0 0 {name=nc l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 780 0 0 {name=cbp model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 820 780 0 0 {name=cbinj model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=cbc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 780 0 0 {name=cpd model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=iref}
+N 120 0 120 30 {lab=vss}
+N 120 -30 120 -50 {lab=iref}
+C {devices/lab_pin.sym} 120 -50 0 1 {name=l2 sig_type=std_logic lab=iref}
+N 120 30 120 50 {lab=vss}
+C {devices/lab_pin.sym} 120 50 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l4 sig_type=std_logic lab=iref}
+N 320 0 320 30 {lab=vss}
+N 320 -30 320 -50 {lab=iref}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=l5 sig_type=std_logic lab=iref}
+N 320 30 320 50 {lab=vss}
+C {devices/lab_pin.sym} 320 50 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l7 sig_type=std_logic lab=iref}
+N 520 0 520 30 {lab=vss}
+N 520 -30 520 -50 {lab=iref}
+C {devices/lab_pin.sym} 520 -50 0 1 {name=l8 sig_type=std_logic lab=iref}
+N 520 30 520 50 {lab=vss}
+C {devices/lab_pin.sym} 520 50 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l10 sig_type=std_logic lab=iref}
+N 720 0 720 30 {lab=vss}
+N 720 -30 720 -50 {lab=iref}
+C {devices/lab_pin.sym} 720 -50 0 1 {name=l11 sig_type=std_logic lab=iref}
+N 720 30 720 50 {lab=vss}
+C {devices/lab_pin.sym} 720 50 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {iref diode, 4 x 12.5 uA} 20 -115 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l13 sig_type=std_logic lab=iref}
+N 1020 0 1020 30 {lab=vss}
+N 1020 -30 1020 -50 {lab=vbp}
+C {devices/lab_pin.sym} 1020 -50 0 1 {name=l14 sig_type=std_logic lab=vbp}
+N 1020 30 1020 50 {lab=vss}
+C {devices/lab_pin.sym} 1020 50 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=iref}
+N 1220 0 1220 30 {lab=vss}
+N 1220 -30 1220 -50 {lab=vbp}
+C {devices/lab_pin.sym} 1220 -50 0 1 {name=l17 sig_type=std_logic lab=vbp}
+N 1220 30 1220 50 {lab=vss}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l19 sig_type=std_logic lab=iref}
+N 1420 0 1420 30 {lab=vss}
+N 1420 -30 1420 -50 {lab=vbp}
+C {devices/lab_pin.sym} 1420 -50 0 1 {name=l20 sig_type=std_logic lab=vbp}
+N 1420 30 1420 50 {lab=vss}
+C {devices/lab_pin.sym} 1420 50 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=iref}
+N 1620 0 1620 30 {lab=vss}
+N 1620 -30 1620 -50 {lab=vbp}
+C {devices/lab_pin.sym} 1620 -50 0 1 {name=l23 sig_type=std_logic lab=vbp}
+N 1620 30 1620 50 {lab=vss}
+C {devices/lab_pin.sym} 1620 50 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {50 uA into PMOS reference} 920 -115 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l25 sig_type=std_logic lab=iref}
+N 1920 0 1920 30 {lab=vss}
+N 1920 -30 1920 -50 {lab=vpd}
+C {devices/lab_pin.sym} 1920 -50 0 1 {name=l26 sig_type=std_logic lab=vpd}
+N 1920 30 1920 50 {lab=vss}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {12.5 uA into DAC reference} 1820 -115 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 80 260 0 0 {name=l28 sig_type=std_logic lab=vbp}
+N 120 260 120 230 {lab=vdd}
+N 120 230 120 210 {lab=vdd}
+C {devices/lab_pin.sym} 120 210 0 1 {name=l29 sig_type=std_logic lab=vdd}
+N 120 290 120 310 {lab=vbp}
+C {devices/lab_pin.sym} 120 310 0 1 {name=l30 sig_type=std_logic lab=vbp}
+T {PMOS reference, 3u unit of Mp} 20 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 392 260 0 0 {name=l31 sig_type=std_logic lab=vbp}
+N 432 260 432 230 {lab=vdd}
+N 432 230 432 210 {lab=vdd}
+C {devices/lab_pin.sym} 432 210 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 432 290 432 310 {lab=vb2}
+C {devices/lab_pin.sym} 432 310 0 1 {name=l33 sig_type=std_logic lab=vb2}
+T {code-0 M2 reference, 70 uA} 332 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 692 260 0 0 {name=l34 sig_type=std_logic lab=vbp}
+N 732 260 732 230 {lab=vdd}
+N 732 230 732 210 {lab=vdd}
+C {devices/lab_pin.sym} 732 210 0 1 {name=l35 sig_type=std_logic lab=vdd}
+N 732 290 732 310 {lab=vbinj}
+C {devices/lab_pin.sym} 732 310 0 1 {name=l36 sig_type=std_logic lab=vbinj}
+T {fixed offset sets I3 near 0.95 mA} 632 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1036 260 0 0 {name=l37 sig_type=std_logic lab=vbp}
+N 1076 260 1076 230 {lab=vdd}
+N 1076 230 1076 210 {lab=vdd}
+C {devices/lab_pin.sym} 1076 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
+N 1076 290 1076 310 {lab=vbc}
+C {devices/lab_pin.sym} 1076 310 0 1 {name=l39 sig_type=std_logic lab=vbc}
+T {25 uA cascode bias} 976 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1336 260 0 0 {name=l40 sig_type=std_logic lab=vbinj}
+N 1376 260 1376 230 {lab=vdd}
+N 1376 230 1376 210 {lab=vdd}
+C {devices/lab_pin.sym} 1376 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 1376 290 1376 310 {lab=vbinj}
+C {devices/lab_pin.sym} 1376 310 0 1 {name=l42 sig_type=std_logic lab=vbinj}
+T {injector reference, 1/42} 1276 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 80 520 0 0 {name=l43 sig_type=std_logic lab=vpd}
+N 120 520 120 490 {lab=vdd}
+N 120 490 120 470 {lab=vdd}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 120 550 120 570 {lab=vpd}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l45 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l46 sig_type=std_logic lab=vpd}
+N 320 520 320 490 {lab=vdd}
+N 320 490 320 470 {lab=vdd}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
+N 320 550 320 570 {lab=vpd}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l48 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 480 520 0 0 {name=l49 sig_type=std_logic lab=vpd}
+N 520 520 520 490 {lab=vdd}
+N 520 490 520 470 {lab=vdd}
+C {devices/lab_pin.sym} 520 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
+N 520 550 520 570 {lab=vpd}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l51 sig_type=std_logic lab=vpd}
+T {DAC reference, 3 units, 4.2 uA each} 20 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 980 520 0 0 {name=l55 sig_type=std_logic lab=vb2}
+N 1020 520 1020 550 {lab=vss}
+N 1020 490 1020 470 {lab=d2r}
+C {devices/lab_pin.sym} 1020 470 0 1 {name=l56 sig_type=std_logic lab=d2r}
+N 1020 550 1020 570 {lab=vss}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 520 0 0 {name=l58 sig_type=std_logic lab=vbc}
+N 1220 520 1228 520 {lab=vss}
+N 1228 520 1228 480 {lab=vss}
+C {devices/lab_pin.sym} 1228 480 0 1 {name=l59 sig_type=std_logic lab=vss}
+N 1220 490 1220 450 {lab=vb2}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l60 sig_type=std_logic lab=vb2}
+N 1220 550 1220 570 {lab=d2r}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l61 sig_type=std_logic lab=d2r}
+T {cascoded M2 replica, 1/42} 920 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1480 520 0 0 {name=l62 sig_type=std_logic lab=vb2}
+N 1520 520 1520 550 {lab=vss}
+N 1520 490 1520 470 {lab=ds}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l63 sig_type=std_logic lab=ds}
+N 1520 550 1520 570 {lab=vss}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 520 0 0 {name=l65 sig_type=std_logic lab=vbc}
+N 1720 520 1728 520 {lab=vss}
+N 1728 520 1728 480 {lab=vss}
+C {devices/lab_pin.sym} 1728 480 0 1 {name=l66 sig_type=std_logic lab=vss}
+N 1720 490 1720 450 {lab=vbinj}
+C {devices/lab_pin.sym} 1720 450 0 1 {name=l67 sig_type=std_logic lab=vbinj}
+N 1720 550 1720 570 {lab=ds}
+C {devices/lab_pin.sym} 1720 570 0 1 {name=l68 sig_type=std_logic lab=ds}
+T {replica copy into injector reference} 1420 405 0 0 0.3 0.3 {}
+N 380 750 380 730 {lab=vbp}
+C {devices/lab_pin.sym} 380 730 0 1 {name=l69 sig_type=std_logic lab=vbp}
+N 380 810 380 830 {lab=vdd}
+C {devices/lab_pin.sym} 380 830 0 1 {name=l70 sig_type=std_logic lab=vdd}
+N 820 750 820 730 {lab=vbinj}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l71 sig_type=std_logic lab=vbinj}
+N 820 810 820 830 {lab=vdd}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l72 sig_type=std_logic lab=vdd}
+N 1260 750 1260 730 {lab=vbc}
+C {devices/lab_pin.sym} 1260 730 0 1 {name=l73 sig_type=std_logic lab=vbc}
+N 1260 810 1260 830 {lab=vss}
+C {devices/lab_pin.sym} 1260 830 0 1 {name=l74 sig_type=std_logic lab=vss}
+N 1700 750 1700 730 {lab=vpd}
+C {devices/lab_pin.sym} 1700 730 0 1 {name=l75 sig_type=std_logic lab=vpd}
+N 1700 810 1700 830 {lab=vdd}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {bypass against diode noise} 320 665 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1940 780 0 0 {name=l77 sig_type=std_logic lab=nc}
+N 1980 780 1980 810 {lab=vss}
+N 1980 750 1980 730 {lab=nc}
+C {devices/lab_pin.sym} 1980 730 0 1 {name=l78 sig_type=std_logic lab=nc}
+N 1980 810 1980 830 {lab=vss}
+C {devices/lab_pin.sym} 1980 830 0 1 {name=l79 sig_type=std_logic lab=vss}
+N 2120 750 2120 730 {lab=vbc}
+C {devices/lab_pin.sym} 2120 730 0 1 {name=l80 sig_type=std_logic lab=vbc}
+N 2120 810 2120 830 {lab=nc}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l81 sig_type=std_logic lab=nc}
+T {vbc about 0.85 V} 1880 665 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} -300 -90 0 0 {name=p2 lab=vbp}
+C {devices/opin.sym} -300 -50 0 0 {name=p3 lab=vb2}
+C {devices/opin.sym} -300 -10 0 0 {name=p4 lab=vbinj}
+C {devices/opin.sym} -300 30 0 0 {name=p5 lab=vbc}
+C {devices/opin.sym} -300 70 0 0 {name=p6 lab=vpd}
+C {devices/iopin.sym} -300 110 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vss}
