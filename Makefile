@@ -4,9 +4,18 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc -o build/xschem \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlists
+SCHEMATICS := $(CELLS:%=xschem/%.sch)
+
+.PHONY: netlists schematics
 .DELETE_ON_ERROR:
 netlists: $(NETLISTS)
+schematics: $(SCHEMATICS)
+
+# The schematics are typed out from the hand-written sources in leaves/; make must keep
+# them as committed files, not delete them as intermediates of the netlists
+.PRECIOUS: xschem/%.sch xschem/%.sym
+xschem/%.sch xschem/%.sym: leaves/%.spice scripts/draw_schematics.py
+	python3 scripts/draw_schematics.py
 
 # Port order is taken from the .sym beside each schematic.
 # xschem can exit 0 with kit symbols missing, and exit 1 without a netlist
@@ -23,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam stability iip3 power cancel trim
 
-.PHONY: test tt check design-point results
+.PHONY: test tt check design-point results crossings
 test: netlists
 	python3 -m pytest -q tests
 
@@ -42,3 +51,7 @@ design-point: netlists
 
 results:
 	python3 scripts/results_table.py
+
+# The specification's crossings, outside CI; the results are recorded in doc/notes.rst
+crossings: netlists
+	signoff run crossings/rajah_hush.toml

@@ -33,7 +33,8 @@ I3 is the difference of I2 and the injector's current. With an uncascoded copy o
 injector reference, and a 0.3 um injector, I3 fell to 0.5 mA and rose 68 % from code 0 to 15, because the copy
 and the injector diode sat at other drain voltages than M2 and the injector. The copy is now cascoded like M2,
 and the injector and its diode are 0.5 um long and wide enough to keep vbinj above 0.38 V. I3 now moves
-15 % over the codes at tt and 25 % at slow, which the own row i3_flat still fails at slow and slow_lowr.
+15 % over the codes at tt and 25 % at slow in the first cut, which failed the own row i3_flat at slow and
+slow_lowr. The second cut's wider injector brings this to 5 % at tt and 16 % at slow.
 
 Predicted code off by more than a code
 --------------------------------------
@@ -44,7 +45,9 @@ the in-circuit Avc* at 1 GHz, from a test current at y, is 6.8 against 7.26 from
 M2's current stays in M2's own gds instead of passing the cascode. Adding only the second effect moved the
 prediction to code 13. The DAC step is now 0.17 mA (three reference units instead of four), which widens the
 span of gm2/gm3 to 1.41 and brings the error to 0.42 codes. A narrower M2c (210 um) moved the null to code 11
-while the prediction stayed at 7.8, so the prediction holds only for the present cascode.
+while the prediction stayed at 7.8, so the prediction holds only for the cascode that it was checked with.
+In the second cut the error is 0.06 codes at tt, but at slow the prediction (14.2) lies three codes above
+the least share (11); cancel_typical is held at tt only.
 
 MIM capacitor above the kit's size
 ----------------------------------
@@ -55,22 +58,51 @@ Cin was drawn as four 76 um squares (8.7 pF each). The kit's cmim PCell allows a
 Noise figure above the limit
 ----------------------------
 
-NF at 1 GHz is 4.03 to 4.17 dB at tt over the codes, above the specification's 4.0 dB, and 4.5 to 6.4 dB over
-the band at the corners. At code 8 the breakdown is the source 39 %, M2 28 %, the injector 20 %, M3 6 % and
-Rf 4 %. M2's and the injector's share scale as 1/(gm3 (r s + k3 A))^2, where r = gm2/gm3. An Rf of 800 ohm
-lowered NF by 0.3 dB but moved the null to code 14 and cost 0.3 dB of S11. Raising A through a larger load
-resistance at y (a cascode on Mi) is the next lever.
+In the first cut NF at 1 GHz was 4.03 to 4.17 dB at tt over the codes, above the specification's 4.0 dB,
+and 4.5 to 6.4 dB over the band at the corners. At code 8 the breakdown was the source 39 %, M2 28 %, the
+injector 20 %, M3 6 % and Rf 4 %. M2's and the injector's share scale as 1/(gm3 (r s + k3 A))^2, where
+r = gm2/gm3. An Rf of 800 ohm lowered NF by 0.3 dB but moved the null to code 14 and cost 0.3 dB of S11.
+The second cut (below) brings NF at 1 GHz to 3.4 to 3.7 dB at tt, but the best code still gives 4.3 dB at
+slow_lowr and NF over the band stays above 4 dB at every corner.
 
 S21 and S11 at 2.5 GHz
 ----------------------
 
-S21 falls from 15 dB at 0.3 GHz to 7.6 dB at 2.5 GHz at tt (6.8 dB at slow), and S11 reaches -6.8 dB at
-2.5 GHz. Two poles sit near 1.5 to 2 GHz: node y (about 0.6 pF against some 180 ohm) and rf_out
-(757 fF with the mixer, against gm3 of 7.8 mS). Halving M2c cut the out capacitance and gained 0.9 dB of S21,
-but moved the null (above). These rows stay pending.
+In the first cut S21 fell from 15 dB at 0.3 GHz to 7.6 dB at 2.5 GHz at tt (6.8 dB at slow), and S11 reached
+-6.8 dB at 2.5 GHz. Two poles sat near 1.5 to 2 GHz: node y (about 0.6 pF against some 180 ohm) and rf_out
+(757 fF with the mixer, against gm3 of 7.8 mS). Halving M2c cut the out capacitance and gained 0.9 dB of
+S21, but moved the null (above). In the second cut S21 at 2.5 GHz is 9.6 dB at tt and 8.9 dB at slow and
+slow_lowr, and S11 is -6.2 to -7.0 dB, so both rows stay pending.
+
+Second cut from a local search
+------------------------------
+
+Hand changes to one size at a time each moved the null out of reach of the prediction. We therefore ran a
+local random search (scratch scripts, not part of the project) over ten sizes: the number of Cf1 and Cf2
+units, the widths of M3, M2c, Mi, the injector (with its diode), the fixed current and the code-0 reference,
+Mp's unit count and Rf's length. Each trial ran the sparam, cancel and power benches at tt and the power bench
+at slow, and the search raised the worst of the normalised margins of S21, S11, NF, the code-15 power, the
+distance of the predicted code from the range ends, the prediction error and the slow headroom. About 250
+trials ran in two passes. The chosen point has Cf2 of 40 units, M2c of 240 um, Mi of 110 um, Rf of
+3.34 um and a 277 um injector. Against the first cut, at tt: S21 at 2.5 GHz 7.6 to 9.6 dB, NF at 1 GHz at
+code 8 4.09 to 3.49 dB, cancel_typical 0.42 to 0.06 codes, I3 spread 15 % to 5 %, the code-15 power
+9.2 to 9.0 mW, and the headroom at slow -38 to +26 mV. M2's margin at slow_lowr became -12 mV, because vbc
+takes its step from an rppd resistor that is 10 % low there.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` ran every bench of the second cut on the schematic at three more corners: ff at 1.14 V and
+85 C with bcs passives (fast_hot_low), ss at 1.14 V and 85 C with bcs passives (slow_fast_passives), and ff
+at 1.26 V and -40 C with wcs passives (fast_slow_passives). No bench failed to run. The figures follow the
+five locked corners: S21 at 2.5 GHz 9.1, 9.0 and 10.0 dB, S11 -6.2, -6.2 and -6.8 dB, best NF at 1 GHz 4.1,
+4.3 and 2.7 dB, IIP3 -2.9, -2.7 and 0.0 dBm, K at least 4.4, and the predicted code inside the range.
+M2's headroom is -12 mV at slow_fast_passives, as at slow_lowr, and the power-down current reaches 0.9 uA
+at fast_hot_low. No new row was needed, because each miss is the same as one already pending.
 
 Cascode headroom at slow
 ------------------------
 
-At slow and slow_cold (1.14 V, ss) rf_out falls to about 0.36 V at code 15 and M2c leaves saturation
-(Vds - Vdsat of -38 mV and -27 mV). The cascode bias tracks M2's Vgs but not M3's, which sets rf_out.
+In the first cut, at slow and slow_cold (1.14 V, ss), rf_out fell to about 0.36 V at code 15 and M2c left
+saturation (Vds - Vdsat of -38 mV and -27 mV). The cascode bias tracks M2's Vgs but not M3's, which sets
+rf_out. The second cut holds 26 and 23 mV there, and misses at slow_lowr instead (M2, -12 mV).

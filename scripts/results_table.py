@@ -40,7 +40,7 @@ def table(found):
     for name, label, bound, worst in ROWS:
         if name not in found:
             raise SystemExit(f"the run has no row {name}")
-        cells = [f"{worst(found[name][corner]):.3g}" if corner in found[name] else "" for corner in CORNERS]
+        cells = [f"{worst(found[name][corner]):.4g}" if corner in found[name] else "" for corner in CORNERS]
         lines.append(f"| {label} ({name}) | {bound} | " + " | ".join(cells) + " |")
     if not TRIM.is_file():
         raise SystemExit(f"{TRIM} is missing")

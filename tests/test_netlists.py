@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = Path(__file__).parent / "cases" / "leaves_reference.spice"
+SOURCES = ROOT / "leaves"
 CELLS = ("matching_stage", "suppression_divider", "cancelling_stage", "trim_dac", "bias_generator")
 COMPARED = ("w", "l", "ng", "b", "m")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -78,7 +78,7 @@ def differences(expected, actual):
 
 @pytest.fixture(scope="module")
 def reference():
-    return subcircuits(REFERENCE.read_text())
+    return subcircuits("\n".join(path.read_text() for path in sorted(SOURCES.glob("*.spice"))))
 
 
 @pytest.fixture(scope="module")
@@ -88,7 +88,7 @@ def built():
     return {cell: (ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS}
 
 
-# DRAWN CELLS AGAINST THE REFERENCE
+# DRAWN CELLS AGAINST THEIR SOURCES
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_cell_matches_reference(cell, reference, built):
@@ -133,8 +133,9 @@ def test_comparison_catches_changes(reference):
     assert differences(cell, (cell[0], swapped)) == ["m2c nodes ('d2', 'vbc', 'out', 'vss') instead of ('out', 'vbc', 'd2', 'vss')"]
 
     halved = dict(cell[1])
-    halved["m3"] = {**cell[1]["m3"], "params": {**cell[1]["m3"]["params"], "w": 12e-6}}
-    assert differences(cell, (cell[0], halved)) == ["m3 w=1.2e-05 instead of 2.4e-05"]
+    width = cell[1]["m3"]["params"]["w"]
+    halved["m3"] = {**cell[1]["m3"], "params": {**cell[1]["m3"]["params"], "w": width / 2}}
+    assert differences(cell, (cell[0], halved)) == [f"m3 w={width / 2} instead of {width}"]
 
     reordered = (("y", "a") + cell[0][2:], cell[1])
     assert len(differences(cell, reordered)) == 1
@@ -152,3 +153,12 @@ def test_comparison_catches_changes(reference):
 def test_parser_rejects_garbled_netlists(text):
     with pytest.raises(ValueError):
         subcircuits(text)
+
+
+def test_schematics_are_as_drawn_from_their_sources(tmp_path):
+    run = subprocess.run(["python3", "scripts/draw_schematics.py", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    for cell in CELLS:
+        for ending in (".sch", ".sym"):
+            drawn = (tmp_path / f"{cell}{ending}").read_text()
+            assert drawn == (ROOT / "xschem" / f"{cell}{ending}").read_text(), f"{cell}{ending} is stale: run make schematics"

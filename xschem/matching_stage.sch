@@ -9,14 +9,10 @@ C {sg13g2_pr/cap_cmim.sym} 80 0 0 0 {name=cin1 model=cap_cmim w=70u l=70u m=1 sp
 C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=cin2 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=cin3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=cin4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 680 160 0 0 {name=cin5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-N 680 130 680 100 {lab=x}
-N 680 190 680 210 {lab=rf_in}
-C {devices/lab_pin.sym} 680 100 0 1 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 680 210 0 1 {name=l12 sig_type=std_logic lab=rf_in}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=mi l=0.2u w=130u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=mp l=0.3u w=120u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 660 0 0 0 {name=rf w=2u l=4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=cin5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=mi l=0.2u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 444 260 0 0 {name=mp l=0.3u w=114u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=rf w=2u l=3.34u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 80 -30 80 -60 {lab=x}
 N 80 30 80 60 {lab=rf_in}
 N 220 -30 220 -60 {lab=x}
@@ -25,34 +21,38 @@ N 360 -30 360 -60 {lab=x}
 N 360 30 360 60 {lab=rf_in}
 N 500 -30 500 -60 {lab=x}
 N 500 30 500 60 {lab=rf_in}
+N 640 -30 640 -60 {lab=x}
+N 640 30 640 60 {lab=rf_in}
 N 80 -60 220 -60 {lab=x}
 N 80 60 220 60 {lab=rf_in}
 N 220 -60 360 -60 {lab=x}
 N 220 60 360 60 {lab=rf_in}
 N 360 -60 500 -60 {lab=x}
 N 360 60 500 60 {lab=rf_in}
+N 500 -60 640 -60 {lab=x}
+N 500 60 640 60 {lab=rf_in}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l1 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l2 sig_type=std_logic lab=rf_in}
 T {DC block 5 x 7.4 pF, bottom plate on rf_in} 20 -115 0 0 0.3 0.3 {}
-N 660 -30 660 -50 {lab=x}
-C {devices/lab_pin.sym} 660 -50 0 1 {name=l3 sig_type=std_logic lab=x}
-N 660 30 660 50 {lab=y}
-C {devices/lab_pin.sym} 660 50 0 1 {name=l4 sig_type=std_logic lab=y}
-T {550 ohm feedback sets A and Zin} 620 -115 0 0 0.3 0.3 {}
+N 800 -30 800 -50 {lab=x}
+C {devices/lab_pin.sym} 800 -50 0 1 {name=l3 sig_type=std_logic lab=x}
+N 800 30 800 50 {lab=y}
+C {devices/lab_pin.sym} 800 50 0 1 {name=l4 sig_type=std_logic lab=y}
+T {480 ohm feedback sets A and Zin} 760 -115 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 80 260 0 0 {name=l5 sig_type=std_logic lab=x}
 N 120 260 120 290 {lab=vss}
 N 120 230 120 210 {lab=y}
 C {devices/lab_pin.sym} 120 210 0 1 {name=l6 sig_type=std_logic lab=y}
 N 120 290 120 310 {lab=vss}
 C {devices/lab_pin.sym} 120 310 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {24 mS at 2.0 mA, L 0.2u for ro} 20 145 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l8 sig_type=std_logic lab=vbp}
-N 440 260 440 230 {lab=vdd}
-N 440 230 440 210 {lab=vdd}
-C {devices/lab_pin.sym} 440 210 0 1 {name=l9 sig_type=std_logic lab=vdd}
-N 440 290 440 310 {lab=y}
-C {devices/lab_pin.sym} 440 310 0 1 {name=l10 sig_type=std_logic lab=y}
-T {2.0 mA, 40 reference units} 340 145 0 0 0.3 0.3 {}
+T {gm 20 mS at 1.9 mA, L 0.2u for ro} 20 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 424 260 0 0 {name=l8 sig_type=std_logic lab=vbp}
+N 464 260 464 230 {lab=vdd}
+N 464 230 464 210 {lab=vdd}
+C {devices/lab_pin.sym} 464 210 0 1 {name=l9 sig_type=std_logic lab=vdd}
+N 464 290 464 310 {lab=y}
+C {devices/lab_pin.sym} 464 310 0 1 {name=l10 sig_type=std_logic lab=y}
+T {38 reference units, 1.9 mA} 364 145 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=rf_in}
 C {devices/iopin.sym} -300 -90 0 0 {name=p2 lab=x}
 C {devices/opin.sym} -300 -50 0 0 {name=p3 lab=y}

@@ -24,6 +24,29 @@ C {sg13g2_pr/cap_cmim.sym} 1900 260 0 0 {name=cf2_14 model=cap_cmim w=8.9u l=8.9
 C {sg13g2_pr/cap_cmim.sym} 2040 260 0 0 {name=cf2_15 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2180 260 0 0 {name=cf2_16 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2320 260 0 0 {name=cf2_17 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 260 0 0 {name=cf2_18 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 260 0 0 {name=cf2_19 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2740 260 0 0 {name=cf2_20 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 260 0 0 {name=cf2_21 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 260 0 0 {name=cf2_22 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3160 260 0 0 {name=cf2_23 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 260 0 0 {name=cf2_24 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3440 260 0 0 {name=cf2_25 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3580 260 0 0 {name=cf2_26 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3720 260 0 0 {name=cf2_27 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3860 260 0 0 {name=cf2_28 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 260 0 0 {name=cf2_29 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4140 260 0 0 {name=cf2_30 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4280 260 0 0 {name=cf2_31 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4420 260 0 0 {name=cf2_32 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4560 260 0 0 {name=cf2_33 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4700 260 0 0 {name=cf2_34 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4840 260 0 0 {name=cf2_35 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4980 260 0 0 {name=cf2_36 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5120 260 0 0 {name=cf2_37 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5260 260 0 0 {name=cf2_38 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5400 260 0 0 {name=cf2_39 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5540 260 0 0 {name=cf2_40 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 N 80 -30 80 -60 {lab=a}
 N 80 30 80 60 {lab=y}
 N 220 -30 220 -60 {lab=a}
@@ -67,6 +90,52 @@ N 2180 230 2180 200 {lab=a}
 N 2180 290 2180 320 {lab=x}
 N 2320 230 2320 200 {lab=a}
 N 2320 290 2320 320 {lab=x}
+N 2460 230 2460 200 {lab=a}
+N 2460 290 2460 320 {lab=x}
+N 2600 230 2600 200 {lab=a}
+N 2600 290 2600 320 {lab=x}
+N 2740 230 2740 200 {lab=a}
+N 2740 290 2740 320 {lab=x}
+N 2880 230 2880 200 {lab=a}
+N 2880 290 2880 320 {lab=x}
+N 3020 230 3020 200 {lab=a}
+N 3020 290 3020 320 {lab=x}
+N 3160 230 3160 200 {lab=a}
+N 3160 290 3160 320 {lab=x}
+N 3300 230 3300 200 {lab=a}
+N 3300 290 3300 320 {lab=x}
+N 3440 230 3440 200 {lab=a}
+N 3440 290 3440 320 {lab=x}
+N 3580 230 3580 200 {lab=a}
+N 3580 290 3580 320 {lab=x}
+N 3720 230 3720 200 {lab=a}
+N 3720 290 3720 320 {lab=x}
+N 3860 230 3860 200 {lab=a}
+N 3860 290 3860 320 {lab=x}
+N 4000 230 4000 200 {lab=a}
+N 4000 290 4000 320 {lab=x}
+N 4140 230 4140 200 {lab=a}
+N 4140 290 4140 320 {lab=x}
+N 4280 230 4280 200 {lab=a}
+N 4280 290 4280 320 {lab=x}
+N 4420 230 4420 200 {lab=a}
+N 4420 290 4420 320 {lab=x}
+N 4560 230 4560 200 {lab=a}
+N 4560 290 4560 320 {lab=x}
+N 4700 230 4700 200 {lab=a}
+N 4700 290 4700 320 {lab=x}
+N 4840 230 4840 200 {lab=a}
+N 4840 290 4840 320 {lab=x}
+N 4980 230 4980 200 {lab=a}
+N 4980 290 4980 320 {lab=x}
+N 5120 230 5120 200 {lab=a}
+N 5120 290 5120 320 {lab=x}
+N 5260 230 5260 200 {lab=a}
+N 5260 290 5260 320 {lab=x}
+N 5400 230 5400 200 {lab=a}
+N 5400 290 5400 320 {lab=x}
+N 5540 230 5540 200 {lab=a}
+N 5540 290 5540 320 {lab=x}
 N 80 200 220 200 {lab=a}
 N 80 320 220 320 {lab=x}
 N 220 200 360 200 {lab=a}
@@ -99,9 +168,55 @@ N 2040 200 2180 200 {lab=a}
 N 2040 320 2180 320 {lab=x}
 N 2180 200 2320 200 {lab=a}
 N 2180 320 2320 320 {lab=x}
+N 2320 200 2460 200 {lab=a}
+N 2320 320 2460 320 {lab=x}
+N 2460 200 2600 200 {lab=a}
+N 2460 320 2600 320 {lab=x}
+N 2600 200 2740 200 {lab=a}
+N 2600 320 2740 320 {lab=x}
+N 2740 200 2880 200 {lab=a}
+N 2740 320 2880 320 {lab=x}
+N 2880 200 3020 200 {lab=a}
+N 2880 320 3020 320 {lab=x}
+N 3020 200 3160 200 {lab=a}
+N 3020 320 3160 320 {lab=x}
+N 3160 200 3300 200 {lab=a}
+N 3160 320 3300 320 {lab=x}
+N 3300 200 3440 200 {lab=a}
+N 3300 320 3440 320 {lab=x}
+N 3440 200 3580 200 {lab=a}
+N 3440 320 3580 320 {lab=x}
+N 3580 200 3720 200 {lab=a}
+N 3580 320 3720 320 {lab=x}
+N 3720 200 3860 200 {lab=a}
+N 3720 320 3860 320 {lab=x}
+N 3860 200 4000 200 {lab=a}
+N 3860 320 4000 320 {lab=x}
+N 4000 200 4140 200 {lab=a}
+N 4000 320 4140 320 {lab=x}
+N 4140 200 4280 200 {lab=a}
+N 4140 320 4280 320 {lab=x}
+N 4280 200 4420 200 {lab=a}
+N 4280 320 4420 320 {lab=x}
+N 4420 200 4560 200 {lab=a}
+N 4420 320 4560 320 {lab=x}
+N 4560 200 4700 200 {lab=a}
+N 4560 320 4700 320 {lab=x}
+N 4700 200 4840 200 {lab=a}
+N 4700 320 4840 320 {lab=x}
+N 4840 200 4980 200 {lab=a}
+N 4840 320 4980 320 {lab=x}
+N 4980 200 5120 200 {lab=a}
+N 4980 320 5120 320 {lab=x}
+N 5120 200 5260 200 {lab=a}
+N 5120 320 5260 320 {lab=x}
+N 5260 200 5400 200 {lab=a}
+N 5260 320 5400 320 {lab=x}
+N 5400 200 5540 200 {lab=a}
+N 5400 320 5540 320 {lab=x}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 80 320 0 0 {name=l4 sig_type=std_logic lab=x}
-T {Cf2 2.04 pF, same 120 fF unit} 20 145 0 0 0.3 0.3 {}
+T {Cf2 4.81 pF, 40 units} 20 145 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -130 0 0 {name=p1 lab=x}
 C {devices/iopin.sym} -300 -90 0 0 {name=p2 lab=a}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=y}

@@ -127,7 +127,7 @@ N 1320 230 1320 210 {lab=vdd}
 C {devices/lab_pin.sym} 1320 210 0 1 {name=l44 sig_type=std_logic lab=vdd}
 N 1320 290 1320 310 {lab=p2}
 C {devices/lab_pin.sym} 1320 310 0 1 {name=l45 sig_type=std_logic lab=p2}
-T {3.1 uA units, L 2u for matching} 20 145 0 0 0.3 0.3 {}
+T {4 uA units, L 2u for matching} 20 145 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 80 520 0 0 {name=l46 sig_type=std_logic lab=vpd}
 N 120 520 120 490 {lab=vdd}
 N 120 490 120 470 {lab=vdd}
@@ -240,7 +240,7 @@ N 1520 750 1520 710 {lab=p3}
 C {devices/lab_pin.sym} 1520 710 0 1 {name=l100 sig_type=std_logic lab=p3}
 N 1520 810 1520 830 {lab=vss}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {steering, off bit dumps to vss} 20 665 0 0 0.3 0.3 {}
+T {steering, an off bit dumps to vss} 20 665 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=trim3}
 C {devices/ipin.sym} -300 -90 0 0 {name=p2 lab=trim2}
 C {devices/ipin.sym} -300 -50 0 0 {name=p3 lab=trim1}

@@ -36,19 +36,19 @@ Schematic view, from `signoff run signoff/rajah_hush.toml` (written by `make res
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 7.57 | 6.78 | 8.22 | 7.44 | 6.92 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.82 | -6.38 | -7.37 | -7.08 | -6.5 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -0.682 | -4.27 | 1.37 | -6.32 | -2.13 |
-| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.98 | 4.72 | 5.03 | 4.66 | 5.18 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.422 |  |  |  |  |
-| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.0523 | 0.168 | 0.00666 | 0.128 | 0.044 |
-| supply power at code 15, mW (power_max_code) | <= 10 | 9.22 |  |  |  |  |
-| NF 0.3 to 2.5 GHz, worst code, dB (nf_band) | <= 4.0 | 5.53 | 6.38 | 4.54 | 4.69 | 6.44 |
-| least saturation margin, mV (headroom) | >= 0 | 47.8 | -37.6 | 105 | -27.1 | 10.7 |
-| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.41 | 1.33 | 1.44 | 1.4 | 1.35 |
-| spread of I3 over the codes, % (i3_flat) | <= 20 | 14.8 | 25.5 | 10.2 | 14.8 | 21.3 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 9.559 | 8.886 | 10.22 | 9.672 | 8.861 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.568 | -6.161 | -6.961 | -6.751 | -6.268 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -1.381 | -3.491 | -0.294 | -5.354 | -3.013 |
+| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.528 | 4.623 | 4.468 | 4.46 | 4.962 |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.06428 |  |  |  |  |
+| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.08666 | 0.2876 | 0.007054 | 0.2149 | 0.08111 |
+| supply power at code 15, mW (power_max_code) | <= 10 | 9.024 |  |  |  |  |
+| NF 0.3 to 2.5 GHz, worst code, dB (nf_band) | <= 4.0 | 5.003 | 5.828 | 4.033 | 4.19 | 5.934 |
+| least saturation margin, mV (headroom) | >= 0 | 52.17 | 26.01 | 65.09 | 22.74 | -11.61 |
+| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.469 | 1.358 | 1.499 | 1.445 | 1.405 |
+| spread of I3 over the codes, % (i3_flat) | <= 20 | 4.633 | 15.81 | 0.4745 | 5.269 | 6.619 |
 
-NF at 1 GHz at tt is 4.03 dB at its best code (15) (trim bench, same run). The trim procedure is not built yet, so nf_trimmed is not measured.
+NF at 1 GHz at tt is 3.39 dB at its best code (15) (trim bench, same run). The trim procedure is not built yet, so nf_trimmed is not measured.
 
 <!-- results end -->
 
@@ -74,10 +74,13 @@ and Python 3 with numpy, scikit-rf and pytest (`.ci/run` installs the Python pac
 
 | Folder | Contents |
 |---|---|
-| xschem | the five leaf cells, one block a file |
+| leaves | the five leaf cells as hand-written SPICE, one block a file, with a label above each device group |
+| xschem | the leaf cells' schematics and symbols, typed out from leaves/ by `make schematics` |
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
 | benches | ngspice decks and the command benches (cancel, trim, oppoint) |
 | hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the benches' runner |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
+| scripts | the schematic writer and the writers of the README's and doc/design.rst's tables |
+| crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
 | doc | design notes, the design review and the design point |
