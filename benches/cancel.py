@@ -1,5 +1,3 @@
-"""Noise cancellation over the trim codes: Mi's share of the output noise at 1 GHz against the predicted null."""
-
 import sys
 from pathlib import Path
 
@@ -79,8 +77,10 @@ def main():
     bench.emit("ratio_span", rows[-1]["ratio"] / rows[0]["ratio"])
     bench.emit("predicted_code", predicted)
     bench.emit("predicted_margin_codes", min(predicted, 15 - predicted))
-    bench.emit("least_share_code", least["code"])
-    bench.emit("code_error", cancellation.code_error(least["code"], predicted))
+    # The share is near its floor over two or three codes, so the least is taken between codes
+    fitted = cancellation.least_code([row["code"] for row in rows], [row["share"] for row in rows])
+    bench.emit("least_share_code", fitted)
+    bench.emit("code_error", cancellation.code_error(fitted, predicted))
     bench.emit("mi_share_min_pct", least["share"])
 
 

@@ -1,5 +1,3 @@
-"""Design point at one corner: each signal-path device's operating point and the capacitance at the named nodes."""
-
 import sys
 from pathlib import Path
 

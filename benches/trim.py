@@ -1,9 +1,3 @@
-"""Trim bench: the tester's figures (gain into the mixer load and supply current at 1 GHz) and NF at every code.
-
-The trim procedure that picks a code from the tester's figures is not built yet, so this bench prints no
-nf_trimmed_db or nf_excess_db; those rows fail and stand on the pending list.
-"""
-
 import sys
 from pathlib import Path
 
@@ -50,6 +44,7 @@ def main():
         bench.emit(f"gain_code{code}_db", row["gain"])
         bench.emit(f"nf_code{code}_db", row["nf"])
         bench.emit(f"nf_band_code{code}_db", row["band"])
+    # The trim procedure is not built yet, so nf_trimmed_db and nf_excess_db are not printed
     best = min(figures, key=lambda code: figures[code]["nf"])
     bench.emit("best_code", best)
     bench.emit("nf_best_db", figures[best]["nf"])

@@ -99,7 +99,7 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
      - C (fF)
      - Target of the plan
    * - x
-     - 218
+     - 223
      - set by the S11 row
    * - y
      - 150

@@ -67,7 +67,7 @@ First review
      - S11 at 0.3 GHz was near the limit in the fast corner with a 15 pF Cin.
      - moderate
      - Cin is 36.8 pF with its bottom plates on rf_in. The row is missed at 2.5 GHz instead, where it reaches
-       -6.2 dB at slow.
+       -6.1 dB at slow.
      - sparam bench; row s11_band (missed at 2.5 GHz)
    * - DR9
      - S21 into 300 fF and S21 into 50 ohm were easy to confuse.

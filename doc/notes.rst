@@ -46,8 +46,14 @@ M2's current stays in M2's own gds instead of passing the cascode. Adding only t
 prediction to code 13. The DAC step is now 0.17 mA (three reference units instead of four), which widens the
 span of gm2/gm3 to 1.41 and brings the error to 0.42 codes. A narrower M2c (210 um) moved the null to code 11
 while the prediction stayed at 7.8, so the prediction holds only for the cascode that it was checked with.
-In the second cut the error is 0.06 codes at tt, but at slow the prediction (14.2) lies three codes above
-the least share (11); cancel_typical is held at tt only.
+In the second cut the error was 0.06 codes at tt, but at slow the prediction (14.2) lies three codes above
+the least share (11.1); cancel_typical is held at tt only.
+
+Adding 5 fF to the wire load at x then moved the least share from code 8 to code 9 while the prediction
+stayed at 7.94, and cancel_typical read 1.06 codes. Mi's share was 0.0850 % at code 8 and 0.0848 % at
+code 9, so the integer minimum had flipped between two equal codes. The cancel bench now takes the least
+share between codes, at the vertex of the parabola through the least code and its neighbours
+(hush.cancellation.least_code, with its own tests), which puts it at 8.52 and the error at 0.58 codes.
 
 MIM capacitor above the kit's size
 ----------------------------------
@@ -85,7 +91,8 @@ at slow, and the search raised the worst of the normalised margins of S21, S11, 
 distance of the predicted code from the range ends, the prediction error and the slow headroom. About 250
 trials ran in two passes. The chosen point has Cf2 of 40 units, M2c of 240 um, Mi of 110 um, Rf of
 3.34 um and a 277 um injector. Against the first cut, at tt: S21 at 2.5 GHz 7.6 to 9.6 dB, NF at 1 GHz at
-code 8 4.09 to 3.49 dB, cancel_typical 0.42 to 0.06 codes, I3 spread 15 % to 5 %, the code-15 power
+code 8 4.09 to 3.49 dB, cancel_typical 0.42 to 0.06 codes (0.58 once the fit between codes and the larger wire load at x
+were in), I3 spread 15 % to 5 %, the code-15 power
 9.2 to 9.0 mW, and the headroom at slow -38 to +26 mV. M2's margin at slow_lowr became -12 mV, because vbc
 takes its step from an rppd resistor that is 10 % low there.
 

@@ -1,5 +1,3 @@
-"""Command benches: the deck around the core, one ngspice run, and devices found by their terminals."""
-
 import os
 import re
 import subprocess

@@ -71,6 +71,30 @@ def predicted_code(codes, ratios, targets):
     return float(codes[index] - difference[index] / slope)
 
 
+def least_code(codes, shares):
+    """The code of least Mi share, to a fraction of a code: the vertex of the parabola through the least
+    integer code and its neighbours, or the end code where the least share sits at an end."""
+    try:
+        codes = np.asarray(codes, dtype=float)
+        shares = np.asarray(shares, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("codes or shares are missing or not numeric") from None
+    if codes.ndim != 1 or codes.size < 3 or codes.shape != shares.shape:
+        raise ValueError("codes and shares must be lists of equal length, three or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(shares))) or np.any(shares < 0):
+        raise ValueError("codes and shares must be finite, and shares not negative")
+    if np.any(np.diff(codes) != 1):
+        raise ValueError("codes must be consecutive integers in increasing order")
+    index = int(np.argmin(shares))
+    if index in (0, codes.size - 1):
+        return float(codes[index])
+    below, here, above = shares[index - 1:index + 2]
+    curvature = below - 2 * here + above
+    if curvature <= 0:
+        return float(codes[index])
+    return float(codes[index] + 0.5 * (below - above) / curvature)
+
+
 def code_error(least_share_code, predicted):
     least = _real("least_share_code", least_share_code)
     predicted = _real("predicted", predicted)

@@ -1,5 +1,3 @@
-"""Write doc/design.rst's design-point table from the oppoint bench's printout."""
-
 import re
 import sys
 from pathlib import Path

@@ -1,8 +1,5 @@
-"""Type out the xschem schematic and symbol of each leaf cell from its SPICE source in leaves/.
-
-The sources are hand-written; each comment line inside a .subckt starts a group of devices and is drawn as
-that group's label. Devices are connected by net labels on their pins.
-"""
+# Each comment line inside a source's .subckt starts a group of devices and is drawn as that group's label.
+# Devices are connected by net labels on their pins.
 
 import sys
 from pathlib import Path
@@ -199,6 +196,7 @@ def schematic(name):
     body += [sheet.inst[n] for n in order]
     body += sheet.lines
     body += pins
+    body.append('T {typed out by scripts/draw_schematics.py from leaves/%s.spice; edit the source} -300 -220 0 0 0.3 0.3 {}' % name)
     return '\n'.join(body) + '\n'
 
 

@@ -1,5 +1,3 @@
-"""Write README.md's table of results from the last 'signoff run' (build/signoff/rajah_hush/spec/values.csv)."""
-
 import csv
 import re
 from pathlib import Path

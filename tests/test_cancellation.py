@@ -86,3 +86,36 @@ def test_code_error():
     for args in ((7, math.nan), (None, 7.0), (16, 7.0), (-1, 7.0)):
         with pytest.raises(ValueError):
             cancellation.code_error(*args)
+
+
+# LEAST SHARE BETWEEN CODES
+
+def test_least_code_finds_a_parabola_vertex():
+    shares = 0.05 + 0.01 * (CODES - 7.3) ** 2
+    assert cancellation.least_code(CODES, shares) == pytest.approx(7.3, abs=1e-9)
+    # mirrored shares put the vertex at 15 - 7.3
+    assert cancellation.least_code(CODES, shares[::-1]) == pytest.approx(7.7, abs=1e-9)
+
+
+def test_least_code_keeps_an_end_code():
+    assert cancellation.least_code(CODES, 0.1 + 0.01 * CODES) == 0.0
+    assert cancellation.least_code(CODES, 0.1 - 0.001 * CODES) == 15.0
+
+
+def test_least_code_between_two_equal_codes():
+    shares = np.full(16, 1.0)
+    shares[8] = shares[9] = 0.5
+    assert cancellation.least_code(CODES, shares) == pytest.approx(8.5)
+
+
+@pytest.mark.parametrize("codes, shares", [
+    (CODES, np.append(np.ones(15), np.nan)),
+    (CODES, -np.ones(16)),
+    (CODES[:2], np.ones(2)),
+    (CODES, np.ones(15)),
+    (CODES[::-1], np.ones(16)),
+    (None, np.ones(16)),
+])
+def test_least_code_rejects_bad_input(codes, shares):
+    with pytest.raises(ValueError):
+        cancellation.least_code(codes, shares)

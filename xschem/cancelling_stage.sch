@@ -68,3 +68,4 @@ C {devices/ipin.sym} -300 70 0 0 {name=p6 lab=vbinj}
 C {devices/ipin.sym} -300 110 0 0 {name=p7 lab=vbc}
 C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 190 0 0 {name=p9 lab=vss}
+T {typed out by scripts/draw_schematics.py from leaves/cancelling_stage.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

@@ -59,3 +59,4 @@ C {devices/opin.sym} -300 -50 0 0 {name=p3 lab=y}
 C {devices/ipin.sym} -300 -10 0 0 {name=p4 lab=vbp}
 C {devices/iopin.sym} -300 30 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 70 0 0 {name=p6 lab=vss}
+T {typed out by scripts/draw_schematics.py from leaves/matching_stage.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

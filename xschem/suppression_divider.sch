@@ -220,3 +220,4 @@ T {Cf2 4.81 pF, 40 units} 20 145 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -130 0 0 {name=p1 lab=x}
 C {devices/iopin.sym} -300 -90 0 0 {name=p2 lab=a}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=y}
+T {typed out by scripts/draw_schematics.py from leaves/suppression_divider.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

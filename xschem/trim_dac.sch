@@ -249,3 +249,4 @@ C {devices/ipin.sym} -300 30 0 0 {name=p5 lab=vpd}
 C {devices/opin.sym} -300 70 0 0 {name=p6 lab=iout}
 C {devices/iopin.sym} -300 110 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vss}
+T {typed out by scripts/draw_schematics.py from leaves/trim_dac.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

@@ -36,14 +36,14 @@ Schematic view, from `signoff run signoff/rajah_hush.toml` (written by `make res
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 9.559 | 8.886 | 10.22 | 9.672 | 8.861 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.568 | -6.161 | -6.961 | -6.751 | -6.268 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -1.381 | -3.491 | -0.294 | -5.354 | -3.013 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 9.552 | 8.878 | 10.21 | 9.665 | 8.853 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.54 | -6.135 | -6.932 | -6.722 | -6.241 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -1.379 | -3.489 | -0.292 | -5.353 | -3.012 |
 | Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.528 | 4.623 | 4.468 | 4.46 | 4.962 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.06428 |  |  |  |  |
-| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.08666 | 0.2876 | 0.007054 | 0.2149 | 0.08111 |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.5809 |  |  |  |  |
+| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.08478 | 0.2842 | 0.006918 | 0.2122 | 0.07939 |
 | supply power at code 15, mW (power_max_code) | <= 10 | 9.024 |  |  |  |  |
-| NF 0.3 to 2.5 GHz, worst code, dB (nf_band) | <= 4.0 | 5.003 | 5.828 | 4.033 | 4.19 | 5.934 |
+| NF 0.3 to 2.5 GHz, worst code, dB (nf_band) | <= 4.0 | 5.008 | 5.834 | 4.038 | 4.195 | 5.94 |
 | least saturation margin, mV (headroom) | >= 0 | 52.17 | 26.01 | 65.09 | 22.74 | -11.61 |
 | gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.469 | 1.358 | 1.499 | 1.445 | 1.405 |
 | spread of I3 over the codes, % (i3_flat) | <= 20 | 4.633 | 15.81 | 0.4745 | 5.269 | 6.619 |
