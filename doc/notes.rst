@@ -99,10 +99,10 @@ takes its step from an rppd resistor that is 10 % low there.
 Crossings of the ranges
 -----------------------
 
-``make crossings`` ran every bench of the second cut on the schematic at three more corners: ff at 1.14 V and
-85 C with bcs passives (fast_hot_low), ss at 1.14 V and 85 C with bcs passives (slow_fast_passives), and ff
+``make crossings`` ran every bench of the second cut (with the final wire loads) on the schematic at three
+more corners: ff at 1.14 V and 85 C with bcs passives (fast_hot_low), ss at 1.14 V and 85 C with bcs passives (slow_fast_passives), and ff
 at 1.26 V and -40 C with wcs passives (fast_slow_passives). No bench failed to run. The figures follow the
-five locked corners: S21 at 2.5 GHz 9.1, 9.0 and 10.0 dB, S11 -6.2, -6.2 and -6.8 dB, best NF at 1 GHz 4.1,
+five locked corners: S21 at 2.5 GHz 9.1, 9.0 and 10.0 dB, S11 -6.2, -6.2 and -6.7 dB, best NF at 1 GHz 4.1,
 4.3 and 2.7 dB, IIP3 -2.9, -2.7 and 0.0 dBm, K at least 4.4, and the predicted code inside the range.
 M2's headroom is -12 mV at slow_fast_passives, as at slow_lowr, and the power-down current reaches 0.9 uA
 at fast_hot_low. No new row was needed, because each miss is the same as one already pending.
@@ -113,3 +113,9 @@ Cascode headroom at slow
 In the first cut, at slow and slow_cold (1.14 V, ss), rf_out fell to about 0.36 V at code 15 and M2c left
 saturation (Vds - Vdsat of -38 mV and -27 mV). The cascode bias tracks M2's Vgs but not M3's, which sets
 rf_out. The second cut holds 26 and 23 mV there, and misses at slow_lowr instead (M2, -12 mV).
+
+Two scratch attempts on that miss did not land. A 5 % longer Rc (33.5 um) raised M2's margin at slow_lowr
+only to -2 mV and cut M2c's at slow to 14 mV. A bare NMOS diode in place of Rc and its diode (0.3 um to
+0.8 um wide, 0.13 um to 1 um long) tracked the temperature corners worse: at best M2 kept -3 to +5 mV at
+the slow corners, and the longer diode left M2c at -30 mV at slow. The row stays pending.
+
