@@ -116,6 +116,7 @@ rf_out. The second cut holds 26 and 23 mV there, and misses at slow_lowr instead
 
 Two scratch attempts on that miss did not land. A 5 % longer Rc (33.5 um) raised M2's margin at slow_lowr
 only to -2 mV and cut M2c's at slow to 14 mV. A bare NMOS diode in place of Rc and its diode (0.3 um to
-0.8 um wide, 0.13 um to 1 um long) tracked the temperature corners worse: at best M2 kept -3 to +5 mV at
-the slow corners, and the longer diode left M2c at -30 mV at slow. The row stays pending.
+0.8 um wide, 0.13 um to 1 um long) tracked the corners worse: at best M2 kept -3 to +5 mV at
+the slow corners and went negative at tt and fast, and the longer diode left M2c at -30 mV at slow. The row
+stays pending.
 
