@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from markers import replace_between
+
 ROOT = Path(__file__).resolve().parent.parent
 PRINTOUT = ROOT / "build/signoff/rajah_hush.sim.oppoint/spec/oppoint/tt/command.log"
 DOCUMENT = ROOT / "doc/design.rst"
@@ -41,12 +43,7 @@ def table(values):
 
 
 def main():
-    text = DOCUMENT.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{DOCUMENT} has no design point markers")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    DOCUMENT.write_text(head + table(read(PRINTOUT)) + tail)
+    replace_between(DOCUMENT, BEGIN, END, table(read(PRINTOUT)))
 
 
 if __name__ == "__main__":

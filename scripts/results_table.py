@@ -2,6 +2,8 @@ import csv
 import re
 from pathlib import Path
 
+from markers import replace_between
+
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build/signoff/rajah_hush/spec/values.csv"
 TRIM = ROOT / "build/signoff/rajah_hush/spec/trim/tt/command.log"
@@ -51,11 +53,7 @@ def table(found):
 
 
 def main():
-    text = README.read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{README} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    README.write_text(head + table(read()) + rest.split(END, 1)[1])
+    replace_between(README, BEGIN, END, table(read()))
 
 
 if __name__ == "__main__":
