@@ -61,9 +61,10 @@ class Setting:
 def blocks(text, marker="@@code"):
     """{code: text printed after its marker line}."""
     parts = re.split(rf"(?m)^{marker} (\d+)\s*$", text)
-    found = {int(code): body for code, body in zip(parts[1::2], parts[2::2])}
-    if sorted(found) != list(CODES):
-        raise SystemExit(f"the run printed codes {sorted(found)}, not 0 to 15")
+    codes = [int(code) for code in parts[1::2]]
+    if sorted(codes) != list(CODES):
+        raise SystemExit(f"the run printed codes {codes}, not 0 to 15 once each")
+    found = dict(zip(codes, parts[2::2]))
     return found
 
 
