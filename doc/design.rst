@@ -11,6 +11,9 @@ two signal paths add.
 Bias and trim
 -------------
 
+Figures in this section are from the schematic at tt in ``signoff run signoff/rajah_hush.toml`` (cancel and
+power benches).
+
 The macro sinks 50 uA at iref into a diode of four 1 um by 1 um units. One NMOS copy feeds the PMOS reference
 (vbp) that sets Mp (38 units, 1.9 mA), the code-0 part of the cancelling-stage reference, the fixed current of
 the injector reference and the 25 uA of the cascode bias. A second copy feeds the DAC's unit reference, so

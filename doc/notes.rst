@@ -96,6 +96,13 @@ were in), I3 spread 15 % to 5 %, the code-15 power
 9.2 to 9.0 mW, and the headroom at slow -38 to +26 mV. M2's margin at slow_lowr became -12 mV, because vbc
 takes its step from an rppd resistor that is 10 % low there.
 
+A third pass of about 140 trials started from the chosen point, added C3's size, and also weighed S21 and S11
+at slow and the headroom at slow_lowr. Its best point reached S21 of 10.0 dB at tt and 9.3 dB at slow, S11 of
+-6.3 dB at slow and NF of 3.1 dB at tt, but gave up trim span (1.40), I3's spread (12 %) and headroom at
+slow_lowr (-16 mV). It met no row that the chosen point misses, so it was not taken. With the hand change of
+M2c and the two passes, S21 and S11 have had three recorded attempts in this architecture at 9 mW; the best
+figures are those of the chosen point in the pending list.
+
 Crossings of the ranges
 -----------------------
 

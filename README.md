@@ -4,7 +4,7 @@ rajah-hush is an inductorless wideband low-noise amplifier for the multi-band re
 a hard macro on IHP SG13G2 with sg13_lv devices at 1.2 V. It covers 0.3 to 2.5 GHz from a 50 ohm source into
 a 300 fF mixer input. The matching stage's noise is cancelled by capacitive signal-suppression feed-forward,
 and a 4-bit current DAC set by pins trims the cancelling stage so that the cancellation holds over process.
-This release is the first cut on transistors: schematics only, not yet drawn.
+This is the first cut on transistors: schematics only, not yet drawn.
 
 ```
                  +------------------------ Rf -------------------------+
