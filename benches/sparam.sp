@@ -17,9 +17,9 @@ while code < 16
   let match = db((zin - 50) / (zin + 50))
   let s21_min_db = vecmin(gain)
   let s11_max_db = vecmax(match)
-  let s21_1g_db = gain[7]
   echo "code = $&code"
-  print s21_min_db s11_max_db s21_1g_db
+  meas ac s21_1g_db find gain at=1g
+  print s21_min_db s11_max_db
   destroy
   let code = code + 1
 end
