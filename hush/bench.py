@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -73,9 +74,14 @@ def values(text):
     found = {}
     for name, number in re.findall(r"(?m)^(\S+)\s*=\s*(\S+)\s*$", text):
         try:
-            found[name.lower()] = float(number)
+            value = float(number)
         except ValueError:
             continue
+
+        # float() reads nan and inf, and max() or min() would later drop a nan that is not first
+        if not math.isfinite(value):
+            raise SystemExit(f"the run printed {name} = {number}, not a finite number")
+        found[name.lower()] = value
     return found
 
 
@@ -101,4 +107,6 @@ def code_loop(body):
 
 
 def emit(name, value):
+    if not math.isfinite(value):
+        raise SystemExit(f"{name} came out as {value}, not a finite number")
     print(f"{name} = {value:.6g}")

@@ -1,3 +1,6 @@
+import os
+import sys
+
 import pytest
 
 from hush import bench
@@ -28,6 +31,23 @@ def test_values_skip_words_and_probe_fails_on_missing():
         bench.probe(found, "supply_ma")
 
 
+@pytest.mark.parametrize("number", ["nan", "NaN", "inf", "-inf", "Infinity"])
+@pytest.mark.parametrize("position", [0, 2])
+def test_values_refuse_non_finite(number, position):
+    lines = ["gain_db = 16.4", "supply_ma = 5.1", "band_nf_max = 4.2"]
+    name = lines[position].split(" = ")[0]
+    lines[position] = f"{name} = {number}"
+    with pytest.raises(SystemExit, match=name):
+        bench.values("\n".join(lines))
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_emit_refuses_non_finite(value, capsys):
+    with pytest.raises(SystemExit, match="nf_band_max_db"):
+        bench.emit("nf_band_max_db", value)
+    assert capsys.readouterr().out == ""
+
+
 def test_setting_refuses_to_run_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
@@ -44,3 +64,44 @@ def test_source_resistor_held_at_290_kelvin(monkeypatch, tmp_path):
     assert bench.Setting().source_line().endswith("dtemp=-68.1500")
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
     assert bench.Setting().source_line().endswith("dtemp=56.8500")
+
+
+# RUNNER AGAINST A FAKE NGSPICE
+
+def setting_with_fake_ngspice(monkeypatch, tmp_path, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!{sys.executable}\nimport sys\n{script}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return bench.Setting()
+
+
+def test_runner_returns_a_clean_printout(monkeypatch, tmp_path):
+    setting = setting_with_fake_ngspice(monkeypatch, tmp_path, "print('gain_db = 16.4')")
+    assert setting.run("fake", "* deck\n") == "gain_db = 16.4\n"
+    assert (tmp_path / "fake.sp").read_text() == "* deck\n"
+    assert "gain_db" in (tmp_path / "fake.log").read_text()
+
+
+def test_runner_fails_on_exit_status(monkeypatch, tmp_path):
+    setting = setting_with_fake_ngspice(monkeypatch, tmp_path, "print('gain_db = 16.4')\nsys.exit(1)")
+    with pytest.raises(SystemExit, match="exited 1"):
+        setting.run("fake", "* deck\n")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(xdut.q)",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21",
+                                  "ac simulation(s) aborted"])
+@pytest.mark.parametrize("stream", ["stdout", "stderr"])
+def test_runner_fails_on_an_error_line_with_exit_zero(monkeypatch, tmp_path, line, stream):
+    script = f"print('gain_db = 16.4')\nprint({line!r}, file=sys.{stream})\nsys.exit(0)"
+    setting = setting_with_fake_ngspice(monkeypatch, tmp_path, script)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        setting.run("fake", "* deck\n")

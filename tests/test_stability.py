@@ -59,6 +59,36 @@ def test_large_delta():
     assert values["s21_50ohm_db"] == pytest.approx(-13.9794, abs=1e-4)
 
 
+def rollett(s11, s12, s21, s22):
+    # Textbook forms: delta = S11 S22 - S12 S21, K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|),
+    # and the source-side mu = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|)
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
+    return k, mu, abs(delta)
+
+
+def test_asymmetric_complex_network_by_hand():
+    # K is least at the middle point, mu at the last and |delta| greatest at the middle; mu without the
+    # conjugate, or from port 2, would be least elsewhere or larger
+    points = {
+        0.4e9: ((0.3 + 0.4j, 0.05 - 0.02j), (2.0 + 1.0j, 0.5 - 0.2j)),
+        1.0e9: ((0.2 - 0.5j, 0.08 + 0.03j), (1.5 - 1.2j, -0.3 + 0.4j)),
+        2.2e9: ((-0.4 + 0.1j, 0.12 + 0.05j), (0.9 + 0.6j, 0.1 - 0.6j)),
+    }
+    by_hand = [rollett(row1[0], row1[1], row2[0], row2[1]) for row1, row2 in points.values()]
+    values = stability.figures(network(list(points.values()), list(points)))
+    assert values["k_min"] == pytest.approx(min(k for k, _, _ in by_hand), rel=1e-12)
+    assert values["mu_min"] == pytest.approx(min(mu for _, mu, _ in by_hand), rel=1e-12)
+    assert values["delta_max"] == pytest.approx(max(delta for _, _, delta in by_hand), rel=1e-12)
+    assert values["s21_50ohm_db"] == pytest.approx(20 * np.log10(abs(1.5 - 1.2j)), rel=1e-12)
+
+    # pinned figures, in case the hand forms and the code share a slip
+    assert values["k_min"] == pytest.approx(1.642703, rel=1e-6)
+    assert values["mu_min"] == pytest.approx(1.191069, rel=1e-6)
+    assert values["delta_max"] == pytest.approx(0.281455, rel=1e-6)
+
+
 def test_s21_at_nearest_point():
     s = np.zeros((3, 2, 2), dtype=complex)
     s[:, 0, 1] = 0.1

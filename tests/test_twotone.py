@@ -81,6 +81,7 @@ def test_iip3_against_closed_form():
 
 def test_iip3_uses_mean_fundamental_and_worse_im3():
     assert twotone.iip3_dbm(-30.0, [0.1, 0.3], [1e-4, 2e-4]) == pytest.approx(-30 + 10 * math.log10(0.2 / 2e-4))
+    assert twotone.iip3_dbm(-30.0, [0.3, 0.1], [2e-4, 1e-4]) == pytest.approx(-30 + 10 * math.log10(0.2 / 2e-4))
     assert twotone.iip3_dbm(-30.0, 0.2, 2e-4) == pytest.approx(0.0)
     for fundamental, im3 in (([], [1e-4]), ([0.1], [0.0]), ([math.nan], [1e-4]), ([0.1], None)):
         with pytest.raises(ValueError):
@@ -110,6 +111,17 @@ def test_worst_code_in_both_orders(tmp_path, capsys):
         assert float(printed["iip3_code3_dbm"]) == pytest.approx(closed_form_dbm(10.0, -10.0), abs=0.02)
         assert float(printed["iip3_code12_dbm"]) == pytest.approx(closed_form_dbm(10.0, -40.0), abs=0.02)
         assert float(printed["iip3_dbm"]) == float(printed["iip3_code12_dbm"])
+
+
+@pytest.mark.parametrize("lower, upper", [(4e-4, 1e-4), (1e-4, 4e-4)])
+def test_worse_im3_tone_in_both_orders(tmp_path, capsys, lower, upper):
+    time = np.arange(3001) * STEP
+    values = (0.2 * np.sin(2 * np.pi * F1 * time) + 0.2 * np.sin(2 * np.pi * F2 * time + 0.7) +
+              lower * np.sin(2 * np.pi * IM3[0] * time + 0.2) + upper * np.sin(2 * np.pi * IM3[1] * time - 1.1))
+    path = write(tmp_path / "twotone_code6.txt", time, values)
+    assert twotone.main([path]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iip3_dbm"]) == pytest.approx(twotone.TONE_DBM + 10 * math.log10(0.2 / 4e-4), abs=2e-3)
 
 
 def test_wr_vecnames_header(tmp_path, capsys):
