@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -8,6 +9,21 @@ from hush import bench, cancellation, netlist, noise  # noqa: E402
 RS = 50.0
 # A test current where Mi's channel noise enters: y to ground
 PROBE = "iprobe xdut.y 0 dc 0 ac 0"
+
+# Test voltages at a and g3, and an AC short at rf_out, each through a capacitor so that the operating point
+# stays that of the normal circuit. The capacitors sit at 1e-21 F in the other runs and are raised to 1 mF
+# only for the transconductance runs, where they also hold the undriven one of a and g3 at AC ground.
+TEST_ELEMENTS = ["vtest_a test_a 0 dc 0 ac 0", "ctest_a test_a xdut.a 1e-21",
+                 "vtest_g3 test_g3 0 dc 0 ac 0", "ctest_g3 test_g3 xdut.g3 1e-21",
+                 "vshort short 0 dc 0 ac 0", "cshort rf_out short 1e-21"]
+HOLD_FARADS = 1e-3
+TERMS = ("suppression", "avc_ac", "k3_ac", "gm2_eff", "gm3_eff")
+SCALES = (("avc_ac", 1, ""), ("k3_ac", 1, ""), ("gm2_eff", 1e3, "_ms"), ("gm3_eff", 1e3, "_ms"))
+S_CODE = 8
+
+
+def complex_figure(found, name):
+    return bench.probe(found, f"mag({name})"), math.degrees(bench.probe(found, f"ph({name})"))
 
 
 def main():
@@ -31,16 +47,31 @@ def main():
     mos = [(device, parameter) for device in (m2, m3) for parameter in ("gm", "ids", "cgg", "cgsol", "cgdol", "cgd")]
     probes = [bench.mos_probe(*pair) for pair in mos] + [bench.cap_probe(one) for one in cf1 + cf2 + c3]
     probes.append(f"@n.{rf.path}.nr1[r_dc]")
-    body = "\n".join(["  op"] + [f"  print {probe}" for probe in probes] +
-                     ["  noise v(rf_out) vsource lin 1 1g 1g 1", "  setplot noise1", "  print all",
-                      "  alter @vsource[acmag] = 0", "  alter @iprobe[acmag] = 1", "  ac lin 1 1g 1g",
-                      "  let avc_ac = v(xdut.y) / v(xdut.a)", "  let k3_ac = v(xdut.g3) / v(xdut.y)",
-                      "  print mag(avc_ac) ph(avc_ac) mag(k3_ac) ph(k3_ac)",
-                      "  alter @vsource[acmag] = 1", "  alter @iprobe[acmag] = 0"])
-    printed = setting.run("cancel", setting.deck("rajah-hush noise cancellation over the trim codes", bench.code_loop(body), PROBE))
+    hold = [f"  alter {name} = {HOLD_FARADS:g}" for name in ("ctest_a", "ctest_g3", "cshort")]
+    body = "\n".join(
+        ["  op"] + [f"  print {probe}" for probe in probes] +
+        ["  noise v(rf_out) vsource lin 1 1g 1g 1", "  setplot noise1", "  print all",
+
+         # s from the source drive
+         "  ac lin 1 1g 1g", "  let suppression = v(xdut.a) / v(xdut.x)", "  print mag(suppression) ph(suppression)",
+
+         # Avc* and k3 from the test current at y
+         "  alter @vsource[acmag] = 0", "  alter @iprobe[acmag] = 1", "  ac lin 1 1g 1g",
+         "  let avc_ac = v(xdut.y) / v(xdut.a)", "  let k3_ac = v(xdut.g3) / v(xdut.y)",
+         "  print mag(avc_ac) ph(avc_ac) mag(k3_ac) ph(k3_ac)", "  alter @iprobe[acmag] = 0"] +
+
+        # each path's transconductance into the shorted rf_out
+        hold +
+        ["  alter @vtest_a[acmag] = 1", "  ac lin 1 1g 1g", "  let gm2_eff = i(vshort) / v(xdut.a)",
+         "  print mag(gm2_eff) ph(gm2_eff)", "  alter @vtest_a[acmag] = 0",
+         "  alter @vtest_g3[acmag] = 1", "  ac lin 1 1g 1g", "  let gm3_eff = i(vshort) / v(xdut.g3)",
+         "  print mag(gm3_eff) ph(gm3_eff)"])
+    deck = setting.deck("rajah-hush noise cancellation over the trim codes", bench.code_loop(body), PROBE,
+                        *TEST_ELEMENTS)
+    printed = setting.run("cancel", deck)
 
     rows = []
-    for code, text in bench.blocks(printed).items():
+    for code, text in sorted(bench.blocks(printed).items()):
         found = bench.values(text)
         get = lambda device, parameter: bench.probe(found, bench.mos_probe(device, parameter))  # noqa: E731
         caps = lambda group: sum(bench.probe(found, bench.cap_probe(one)) for one in group)  # noqa: E731
@@ -52,14 +83,17 @@ def main():
         k3 = cancellation.k3(caps(c3), cg3)
         avc = cancellation.avc(RS, bench.probe(found, f"@n.{rf.path}.nr1[r_dc]"), caps(cf1), caps(cf2), ca)
         share = noise.share_pct(noise.parse(text), mi.path)
+        terms = {name: complex_figure(found, name) for name in TERMS}
         rows.append(dict(code=code, ratio=get(m2, "gm") / get(m3, "gm"), target=k3 * avc, ca=ca, k3=k3, avc=avc,
-                         share=share, i2=get(m2, "ids"), i3=get(m3, "ids"),
-                         avc_ac=bench.probe(found, "mag(avc_ac)"), k3_ac=bench.probe(found, "mag(k3_ac)")))
+                         share=share, i2=get(m2, "ids"), i3=get(m3, "ids"), terms=terms,
+                         ratio_ac=terms["gm2_eff"][0] / terms["gm3_eff"][0],
+                         target_ac=terms["k3_ac"][0] * terms["avc_ac"][0]))
 
-    # PREDICTION AGAINST THE LEAST SHARE
-    predicted = cancellation.predicted_code([row["code"] for row in rows], [row["ratio"] for row in rows],
-                                            [row["target"] for row in rows])
-    least = min(rows, key=lambda row: row["share"])
+    # PREDICTIONS AGAINST THE LEAST SHARE
+    codes = [row["code"] for row in rows]
+    formula = cancellation.predicted_code(codes, [row["ratio"] for row in rows], [row["target"] for row in rows])
+    circuit = cancellation.predicted_code(codes, [row["ratio_ac"] for row in rows],
+                                          [row["target_ac"] for row in rows])
     for row in rows:
         code = row["code"]
         bench.emit(f"ratio_code{code}", row["ratio"])
@@ -67,21 +101,29 @@ def main():
         bench.emit(f"ca_code{code}_pf", row["ca"] * 1e12)
         bench.emit(f"k3_code{code}", row["k3"])
         bench.emit(f"avc_code{code}", row["avc"])
+        for name, scale, unit in SCALES:
+            magnitude, degrees = row["terms"][name]
+            bench.emit(f"{name}_code{code}{unit}", magnitude * scale)
+            bench.emit(f"{name}_phase_code{code}_deg", degrees)
+        bench.emit(f"ratio_ac_code{code}", row["ratio_ac"])
+        bench.emit(f"target_ac_code{code}", row["target_ac"])
+        bench.emit(f"s_code{code}", row["terms"]["suppression"][0])
         bench.emit(f"mi_share_code{code}_pct", row["share"])
-        bench.emit(f"avc_ac_code{code}", row["avc_ac"])
-        bench.emit(f"k3_ac_code{code}", row["k3_ac"])
         bench.emit(f"i2_code{code}_ma", row["i2"] * 1e3)
         bench.emit(f"i3_code{code}_ma", row["i3"] * 1e3)
-    i3 = [row["i3"] for row in rows]
-    bench.emit("i3_drift_pct", 100 * (max(i3) - min(i3)) / (sum(i3) / len(i3)))
-    bench.emit("ratio_span", rows[-1]["ratio"] / rows[0]["ratio"])
-    bench.emit("predicted_code", predicted)
-    bench.emit("predicted_margin_codes", min(predicted, 15 - predicted))
+    bench.emit("s", next(row for row in rows if row["code"] == S_CODE)["terms"]["suppression"][0])
+    bench.emit("i3_drift_pct", cancellation.spread_pct(codes, [row["i3"] for row in rows]))
+    bench.emit("ratio_span", cancellation.ratio_span(codes, [row["ratio"] for row in rows]))
+    bench.emit("predicted_code_formula", formula)
+    bench.emit("predicted_code_circuit", circuit)
+    bench.emit("predicted_margin_codes", cancellation.predicted_margin(circuit))
+
     # The share is near its floor over two or three codes, so the least is taken between codes
-    fitted = cancellation.least_code([row["code"] for row in rows], [row["share"] for row in rows])
+    fitted = cancellation.least_code(codes, [row["share"] for row in rows])
     bench.emit("least_share_code", fitted)
-    bench.emit("code_error", cancellation.code_error(fitted, predicted))
-    bench.emit("mi_share_min_pct", least["share"])
+    bench.emit("code_error_formula", cancellation.code_error(fitted, formula))
+    bench.emit("code_error", cancellation.code_error(fitted, circuit))
+    bench.emit("mi_share_min_pct", cancellation.least_share(codes, [row["share"] for row in rows])[1])
 
 
 if __name__ == "__main__":

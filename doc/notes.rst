@@ -55,6 +55,17 @@ code 9, so the integer minimum had flipped between two equal codes. The cancel b
 share between codes, at the vertex of the parabola through the least code and its neighbours
 (hush.cancellation.least_code, with its own tests), which puts it at 8.52 and the error at 0.58 codes.
 
+The formula's two errors cancelled only by chance, so the cancel bench now measures the cancelling path in
+the circuit as well. At 1 GHz and at every code it drives a and then g3 with a test voltage through 1 mF,
+holding the other at AC ground, and reads the current into rf_out shorted to ground through 1 mF. The
+capacitors sit at 1e-21 F in the noise and source runs, so the operating point and the noise are those of the
+normal circuit. At code 8 gm2_eff is 49.7 mS against M2's 55.1 mS, gm3_eff equals gm3 (6.96 mS), and
+Avc* from the test current at y is 7.48 against 8.14 from the formula. The null in these terms lies where
+gm2_eff/gm3_eff equals k3 Avc*, at code 8.73. That is 0.21 codes from the least share, and the formula gives
+7.94. cancel_typical now reads the in-circuit prediction. At the other four corners it lies 0.02 codes (fast)
+to 2.3 codes (slow) from the least share, where the formula was 1.4 to 3.1 codes off. s = v(a)/v(x) is 0.70
+at code 8 at tt, and 0.65 to 0.74 at the corners.
+
 MIM capacitor above the kit's size
 ----------------------------------
 

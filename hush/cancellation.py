@@ -73,7 +73,8 @@ def predicted_code(codes, ratios, targets):
 
 def least_code(codes, shares):
     """The code of least Mi share, to a fraction of a code: the vertex of the parabola through the least
-    integer code and its neighbours, or the end code where the least share sits at an end."""
+    integer code and its neighbours, or the end code where the least share sits at an end. Codes may come in
+    any order."""
     try:
         codes = np.asarray(codes, dtype=float)
         shares = np.asarray(shares, dtype=float)
@@ -83,8 +84,10 @@ def least_code(codes, shares):
         raise ValueError("codes and shares must be lists of equal length, three or more")
     if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(shares))) or np.any(shares < 0):
         raise ValueError("codes and shares must be finite, and shares not negative")
+    order = np.argsort(codes, kind="stable")
+    codes, shares = codes[order], shares[order]
     if np.any(np.diff(codes) != 1):
-        raise ValueError("codes must be consecutive integers in increasing order")
+        raise ValueError("codes must be consecutive integers, each once")
     index = int(np.argmin(shares))
     if index in (0, codes.size - 1):
         return float(codes[index])
@@ -106,3 +109,57 @@ def code_error(least_share_code, predicted):
     if not 0 <= predicted <= DAC_CODES - 1:
         error += DAC_CODES
     return error
+
+
+# FIGURES OVER THE CODES
+
+def _by_code(name, codes, values, minimum=None):
+    """{code: value} from codes in any order, each a whole number given once."""
+    try:
+        pairs = list(zip(codes, values, strict=True))
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: codes and values are missing or differ in length") from None
+    if len(pairs) < 2:
+        raise ValueError(f"{name}: at least two codes are needed")
+    table = {}
+    for code, value in pairs:
+        code = _real(f"{name} code", code)
+        if code != round(code):
+            raise ValueError(f"{name}: code {code} is not a whole number")
+        if round(code) in table:
+            raise ValueError(f"{name}: code {round(code)} is given twice")
+        table[round(code)] = _real(f"{name} at code {round(code)}", value, minimum)
+    return table
+
+
+def ratio_span(codes, ratios):
+    """gm2/gm3 at the top code over gm2/gm3 at code 0."""
+    table = _by_code("ratio", codes, ratios, 0.0)
+    top = DAC_CODES - 1
+    if 0 not in table or top not in table:
+        raise ValueError(f"ratio: codes 0 and {top} are both needed")
+    if table[0] == 0:
+        raise ValueError("ratio at code 0 is zero")
+    return table[top] / table[0]
+
+
+def spread_pct(codes, values):
+    """Greatest less least value over the codes, in percent of their mean."""
+    table = _by_code("spread", codes, values, 0.0)
+    mean = sum(table.values()) / len(table)
+    if mean == 0:
+        raise ValueError("spread: the values average to zero")
+    return 100 * (max(table.values()) - min(table.values())) / mean
+
+
+def predicted_margin(predicted):
+    """Codes from the unclamped predicted code to the nearer end of the DAC range, negative outside it."""
+    predicted = _real("predicted", predicted)
+    return min(predicted, DAC_CODES - 1 - predicted)
+
+
+def least_share(codes, shares):
+    """(code, share) of the least Mi share; the lower code where two are equal."""
+    table = _by_code("share", codes, shares, 0.0)
+    code = min(sorted(table), key=table.get)
+    return code, table[code]

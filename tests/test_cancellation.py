@@ -27,6 +27,13 @@ def test_avc():
     assert cancellation.avc(50, 450, 1e-12, 1e-12, 1e-12) == pytest.approx(3 / 1.1, rel=1e-6)
 
 
+def test_avc_tells_cf1_from_cf2():
+    # (50 + 450)(0.25 + 1 + 0.5 pF) / (50 * 1.25 pF + 450 * 0.25 pF) = 875 / 175
+    assert cancellation.avc(50, 450, 0.25e-12, 1e-12, 0.5e-12) == pytest.approx(5.0, rel=1e-9)
+    # Cf1 and Cf2 exchanged: 875 / (62.5 + 450)
+    assert cancellation.avc(50, 450, 1e-12, 0.25e-12, 0.5e-12) == pytest.approx(875 / 512.5, rel=1e-9)
+
+
 def test_bad_component_values_fail():
     for args in ((None, 1e-12), (math.nan, 1e-12), (-1e-12, 1e-12), (0, 0), ("x", 1e-12)):
         with pytest.raises(ValueError):
@@ -108,14 +115,90 @@ def test_least_code_between_two_equal_codes():
     assert cancellation.least_code(CODES, shares) == pytest.approx(8.5)
 
 
+def test_least_code_takes_codes_in_any_order():
+    shares = 0.05 + 0.01 * (CODES - 7.3) ** 2
+    order = np.random.default_rng(3).permutation(16)
+    assert cancellation.least_code(CODES[order], shares[order]) == pytest.approx(7.3, abs=1e-9)
+    assert cancellation.least_code(CODES[::-1], shares[::-1]) == pytest.approx(7.3, abs=1e-9)
+
+
 @pytest.mark.parametrize("codes, shares", [
     (CODES, np.append(np.ones(15), np.nan)),
     (CODES, -np.ones(16)),
     (CODES[:2], np.ones(2)),
     (CODES, np.ones(15)),
-    (CODES[::-1], np.ones(16)),
+    (np.append(CODES[:15], 3), np.ones(16)),
     (None, np.ones(16)),
 ])
 def test_least_code_rejects_bad_input(codes, shares):
     with pytest.raises(ValueError):
         cancellation.least_code(codes, shares)
+
+
+# FIGURES OVER THE CODES, CODES IN ANY ORDER
+
+def test_ratio_span_looks_codes_up_by_number():
+    # code 15 first, code 0 last, and the greatest ratio at neither end of the list
+    codes = [15, 4, 9, 0]
+    ratios = [9.0, 6.5, 12.0, 6.0]
+    assert cancellation.ratio_span(codes, ratios) == pytest.approx(1.5)
+    assert cancellation.ratio_span(codes[::-1], ratios[::-1]) == pytest.approx(1.5)
+    assert cancellation.ratio_span([0, 15], [9.0, 6.0]) == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("codes, ratios", [
+    ([0, 7], [6.0, 7.0]),
+    ([3, 15], [6.0, 9.0]),
+    ([0, 15, 0], [6.0, 9.0, 6.0]),
+    ([0, 15], [6.0, math.nan]),
+    ([0, 15], [0.0, 9.0]),
+    ([0, 15], [6.0, -9.0]),
+    ([0, 15], [6.0]),
+    ([0, 7.5, 15], [6.0, 7.0, 9.0]),
+    (None, [6.0, 9.0]),
+])
+def test_ratio_span_bad_input_fails(codes, ratios):
+    with pytest.raises(ValueError):
+        cancellation.ratio_span(codes, ratios)
+
+
+def test_spread_in_both_orders():
+    # mean 1.0 mA, greatest 1.1, least 0.8: 30 %
+    codes = [0, 1, 2, 3]
+    currents = [1.1e-3, 1.0e-3, 1.1e-3, 0.8e-3]
+    assert cancellation.spread_pct(codes, currents) == pytest.approx(30.0)
+    assert cancellation.spread_pct(codes[::-1], currents[::-1]) == pytest.approx(30.0)
+    assert cancellation.spread_pct([2, 0, 3, 1], [0.8e-3, 1.1e-3, 1.0e-3, 1.1e-3]) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("values", [[1e-3, math.nan, 1e-3], [math.nan, 1e-3, 1e-3], [1e-3, math.inf, 1e-3],
+                                    [1e-3, -1e-3, 1e-3], [1e-3, "abc", 1e-3], [1e-3]])
+def test_spread_bad_input_fails(values):
+    with pytest.raises(ValueError):
+        cancellation.spread_pct(range(len(values)), values)
+
+
+def test_predicted_margin():
+    assert cancellation.predicted_margin(3.25) == pytest.approx(3.25)
+    assert cancellation.predicted_margin(11.5) == pytest.approx(3.5)
+    assert cancellation.predicted_margin(-0.5) == pytest.approx(-0.5)
+    assert cancellation.predicted_margin(17.0) == pytest.approx(-2.0)
+    assert cancellation.predicted_margin(0) == 0
+    for bad in (math.nan, math.inf, None, "abc"):
+        with pytest.raises(ValueError):
+            cancellation.predicted_margin(bad)
+
+
+def test_least_share_first_and_last():
+    codes = [0, 5, 9, 15]
+    shares = [0.2, 0.9, 0.5, 0.7]
+    assert cancellation.least_share(codes, shares) == (0, pytest.approx(0.2))
+    assert cancellation.least_share(codes[::-1], shares[::-1]) == (0, pytest.approx(0.2))
+    assert cancellation.least_share([9, 15, 0, 5], [0.5, 0.1, 0.2, 0.9]) == (15, pytest.approx(0.1))
+    assert cancellation.least_share([15, 9, 0], [0.1, 0.3, 0.4]) == (15, pytest.approx(0.1))
+
+
+@pytest.mark.parametrize("shares", [[0.2, math.nan, 0.5], [math.nan, 0.2, 0.5], [0.2, 0.5, -0.1], [0.2, None, 0.5]])
+def test_least_share_bad_input_fails(shares):
+    with pytest.raises(ValueError):
+        cancellation.least_share([0, 1, 2], shares)
