@@ -36,9 +36,10 @@ BENCHES := sparam stability iip3 power cancel trim
 test: netlists
 	python3 -m pytest -q tests
 
-# Every bench at the typical corner, figures printed
+# Every bench at the typical corner with all its figures, and the missed rows at the end;
+# it fails only where a bench could not run
 tt: netlists
-	@for bench in $(BENCHES); do signoff sim signoff/rajah_hush.toml $$bench --corner tt || exit 1; done
+	@python3 scripts/typical.py $(BENCHES)
 
 # What CI runs: netlists, tests, then the whole sign-off of each configuration
 check: test

@@ -61,6 +61,9 @@ Run the amplifier at the typical corner and print every bench's figures:
 
     make tt
 
+It runs every bench even where a row is missed, and names the missed rows at the end. It fails only where a
+bench could not run or left a row without a value.
+
 Run the whole check, as CI does (netlists, tests, then `signoff run` on each configuration):
 
     make check
@@ -68,7 +71,7 @@ Run the whole check, as CI does (netlists, tests, then `signoff run` on each con
 The check needs `signoff`, the project's sign-off command, which is installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list. It also needs xschem and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-and Python 3 with numpy, scikit-rf and pytest (`.ci/run` installs the Python packages).
+which must be set, and Python 3 with numpy, scikit-rf and pytest (`.ci/run` installs the Python packages).
 
 ## Layout of the repository
 
