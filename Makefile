@@ -32,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam stability iip3 power cancel trim
 
-.PHONY: test tt check design-point results crossings
+.PHONY: test tt check design-point results crossings trim-constants
 test: netlists
 	python3 -m pytest -q tests
 
@@ -51,6 +51,12 @@ design-point: netlists
 
 results:
 	python3 scripts/results_table.py
+
+# The trim procedure's design constants in hush/trim.py, from the trim bench at tt. signoff sim exits 1 on
+# any missed row, so its status is ignored here and the script refuses a printout without its terms.
+trim-constants: netlists
+	-signoff sim signoff/rajah_hush.toml trim --corner tt --samples 0 -j 2 --out build/trim-constants
+	python3 scripts/trim_constants.py
 
 # The specification's crossings, outside CI; the results are recorded in doc/notes.rst
 crossings: netlists
