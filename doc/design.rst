@@ -138,3 +138,70 @@ of devices. ``make schematics`` types out the xschem schematic and symbol of eac
 - The sizes of Mi, Mp, Rf, the divider, M2c, M3, the injector, the fixed current and the code-0 reference were
   chosen by a local random search over these ten values on the tt benches (S21, S11, NF, the predicted and the
   least-share code, the power at code 15 and the headroom at slow), run outside the project on scratch copies.
+
+Trim procedure
+--------------
+
+hush/trim.py picks the trim code from what a tester measures at each of the 16 codes: the gain at 1 GHz into
+the mixer load and the supply current. M2's current is taken as I2 at code 0 plus a share beta of the rise of
+the supply current, and gm2/gm3 as its code-0 value times (I2/I2(0))^n. A least-squares fit of the linear gain
+G = Gy + Ga gm2/gm3, with Ga fixed at rho Gy and rho = s/(k3 A), then gives gm2/gm3 at code 0, and the
+procedure returns the code whose gm2/gm3 lies nearest k3 Avc*. The five constants are typical-corner figures
+of the trim bench (s, A, k3 and Avc* at 1 GHz as means over the codes, M2's current and gm at codes 0 and 15,
+and the supply current). ``make trim-constants`` runs the bench at tt and writes them into hush/trim.py.
+
+The trim bench on the schematic, with the constants from its tt run, gives the following.
+
+.. list-table:: Trim procedure against the circuit
+   :header-rows: 1
+
+   * - Corner
+     - Picked code
+     - Code of least NF
+     - Code of least Mi share
+     - gm2/gm3 at code 0, fitted
+     - NF at the picked code (dB)
+   * - tt
+     - 15
+     - 15
+     - 8.5
+     - 1.97
+     - 3.39
+   * - slow
+     - 15
+     - 15
+     - 11.1
+     - 1.74
+     - 3.89
+   * - fast
+     - 15
+     - 15
+     - 7.1
+     - 1.57
+     - 2.85
+   * - slow_cold
+     - 15
+     - 15
+     - 8.4
+     - 1.92
+     - 2.72
+   * - slow_lowr
+     - 15
+     - 15
+     - 7.2
+     - 1.39
+     - 4.31
+
+The procedure misses the null on today's circuit. In the circuit gm2/gm3 is 6.17 at code 0 at tt, and the
+gain rises by 1.09 dB over the codes, where Gy (1 + rho gm2/gm3) with the circuit's s, A and k3 would rise by
+1.9 dB. A run of the trim bench at tt that also printed v(rf_out)/v(xdut.x) showed why: its magnitude over
+that of k3 A + s gm2/gm3 falls by 9 % from code 0 to code 15, so af is not constant over the codes. The fit
+then reads the small slope as a small gm2/gm3. NF is least at code 15 at every corner, so the picked code
+costs no NF against the best code, and trim_excess holds although the pick lies 6.5 codes above the least
+Mi share at tt. In 20 mismatch samples at tt the procedure also picks code 15 every time, while the least
+Mi share moves between codes 1.6 and 15.
+
+The procedure is sensitive to its constants as well. Near the null one code is about 2.6 % of gm2/gm3, and
+the fit takes gm2/gm3 at code 0 from the gain slope over the intercept. In tests/test_trim.py, with the null
+at code 7.3, I2(0) 20 % off moves the unclamped code by 12 to 14 codes, n off by 0.1 by 12 to 13 codes and rho
+off by 20 % by 7 to 8 codes.

@@ -16,7 +16,7 @@ ROWS = [("s21_band", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min), ("s11_band", "S11
         ("cancel_typical", "predicted code against least Mi share, codes", "<= 1", max),
         ("cancel_corners", "least Mi share of output noise, %", "<= 10", max),
         ("power_max_code", "supply power at code 15, mW", "<= 10", max),
-        ("nf_band", "NF 0.3 to 2.5 GHz, worst code, dB", "<= 4.0", max),
+        ("nf_band", "NF 0.3 to 2.5 GHz, picked code, dB", "<= 4.0", max),
         ("headroom", "least saturation margin, mV", ">= 0", min),
         ("trim_span", "gm2/gm3 at code 15 over code 0", ">= 1.5", min),
         ("i3_flat", "spread of I3 over the codes, %", "<= 20", max)]
@@ -44,11 +44,13 @@ def table(found):
         lines.append(f"| {label} ({name}) | {bound} | " + " | ".join(cells) + " |")
     if not TRIM.is_file():
         raise SystemExit(f"{TRIM} is missing")
-    trim = dict(re.findall(r"(?m)^(nf_best_db|best_code) = (\S+)$", TRIM.read_text()))
-    if len(trim) != 2:
-        raise SystemExit(f"{TRIM} has no nf_best_db or best_code")
-    lines += ["", f"NF at 1 GHz at tt is {float(trim['nf_best_db']):.2f} dB at its best code ({trim['best_code']}) "
-              "(trim bench, same run). The trim procedure is not built yet, so nf_trimmed is not measured."]
+    names = ("nf_best_db", "best_code", "picked_code", "least_share_code")
+    trim = dict(re.findall(rf"(?m)^({'|'.join(names)}) = (\S+)$", TRIM.read_text()))
+    if len(trim) != len(names):
+        raise SystemExit(f"{TRIM} lacks one of {', '.join(names)}")
+    lines += ["", f"NF at 1 GHz at tt is {float(trim['nf_best_db']):.2f} dB at its best code ({trim['best_code']}). "
+              f"The trim procedure picks code {trim['picked_code']}, and Mi's share of the output noise is least at "
+              f"code {float(trim['least_share_code']):.1f} (trim bench, same run)."]
     return "\n".join(lines + ["", END])
 
 

@@ -52,7 +52,7 @@ NF at 1 GHz at tt is 3.39 dB at its best code (15) (trim bench, same run). The t
 
 <!-- results end -->
 
-Rows that are missed, and the parts not built yet (the trim procedure, the Verilog-A model, the layout), are
+Rows that are missed, and the parts not built yet (the Verilog-A model, the layout), are
 listed with their reasons in signoff/pending, which CI prints.
 
 ## Use
@@ -78,9 +78,9 @@ and Python 3 with numpy, scikit-rf and pytest (`.ci/run` installs the Python pac
 | xschem | the leaf cells' schematics and symbols, typed out from leaves/ by `make schematics` |
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
 | benches | ngspice decks and the command benches (cancel, trim, oppoint) |
-| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the benches' runner |
+| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the benches' runner |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
-| scripts | the schematic writer and the writers of the README's and doc/design.rst's tables |
+| scripts | the schematic writer, the writers of the README's and doc/design.rst's tables, and of the trim constants |
 | crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
 | doc | design notes, the design review and the design point |
