@@ -6,9 +6,9 @@ xcin3 x rf_in cap_cmim w=70u l=70u m=1
 xcin4 x rf_in cap_cmim w=70u l=70u m=1
 xcin5 x rf_in cap_cmim w=70u l=70u m=1
 * gm 20 mS at 1.9 mA, L 0.2u for ro
-xmi y x vss vss sg13_lv_nmos w=110u l=0.2u ng=22 m=1
+xmi y x vss vss sg13_lv_nmos w=145u l=0.13u ng=29 m=1
 * 38 reference units, 1.9 mA
-xmp y vbp vdd vdd sg13_lv_pmos w=114u l=0.3u ng=38 m=1
+xmp y vbp vdd vdd sg13_lv_pmos w=132u l=0.3u ng=44 m=1
 * 480 ohm feedback sets A and Zin
-xrf x y vss rppd w=2u l=3.34u m=1 b=0
+xrf x y vss rppd w=2u l=4.04u m=1 b=0
 .ends

@@ -43,34 +43,38 @@ def parse(path):
 LAYOUT = {
     'matching_stage': [[(0, None, 1), (3, None, 1)], [(1, None, 1), (2, None, 1)]],
     'suppression_divider': [[(0, None, 1)], [(1, None, 1)]],
-    'cancelling_stage': [[(1, None, 1), (5, None, 1), (6, None, 1), (4, None, 1)],
-                         [(0, None, 1), (3, None, 1), (2, None, 1)]],
+    'cancelling_stage': [[(1, None, 1), (5, None, 1), (8, None, 1), (4, None, 1)],
+                         [(0, None, 1), (3, None, 1), (2, None, 1)],
+                         [(6, None, 1), (7, None, 1)]],
     'trim_dac': [[(0, None, 1)],
                  [(1, ['u0_1', 'u1_1', 'u1_2', 'u2_1', 'u2_2', 'u2_3', 'u2_4'], 1)],
                  [(1, ['u3_%d' % i for i in range(1, 9)], 0)],
                  [(2, None, 1)]],
     'bias_generator': [[(0, None, 1), (1, None, 1), (2, None, 1)],
-                       [(3, None, 1), (4, None, 1), (5, None, 1), (6, None, 1), (10, None, 1)],
-                       [(7, None, 1), (8, None, 1), (9, None, 1)],
-                       [(12, None, 1), (11, ['nc', 'rc'], 1)]],
+                       [(3, None, 1), (4, None, 1), (5, None, 1), (6, None, 1)],
+                       [(7, None, 1), (8, None, 1)],
+                       [(9, None, 1)]],
 }
 
 PINS = {  # (left, right, top, bottom) with directions
     'matching_stage': ({'rf_in': 'in', 'vbp': 'in'}, {'x': 'inout', 'y': 'out'}),
     'suppression_divider': ({'x': 'inout', 'y': 'inout'}, {'a': 'inout'}),
-    'cancelling_stage': ({'a': 'in', 'y': 'in', 'vb2': 'in', 'vbinj': 'in', 'vbc': 'in'}, {'g3': 'inout', 'out': 'out'}),
+    'cancelling_stage': ({'a': 'in', 'y': 'in', 'vb2': 'in', 'vbc': 'in', 'vbn': 'in'},
+                         {'g3': 'inout', 'out': 'out', 'vbinj': 'out'}),
     'trim_dac': ({'trim3': 'in', 'trim2': 'in', 'trim1': 'in', 'trim0': 'in', 'vpd': 'in'}, {'iout': 'out'}),
-    'bias_generator': ({'iref': 'in'}, {'vbp': 'out', 'vb2': 'out', 'vbinj': 'out', 'vbc': 'out', 'vpd': 'out'}),
+    'bias_generator': ({'iref': 'in', 'vbinj': 'inout'}, {'vbp': 'out', 'vb2': 'out', 'vbc': 'out', 'vpd': 'out'}),
 }
 
 ROW_PITCH = 260
-PITCH = {'mos': 200, 'cap': 140, 'res': 160}
+PITCH = {'mos': 200, 'cap': 140, 'res': 160, 'iso': 160}
 CHAR = 8.0  # text width per character at size 0.3
 
 
 def kind(dev):
     if dev['model'].startswith('sg13_lv_'):
         return 'mos'
+    if dev['model'] == 'isolbox':
+        return 'iso'
     return 'cap' if dev['model'] == 'cap_cmim' else 'res'
 
 
@@ -128,6 +132,18 @@ class Sheet:
         self.wire(x, y + 30, x, y + 50, minus)
         self.label(x, y + 50, minus)
 
+    def iso(self, dev, x, y):
+        isosub, nwell, substrate = dev['nodes']
+        p = dev['par']
+        self.inst[dev['name']] = ('C {sg13g2_pr/isolbox.sym} %g %g 0 0 {name=%s model=isolbox l=%s w=%s spiceprefix=X}'
+                                  % (x, y, dev['name'], p['l'], p['w']))
+        self.wire(x, y - 60, x, y - 80, isosub)
+        self.label(x, y - 80, isosub)
+        self.wire(x, y, x + 30, y, nwell)
+        self.label(x + 30, y, nwell)
+        self.wire(x, y + 60, x, y + 80, substrate)
+        self.label(x, y + 80, substrate)
+
     def cap_bank(self, devs, x, y):
         top, bottom = devs[0]['nodes']
         assert all(dev['nodes'] == [top, bottom] for dev in devs)
@@ -166,6 +182,8 @@ def schematic(name):
                         sheet.mos(dev, x, y)
                     elif k == 'res':
                         sheet.res(dev, x - 40, y)
+                    elif k == 'iso':
+                        sheet.iso(dev, x, y)
                     else:
                         # the kit symbol prints its C expression unevaluated to the left
                         cx = x + 280

@@ -5,7 +5,7 @@
 * SIGNAL PATH
 xmatch rf_in x y vbp vdd vss matching_stage
 xdiv x a y suppression_divider
-xcancel a y g3 rf_out vb2 vbinj vbc vdd vss cancelling_stage
+xcancel a y g3 rf_out vb2 vbinj vbc iref vdd vss cancelling_stage
 
 * BIAS AND TRIM
 xbias iref vbp vb2 vbinj vbc vpd vdd vss bias_generator

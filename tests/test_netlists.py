@@ -106,6 +106,9 @@ def test_cell_loads_no_models(cell, built):
 def test_unit_devices_stay_single(built):
     for cell in CELLS:
         for name, device in subcircuits(built[cell])[cell][1].items():
+            # The kit's isolbox symbol writes no multiplier at all
+            if device["model"] == "isolbox" and "m" not in device["params"]:
+                continue
             assert device["params"]["m"] == 1, f"{cell}.{name}"
 
 

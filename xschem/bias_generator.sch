@@ -16,18 +16,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=n1_4 l=1u w=1u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=n2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=p0 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 412 260 0 0 {name=pb2 l=0.3u w=4.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 712 260 0 0 {name=pfix l=0.3u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1048 260 0 0 {name=pc l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=pd_1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=pd_2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 520 0 0 {name=pd_3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=m2r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 520 0 0 {name=m2cr l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=s2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=s2c l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1348 260 0 0 {name=injr l=0.5u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2120 780 0 0 {name=rc w=0.5u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 780 0 0 {name=nc l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 712 260 0 0 {name=pc l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1012 260 0 0 {name=pd_1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1212 260 0 0 {name=pd_2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1412 260 0 0 {name=pd_3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m2r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=m2cr l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=nc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=nt l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 380 780 0 0 {name=cbp model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 820 780 0 0 {name=cbinj model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=cbc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -107,104 +103,79 @@ C {devices/lab_pin.sym} 692 260 0 0 {name=l34 sig_type=std_logic lab=vbp}
 N 732 260 732 230 {lab=vdd}
 N 732 230 732 210 {lab=vdd}
 C {devices/lab_pin.sym} 732 210 0 1 {name=l35 sig_type=std_logic lab=vdd}
-N 732 290 732 310 {lab=vbinj}
-C {devices/lab_pin.sym} 732 310 0 1 {name=l36 sig_type=std_logic lab=vbinj}
-T {fixed offset sets I3 near 0.8 mA} 632 145 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1028 260 0 0 {name=l37 sig_type=std_logic lab=vbp}
-N 1068 260 1068 230 {lab=vdd}
-N 1068 230 1068 210 {lab=vdd}
-C {devices/lab_pin.sym} 1068 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
-N 1068 290 1068 310 {lab=vbc}
-C {devices/lab_pin.sym} 1068 310 0 1 {name=l39 sig_type=std_logic lab=vbc}
-T {25 uA cascode bias} 968 145 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1328 260 0 0 {name=l40 sig_type=std_logic lab=vbinj}
-N 1368 260 1368 230 {lab=vdd}
-N 1368 230 1368 210 {lab=vdd}
-C {devices/lab_pin.sym} 1368 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
-N 1368 290 1368 310 {lab=vbinj}
-C {devices/lab_pin.sym} 1368 310 0 1 {name=l42 sig_type=std_logic lab=vbinj}
-T {injector reference, 1/42} 1268 145 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 80 520 0 0 {name=l43 sig_type=std_logic lab=vpd}
-N 120 520 120 490 {lab=vdd}
-N 120 490 120 470 {lab=vdd}
-C {devices/lab_pin.sym} 120 470 0 1 {name=l44 sig_type=std_logic lab=vdd}
-N 120 550 120 570 {lab=vpd}
-C {devices/lab_pin.sym} 120 570 0 1 {name=l45 sig_type=std_logic lab=vpd}
-C {devices/lab_pin.sym} 280 520 0 0 {name=l46 sig_type=std_logic lab=vpd}
-N 320 520 320 490 {lab=vdd}
-N 320 490 320 470 {lab=vdd}
-C {devices/lab_pin.sym} 320 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
-N 320 550 320 570 {lab=vpd}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l48 sig_type=std_logic lab=vpd}
-C {devices/lab_pin.sym} 480 520 0 0 {name=l49 sig_type=std_logic lab=vpd}
-N 520 520 520 490 {lab=vdd}
-N 520 490 520 470 {lab=vdd}
-C {devices/lab_pin.sym} 520 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
-N 520 550 520 570 {lab=vpd}
-C {devices/lab_pin.sym} 520 570 0 1 {name=l51 sig_type=std_logic lab=vpd}
-T {DAC reference, 3 units of 4.2 uA} 20 405 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 780 520 0 0 {name=l52 sig_type=std_logic lab=vb2}
+N 732 290 732 310 {lab=vbc}
+C {devices/lab_pin.sym} 732 310 0 1 {name=l36 sig_type=std_logic lab=vbc}
+T {25 uA cascode bias} 632 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 992 260 0 0 {name=l37 sig_type=std_logic lab=vpd}
+N 1032 260 1032 230 {lab=vdd}
+N 1032 230 1032 210 {lab=vdd}
+C {devices/lab_pin.sym} 1032 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
+N 1032 290 1032 310 {lab=vpd}
+C {devices/lab_pin.sym} 1032 310 0 1 {name=l39 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1192 260 0 0 {name=l40 sig_type=std_logic lab=vpd}
+N 1232 260 1232 230 {lab=vdd}
+N 1232 230 1232 210 {lab=vdd}
+C {devices/lab_pin.sym} 1232 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 1232 290 1232 310 {lab=vpd}
+C {devices/lab_pin.sym} 1232 310 0 1 {name=l42 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1392 260 0 0 {name=l43 sig_type=std_logic lab=vpd}
+N 1432 260 1432 230 {lab=vdd}
+N 1432 230 1432 210 {lab=vdd}
+C {devices/lab_pin.sym} 1432 210 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 1432 290 1432 310 {lab=vpd}
+C {devices/lab_pin.sym} 1432 310 0 1 {name=l45 sig_type=std_logic lab=vpd}
+T {DAC reference, 3 units of 4.2 uA} 932 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 80 520 0 0 {name=l46 sig_type=std_logic lab=vb2}
+N 120 520 120 550 {lab=vss}
+N 120 490 120 470 {lab=d2r}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l47 sig_type=std_logic lab=d2r}
+N 120 550 120 570 {lab=vss}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l49 sig_type=std_logic lab=vbc}
+N 320 520 328 520 {lab=vss}
+N 328 520 328 480 {lab=vss}
+C {devices/lab_pin.sym} 328 480 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 320 490 320 450 {lab=vb2}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l51 sig_type=std_logic lab=vb2}
+N 320 550 320 570 {lab=d2r}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l52 sig_type=std_logic lab=d2r}
+T {cascoded M2 replica, 1/42} 20 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 580 520 0 0 {name=l53 sig_type=std_logic lab=vbc}
+N 620 520 628 520 {lab=vss}
+N 628 520 628 480 {lab=vss}
+C {devices/lab_pin.sym} 628 480 0 1 {name=l54 sig_type=std_logic lab=vss}
+N 620 490 620 450 {lab=vbc}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l55 sig_type=std_logic lab=vbc}
+N 620 550 620 570 {lab=nc}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l56 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 780 520 0 0 {name=l57 sig_type=std_logic lab=vbc}
 N 820 520 820 550 {lab=vss}
-N 820 490 820 470 {lab=d2r}
-C {devices/lab_pin.sym} 820 470 0 1 {name=l53 sig_type=std_logic lab=d2r}
+N 820 490 820 470 {lab=nc}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l58 sig_type=std_logic lab=nc}
 N 820 550 820 570 {lab=vss}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 520 0 0 {name=l55 sig_type=std_logic lab=vbc}
-N 1020 520 1028 520 {lab=vss}
-N 1028 520 1028 480 {lab=vss}
-C {devices/lab_pin.sym} 1028 480 0 1 {name=l56 sig_type=std_logic lab=vss}
-N 1020 490 1020 450 {lab=vb2}
-C {devices/lab_pin.sym} 1020 450 0 1 {name=l57 sig_type=std_logic lab=vb2}
-N 1020 550 1020 570 {lab=d2r}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l58 sig_type=std_logic lab=d2r}
-T {cascoded M2 replica, 1/42} 720 405 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1280 520 0 0 {name=l59 sig_type=std_logic lab=vb2}
-N 1320 520 1320 550 {lab=vss}
-N 1320 490 1320 470 {lab=ds}
-C {devices/lab_pin.sym} 1320 470 0 1 {name=l60 sig_type=std_logic lab=ds}
-N 1320 550 1320 570 {lab=vss}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 520 0 0 {name=l62 sig_type=std_logic lab=vbc}
-N 1520 520 1528 520 {lab=vss}
-N 1528 520 1528 480 {lab=vss}
-C {devices/lab_pin.sym} 1528 480 0 1 {name=l63 sig_type=std_logic lab=vss}
-N 1520 490 1520 450 {lab=vbinj}
-C {devices/lab_pin.sym} 1520 450 0 1 {name=l64 sig_type=std_logic lab=vbinj}
-N 1520 550 1520 570 {lab=ds}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l65 sig_type=std_logic lab=ds}
-T {replica copy into injector reference} 1220 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l59 sig_type=std_logic lab=vss}
+T {cascode bias, diode over triode NMOS} 520 405 0 0 0.3 0.3 {}
 N 380 750 380 730 {lab=vbp}
-C {devices/lab_pin.sym} 380 730 0 1 {name=l66 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 380 730 0 1 {name=l60 sig_type=std_logic lab=vbp}
 N 380 810 380 830 {lab=vdd}
-C {devices/lab_pin.sym} 380 830 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 830 0 1 {name=l61 sig_type=std_logic lab=vdd}
 N 820 750 820 730 {lab=vbinj}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l68 sig_type=std_logic lab=vbinj}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l62 sig_type=std_logic lab=vbinj}
 N 820 810 820 830 {lab=vdd}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l63 sig_type=std_logic lab=vdd}
 N 1260 750 1260 730 {lab=vbc}
-C {devices/lab_pin.sym} 1260 730 0 1 {name=l70 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1260 730 0 1 {name=l64 sig_type=std_logic lab=vbc}
 N 1260 810 1260 830 {lab=vss}
-C {devices/lab_pin.sym} 1260 830 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 830 0 1 {name=l65 sig_type=std_logic lab=vss}
 N 1700 750 1700 730 {lab=vpd}
-C {devices/lab_pin.sym} 1700 730 0 1 {name=l72 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1700 730 0 1 {name=l66 sig_type=std_logic lab=vpd}
 N 1700 810 1700 830 {lab=vdd}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {bypass against diode noise} 320 665 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1940 780 0 0 {name=l74 sig_type=std_logic lab=nc}
-N 1980 780 1980 810 {lab=vss}
-N 1980 750 1980 730 {lab=nc}
-C {devices/lab_pin.sym} 1980 730 0 1 {name=l75 sig_type=std_logic lab=nc}
-N 1980 810 1980 830 {lab=vss}
-C {devices/lab_pin.sym} 1980 830 0 1 {name=l76 sig_type=std_logic lab=vss}
-N 2120 750 2120 730 {lab=vbc}
-C {devices/lab_pin.sym} 2120 730 0 1 {name=l77 sig_type=std_logic lab=vbc}
-N 2120 810 2120 830 {lab=nc}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l78 sig_type=std_logic lab=nc}
-T {vbc about 0.85 V} 1880 665 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -300 -90 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -300 -50 0 0 {name=p3 lab=vb2}
-C {devices/opin.sym} -300 -10 0 0 {name=p4 lab=vbinj}
+C {devices/iopin.sym} -300 -10 0 0 {name=p4 lab=vbinj}
 C {devices/opin.sym} -300 30 0 0 {name=p5 lab=vbc}
 C {devices/opin.sym} -300 70 0 0 {name=p6 lab=vpd}
 C {devices/iopin.sym} -300 110 0 0 {name=p7 lab=vdd}

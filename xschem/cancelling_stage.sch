@@ -6,12 +6,22 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=m2 l=0.13u w=420u ng=84 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=m2c l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=m2c l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1048 260 0 0 {name=rb2 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 724 260 0 0 {name=c3 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1112 0 0 0 {name=rb3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=26u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 824 0 0 0 {name=inj l=0.5u w=277.2u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1244 0 0 0 {name=rb3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=6u w=8u spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m3r l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 300 520 0 0 {name=iso3r model=isolbox l=4u w=4u spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=n3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=at_1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=at_2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 520 0 0 {name=a1 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=a2 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=al1 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 520 0 0 {name=al2 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 984 0 0 0 {name=inj l=0.3u w=349.8u ng=53 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=vbc}
 N 120 0 128 0 {lab=vss}
 N 128 0 128 -40 {lab=vss}
@@ -22,50 +32,115 @@ N 120 30 120 50 {lab=d2}
 C {devices/lab_pin.sym} 120 50 0 1 {name=l4 sig_type=std_logic lab=d2}
 T {cascode keeps Cgd2 off out, narrow for Cout} 20 -115 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 504 0 0 0 {name=l5 sig_type=std_logic lab=g3}
-N 544 0 552 0 {lab=vss}
-N 552 0 552 -40 {lab=vss}
-C {devices/lab_pin.sym} 552 -40 0 1 {name=l6 sig_type=std_logic lab=vss}
-N 544 -30 544 -70 {lab=vdd}
-C {devices/lab_pin.sym} 544 -70 0 1 {name=l7 sig_type=std_logic lab=vdd}
+N 544 0 544 30 {lab=out}
+N 544 -30 544 -50 {lab=vdd}
+C {devices/lab_pin.sym} 544 -50 0 1 {name=l6 sig_type=std_logic lab=vdd}
 N 544 30 544 50 {lab=out}
-C {devices/lab_pin.sym} 544 50 0 1 {name=l8 sig_type=std_logic lab=out}
-T {gm3 7 mS at 0.8 mA, narrow} 444 -115 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 804 0 0 0 {name=l9 sig_type=std_logic lab=vbinj}
-N 844 0 844 -30 {lab=vdd}
-N 844 -30 844 -50 {lab=vdd}
-C {devices/lab_pin.sym} 844 -50 0 1 {name=l10 sig_type=std_logic lab=vdd}
-N 844 30 844 50 {lab=out}
-C {devices/lab_pin.sym} 844 50 0 1 {name=l11 sig_type=std_logic lab=out}
-T {42 x injector reference, long L} 744 -115 0 0 0.3 0.3 {}
-N 1112 -30 1112 -50 {lab=vdd}
-C {devices/lab_pin.sym} 1112 -50 0 1 {name=l12 sig_type=std_logic lab=vdd}
-N 1112 30 1112 50 {lab=g3}
-C {devices/lab_pin.sym} 1112 50 0 1 {name=l13 sig_type=std_logic lab=g3}
-T {21 kohm holds g3 at vdd} 1072 -115 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 80 260 0 0 {name=l14 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 544 50 0 1 {name=l7 sig_type=std_logic lab=out}
+N 724 -60 724 -80 {lab=out}
+C {devices/lab_pin.sym} 724 -80 0 1 {name=l8 sig_type=std_logic lab=out}
+N 724 0 754 0 {lab=vdd}
+C {devices/lab_pin.sym} 754 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
+N 724 60 724 80 {lab=vss}
+C {devices/lab_pin.sym} 724 80 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {M3, 24 fingers, bulk on out} 444 -115 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 964 0 0 0 {name=l11 sig_type=std_logic lab=vbinj}
+N 1004 0 1004 -30 {lab=vdd}
+N 1004 -30 1004 -50 {lab=vdd}
+C {devices/lab_pin.sym} 1004 -50 0 1 {name=l12 sig_type=std_logic lab=vdd}
+N 1004 30 1004 50 {lab=out}
+C {devices/lab_pin.sym} 1004 50 0 1 {name=l13 sig_type=std_logic lab=out}
+T {injector, takes I2 less I3} 904 -115 0 0 0.3 0.3 {}
+N 1244 -30 1244 -50 {lab=vdd}
+C {devices/lab_pin.sym} 1244 -50 0 1 {name=l14 sig_type=std_logic lab=vdd}
+N 1244 30 1244 50 {lab=g3}
+C {devices/lab_pin.sym} 1244 50 0 1 {name=l15 sig_type=std_logic lab=g3}
+T {21 kohm holds g3 at vdd} 1204 -115 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 80 260 0 0 {name=l16 sig_type=std_logic lab=a}
 N 120 260 120 290 {lab=vss}
 N 120 230 120 210 {lab=d2}
-C {devices/lab_pin.sym} 120 210 0 1 {name=l15 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 120 210 0 1 {name=l17 sig_type=std_logic lab=d2}
 N 120 290 120 310 {lab=vss}
-C {devices/lab_pin.sym} 120 310 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 310 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {gm2 55 mS at 4.2 mA, 42 x replica} 20 145 0 0 0.3 0.3 {}
 N 724 230 724 210 {lab=y}
-C {devices/lab_pin.sym} 724 210 0 1 {name=l17 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 724 210 0 1 {name=l19 sig_type=std_logic lab=y}
 N 724 290 724 310 {lab=g3}
-C {devices/lab_pin.sym} 724 310 0 1 {name=l18 sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 724 310 0 1 {name=l20 sig_type=std_logic lab=g3}
 T {1.5 pF for k3, bottom plate on g3} 664 145 0 0 0.3 0.3 {}
 N 1048 230 1048 210 {lab=vb2}
-C {devices/lab_pin.sym} 1048 210 0 1 {name=l19 sig_type=std_logic lab=vb2}
+C {devices/lab_pin.sym} 1048 210 0 1 {name=l21 sig_type=std_logic lab=vb2}
 N 1048 290 1048 310 {lab=a}
-C {devices/lab_pin.sym} 1048 310 0 1 {name=l20 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1048 310 0 1 {name=l22 sig_type=std_logic lab=a}
 T {21 kohm bias feed to a} 1008 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 80 520 0 0 {name=l23 sig_type=std_logic lab=vdd}
+N 120 520 120 550 {lab=r3}
+N 120 490 120 470 {lab=vdd}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l24 sig_type=std_logic lab=vdd}
+N 120 550 120 570 {lab=r3}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l25 sig_type=std_logic lab=r3}
+N 300 460 300 440 {lab=r3}
+C {devices/lab_pin.sym} 300 440 0 1 {name=l26 sig_type=std_logic lab=r3}
+N 300 520 330 520 {lab=vdd}
+C {devices/lab_pin.sym} 330 520 0 1 {name=l27 sig_type=std_logic lab=vdd}
+N 300 580 300 600 {lab=vss}
+C {devices/lab_pin.sym} 300 600 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 520 0 0 {name=l29 sig_type=std_logic lab=vbn}
+N 480 520 480 550 {lab=vss}
+N 480 490 480 470 {lab=r3}
+C {devices/lab_pin.sym} 480 470 0 1 {name=l30 sig_type=std_logic lab=r3}
+N 480 550 480 570 {lab=vss}
+C {devices/lab_pin.sym} 480 570 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {M3 replica, one finger, 3 units of iref} 20 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 740 520 0 0 {name=l32 sig_type=std_logic lab=vbn}
+N 780 520 780 550 {lab=vss}
+N 780 490 780 470 {lab=tail}
+C {devices/lab_pin.sym} 780 470 0 1 {name=l33 sig_type=std_logic lab=tail}
+N 780 550 780 570 {lab=vss}
+C {devices/lab_pin.sym} 780 570 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 520 0 0 {name=l35 sig_type=std_logic lab=vbn}
+N 980 520 980 550 {lab=vss}
+N 980 490 980 470 {lab=tail}
+C {devices/lab_pin.sym} 980 470 0 1 {name=l36 sig_type=std_logic lab=tail}
+N 980 550 980 570 {lab=vss}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 520 0 0 {name=l38 sig_type=std_logic lab=out}
+N 1180 520 1188 520 {lab=vss}
+N 1188 520 1188 480 {lab=vss}
+C {devices/lab_pin.sym} 1188 480 0 1 {name=l39 sig_type=std_logic lab=vss}
+N 1180 490 1180 450 {lab=dm}
+C {devices/lab_pin.sym} 1180 450 0 1 {name=l40 sig_type=std_logic lab=dm}
+N 1180 550 1180 570 {lab=tail}
+C {devices/lab_pin.sym} 1180 570 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1340 520 0 0 {name=l42 sig_type=std_logic lab=r3}
+N 1380 520 1388 520 {lab=vss}
+N 1388 520 1388 480 {lab=vss}
+C {devices/lab_pin.sym} 1388 480 0 1 {name=l43 sig_type=std_logic lab=vss}
+N 1380 490 1380 450 {lab=vbinj}
+C {devices/lab_pin.sym} 1380 450 0 1 {name=l44 sig_type=std_logic lab=vbinj}
+N 1380 550 1380 570 {lab=tail}
+C {devices/lab_pin.sym} 1380 570 0 1 {name=l45 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1540 520 0 0 {name=l46 sig_type=std_logic lab=dm}
+N 1580 520 1580 490 {lab=vdd}
+N 1580 490 1580 470 {lab=vdd}
+C {devices/lab_pin.sym} 1580 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
+N 1580 550 1580 570 {lab=dm}
+C {devices/lab_pin.sym} 1580 570 0 1 {name=l48 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 1740 520 0 0 {name=l49 sig_type=std_logic lab=dm}
+N 1780 520 1780 490 {lab=vdd}
+N 1780 490 1780 470 {lab=vdd}
+C {devices/lab_pin.sym} 1780 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
+N 1780 550 1780 570 {lab=vbinj}
+C {devices/lab_pin.sym} 1780 570 0 1 {name=l51 sig_type=std_logic lab=vbinj}
+T {I3 servo, out against the replica} 680 405 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=a}
 C {devices/ipin.sym} -300 -90 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=g3}
 C {devices/opin.sym} -300 -10 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -300 30 0 0 {name=p5 lab=vb2}
-C {devices/ipin.sym} -300 70 0 0 {name=p6 lab=vbinj}
+C {devices/opin.sym} -300 70 0 0 {name=p6 lab=vbinj}
 C {devices/ipin.sym} -300 110 0 0 {name=p7 lab=vbc}
-C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 190 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -300 150 0 0 {name=p8 lab=vbn}
+C {devices/iopin.sym} -300 190 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -300 230 0 0 {name=p10 lab=vss}
 T {typed out by scripts/draw_schematics.py from leaves/cancelling_stage.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

@@ -10,9 +10,9 @@ C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=cin2 model=cap_cmim w=70u l=70u m=1 s
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=cin3 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=cin4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=cin5 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=mi l=0.2u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 444 260 0 0 {name=mp l=0.3u w=114u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=rf w=2u l=3.34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=mi l=0.13u w=145u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 444 260 0 0 {name=mp l=0.3u w=132u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=rf w=2u l=4.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 80 -30 80 -60 {lab=x}
 N 80 30 80 60 {lab=rf_in}
 N 220 -30 220 -60 {lab=x}
