@@ -28,6 +28,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt line for $*" >&2; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: symbols not found, check PDK_ROOT" >&2; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic draws the blocks into build/layout, and rule_check measures LU.b and the
+# wide-metal spacing on each, on the metals that the block uses
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DAC_RULES := lu_b,m1_e,m1_f,m2_e,m2_f,m3_e,m3_f
+
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rajah_hush.tcl < /dev/null
+	python3 scripts/rule_check.py build/layout/trim_dac.gds trim_dac --rules $(DAC_RULES)
+
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam stability iip3 power cancel trim
