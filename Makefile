@@ -33,12 +33,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # wide-metal spacing on each, on the metals that the block uses
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DAC_RULES := lu_b,m1_e,m1_f,m2_e,m2_f,m3_e,m3_f
+DIVIDER_RULES := m4_e,m4_f,m5_e,m5_f
 
-.PHONY: layout
+.PHONY: layout layout-image
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rajah_hush.tcl < /dev/null
 	python3 scripts/rule_check.py build/layout/trim_dac.gds trim_dac --rules $(DAC_RULES)
+	python3 scripts/rule_check.py build/layout/suppression_divider.gds suppression_divider --rules $(DIVIDER_RULES)
+
+# doc/trim_dac.png, committed
+layout-image: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/trim_dac.gds -rd png=doc/trim_dac.png \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -44,16 +44,21 @@ proc ring {diffusion contact x1 y1 x2 y2 {width 0.5}} {
 }
 
 # One kit device from Magic's sg13g2 generator, its origin placed at x y.
-# Cells are made once for each size and reused.
-proc device {name kind w l x y {orient 0}} {
+# Cells are made once for each set of parameters and reused.
+proc device {name kind parameters x y {orient 0}} {
     global device_cells
-    set key $kind/$w/$l
+    set key [list $kind {*}$parameters]
     if {![info exists device_cells($key)]} {
-        set device_cells($key) [magic::gencell_makecell sg13g2::$kind w $w l $l nf 1 m 1 \
-            guard 0 topc 1 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0 doports 0]
+        set device_cells($key) [magic::gencell_makecell sg13g2::$kind {*}$parameters]
     }
     getcell $device_cells($key) $orient child 0 0 parent $x $y
     identify $name
+}
+
+# A MOS device with its gate contact on top (below when flipped) and Metal1 only
+proc mos {name kind w l x y {orient 0}} {
+    device $name $kind [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0] $x $y $orient
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -122,7 +127,7 @@ proc trim_dac {} {
         set y [lindex $rows $row]
         set orient [expr {[lindex $flipped $row] ? "v" : "0"}]
         for {set col 0} {$col < 6} {incr col} {
-            device xu_${row}_$col sg13_lv_pmos 1 2 [expr {$x0 + $col * $pitch}] $y $orient
+            mos xu_${row}_$col sg13_lv_pmos 1 2 [expr {$x0 + $col * $pitch}] $y $orient
         }
     }
 
@@ -251,8 +256,8 @@ proc trim_dac {} {
         set strip_bottom [expr {$y_gate + 0.37}]
 
         # off switch dumps to vss, on switch steers to iout; both flipped, gate contacts at y_gate
-        device xoff$bit sg13_lv_pmos $w 0.13 $x_off $y_switch v
-        device xon$bit sg13_lv_pmos $w 0.13 $x_on $y_switch v
+        mos xoff$bit sg13_lv_pmos $w 0.13 $x_off $y_switch v
+        mos xon$bit sg13_lv_pmos $w 0.13 $x_on $y_switch v
         set p_line [expr {$line_base + 0.5 * [dict get $line_slot p$bit]}]
         set vss_line [expr {$line_base + 0.5 * [dict get $line_slot vss]}]
         set iout_line [expr {$line_base + 0.5 * [dict get $line_slot iout]}]
@@ -271,8 +276,8 @@ proc trim_dac {} {
         via1 [expr {$x + 0.255}] [expr {$y_gate - 0.2}]
 
         # inverter: PMOS in the well, NMOS in the substrate ring, sources to the rings
-        device xinvp$bit sg13_lv_pmos 1 0.13 $x $y_pmos
-        device xinvn$bit sg13_lv_nmos 0.5 0.13 $x $y_nmos
+        mos xinvp$bit sg13_lv_pmos 1 0.13 $x $y_pmos
+        mos xinvn$bit sg13_lv_nmos 0.5 0.13 $x $y_nmos
         vwire m1 [expr {$x - 0.255}] 4.3 [expr {$y_pmos - 0.4}] 0.26
         vwire m1 [expr {$x - 0.255}] 0.5 [expr {$y_nmos - 0.2}] 0.26
         rect m1 [expr {$x - 0.6}] [expr {$y_pmos + 0.545}] [expr {$x + 0.13}] [expr {$y_pmos + 0.85}]
@@ -299,9 +304,215 @@ proc trim_dac {} {
     finish trim_dac
 }
 
+# COMMON CENTROID
+# Places two groups and spare dummies point-symmetrically on the smallest grid that allows it,
+# group 1 nearest the centre and the spares at the corners. Returns rows, columns and the
+# kind (1, 2 or D) of each place, bottom row first.
+proc centroid_grid {count1 count2} {
+    set total [expr {$count1 + $count2}]
+    set best {}
+    for {set cols 1} {$cols <= $total} {incr cols} {
+        set least [expr {($total + $cols - 1) / $cols}]
+        foreach rows [list $least [expr {$least + 1}]] {
+            set spare [expr {$rows * $cols - $total}]
+            set centre [expr {($rows % 2) && ($cols % 2)}]
+            if {$count1 % 2 + $count2 % 2 + $spare % 2 != $centre} continue
+            if {$cols > 2 * $rows || $rows > 2 * $cols} continue
+            set score [expr {$rows * $cols * 1000 + 2 * abs($rows - $cols) + ($rows > $cols)}]
+            if {$best eq {} || $score < [lindex $best 0]} {
+                set best [list $score $rows $cols]
+            }
+        }
+    }
+    if {$best eq {}} {
+        error "no common-centroid grid for $count1 and $count2 units"
+    }
+    lassign $best score rows cols
+    set area [expr {$rows * $cols}]
+    set spare [expr {$area - $total}]
+
+    # places in symmetric slots, nearest the centre first
+    set places {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set distance [expr {(2 * $row - $rows + 1) ** 2 + (2 * $col - $cols + 1) ** 2}]
+            lappend places [list $distance $row $col]
+        }
+    }
+    set slots {}
+    array set taken {}
+    foreach place [lsort -integer -index 0 $places] {
+        lassign $place distance row col
+        if {[info exists taken($row,$col)]} continue
+        set mirror [list [expr {$rows - 1 - $row}] [expr {$cols - 1 - $col}]]
+        set taken($row,$col) 1
+        set taken([join $mirror ,]) 1
+        if {$mirror eq [list $row $col]} {
+            lappend slots [list [list $row $col]]
+        } else {
+            lappend slots [list [list $row $col] $mirror]
+        }
+    }
+
+    foreach slot $slots {set kind([lindex $slot 0]) 2}
+    set left1 $count1
+    foreach slot $slots {
+        if {[llength $slot] <= $left1 && ([llength $slot] == 2 || $count1 % 2)} {
+            foreach place $slot {set kind($place) 1}
+            incr left1 -[llength $slot]
+        }
+    }
+    set left_spare $spare
+    foreach slot [lreverse $slots] {
+        if {$kind([lindex $slot 0]) == 1} continue
+        if {[llength $slot] <= $left_spare && ([llength $slot] == 2 || $spare % 2)} {
+            foreach place $slot {set kind($place) D}
+            incr left_spare -[llength $slot]
+        }
+    }
+    foreach slot $slots {
+        foreach place $slot {
+            if {![info exists kind($place)]} {set kind($place) $kind([lindex $slot 0])}
+        }
+    }
+    if {$left1 || $left_spare} {
+        error "no common-centroid grid for $count1 and $count2 units"
+    }
+    set grid {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set line {}
+        for {set col 0} {$col < $cols} {incr col} {lappend line $kind([list $row $col])}
+        lappend grid $line
+    }
+    return [list $rows $cols $grid]
+}
+
+# SUPPRESSION DIVIDER
+# Top plates (TopMetal1) are all node a. Cf2's bottom plates (Metal5) join each other and leave
+# for x on Metal4 to the left, Cf1's leave for y on Metal4 downwards. Dummies ring the array with
+# both plates on a, tied through TopVia1 on a tab outside the ring.
+proc suppression_divider {} {
+    set cf1_units 2
+    set cf2_units 40
+
+    set pitch 11.0
+    set plate 5.05
+    load suppression_divider_drawn -silent
+    box values 0 0 0 0
+
+    lassign [centroid_grid $cf1_units $cf2_units] rows cols grid
+    set total_rows [expr {$rows + 2}]
+    set total_cols [expr {$cols + 2}]
+    set origin 8.0
+    for {set row 0} {$row < $total_rows} {incr row} {
+        for {set col 0} {$col < $total_cols} {incr col} {
+            set kind D
+            if {$row >= 1 && $row <= $rows && $col >= 1 && $col <= $cols} {
+                set kind [lindex $grid [expr {$row - 1}] [expr {$col - 1}]]
+            }
+            set kinds($row,$col) $kind
+            set x($col) [expr {$origin + $col * $pitch}]
+            set y($row) [expr {$origin + $row * $pitch}]
+        }
+    }
+    for {set row 1} {$row <= $rows} {incr row} {
+        if {$kinds($row,1) eq "1"} {
+            error "a Cf1 unit in the first column would cross the x lines"
+        }
+    }
+
+    # UNITS
+    for {set row 0} {$row < $total_rows} {incr row} {
+        for {set col 0} {$col < $total_cols} {incr col} {
+            device xc_${row}_$col cap_cmim {w 8.9 l 8.9 nx 1 ny 1 doports 0} $x($col) $y($row)
+        }
+    }
+
+    # top plates: a strap along every row, joined at both ends
+    set x_first $x(0)
+    set x_last $x([expr {$total_cols - 1}])
+    set y_first $y(0)
+    set y_last $y([expr {$total_rows - 1}])
+    for {set row 0} {$row < $total_rows} {incr row} {
+        hwire m6 $y($row) $x_first $x_last 2.0
+    }
+    vwire m6 $x_first $y_first $y_last 2.0
+    vwire m6 $x_last $y_first $y_last 2.0
+
+    # bottom plates: neighbours on the same node joined by Metal5 straps
+    for {set row 0} {$row < $total_rows} {incr row} {
+        for {set col 0} {$col < $total_cols} {incr col} {
+            if {$col + 1 < $total_cols && $kinds($row,$col) eq $kinds($row,[expr {$col + 1}])} {
+                hwire m5 $y($row) $x($col) $x([expr {$col + 1}]) 3.0
+            }
+            if {$row + 1 < $total_rows && $kinds($row,$col) eq $kinds([expr {$row + 1}],$col)} {
+                vwire m5 $x($col) $y($row) $y([expr {$row + 1}]) 3.0
+            }
+        }
+    }
+
+    # dummy ties: Metal5 tab, TopVia1, TopMetal1 back to the top plate, on the ring's outer side
+    set reach 5.92
+    for {set row 0} {$row < $total_rows} {incr row} {
+        for {set col 0} {$col < $total_cols} {incr col} {
+            if {$col == 0} {
+                set dx -1; set dy 0
+            } elseif {$col == $total_cols - 1} {
+                set dx 1; set dy 0
+            } elseif {$row == 0} {
+                set dx 0; set dy -1
+            } elseif {$row == $total_rows - 1} {
+                set dx 0; set dy 1
+            } else {
+                continue
+            }
+            set via_x [expr {$x($col) + $dx * $reach}]
+            set via_y [expr {$y($row) + $dy * $reach}]
+            rect m5 [expr {min($x($col), $via_x) - 0.31}] [expr {min($y($row), $via_y) - 0.31}] \
+                [expr {max($x($col), $via_x) + 0.31}] [expr {max($y($row), $via_y) + 0.31}]
+            rect m6 [expr {min($x($col), $via_x + 0.82 * $dx) - 1.0}] [expr {min($y($row), $via_y + 0.82 * $dy) - 1.0}] \
+                [expr {max($x($col), $via_x + 0.82 * $dx) + 1.0}] [expr {max($y($row), $via_y + 0.82 * $dy) + 1.0}]
+            rect via5 [expr {$via_x - 0.31}] [expr {$via_y - 0.31}] [expr {$via_x + 0.31}] [expr {$via_y + 0.31}]
+        }
+    }
+
+    # x: Cf2 plates of the first column down to a Metal4 bus on the left
+    set x_bus [expr {$x_first - 8.0}]
+    set x_rows {}
+    for {set row 1} {$row <= $rows} {incr row} {
+        if {$kinds($row,1) ne "2"} continue
+        lappend x_rows $y($row)
+        rect via4 [expr {$x(1) - 0.8}] [expr {$y($row) - 0.8}] [expr {$x(1) + 0.8}] [expr {$y($row) + 0.8}]
+        hwire m4 $y($row) [expr {$x_bus - 1.0}] [expr {$x(1) + 0.8}] 2.0
+    }
+    vwire m4 $x_bus [expr {[lindex $x_rows 0] - 1.0}] [expr {[lindex $x_rows end] + 1.0}] 2.0
+
+    # y: each Cf1 plate down a Metal4 line under the array to a bus below it
+    set y_bus [expr {$y_first - 8.0}]
+    set y_cols {}
+    for {set row 1} {$row <= $rows} {incr row} {
+        for {set col 1} {$col <= $cols} {incr col} {
+            if {$kinds($row,$col) ne "1"} continue
+            lappend y_cols $x($col)
+            rect via4 [expr {$x($col) - 0.5}] [expr {$y($row) - 0.5}] [expr {$x($col) + 0.5}] [expr {$y($row) + 0.5}]
+            vwire m4 $x($col) [expr {$y_bus - 1.0}] [expr {$y($row) + 0.5}] 1.0
+        }
+    }
+    set y_cols [lsort -real $y_cols]
+    hwire m4 $y_bus [expr {[lindex $y_cols 0] - 0.5}] [expr {[lindex $y_cols end] + 0.5}] 2.0
+
+    # PINS
+    pin x m4 [expr {$x_bus - 1.0}] [expr {[lindex $x_rows 0] - 1.0}] [expr {$x_bus + 1.0}] [expr {[lindex $x_rows 0] + 1.0}]
+    pin y m4 [expr {[lindex $y_cols 0] - 0.5}] [expr {$y_bus - 1.0}] [expr {[lindex $y_cols 0] + 0.5}] [expr {$y_bus + 1.0}]
+    pin a m6 [expr {$x(1) - 1.0}] [expr {$y_last + $reach - 0.5}] [expr {$x(1) + 1.0}] [expr {$y_last + $reach + 0.5}]
+
+    finish suppression_divider
+}
+
 # CELLS
 if {[catch {
     trim_dac
+    suppression_divider
 } error]} {
     puts stderr "layout failed: $error"
     exit 1

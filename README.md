@@ -4,7 +4,8 @@ rajah-hush is an inductorless wideband low-noise amplifier for the multi-band re
 a hard macro on IHP SG13G2 with sg13_lv devices at 1.2 V. It covers 0.3 to 2.5 GHz from a 50 ohm source into
 a 300 fF mixer input. The matching stage's noise is cancelled by capacitive signal-suppression feed-forward,
 and a 4-bit current DAC set by pins trims the cancelling stage so that the cancellation holds over process.
-This is the first cut on transistors: schematics only, not yet drawn.
+This is the first cut on transistors. The trim DAC and the suppression divider are drawn, the rest of the
+core is not yet.
 
 ```
                  +------------------------ Rf -------------------------+
@@ -61,6 +62,11 @@ Run the amplifier at the typical corner and print every bench's figures:
 
     make tt
 
+Draw the blocks that have a layout into build/layout with Magic, and measure LU.b and the wide-metal spacing
+on them (doc/layout.rst describes the layout):
+
+    make layout
+
 Run the whole check, as CI does (netlists, tests, then `signoff run` on each configuration):
 
     make check
@@ -83,4 +89,5 @@ and Python 3 with numpy, scikit-rf and pytest (`.ci/run` installs the Python pac
 | tests | pytest tests, their cases, and the planted faults |
 | scripts | the schematic writer and the writers of the README's and doc/design.rst's tables |
 | crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
+| layout | the Magic Tcl script that draws the core's blocks (`make layout`) |
 | doc | design notes, the design review and the design point |
