@@ -82,10 +82,12 @@ def main():
         cg3 = get(m3, "cgg") + get(m3, "cgsol") + get(m3, "cgdol") + wires["xdut.g3"]
         k3 = cancellation.k3(caps(c3), cg3)
         avc = cancellation.avc(RS, bench.probe(found, f"@n.{rf.path}.nr1[r_dc]"), caps(cf1), caps(cf2), ca)
-        share = noise.share_pct(noise.parse(text), mi.path)
+        vectors = noise.parse(text)
+        share = noise.share_pct(vectors, mi.path)
+        nf = noise.noise_figure_db(vectors["onoise_spectrum"], noise.source_vector(vectors, "rsource"))
         terms = {name: complex_figure(found, name) for name in TERMS}
         rows.append(dict(code=code, ratio=get(m2, "gm") / get(m3, "gm"), target=k3 * avc, ca=ca, k3=k3, avc=avc,
-                         share=share, i2=get(m2, "ids"), i3=get(m3, "ids"), terms=terms,
+                         share=share, nf=nf, i2=get(m2, "ids"), i3=get(m3, "ids"), terms=terms,
                          ratio_ac=terms["gm2_eff"][0] / terms["gm3_eff"][0],
                          target_ac=terms["k3_ac"][0] * terms["avc_ac"][0]))
 
@@ -109,6 +111,7 @@ def main():
         bench.emit(f"target_ac_code{code}", row["target_ac"])
         bench.emit(f"s_code{code}", row["terms"]["suppression"][0])
         bench.emit(f"mi_share_code{code}_pct", row["share"])
+        bench.emit(f"nf_code{code}_db", row["nf"])
         bench.emit(f"i2_code{code}_ma", row["i2"] * 1e3)
         bench.emit(f"i3_code{code}_ma", row["i3"] * 1e3)
     bench.emit("s", next(row for row in rows if row["code"] == S_CODE)["terms"]["suppression"][0])
