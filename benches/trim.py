@@ -10,12 +10,30 @@ BAND = "noise v(rf_out) vsource lin 12 0.3g 2.5g 1"
 # A test current where Mi's channel noise enters: y to ground
 PROBE = "iprobe xdut.y 0 dc 0 ac 0"
 
+# Test voltages at a and g3 and an AC short at rf_out, as in the cancel bench: the capacitors sit at 1e-21 F
+# and are raised to 1 mF only for the transconductance runs, which come last in each code
+TEST_ELEMENTS = ["vtest_a test_a 0 dc 0 ac 0", "ctest_a test_a xdut.a 1e-21",
+                 "vtest_g3 test_g3 0 dc 0 ac 0", "ctest_g3 test_g3 xdut.g3 1e-21",
+                 "vshort short 0 dc 0 ac 0", "cshort rf_out short 1e-21"]
+HOLD_FARADS = 1e-3
+
 
 def finite(found, name):
     value = bench.probe(found, name)
     if not math.isfinite(value):
         raise SystemExit(f"the run printed {name} = {value}")
     return value
+
+
+def complex_value(found, name):
+    return complex(finite(found, f"real({name})"), finite(found, f"imag({name})"))
+
+
+def output_factor(found, ratio):
+    """|v(rf_out) / (v(g3) + r v(a))|, with r the signed ratio of the two paths' transconductances into the
+    shorted rf_out, so that the voltages the paths receive divide out."""
+    out = complex_value(found, "v(rf_out)")
+    return abs(out / (complex_value(found, "v(xdut.g3)") + ratio * complex_value(found, "v(xdut.a)")))
 
 
 def main():
@@ -31,18 +49,20 @@ def main():
         "  op",
         "  let supply_ma = -i(vdd) * 1e3",
         "  print supply_ma",
-        f"  print {bench.mos_probe(m2, 'gm')} {bench.mos_probe(m2, 'ids')}",
+        f"  print {bench.mos_probe(m2, 'ids')}",
         "  ac lin 1 1g 1g",
         "  let gain_db = db(2 * v(rf_out))",
         "  let s_ac = v(xdut.a) / v(xdut.x)",
         "  let a_ac = -v(xdut.y) / v(xdut.x)",
         "  let k3_ac = v(xdut.g3) / v(xdut.y)",
         "  print gain_db mag(s_ac) ph(s_ac) mag(a_ac) ph(a_ac) mag(k3_ac) ph(k3_ac)",
+        "  print real(v(rf_out)) imag(v(rf_out)) real(v(xdut.g3)) imag(v(xdut.g3)) real(v(xdut.a)) imag(v(xdut.a))",
         "  alter @vsource[acmag] = 0",
         "  alter @iprobe[acmag] = 1",
         "  ac lin 1 1g 1g",
         "  let avc_ac = v(xdut.y) / v(xdut.a)",
-        "  print mag(avc_ac) ph(avc_ac)",
+        "  let k3_null = v(xdut.g3) / v(xdut.y)",
+        "  print mag(avc_ac) ph(avc_ac) mag(k3_null)",
         "  alter @vsource[acmag] = 1",
         "  alter @iprobe[acmag] = 0",
         "  destroy all",
@@ -55,20 +75,32 @@ def main():
         "  let band_nf = 10 * log10(onoise_spectrum^2 / onoise_rsource^2)",
         "  let band_nf_max = vecmax(band_nf)",
         "  print band_nf_max",
+        *[f"  alter {name} = {HOLD_FARADS:g}" for name in ("ctest_a", "ctest_g3", "cshort")],
+        "  alter @vsource[acmag] = 0",
+        "  alter @vtest_a[acmag] = 1",
+        "  ac lin 1 1g 1g",
+        "  let gm2_eff = i(vshort) / v(xdut.a)",
+        "  print real(gm2_eff) imag(gm2_eff)",
+        "  alter @vtest_a[acmag] = 0",
+        "  alter @vtest_g3[acmag] = 1",
+        "  ac lin 1 1g 1g",
+        "  let gm3_eff = i(vshort) / v(xdut.g3)",
+        "  print real(gm3_eff) imag(gm3_eff)",
     ])
     printed = setting.run("trim", setting.deck("rajah-hush tester figures and NF over the trim codes",
-                                                bench.code_loop(body), PROBE))
+                                                bench.code_loop(body), PROBE, *TEST_ELEMENTS))
 
     rows = {}
     for code, text in bench.blocks(printed).items():
         found = bench.values(text)
         get = lambda name: finite(found, name)  # noqa: E731
         spot = noise.parse(text.split("band_nf_max")[0])
+        ratio = complex_value(found, "gm2_eff") / complex_value(found, "gm3_eff")
         rows[code] = dict(supply=get("supply_ma"), gain=get("gain_db"), band=get("band_nf_max"),
                           nf=noise.noise_figure_db(spot["onoise_spectrum"], noise.source_vector(spot, "rsource")),
                           share=noise.share_pct(spot, mi.path), s=get("mag(s_ac)"), a=get("mag(a_ac)"),
-                          k3=get("mag(k3_ac)"), avc=get("mag(avc_ac)"), gm2=get(bench.mos_probe(m2, "gm")),
-                          i2=get(bench.mos_probe(m2, "ids")))
+                          k3=get("mag(k3_ac)"), k3_null=get("mag(k3_null)"), avc=get("mag(avc_ac)"),
+                          i2=get(bench.mos_probe(m2, "ids")), ratio=abs(ratio), af=output_factor(found, ratio))
     column = lambda name: {code: rows[code][name] for code in bench.CODES}  # noqa: E731
 
     for code in bench.CODES:
@@ -77,6 +109,8 @@ def main():
         bench.emit(f"gain_code{code}_db", row["gain"])
         bench.emit(f"nf_code{code}_db", row["nf"])
         bench.emit(f"nf_band_code{code}_db", row["band"])
+        bench.emit(f"ratio_ac_code{code}", row["ratio"])
+        bench.emit(f"af_code{code}", row["af"])
     best = figures.best_code(column("nf"))
     bench.emit("best_code", best)
     bench.emit("nf_best_db", rows[best]["nf"])
@@ -86,12 +120,17 @@ def main():
     bench.emit("least_share_code", least)
 
     # DESIGN TERMS, MEANS OVER THE CODES
-    for name in ("s", "a", "k3", "avc"):
-        bench.emit(f"term_{name}", sum(column(name).values()) / len(rows))
-    bench.emit("term_i2_code0_ma", rows[0]["i2"] * 1e3)
-    bench.emit("term_beta", trim.supply_share([rows[code]["i2"] * 1e3 for code in bench.CODES],
-                                              [rows[code]["supply"] for code in bench.CODES]))
-    bench.emit("term_n", trim.gm_exponent(rows[0]["gm2"], rows[15]["gm2"], rows[0]["i2"], rows[15]["i2"]))
+    means = {name: sum(column(name).values()) / len(rows) for name in ("s", "a", "k3", "k3_null", "avc")}
+    for name, value in means.items():
+        bench.emit(f"term_{name}", value)
+    currents = [rows[code]["i2"] * 1e3 for code in bench.CODES]
+    bench.emit("term_i2_code0_ma", currents[0])
+    bench.emit("term_beta", trim.supply_share(currents, [rows[code]["supply"] for code in bench.CODES]))
+    bench.emit("term_n", trim.gm_exponent(rows[0]["ratio"], rows[15]["ratio"], rows[0]["i2"], rows[15]["i2"]))
+    rho = means["s"] / (means["k3"] * means["a"])
+    bench.emit("term_kappa", trim.af_slope(currents, [rows[code]["gain"] for code in bench.CODES],
+                                           [rows[code]["ratio"] for code in bench.CODES], rho))
+    bench.emit("af_span", rows[15]["af"] / rows[0]["af"])
 
     # TRIM PROCEDURE ON THE TESTER'S FIGURES
     try:

@@ -144,64 +144,90 @@ Trim procedure
 
 hush/trim.py picks the trim code from what a tester measures at each of the 16 codes: the gain at 1 GHz into
 the mixer load and the supply current. M2's current is taken as I2 at code 0 plus a share beta of the rise of
-the supply current, and gm2/gm3 as its code-0 value times (I2/I2(0))^n. A least-squares fit of the linear gain
-G = Gy + Ga gm2/gm3, with Ga fixed at rho Gy and rho = s/(k3 A), then gives gm2/gm3 at code 0, and the
-procedure returns the code whose gm2/gm3 lies nearest k3 Avc*. The five constants are typical-corner figures
-of the trim bench (s, A, k3 and Avc* at 1 GHz as means over the codes, M2's current and gm at codes 0 and 15,
-and the supply current). ``make trim-constants`` runs the bench at tt and writes them into hush/trim.py.
+the supply current, and gm2/gm3 as its code-0 value times (I2/I2(0))^n. The output factor af falls as I2
+rises, because the injector's and the cascode's conductances at rf_out grow with it, and the procedure carries
+that as af(code)/af(0) = 1 - kappa (I2(code) - I2(0)). The linear gain is divided by this term, and a
+least-squares fit of G = Gy + Ga gm2/gm3, with Ga fixed at rho Gy and rho = s/(k3 A), then gives gm2/gm3 at
+code 0. The procedure returns the code whose gm2/gm3 lies nearest k3 Avc*.
 
-The trim bench on the schematic, with the constants from its tt run, gives the following.
+The six constants are typical-corner figures of the trim bench, and ``make trim-constants`` writes them into
+hush/trim.py. s, A and k3 in rho are taken under the source at 1 GHz. k3 and Avc* in the target are taken
+under a test current at y, where rf_out stays still as it does at the null, and there k3 is 3 % lower. gm2/gm3
+is the ratio of the in-circuit transconductances into a shorted rf_out at 1 GHz, the ratio whose crossing the
+cancel bench finds within 0.55 codes of the least Mi share, and n is its exponent against I2 from codes 0 and
+15. kappa is a least-squares line, against I2, through the linear gain over 1 + rho gm2/gm3.
+
+At tt af itself, |v(rf_out)| / |v(g3) + (gm2/gm3) v(a)| with the signed in-circuit ratio, falls by 6.1 % from
+code 0 to code 15, which alone gives kappa = 0.026 /mA. The gain over 1 + rho gm2/gm3 falls by 7.0 % (kappa =
+0.030 /mA). Of the extra 0.9 %, about 0.7 % comes from s, which falls by 1.5 % over the codes, and 0.4 % from
+the phases of A (-41 degrees), s (+13 degrees) and gm2/gm3 (-8 to -6 degrees), which make |k3 A + s gm2/gm3|
+grow less than k3 |A| + |s| gm2/gm3. The procedure carries the second figure. With the first, gm2/gm3 at code 0
+comes out 11 % low and the pick stays at code 15. A straight line in I2 leaves 0.07 % of the gain unexplained.
+
+The trim bench on the schematic, with the constants from its tt run (kappa = 0.0304 /mA), gives the following.
 
 .. list-table:: Trim procedure against the circuit
    :header-rows: 1
 
    * - Corner
-     - Picked code
-     - Code of least NF
+     - Picked code (unclamped)
      - Code of least Mi share
-     - gm2/gm3 at code 0, fitted
+     - Distance (codes)
      - NF at the picked code (dB)
+     - Excess over the best code (dB)
+     - kappa at the corner (1/mA)
    * - tt
-     - 15
-     - 15
-     - 8.5
-     - 1.97
-     - 3.39
+     - 13 (12.5)
+     - 12.2
+     - 0.8
+     - 3.62
+     - 0.02
+     - 0.0304
    * - slow
-     - 15
-     - 15
-     - 11.1
-     - 1.74
-     - 3.89
+     - 5 (5.4)
+     - 15.0
+     - -10.0
+     - 4.32
+     - 0.21
+     - 0.0262
    * - fast
-     - 15
-     - 15
-     - 7.1
-     - 1.57
-     - 2.85
+     - 15 (52)
+     - 11.7
+     - 3.3
+     - 3.05
+     - 0.00
+     - 0.0354
    * - slow_cold
-     - 15
-     - 15
-     - 8.4
-     - 1.92
-     - 2.72
+     - 15 (63)
+     - 15.0
+     - 0.0
+     - 3.05
+     - 0.02
+     - 0.0363
    * - slow_lowr
-     - 15
-     - 15
-     - 7.2
-     - 1.39
-     - 4.31
+     - 2 (2.0)
+     - 11.1
+     - -9.1
+     - 4.55
+     - 0.30
+     - 0.0256
 
-The procedure misses the null on today's circuit. In the circuit gm2/gm3 is 6.17 at code 0 at tt, and the
-gain rises by 1.09 dB over the codes, where Gy (1 + rho gm2/gm3) with the circuit's s, A and k3 would rise by
-1.9 dB. A run of the trim bench at tt that also printed v(rf_out)/v(xdut.x) showed why: its magnitude over
-that of k3 A + s gm2/gm3 falls by 9 % from code 0 to code 15, so af is not constant over the codes. The fit
-then reads the small slope as a small gm2/gm3. NF is least at code 15 at every corner, so the picked code
-costs no NF against the best code, and trim_excess holds although the pick lies 6.5 codes above the least
-Mi share at tt. In 20 mismatch samples at tt the procedure also picks code 15 every time, while the least
-Mi share moves between codes 1.6 and 15.
+The procedure finds the null at tt and misses it at slow, fast and slow_lowr. slow_cold lands only because the
+pick and the least share both sit at code 15. With each corner's own constants in place of the typical ones,
+the same records give codes 15.1 at slow, 12.2 at fast and 11.4 at slow_lowr, within half a code of the least
+Mi share, so the model holds and its constants move over process. rho moves by -14 % to +21 % (A from 4.27 to
+5.42, s from 0.63 to 0.71), kappa by -16 % to +19 %, I2(0) by -8 % to +6 % and n from 0.48 to 0.58. k3 Avc*
+moves by less than 1 %, except at slow_lowr (-6 %, through Rf). Each of rho, kappa and I2(0) alone moves the
+unclamped pick by 4 to 22 codes. NF falls with code up to code 15 at tt, slow and slow_lowr, so a low pick
+costs NF: 0.30 dB at slow_lowr, just over the specification's 0.3 dB for trim_excess.
 
-The procedure is sensitive to its constants as well. Near the null one code is about 2.6 % of gm2/gm3, and
-the fit takes gm2/gm3 at code 0 from the gain slope over the intercept. In tests/test_trim.py, with the null
-at code 7.3, I2(0) 20 % off moves the unclamped code by 12 to 14 codes, n off by 0.1 by 12 to 13 codes and rho
-off by 20 % by 7 to 8 codes.
+In 20 mismatch samples at tt the procedure picks codes 0 to 15 (mean 10.4), 14.4 codes below to 7.7 codes above
+the least Mi share (standard deviation 6.7), and 4 samples land within one code of it. NF at the picked code
+runs from 3.46 to 4.00 dB and its excess over the best code from 0 to 0.30 dB. With each sample's own constants
+every pick lands within 0.55 codes of the least share. I2(0) (standard deviation 7.9 %) and n (3.7 %) move the
+pick most, by 5.7 and 3.6 codes as standard deviations, and kappa (3.3 %) by 1.5 codes.
+
+The procedure is this sensitive because one code is about 2.6 % of gm2/gm3 and the fit takes gm2/gm3 at code 0
+from the gain slope over the intercept, while the gain rises by only 0.8 dB over the codes. In
+tests/test_trim.py, with the null at code 7.3, I2(0) 20 % off moves the unclamped code by 12 to 14 codes, n off
+by 0.1 by 12 to 13 codes, rho off by 20 % by 7 to 8 codes and kappa off by 10 % by 3 codes.

@@ -7,7 +7,7 @@ import pytest
 from hush import trim
 
 CODES = np.arange(16)
-TRUE = trim.Constants(target=7.4, rho=0.18, i2_code0_ma=2.9, beta=0.97, exponent=0.68)
+TRUE = trim.Constants(target=7.4, rho=0.18, i2_code0_ma=2.9, beta=0.97, exponent=0.68, kappa=0.03)
 # Supply steps a little unequal, as a DAC's are
 STEPS = 0.163 + 0.002 * np.sin(CODES[1:])
 SUPPLIES = 5.1 + np.concatenate([[0.0], np.cumsum(STEPS)])
@@ -30,11 +30,12 @@ def ratio0_for(null, constants=TRUE):
 
 
 def record(null, constants=TRUE, scale=1.0):
-    """Tester rows made from G = Gy (1 + rho r(code)) with the null at the given code; scale multiplies
-    gm2/gm3 at every code, which changes the gain slope alone."""
+    """Tester rows made from G = Gy (1 - kappa (I2 - I2(0))) (1 + rho r(code)) with the null at the given
+    code; scale multiplies gm2/gm3 at every code, which changes the gain slope alone."""
     i2 = currents(constants)
     ratios = scale * ratio0_for(null, constants) * (i2 / i2[0]) ** constants.exponent
-    gains = 20 * np.log10(GY * (1 + constants.rho * ratios))
+    af = 1 - constants.kappa * (i2 - i2[0])
+    gains = 20 * np.log10(GY * af * (1 + constants.rho * ratios))
     return [(int(code), float(gain), float(supply)) for code, gain, supply in zip(CODES, gains, SUPPLIES)]
 
 
@@ -78,6 +79,51 @@ def test_gm2_low_moves_the_pick_up():
 
 def test_typical_constants_are_usable():
     assert trim.pick(record(7.3, trim.TYPICAL), trim.TYPICAL).code == 7
+
+
+# AF TERM
+
+@pytest.mark.parametrize("null, code, unaware", [(3.0, 3, 15), (7.3, 7, 15), (11.8, 12, 15)])
+def test_pick_lands_only_with_kappa(null, code, unaware):
+    # af falls 6 % over the codes here, which a fit without the af term reads as a small gm2/gm3
+    assert trim.pick(record(null), TRUE).code == code
+    ignored = trim.pick(record(null), dataclasses.replace(TRUE, kappa=0.0))
+    assert ignored.code == unaware
+    assert ignored.fraction > 40
+    assert ignored.ratio0 < 0.55 * ratio0_for(null)
+
+
+@pytest.mark.parametrize("kappa, code, low, high", [(0.06, 0, -13.5, -11.0), (0.015, 15, 25.0, 27.5),
+                                                     (0.033, 4, 4.0, 5.0), (0.027, 10, 10.0, 11.0)])
+def test_kappa_error_moves_the_pick(kappa, code, low, high):
+    # With the null at 7.3, kappa 10 % off moves the pick by about 3 codes, and a factor of 2 runs it off the range
+    result = trim.pick(record(7.3), dataclasses.replace(TRUE, kappa=kappa))
+    assert result.code == code
+    assert low < result.fraction < high
+
+
+def test_af_term_known_answer():
+    i2 = np.array([2.0, 2.5, 4.0] + [4.0 + 0.1 * code for code in range(1, 14)])
+    term = trim.af_term(i2, TRUE)
+    assert term[0] == 1.0
+    assert term[1] == pytest.approx(1 - 0.03 * 0.5)
+    assert term[2] == pytest.approx(1 - 0.03 * 2.0)
+    assert trim.af_term(i2, dataclasses.replace(TRUE, kappa=0.0)).tolist() == [1.0] * 16
+
+
+def test_af_term_that_reaches_zero_fails():
+    with pytest.raises(ValueError, match="af to zero"):
+        trim.af_term(np.linspace(2.9, 6.0, 16), dataclasses.replace(TRUE, kappa=0.4))
+
+
+@pytest.mark.parametrize("kappa", [-0.03, -1e-6, "0.03x", math.nan, None])
+def test_kappa_of_the_wrong_sign_or_garbled_fails(kappa):
+    with pytest.raises(ValueError, match="kappa"):
+        dataclasses.replace(TRUE, kappa=kappa)
+
+
+def test_kappa_zero_is_allowed():
+    assert trim.pick(record(7.3, dataclasses.replace(TRUE, kappa=0.0)), dataclasses.replace(TRUE, kappa=0.0)).code == 7
 
 
 # NEAREST CODE, BOTH ORDERS
@@ -217,11 +263,57 @@ def test_bad_constants_fail(change):
 
 
 def test_constants_from_terms():
-    constants = trim.constants_from_terms(s=0.2, a=4.0, k3=0.9, avc=8.0, i2_code0_ma=2.9, beta=0.97, exponent=0.7)
-    assert constants.target == pytest.approx(7.2)
+    constants = trim.constants_from_terms(s=0.2, a=4.0, k3=0.9, k3_null=0.85, avc=8.0, i2_code0_ma=2.9, beta=0.97,
+                                          exponent=0.7, kappa=0.03)
+    assert constants.target == pytest.approx(6.8)
     assert constants.rho == pytest.approx(0.2 / 3.6)
+    assert constants.kappa == 0.03
+    for change in (dict(a=-4.0), dict(k3_null=0.0), dict(kappa=-0.03), dict(beta=1.2)):
+        arguments = dict(s=0.2, a=4.0, k3=0.9, k3_null=0.85, avc=8.0, i2_code0_ma=2.9, beta=0.97, exponent=0.7,
+                         kappa=0.03)
+        with pytest.raises(ValueError):
+            trim.constants_from_terms(**{**arguments, **change})
+
+
+def af_record(kappa, rho=0.14, scale=3.4):
+    i2 = 2.83 + 0.155 * CODES
+    ratios = 5.5 * (i2 / i2[0]) ** 0.58
+    gains = 20 * np.log10(scale * (1 - kappa * (i2 - i2[0])) * (1 + rho * ratios))
+    return i2, gains, ratios
+
+
+@pytest.mark.parametrize("kappa", [0.03, 0.012, 0.0, -0.02])
+def test_af_slope_known_answer(kappa):
+    i2, gains, ratios = af_record(kappa)
+    assert trim.af_slope(i2, gains, ratios, 0.14) == pytest.approx(kappa, abs=1e-9)
+    assert trim.af_slope(i2, gains - 3.0, ratios, 0.14) == pytest.approx(kappa, abs=1e-9)
+
+
+def test_af_slope_needs_the_right_rho():
+    # A rho twice too large leaves part of the ratio's rise in af, which then seems to fall faster
+    i2, gains, ratios = af_record(0.03)
+    assert trim.af_slope(i2, gains, ratios, 0.28) > 0.03 + 0.02
+    assert trim.af_slope(i2, gains, ratios, 0.07) < 0.03 - 0.02
+
+
+def test_af_slope_of_a_rising_af_gives_no_constants():
+    i2, gains, ratios = af_record(-0.02)
+    kappa = trim.af_slope(i2, gains, ratios, 0.14)
+    with pytest.raises(ValueError, match="kappa"):
+        dataclasses.replace(TRUE, kappa=kappa)
+
+
+@pytest.mark.parametrize("column, index, value", [(0, 4, math.nan), (1, 9, math.inf), (2, 0, "7.1x"),
+                                                  (2, 3, -5.0), (0, 6, 2.0)])
+def test_af_slope_bad_input_fails(column, index, value):
+    columns = [list(values) for values in af_record(0.03)]
+    columns[column][index] = value
     with pytest.raises(ValueError):
-        trim.constants_from_terms(s=0.2, a=-4.0, k3=0.9, avc=8.0, i2_code0_ma=2.9, beta=0.97, exponent=0.7)
+        trim.af_slope(*columns, 0.14)
+    with pytest.raises(ValueError):
+        trim.af_slope(*(values[:15] for values in af_record(0.03)), 0.14)
+    with pytest.raises(ValueError):
+        trim.af_slope(*af_record(0.03), math.nan)
 
 
 def test_supply_share():

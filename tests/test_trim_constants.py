@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import trim_constants  # noqa: E402
 
-TERMS = {"term_s": 0.2, "term_a": 4.0, "term_k3": 0.9, "term_avc": 8.0, "term_i2_code0_ma": 2.9,
-         "term_beta": 0.97, "term_n": 0.7}
+TERMS = {"term_s": 0.2, "term_a": 4.0, "term_k3": 0.9, "term_k3_null": 0.85, "term_avc": 8.0,
+         "term_i2_code0_ma": 2.9, "term_beta": 0.97, "term_n": 0.7, "term_kappa": 0.03}
 
 
 def printout(tmp_path, terms, extra=""):
@@ -22,10 +22,11 @@ def printout(tmp_path, terms, extra=""):
 def test_block_holds_the_constants(tmp_path):
     block = trim_constants.block(trim_constants.read(printout(tmp_path, TERMS)))
     assert block.startswith(trim_constants.BEGIN) and block.endswith(trim_constants.END)
-    line = next(line for line in block.splitlines() if line.startswith("TYPICAL = "))
+    code = block.split("TYPICAL = ", 1)[1].split(trim_constants.END)[0]
     found = {}
-    exec(line, {"Constants": trim.Constants}, found)
-    assert found["TYPICAL"] == trim.Constants(target=7.2, rho=0.05556, i2_code0_ma=2.9, beta=0.97, exponent=0.7)
+    exec("TYPICAL = " + code, {"Constants": trim.Constants}, found)
+    assert found["TYPICAL"] == trim.Constants(target=6.8, rho=0.05556, i2_code0_ma=2.9, beta=0.97, exponent=0.7,
+                                              kappa=0.03)
 
 
 def test_module_block_is_generated():
@@ -39,6 +40,8 @@ def test_module_block_is_generated():
     (dict(term_beta="inf"), ""),
     (dict(term_s="0.2x"), ""),
     (dict(term_avc=None), ""),
+    (dict(term_kappa=None), ""),
+    (dict(term_k3_null="nan"), ""),
     ({}, "term_k3 = 0.95\n"),
 ])
 def test_bad_printout_fails(tmp_path, change, extra):
@@ -50,5 +53,7 @@ def test_bad_printout_fails(tmp_path, change, extra):
 def test_terms_that_give_no_constants_fail(tmp_path):
     with pytest.raises(SystemExit):
         trim_constants.block(trim_constants.read(printout(tmp_path, {**TERMS, "term_beta": 1.3})))
+    with pytest.raises(SystemExit):
+        trim_constants.block(trim_constants.read(printout(tmp_path, {**TERMS, "term_kappa": -0.03})))
     with pytest.raises(SystemExit):
         trim_constants.read(tmp_path / "absent.log")
