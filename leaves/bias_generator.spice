@@ -23,7 +23,7 @@ xpd_2 vpd vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
 xpd_3 vpd vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
 * cascoded M2 replica, 1/42
 xm2r d2r vb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-xm2cr vb2 vbc d2r vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
+xm2cr vb2 vbc d2r vss sg13_lv_nmos w=3.81u l=0.13u ng=1 m=1
 * cascode bias, diode over triode NMOS
 xnc vbc vbc nc vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 xnt nc vbc vss vss sg13_lv_nmos w=1u l=2.5u ng=1 m=1

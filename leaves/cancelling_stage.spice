@@ -10,19 +10,26 @@ xc3 y g3 cap_cmim w=31.6u l=31.6u m=1
 * 21 kohm holds g3 at vdd
 xrb3 vdd g3 vss rppd w=0.5u l=40u m=1 b=0
 * M3, 24 fingers, bulk on out
-xm3 vdd g3 out out sg13_lv_nmos w=60u l=0.13u ng=24 m=1
-xiso3 out vdd vss isolbox w=8u l=6u
+xm3 vdd g3 out out sg13_lv_nmos w=57.5u l=0.13u ng=23 m=1
+xiso3 out vdd vss isolbox w=15u l=6u
 * M3 replica, one finger, 3 units of iref
 xm3r vdd vdd r3 r3 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
-xiso3r r3 vdd vss isolbox w=4u l=4u
+xiso3r r3 vdd vss isolbox w=5u l=5u
 xn3 r3 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 m=1
 * I3 servo, out against the replica
-xat_1 tail vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-xat_2 tail vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-xa1 dm out tail vss sg13_lv_nmos w=16u l=1u ng=1 m=1
-xa2 vbinj r3 tail vss sg13_lv_nmos w=16u l=1u ng=1 m=1
-xal1 dm dm vdd vdd sg13_lv_pmos w=12u l=1u ng=1 m=1
-xal2 vbinj dm vdd vdd sg13_lv_pmos w=12u l=1u ng=1 m=1
+xat tail vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+xa1 dm r3 tail vss sg13_lv_nmos w=24u l=3u ng=1 m=1
+xa2 ota sense tail vss sg13_lv_nmos w=24u l=3u ng=1 m=1
+xal1 dm dm vdd vdd sg13_lv_pmos w=16u l=3u ng=1 m=1
+xal2 ota dm vdd vdd sg13_lv_pmos w=16u l=3u ng=1 m=1
+* 21 kohm keeps the pair's gate off out
+xrs out sense vss rppd w=0.5u l=40u m=1 b=0
+* dominant pole of the servo
+xcc_1 ota vss cap_cmim w=58u l=58u m=1
+xcc_2 ota vss cap_cmim w=58u l=58u m=1
+* second stage into the injector's diode
+xg2 vbinj ota vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xinjr vbinj vbinj vdd vdd sg13_lv_pmos w=6.6u l=0.3u ng=1 m=1
 * injector, takes I2 less I3
 xinj out vbinj vdd vdd sg13_lv_pmos w=349.8u l=0.3u ng=53 m=1
 .ends

@@ -1,12 +1,12 @@
 .subckt matching_stage rf_in x y vbp vdd vss
 * DC block 5 x 7.4 pF, bottom plate on rf_in
-xcin1 x rf_in cap_cmim w=70u l=70u m=1
-xcin2 x rf_in cap_cmim w=70u l=70u m=1
-xcin3 x rf_in cap_cmim w=70u l=70u m=1
-xcin4 x rf_in cap_cmim w=70u l=70u m=1
-xcin5 x rf_in cap_cmim w=70u l=70u m=1
+xcin_1 x rf_in cap_cmim w=70u l=70u m=1
+xcin_2 x rf_in cap_cmim w=70u l=70u m=1
+xcin_3 x rf_in cap_cmim w=70u l=70u m=1
+xcin_4 x rf_in cap_cmim w=70u l=70u m=1
+xcin_5 x rf_in cap_cmim w=70u l=70u m=1
 * gm 20 mS at 1.9 mA, L 0.2u for ro
-xmi y x vss vss sg13_lv_nmos w=145u l=0.13u ng=29 m=1
+xmi y x vss vss sg13_lv_nmos w=150u l=0.13u ng=30 m=1
 * 38 reference units, 1.9 mA
 xmp y vbp vdd vdd sg13_lv_pmos w=132u l=0.3u ng=44 m=1
 * 480 ohm feedback sets A and Zin

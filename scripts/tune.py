@@ -22,6 +22,7 @@ BENCHES = ("sparam", "power", "cancel")
 
 # SIZES: name -> (leaf, device, attribute, low, high, step); widths keep their finger width
 SIZES = {
+    "cin_units": ("matching_stage", "xcin", "bank", 3, 6, 1),
     "mi_w": ("matching_stage", "xmi", "w", 80, 200, 5),
     "mp_units": ("matching_stage", "xmp", "units", 30, 60, 1),
     "rf_l": ("matching_stage", "xrf", "l", 2.0, 6.0, 0.02),
@@ -106,6 +107,25 @@ def write_sizes(leaves, sizes):
                 new = re.sub(rf"\b{attribute}=\S+", f"{attribute}={_format(value)}", new)
             text = text.replace(line, new)
         path.write_text(text)
+        if name == "cin_units":
+            _cin_plates(leaves.parent / "spice" / "rajah_hush.spice", int(value))
+        if name == "m2c_w":
+            _replica_cascode(leaves / "bias_generator.spice", value)
+
+
+def _replica_cascode(leaf, width):
+    # M2's replica is 1/42 of M2, and its cascode must be 1/42 of M2c to run at M2c's density
+    text = leaf.read_text()
+    text = re.sub(r"(?m)^(xm2cr .*?\bw=)\S+", lambda match: f"{match.group(1)}{_format(width / 42)}", text)
+    leaf.write_text(text)
+
+
+def _cin_plates(core, units):
+    # Each 70 um plate adds about 31 fF of bottom plate to rf_in, beside 6 fF of pad route
+    text = core.read_text()
+    text = re.sub(r"(?m)^(cw_rf_in rf_in vss )\S+(\s+\$ Cin bottom plates, )\d+( x 70 um)",
+                  lambda match: f"{match.group(1)}{31 * units + 6}f{match.group(2)}{units}{match.group(3)}", text)
+    core.write_text(text)
 
 
 # ONE TRIAL
