@@ -57,12 +57,17 @@ def main():
         "  let k3_ac = v(xdut.g3) / v(xdut.y)",
         "  print gain_db mag(s_ac) ph(s_ac) mag(a_ac) ph(a_ac) mag(k3_ac) ph(k3_ac)",
         "  print real(v(rf_out)) imag(v(rf_out)) real(v(xdut.g3)) imag(v(xdut.g3)) real(v(xdut.a)) imag(v(xdut.a))",
+        "  print real(v(xdut.x)) imag(v(xdut.x)) real(v(xdut.y)) imag(v(xdut.y))",
         "  alter @vsource[acmag] = 0",
         "  alter @iprobe[acmag] = 1",
         "  ac lin 1 1g 1g",
         "  let avc_ac = v(xdut.y) / v(xdut.a)",
         "  let k3_null = v(xdut.g3) / v(xdut.y)",
         "  print mag(avc_ac) ph(avc_ac) mag(k3_null)",
+        "  let probe_x = v(xdut.x)",
+        "  let probe_y = v(xdut.y)",
+        "  let probe_a = v(xdut.a)",
+        "  print real(probe_x) imag(probe_x) real(probe_y) imag(probe_y) real(probe_a) imag(probe_a)",
         "  alter @vsource[acmag] = 1",
         "  alter @iprobe[acmag] = 0",
         "  destroy all",
@@ -96,11 +101,18 @@ def main():
         get = lambda name: finite(found, name)  # noqa: E731
         spot = noise.parse(text.split("band_nf_max")[0])
         ratio = complex_value(found, "gm2_eff") / complex_value(found, "gm3_eff")
+        nodes = lambda names: [complex_value(found, name) for name in names]  # noqa: E731
+        try:
+            divider = trim.divider_share(nodes(["v(xdut.x)", "v(xdut.y)", "v(xdut.a)"]),
+                                         nodes(["probe_x", "probe_y", "probe_a"]))
+        except ValueError as error:
+            raise SystemExit(f"code {code}: {error}") from None
         rows[code] = dict(supply=get("supply_ma"), gain=get("gain_db"), band=get("band_nf_max"),
                           nf=noise.noise_figure_db(spot["onoise_spectrum"], noise.source_vector(spot, "rsource")),
                           share=noise.share_pct(spot, mi.path), s=get("mag(s_ac)"), a=get("mag(a_ac)"),
                           k3=get("mag(k3_ac)"), k3_null=get("mag(k3_null)"), avc=get("mag(avc_ac)"),
-                          i2=get(bench.mos_probe(m2, "ids")), ratio=abs(ratio), af=output_factor(found, ratio))
+                          i2=get(bench.mos_probe(m2, "ids")), ratio=abs(ratio), af=output_factor(found, ratio),
+                          divider=divider)
     column = lambda name: {code: rows[code][name] for code in bench.CODES}  # noqa: E731
 
     for code in bench.CODES:
@@ -120,26 +132,42 @@ def main():
     bench.emit("least_share_code", least)
 
     # DESIGN TERMS, MEANS OVER THE CODES
-    means = {name: sum(column(name).values()) / len(rows) for name in ("s", "a", "k3", "k3_null", "avc")}
+    means = {name: sum(column(name).values()) / len(rows)
+             for name in ("s", "a", "k3", "k3_null", "avc", "divider")}
     for name, value in means.items():
         bench.emit(f"term_{name}", value)
     currents = [rows[code]["i2"] * 1e3 for code in bench.CODES]
-    bench.emit("term_i2_code0_ma", currents[0])
-    bench.emit("term_beta", trim.supply_share(currents, [rows[code]["supply"] for code in bench.CODES]))
-    bench.emit("term_n", trim.gm_exponent(rows[0]["ratio"], rows[15]["ratio"], rows[0]["i2"], rows[15]["i2"]))
+    supplies = [rows[code]["supply"] for code in bench.CODES]
+    gains = [rows[code]["gain"] for code in bench.CODES]
+    other = supplies[0] - currents[0]
+    beta = trim.supply_share(currents, supplies)
+    exponent = trim.gm_exponent(rows[0]["ratio"], rows[15]["ratio"], rows[0]["i2"], rows[15]["i2"])
     rho = means["s"] / (means["k3"] * means["a"])
-    bench.emit("term_kappa", trim.af_slope(currents, [rows[code]["gain"] for code in bench.CODES],
-                                           [rows[code]["ratio"] for code in bench.CODES], rho))
+    kappa = trim.af_slope(currents, gains, [rows[code]["ratio"] for code in bench.CODES], rho)
+    for name, value in (("i2_code0_ma", currents[0]), ("other_ma", other), ("beta", beta), ("n", exponent),
+                        ("rho", rho), ("kappa", kappa)):
+        bench.emit(f"term_{name}", value)
     bench.emit("af_span", rows[15]["af"] / rows[0]["af"])
+
+    # This corner's own gamma, to set beside the typical one
+    record = list(zip(bench.CODES, gains, supplies))
+    try:
+        own = trim.constants_from_terms(record, means["s"], means["a"], means["k3"], means["k3_null"], means["avc"],
+                                        means["divider"], other, beta, exponent, kappa)
+    except ValueError as error:
+        raise SystemExit(f"the corner's own terms give no constants: {error}") from None
+    bench.emit("term_gamma", own.gamma)
 
     # TRIM PROCEDURE ON THE TESTER'S FIGURES
     try:
-        result = trim.pick([(code, rows[code]["gain"], rows[code]["supply"]) for code in bench.CODES])
+        result = trim.pick(record)
     except ValueError as error:
         raise SystemExit(f"the trim procedure refused the record: {error}") from None
     bench.emit("picked_code", result.code)
     bench.emit("picked_fraction", result.fraction)
     bench.emit("gy_fit", result.gy)
+    bench.emit("a_fit", result.a)
+    bench.emit("rho_fit", result.rho)
     bench.emit("ratio0_fit", result.ratio0)
     bench.emit("fit_residual_db", result.residual_db)
     bench.emit("nf_trimmed_db", rows[result.code]["nf"])

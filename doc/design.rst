@@ -143,28 +143,103 @@ Trim procedure
 --------------
 
 hush/trim.py picks the trim code from what a tester measures at each of the 16 codes: the gain at 1 GHz into
-the mixer load and the supply current. M2's current is taken as I2 at code 0 plus a share beta of the rise of
-the supply current, and gm2/gm3 as its code-0 value times (I2/I2(0))^n. The output factor af falls as I2
-rises, because the injector's and the cascode's conductances at rf_out grow with it, and the procedure carries
-that as af(code)/af(0) = 1 - kappa (I2(code) - I2(0)). The linear gain is divided by this term, and a
-least-squares fit of G = Gy + Ga gm2/gm3, with Ga fixed at rho Gy and rho = s/(k3 A), then gives gm2/gm3 at
-code 0. The procedure returns the code whose gm2/gm3 lies nearest k3 Avc*.
+the mixer load and the supply current. M2's current at code 0 is the supply current at code 0 less the rest of
+the macro's current, a design constant, and each code adds a share beta of the supply-current step. gm2/gm3 is
+its code-0 value times (I2/I2(0))^n. The output factor af falls as I2 rises, because the injector's and the
+cascode's conductances at rf_out grow with it, and the procedure carries that as af(code)/af(0) = 1 - kappa
+(I2(code) - I2(0)). The linear gain is divided by this term, and a least-squares line G = Gy + Ga gm2/gm3
+through it gives the gain level Gy and the slope Ga gm2/gm3(0).
 
-The six constants are typical-corner figures of the trim bench, and ``make trim-constants`` writes them into
+The gain level carries the matching stage's gain, Gy = gamma A with gamma = af0 |vx/vs| k3, so the procedure
+reads A = Gy/gamma on each die. The divider's s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) then follows as
+s0 - (A - A0) Cf1/(Cf1 + Cf2 + Ca), and rho = s/(k3 A). Ga is computed as rho Gy and never fitted on its own.
+The line stays linear in Gy and in Ga gm2/gm3(0), so no iteration is needed. gm2/gm3 at code 0 is the slope
+over rho Gy, which is k3 times the slope over gamma s. The procedure returns the code whose gm2/gm3 lies
+nearest k3 Avc*.
+
+The ten constants are typical-corner figures of the trim bench, and ``make trim-constants`` writes them into
 hush/trim.py. s, A and k3 in rho are taken under the source at 1 GHz. k3 and Avc* in the target are taken
-under a test current at y, where rf_out stays still as it does at the null, and there k3 is 3 % lower. gm2/gm3
-is the ratio of the in-circuit transconductances into a shorted rf_out at 1 GHz, the ratio whose crossing the
-cancel bench finds within 0.55 codes of the least Mi share, and n is its exponent against I2 from codes 0 and
-15. kappa is a least-squares line, against I2, through the linear gain over 1 + rho gm2/gm3.
+under a test current at y, where rf_out stays still as it does at the null. The divider share Cf1/(Cf1 + Cf2 +
+Ca) comes from v(x), v(y) and v(a) in those two runs, where v(a) = p v(y) + q v(x) holds in both. It is 0.0430
+at tt, and q - A p returns s to within rounding. gamma is the gain level that the procedure's own fit finds in
+the tt record, over A. n is the exponent of the in-circuit gm2/gm3 against I2 from codes 0 and 15, and kappa
+a least-squares line, against I2, through the linear gain over 1 + rho gm2/gm3. af itself falls by 7.4 % from
+code 0 to code 15 at tt (kappa 0.029 /mA alone), and the gain over 1 + rho gm2/gm3 gives kappa = 0.032 /mA.
 
-At tt af itself, |v(rf_out)| / |v(g3) + (gm2/gm3) v(a)| with the signed in-circuit ratio, falls by 6.1 % from
-code 0 to code 15, which alone gives kappa = 0.026 /mA. The gain over 1 + rho gm2/gm3 falls by 7.0 % (kappa =
-0.030 /mA). Of the extra 0.9 %, about 0.7 % comes from s, which falls by 1.5 % over the codes, and 0.4 % from
-the phases of A (-41 degrees), s (+13 degrees) and gm2/gm3 (-8 to -6 degrees), which make |k3 A + s gm2/gm3|
-grow less than k3 |A| + |s| gm2/gm3. The procedure carries the second figure. With the first, gm2/gm3 at code 0
-comes out 11 % low and the pick stays at code 15. A straight line in I2 leaves 0.07 % of the gain unexplained.
+The terms move over process as follows. The trim bench prints each one at every corner.
 
-The trim bench on the schematic, with the constants from its tt run (kappa = 0.0304 /mA), gives the following.
+.. list-table:: Design terms of the procedure over the corners, change against tt
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - slow_lowr
+   * - gamma
+     - 0.644
+     - +3.2 %
+     - -12.5 %
+     - +3.8 %
+     - +3.5 %
+   * - A
+     - 4.98
+     - -7.3 %
+     - +9.6 %
+     - +8.9 %
+     - -13.6 %
+   * - s
+     - 0.674
+     - +5.3 %
+     - -6.4 %
+     - +1.8 %
+     - +5.3 %
+   * - rho
+     - 0.138
+     - +13.2 %
+     - -14.2 %
+     - -6.6 %
+     - +21.3 %
+   * - Cf1/(Cf1 + Cf2 + Ca)
+     - 0.0430
+     - +1.7 %
+     - -2.3 %
+     - +0.7 %
+     - +1.7 %
+   * - kappa (1/mA)
+     - 0.0322
+     - -12.4 %
+     - +7.0 %
+     - +22.3 %
+     - -13.6 %
+   * - I2(0) (mA)
+     - 3.05
+     - -5.8 %
+     - +5.9 %
+     - -8.7 %
+     - -5.8 %
+   * - rest of the supply at code 0 (mA)
+     - 2.49
+     - -5.3 %
+     - +5.9 %
+     - -7.0 %
+     - -5.3 %
+   * - n
+     - 0.561
+     - -5.6 %
+     - -22.9 %
+     - -20.8 %
+     - -5.6 %
+
+gamma moves less than A except at fast. The supply current at code 0 less the typical rest gives I2(0) within
+-6.2 % to +4.5 % over the corners, where a fixed I2(0) is off by -5.6 % to +9.5 %. In 20 mismatch samples at tt
+the subtraction is off by 2.2 % (standard deviation) and a fixed I2(0) by 6.7 %, so the procedure subtracts. I2(0)
+as a fixed share of the supply current at code 0 (0.551 at tt) holds within 0.8 % over the corners but is off by
+2.9 % in the mismatch samples, where M2's mirror moves alone.
+
+The trim bench on the schematic, with the constants from its tt run, gives the following. The last column is
+the procedure with a fixed rho and a fixed I2(0), with its constants from the same tt run.
 
 .. list-table:: Trim procedure against the circuit
    :header-rows: 1
@@ -175,59 +250,67 @@ The trim bench on the schematic, with the constants from its tt run (kappa = 0.0
      - Distance (codes)
      - NF at the picked code (dB)
      - Excess over the best code (dB)
-     - kappa at the corner (1/mA)
+     - A read from Gy
+     - Fixed rho: code (unclamped)
    * - tt
-     - 13 (12.5)
-     - 12.2
-     - 0.8
-     - 3.62
-     - 0.02
-     - 0.0304
+     - 4 (4.2)
+     - 3.4
+     - 0.6
+     - 4.01
+     - 0.12
+     - 4.98
+     - 4 (4.2)
    * - slow
-     - 5 (5.4)
-     - 15.0
-     - -10.0
-     - 4.32
-     - 0.21
-     - 0.0262
+     - 6 (5.6)
+     - 6.6
+     - -0.6
+     - 4.44
+     - 0.14
+     - 4.97
+     - 0 (-1.1)
    * - fast
-     - 15 (52)
-     - 11.7
-     - 3.3
-     - 3.05
-     - 0.00
-     - 0.0354
-   * - slow_cold
-     - 15 (63)
-     - 15.0
+     - 13 (13.2)
      - 0.0
-     - 3.05
-     - 0.02
-     - 0.0363
+     - 13.0
+     - 3.44
+     - 0.01
+     - 6.12
+     - 15 (43)
+   * - slow_cold
+     - 15 (22.1)
+     - 8.8
+     - 6.2
+     - 3.25
+     - 0.08
+     - 7.38
+     - 15 (68)
    * - slow_lowr
-     - 2 (2.0)
-     - 11.1
-     - -9.1
-     - 4.55
-     - 0.30
-     - 0.0256
+     - 6 (6.2)
+     - 4.0
+     - 2.0
+     - 4.59
+     - 0.15
+     - 4.64
+     - 0 (-3.6)
 
-The procedure finds the null at tt and misses it at slow, fast and slow_lowr. slow_cold lands only because the
-pick and the least share both sit at code 15. With each corner's own constants in place of the typical ones,
-the same records give codes 15.1 at slow, 12.2 at fast and 11.4 at slow_lowr, within half a code of the least
-Mi share, so the model holds and its constants move over process. rho moves by -14 % to +21 % (A from 4.27 to
-5.42, s from 0.63 to 0.71), kappa by -16 % to +19 %, I2(0) by -8 % to +6 % and n from 0.48 to 0.58. k3 Avc*
-moves by less than 1 %, except at slow_lowr (-6 %, through Rf). Each of rho, kappa and I2(0) alone moves the
-unclamped pick by 4 to 22 codes. NF falls with code up to code 15 at tt, slow and slow_lowr, so a low pick
-costs NF: 0.30 dB at slow_lowr, just over the specification's 0.3 dB for trim_excess.
+Reading A from the gain level brings slow and slow_lowr within 2 codes of the least Mi share, where the fixed
+rho missed by 6.6 and 4.0 codes. fast and slow_cold still miss. There n is 21 to 23 % below its typical value,
+and the fit's gain level takes up the error, so A reads 12 and 36 % high. With each corner's own n the same
+records give codes 3.8 at fast and 13.5 at slow_cold, and with its own n and kappa 2.0 and 6.5. n is now the
+term that moves the pick most over process. At fast the Mi share is least at code 0, and NF at the pick is
+within 0.01 dB of the best code.
 
-In 20 mismatch samples at tt the procedure picks codes 0 to 15 (mean 10.4), 14.4 codes below to 7.7 codes above
-the least Mi share (standard deviation 6.7), and 4 samples land within one code of it. NF at the picked code
-runs from 3.46 to 4.00 dB and its excess over the best code from 0 to 0.30 dB. With each sample's own constants
-every pick lands within 0.55 codes of the least share. I2(0) (standard deviation 7.9 %) and n (3.7 %) move the
-pick most, by 5.7 and 3.6 codes as standard deviations, and kappa (3.3 %) by 1.5 codes.
+In 20 mismatch samples at tt the procedure picks codes 2 to 7 (mean 4.35), 2.8 codes below to 3.0 codes above
+the least Mi share (standard deviation 1.5), and 9 samples land within one code of it, 15 within two. NF at the
+picked code runs from 3.83 to 4.27 dB and its excess over the best code from 0.07 to 0.18 dB. With a fixed rho
+and a fixed I2(0) the same records give codes 0 to 13, a standard deviation of 4.9 codes and 3 samples within
+one code. Most of the gain comes from the slope: gm2/gm3 at code 0 is now the slope over gamma s/k3, and no
+longer the slope over the intercept, which the fit extrapolates from the codes to no current in M2.
 
-The procedure is this sensitive because one code is about 2.6 % of gm2/gm3 and the fit takes gm2/gm3 at code 0
-from the gain slope over the intercept, while the gain rises by only 0.8 dB over the codes. In
-tests/test_trim.py, with the null at code 7.3, I2(0) 20 % off moves the unclamped code by 12 to 14 codes, n off
-by 0.1 by 12 to 13 codes, rho off by 20 % by 7 to 8 codes and kappa off by 10 % by 3 codes.
+NF at 1 GHz falls with code at tt, from 4.09 dB at code 0 to 3.88 dB at code 15, while the Mi share is least at
+code 3.4. A pick at the null therefore costs 0.12 dB at tt, and NF there is 4.01 dB, over the specification's
+4.0 dB for nf_trimmed.
+
+In tests/test_trim.py, with the null at code 7.3, I2(0) 20 % off moves the unclamped code by 3.5 to 3.7 codes, n
+off by 0.1 by 3 to 4 codes, kappa off by 10 % by about 1 code, and gamma off by 2 % by 1 code. A gain level 15 %
+high with the slope unchanged reads as A 15 % high and moves the pick down by 1.9 codes.

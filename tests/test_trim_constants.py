@@ -1,6 +1,8 @@
+import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hush import trim
@@ -9,13 +11,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 import trim_constants  # noqa: E402
 
-TERMS = {"term_s": 0.2, "term_a": 4.0, "term_k3": 0.9, "term_k3_null": 0.85, "term_avc": 8.0,
-         "term_i2_code0_ma": 2.9, "term_beta": 0.97, "term_n": 0.7, "term_kappa": 0.03}
+TERMS = {"term_s": 0.2, "term_a": 4.0, "term_k3": 0.9, "term_k3_null": 0.85, "term_avc": 8.0, "term_divider": 0.04,
+         "term_other_ma": 2.2, "term_beta": 0.97, "term_n": 0.7, "term_kappa": 0.03}
+GAMMA = 0.7
 
 
-def printout(tmp_path, terms, extra=""):
+def rows():
+    """Gain and supply current at every code from G = gamma A af (1 + rho r), rho = s/(k3 A)."""
+    supplies = 5.1 + 0.165 * np.arange(16)
+    i2 = supplies[0] - 2.2 + 0.97 * (supplies - supplies[0])
+    ratios = 6.0 * (i2 / i2[0]) ** 0.7
+    gains = 20 * np.log10(GAMMA * 4.0 * (1 - 0.03 * (i2 - i2[0])) * (1 + 0.2 / 3.6 * ratios))
+    return "".join(f"gain_code{code}_db = {float(gain)!r}\nsupply_code{code}_ma = {float(supply)!r}\n"
+                   for code, (gain, supply) in enumerate(zip(gains, supplies)))
+
+
+def printout(tmp_path, terms, extra="", record=None):
     path = tmp_path / "command.log"
-    path.write_text("gain_code0_db = 15.2\n" + "".join(f"{name} = {value}\n" for name, value in terms.items()) + extra)
+    path.write_text("gain_slope_db = 0.8\n" + (rows() if record is None else record)
+                    + "".join(f"{name} = {value}\n" for name, value in terms.items()) + extra)
     return path
 
 
@@ -25,8 +39,8 @@ def test_block_holds_the_constants(tmp_path):
     code = block.split("TYPICAL = ", 1)[1].split(trim_constants.END)[0]
     found = {}
     exec("TYPICAL = " + code, {"Constants": trim.Constants}, found)
-    assert found["TYPICAL"] == trim.Constants(target=6.8, rho=0.05556, i2_code0_ma=2.9, beta=0.97, exponent=0.7,
-                                              kappa=0.03)
+    assert found["TYPICAL"] == trim.Constants(target=6.8, gamma=GAMMA, a0=4.0, s0=0.2, divider=0.04, k3=0.9,
+                                              other_ma=2.2, beta=0.97, exponent=0.7, kappa=0.03)
 
 
 def test_module_block_is_generated():
@@ -41,8 +55,11 @@ def test_module_block_is_generated():
     (dict(term_s="0.2x"), ""),
     (dict(term_avc=None), ""),
     (dict(term_kappa=None), ""),
+    (dict(term_divider=None), ""),
+    (dict(term_other_ma="nan"), ""),
     (dict(term_k3_null="nan"), ""),
     ({}, "term_k3 = 0.95\n"),
+    ({}, "gain_code4_db = 15.1\n"),
 ])
 def test_bad_printout_fails(tmp_path, change, extra):
     terms = {name: value for name, value in {**TERMS, **change}.items() if value is not None}
@@ -50,10 +67,20 @@ def test_bad_printout_fails(tmp_path, change, extra):
         trim_constants.read(printout(tmp_path, terms, extra))
 
 
+@pytest.mark.parametrize("record", [
+    rows().replace("gain_code7_db", "gain_code17_db"),
+    rows().replace("supply_code15_ma = ", "supply_code15_ma = x"),
+    "".join(line + "\n" for line in rows().splitlines() if not line.startswith("supply_code3_ma")),
+])
+def test_bad_record_in_the_printout_fails(tmp_path, record):
+    with pytest.raises(SystemExit):
+        trim_constants.block(trim_constants.read(printout(tmp_path, TERMS, record=record)))
+
+
 def test_terms_that_give_no_constants_fail(tmp_path):
-    with pytest.raises(SystemExit):
-        trim_constants.block(trim_constants.read(printout(tmp_path, {**TERMS, "term_beta": 1.3})))
-    with pytest.raises(SystemExit):
-        trim_constants.block(trim_constants.read(printout(tmp_path, {**TERMS, "term_kappa": -0.03})))
+    for change in ({"term_beta": 1.3}, {"term_kappa": -0.03}, {"term_divider": 1.2}, {"term_other_ma": 5.5}):
+        with pytest.raises(SystemExit):
+            trim_constants.block(trim_constants.read(printout(tmp_path, {**TERMS, **change})))
     with pytest.raises(SystemExit):
         trim_constants.read(tmp_path / "absent.log")
+    assert math.isfinite(trim_constants.read(printout(tmp_path, TERMS))["supply_code15_ma"])
