@@ -15,7 +15,7 @@ cmixer rf_out 0 300f
 
 .control
 set num_threads=1
-let margins = vector(12)
+let margins = vector(18)
 let index = 0
 foreach code 15 0
   alterparam code = $code
@@ -38,14 +38,21 @@ foreach code 15 0
   let margin_m3_code{$code}_mv = 1e3 * (@n.xdut.xcancel.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcancel.xm3.nsg13_lv_nmos[vdss])
   let margin_injector_code{$code}_mv = 1e3 * (@n.xdut.xcancel.xinj.nsg13_lv_pmos[vds] - @n.xdut.xcancel.xinj.nsg13_lv_pmos[vdss])
   print margin_mi_code{$code}_mv margin_mp_code{$code}_mv margin_m2_code{$code}_mv
+  let margin_ota_code{$code}_mv = 1e3 * (@n.xdut.xcancel.xa2.nsg13_lv_nmos[vds] - @n.xdut.xcancel.xa2.nsg13_lv_nmos[vdss])
+  let margin_tail_code{$code}_mv = 1e3 * (@n.xdut.xcancel.xat.nsg13_lv_nmos[vds] - @n.xdut.xcancel.xat.nsg13_lv_nmos[vdss])
+  let margin_stage_code{$code}_mv = 1e3 * (@n.xdut.xcancel.xg2.nsg13_lv_nmos[vds] - @n.xdut.xcancel.xg2.nsg13_lv_nmos[vdss])
   print margin_m2c_code{$code}_mv margin_m3_code{$code}_mv margin_injector_code{$code}_mv
+  print margin_ota_code{$code}_mv margin_tail_code{$code}_mv margin_stage_code{$code}_mv
   let margins[index] = margin_mi_code{$code}_mv
   let margins[index + 1] = margin_mp_code{$code}_mv
   let margins[index + 2] = margin_m2_code{$code}_mv
   let margins[index + 3] = margin_m2c_code{$code}_mv
   let margins[index + 4] = margin_m3_code{$code}_mv
   let margins[index + 5] = margin_injector_code{$code}_mv
-  let index = index + 6
+  let margins[index + 6] = margin_ota_code{$code}_mv
+  let margins[index + 7] = margin_tail_code{$code}_mv
+  let margins[index + 8] = margin_stage_code{$code}_mv
+  let index = index + 9
 end
 let headroom_min_mv = vecmin(margins)
 print headroom_min_mv

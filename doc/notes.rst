@@ -138,3 +138,74 @@ only to -2 mV and cut M2c's at slow to 14 mV. A bare NMOS diode in place of Rc a
 the slow corners and went negative at tt and fast, and the longer diode left M2c at -30 mV at slow. The row
 stays pending.
 
+
+Redesign of the band edge, the bias and the trim
+================================================
+
+The entries below record the passes of the redesign that followed the review of the first circuit. Each pass
+ran the sparam, power and cancel benches at the five corners on the schematic with ``signoff sim
+signoff/rajah_hush.toml sparam power cancel --samples 0`` on the tree of the day. Rows give tt, slow, fast,
+slow_cold and slow_lowr in that order. "Predicted code" is the unclamped crossing of the in-circuit
+gm2/gm3 with k3 Avc*, and a code above 15 means that the null has left the trim range.
+
+Pass 1: isolated M3 and a tracking cascode bias
+-----------------------------------------------
+
+M3 went into the kit's isolbox with its bulk on rf_out, and vbc came from a diode at M2c's density over an
+NMOS in triode, in place of the rppd step. At the first cut's sizes with M3 widened to 60 um, rf_out rose by 50
+to 80 mV and the headroom at code 15 was 65, 79, 27, 10 and 79 mV. slow and slow_lowr now agree to 0.1 mV,
+because no resistor sets vbc. The triode device's length sets d2. At 0.5 um M2 was 80 mV out of saturation at
+tt, at 1.5 um it was 10 to 21 mV out at fast and slow_cold, and at 3 um M2c lost 47 mV at slow. 2.5 um balances
+the two. S21 was 9.42, 8.75, 10.12, 9.67 and 8.70 dB and S11 -6.43 to -6.01 dB, and the wider M3 put the null far
+above the range (predicted codes 36, 174, 24, 34 and 123), because gm3 rose by half at the same current.
+
+Pass 2: I3 set by a servo, Mi at 0.13 um, one Cf1 unit
+-------------------------------------------------------
+
+I3 was a small difference of two large currents, so a replica of M3 now sets it. The replica (one finger, in
+its own isolbox, gate and drain on vdd) carries a fixed share of iref, and an OTA compares rf_out with the
+replica's source and moves the injector until they agree. With Mi at 0.13 um (140 um, 2.2 mA), Mp of 44 units,
+one Cf1 unit, M2c of 160 um and I3 of 0.6 mA, the RF rows came close together: S21 11.28, 10.72, 11.81, 11.69
+and 10.55 dB, S11 -7.17, -6.81, -7.58, -7.18 and -7.21 dB and the best NF at 1 GHz 2.94, 3.39, 2.50, 2.41 and
+3.59 dB, at 9.12 mW. The null left the range at every corner (predicted codes 28, 39, 24, 40 and 27), because
+gm2/gm3 reached only 7.6 at code 15 against k3 Avc* of 9.1.
+
+Servo output out of range
+-------------------------
+
+In the first servo the OTA drove the injector's gate directly. The injector's gate must sit below rf_out by
+nearly a Vgs, which left the OTA's NMOS output device 25 to 96 mV out of saturation at code 15 at slow and at
+the fast, hot, low-supply crossing. The OTA's gain fell to 2 to 12, rf_out moved 8 to 23 mV over the codes and
+I3 rose 8 to 32 % with the code. The OTA now drives an NMOS that sinks the current of the injector's reference
+diode (one finger of the injector), so the OTA's output sits near an NMOS Vgs whatever the injector needs.
+
+Servo ringing
+-------------
+
+With the second stage in place the loop's unity-gain frequency rose to about 30 MHz, close to the pole of the
+injector's reference diode and its 3.75 pF bypass, and rf_out swung 25 to 74 % past its settled level after a
+50 uA step (servo bench). A 10 pF capacitor on the OTA's output and a 1 um by 4 um tail (about 3 uA) bring the
+loop to a single dominant pole, and the swing is now under 12 % at every corner and code. The bypass stays on
+the diode, because without it the diode's noise reaches rf_out multiplied by the mirror ratio.
+
+Second stage out of its range at fast
+-------------------------------------
+
+The OTA's output cannot go below its tail node, which sits at the replica's source less the pair's Vgs. With a
+16 um by 1 um pair the tail sat at 0.54 V at fast, so a 4 um second stage that must carry only about 60 uA at
+code 0 could not be turned down far enough, the injector took all of M2's current and S21 fell to 4.5 dB. A
+3 um by 3 um pair runs at a higher Vgs and puts the tail at 0.15 to 0.42 V over the corners, and a 3 um second
+stage then stays in range from code 0 at fast to code 15 at slow (0.52 to 0.88 V).
+
+Levers that did not help
+------------------------
+
+- A cascode on Mi, to take its Miller capacitance off x, raised the matching stage's gain and lowered Zin's
+  real part: S11 fell to -6.3 dB at tt.
+- M2 at 630 um with its replica scaled, to raise gm2 at the same current, added 0.25 pF to Ca, which loads x
+  through Cf2: S11 fell to -6.1 to -6.8 dB, and the null did not move into the range.
+- A longer injector (0.6 um) to lower its noise needs a larger reference current or a smaller mirror ratio,
+  and the second stage could then no longer cover code 0 at fast and code 15 at slow together. 0.45 um was
+  kept, which lowered NF at 1 GHz by 0.05 to 0.2 dB against 0.3 um.
+- An OTA with 1 um or 2 um long devices kept its gain near 12, because the output device sat near triode
+  (above). Its length was not the limit.

@@ -1,8 +1,7 @@
 .subckt suppression_divider x a y
-* Cf1 240 fF, top plate on a
+* Cf1 120 fF, one unit off y
 xcf1_1 a y cap_cmim w=8.9u l=8.9u m=1
-xcf1_2 a y cap_cmim w=8.9u l=8.9u m=1
-* Cf2 4.81 pF, 40 units
+* Cf2 3.6 pF, 30 units
 xcf2_1 a x cap_cmim w=8.9u l=8.9u m=1
 xcf2_2 a x cap_cmim w=8.9u l=8.9u m=1
 xcf2_3 a x cap_cmim w=8.9u l=8.9u m=1
@@ -33,14 +32,4 @@ xcf2_27 a x cap_cmim w=8.9u l=8.9u m=1
 xcf2_28 a x cap_cmim w=8.9u l=8.9u m=1
 xcf2_29 a x cap_cmim w=8.9u l=8.9u m=1
 xcf2_30 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_31 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_32 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_33 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_34 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_35 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_36 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_37 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_38 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_39 a x cap_cmim w=8.9u l=8.9u m=1
-xcf2_40 a x cap_cmim w=8.9u l=8.9u m=1
 .ends

@@ -12,6 +12,8 @@ BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 CORNERS = ["tt", "slow", "fast", "slow_cold", "slow_lowr"]
 # Row, what it shows, the bound, and which end of a range is the worst
 ROWS = [("s21_band", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min), ("s11_band", "S11, 0.3 to 2.5 GHz, dB", "<= -7", max),
+        ("nf_trimmed", "NF at 1 GHz, picked code, dB", "<= 4.0", max),
+        ("trim_excess", "NF at the picked code over the best code, dB", "<= 0.3", max),
         ("iip3", "IIP3, codes 0 and 15, dBm", ">= -10", min), ("stability_k", "Rollett K, 10 MHz to 20 GHz", ">= 1", min),
         ("cancel_typical", "predicted code against least Mi share, codes", "<= 1", max),
         ("cancel_corners", "least Mi share of output noise, %", "<= 10", max),
@@ -19,7 +21,10 @@ ROWS = [("s21_band", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min), ("s11_band", "S11
         ("nf_band", "NF 0.3 to 2.5 GHz, picked code, dB", "<= 4.0", max),
         ("headroom", "least saturation margin, mV", ">= 0", min),
         ("trim_span", "gm2/gm3 at code 15 over code 0", ">= 1.5", min),
-        ("i3_flat", "spread of I3 over the codes, %", "<= 20", max)]
+        ("i3_flat", "spread of I3 over the codes, %", "<= 20", max),
+        ("cancel_in_range", "unclamped predicted code inside 0 to 15, codes", ">= 0", min),
+        ("servo_stable", "I3 servo, swing past its level after a step, %", "<= 20", max),
+        ("servo_wake", "I3 servo, settling after power-down, us", "<= 10", max)]
 
 
 def read():

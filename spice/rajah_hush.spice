@@ -14,7 +14,7 @@ xdac trim3 trim2 trim1 trim0 vpd vb2 vdd vss trim_dac
 * ESTIMATED WIRE LOADS (drop once the core is drawn and extracted)
 * cap_cmim models no bottom plate, so each plate's share to the substrate
 * is added here at about 6.3 aF/um2 (Metal5 over field oxide)
-cw_rf_in rf_in vss 161f       $ Cin bottom plates, 5 x 70 um x 70 um, and the pad route
+cw_rf_in rf_in vss 192f       $ Cin bottom plates, 6 x 70 um x 70 um, and the pad route
 cw_x x vss 35f                $ Cf2 bottom plates (40 x 79 um2) and the route to Mi's gate
 cw_y y vss 20f                $ Cf1 bottom plates, Rf head and the route to C3
 cw_a a vss 15f                $ divider top plates to M2's gate

@@ -15,15 +15,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=n1_3 l=1u w=1u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=n1_4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=n2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=p0 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 412 260 0 0 {name=pb2 l=0.3u w=4.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 412 260 0 0 {name=pb2 l=0.3u w=3.61u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 712 260 0 0 {name=pc l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1012 260 0 0 {name=pd_1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1212 260 0 0 {name=pd_2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1412 260 0 0 {name=pd_3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m2r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=m2cr l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=m2cr l=0.13u w=4.286u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=nc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=nt l=2.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=nt l=2.6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 380 780 0 0 {name=cbp model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 820 780 0 0 {name=cbinj model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=cbc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -98,7 +98,7 @@ N 432 230 432 210 {lab=vdd}
 C {devices/lab_pin.sym} 432 210 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 432 290 432 310 {lab=vb2}
 C {devices/lab_pin.sym} 432 310 0 1 {name=l33 sig_type=std_logic lab=vb2}
-T {code-0 M2 reference, 75 uA} 332 145 0 0 0.3 0.3 {}
+T {code-0 M2 reference, 60 uA} 332 145 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 692 260 0 0 {name=l34 sig_type=std_logic lab=vbp}
 N 732 260 732 230 {lab=vdd}
 N 732 230 732 210 {lab=vdd}

@@ -6,22 +6,26 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=m2 l=0.13u w=420u ng=84 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=m2c l=0.13u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=m2c l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1048 260 0 0 {name=rb2 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 724 260 0 0 {name=c3 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1244 0 0 0 {name=rb3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=6u w=8u spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=57.5u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=7.59u w=16.04u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m3r l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} 300 520 0 0 {name=iso3r model=isolbox l=4u w=4u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 300 520 0 0 {name=iso3r model=isolbox l=6.54u w=5.4u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=n3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=at_1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=at_2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 520 0 0 {name=a1 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 520 0 0 {name=a2 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=al1 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 520 0 0 {name=al2 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 984 0 0 0 {name=inj l=0.3u w=349.8u ng=53 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=at l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=a1 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 520 0 0 {name=a2 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 520 0 0 {name=al1 l=3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=al2 l=3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 60 780 0 0 {name=rs w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 456 780 0 0 {name=cc_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 596 780 0 0 {name=cc_2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 796 780 0 0 {name=g2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 996 780 0 0 {name=injr l=0.3u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 984 0 0 0 {name=inj l=0.3u w=257.4u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=vbc}
 N 120 0 128 0 {lab=vss}
 N 128 0 128 -40 {lab=vss}
@@ -43,7 +47,7 @@ N 724 0 754 0 {lab=vdd}
 C {devices/lab_pin.sym} 754 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
 N 724 60 724 80 {lab=vss}
 C {devices/lab_pin.sym} 724 80 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {M3, 24 fingers, bulk on out} 444 -115 0 0 0.3 0.3 {}
+T {M3, 23 fingers, bulk on out, gm3 6 mS} 444 -115 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 964 0 0 0 {name=l11 sig_type=std_logic lab=vbinj}
 N 1004 0 1004 -30 {lab=vdd}
 N 1004 -30 1004 -50 {lab=vdd}
@@ -62,7 +66,7 @@ N 120 230 120 210 {lab=d2}
 C {devices/lab_pin.sym} 120 210 0 1 {name=l17 sig_type=std_logic lab=d2}
 N 120 290 120 310 {lab=vss}
 C {devices/lab_pin.sym} 120 310 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {gm2 55 mS at 4.2 mA, 42 x replica} 20 145 0 0 0.3 0.3 {}
+T {gm2 52 mS at 3.9 mA, 42 x replica} 20 145 0 0 0.3 0.3 {}
 N 724 230 724 210 {lab=y}
 C {devices/lab_pin.sym} 724 210 0 1 {name=l19 sig_type=std_logic lab=y}
 N 724 290 724 310 {lab=g3}
@@ -91,48 +95,69 @@ N 480 490 480 470 {lab=r3}
 C {devices/lab_pin.sym} 480 470 0 1 {name=l30 sig_type=std_logic lab=r3}
 N 480 550 480 570 {lab=vss}
 C {devices/lab_pin.sym} 480 570 0 1 {name=l31 sig_type=std_logic lab=vss}
-T {M3 replica, one finger, 3 units of iref} 20 405 0 0 0.3 0.3 {}
+T {M3 replica, one finger, I3 / 23} 20 405 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 740 520 0 0 {name=l32 sig_type=std_logic lab=vbn}
 N 780 520 780 550 {lab=vss}
 N 780 490 780 470 {lab=tail}
 C {devices/lab_pin.sym} 780 470 0 1 {name=l33 sig_type=std_logic lab=tail}
 N 780 550 780 570 {lab=vss}
 C {devices/lab_pin.sym} 780 570 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 520 0 0 {name=l35 sig_type=std_logic lab=vbn}
-N 980 520 980 550 {lab=vss}
-N 980 490 980 470 {lab=tail}
-C {devices/lab_pin.sym} 980 470 0 1 {name=l36 sig_type=std_logic lab=tail}
-N 980 550 980 570 {lab=vss}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 520 0 0 {name=l38 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 940 520 0 0 {name=l35 sig_type=std_logic lab=r3}
+N 980 520 988 520 {lab=vss}
+N 988 520 988 480 {lab=vss}
+C {devices/lab_pin.sym} 988 480 0 1 {name=l36 sig_type=std_logic lab=vss}
+N 980 490 980 450 {lab=dm}
+C {devices/lab_pin.sym} 980 450 0 1 {name=l37 sig_type=std_logic lab=dm}
+N 980 550 980 570 {lab=tail}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l38 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1140 520 0 0 {name=l39 sig_type=std_logic lab=sense}
 N 1180 520 1188 520 {lab=vss}
 N 1188 520 1188 480 {lab=vss}
-C {devices/lab_pin.sym} 1188 480 0 1 {name=l39 sig_type=std_logic lab=vss}
-N 1180 490 1180 450 {lab=dm}
-C {devices/lab_pin.sym} 1180 450 0 1 {name=l40 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 1188 480 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 1180 490 1180 450 {lab=ota}
+C {devices/lab_pin.sym} 1180 450 0 1 {name=l41 sig_type=std_logic lab=ota}
 N 1180 550 1180 570 {lab=tail}
-C {devices/lab_pin.sym} 1180 570 0 1 {name=l41 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1340 520 0 0 {name=l42 sig_type=std_logic lab=r3}
-N 1380 520 1388 520 {lab=vss}
-N 1388 520 1388 480 {lab=vss}
-C {devices/lab_pin.sym} 1388 480 0 1 {name=l43 sig_type=std_logic lab=vss}
-N 1380 490 1380 450 {lab=vbinj}
-C {devices/lab_pin.sym} 1380 450 0 1 {name=l44 sig_type=std_logic lab=vbinj}
-N 1380 550 1380 570 {lab=tail}
-C {devices/lab_pin.sym} 1380 570 0 1 {name=l45 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1180 570 0 1 {name=l42 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1340 520 0 0 {name=l43 sig_type=std_logic lab=dm}
+N 1380 520 1380 490 {lab=vdd}
+N 1380 490 1380 470 {lab=vdd}
+C {devices/lab_pin.sym} 1380 470 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 1380 550 1380 570 {lab=dm}
+C {devices/lab_pin.sym} 1380 570 0 1 {name=l45 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 1540 520 0 0 {name=l46 sig_type=std_logic lab=dm}
 N 1580 520 1580 490 {lab=vdd}
 N 1580 490 1580 470 {lab=vdd}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
-N 1580 550 1580 570 {lab=dm}
-C {devices/lab_pin.sym} 1580 570 0 1 {name=l48 sig_type=std_logic lab=dm}
-C {devices/lab_pin.sym} 1740 520 0 0 {name=l49 sig_type=std_logic lab=dm}
-N 1780 520 1780 490 {lab=vdd}
-N 1780 490 1780 470 {lab=vdd}
-C {devices/lab_pin.sym} 1780 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
-N 1780 550 1780 570 {lab=vbinj}
-C {devices/lab_pin.sym} 1780 570 0 1 {name=l51 sig_type=std_logic lab=vbinj}
+N 1580 550 1580 570 {lab=ota}
+C {devices/lab_pin.sym} 1580 570 0 1 {name=l48 sig_type=std_logic lab=ota}
 T {I3 servo, out against the replica} 680 405 0 0 0.3 0.3 {}
+N 60 750 60 730 {lab=out}
+C {devices/lab_pin.sym} 60 730 0 1 {name=l49 sig_type=std_logic lab=out}
+N 60 810 60 830 {lab=sense}
+C {devices/lab_pin.sym} 60 830 0 1 {name=l50 sig_type=std_logic lab=sense}
+T {21 kohm keeps the pair's gate off out} 20 665 0 0 0.3 0.3 {}
+N 456 750 456 720 {lab=ota}
+N 456 810 456 840 {lab=vss}
+N 596 750 596 720 {lab=ota}
+N 596 810 596 840 {lab=vss}
+N 456 720 596 720 {lab=ota}
+N 456 840 596 840 {lab=vss}
+C {devices/lab_pin.sym} 456 720 0 0 {name=l51 sig_type=std_logic lab=ota}
+C {devices/lab_pin.sym} 456 840 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {dominant pole of the servo} 396 665 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 776 780 0 0 {name=l53 sig_type=std_logic lab=ota}
+N 816 780 816 810 {lab=vss}
+N 816 750 816 730 {lab=vbinj}
+C {devices/lab_pin.sym} 816 730 0 1 {name=l54 sig_type=std_logic lab=vbinj}
+N 816 810 816 830 {lab=vss}
+C {devices/lab_pin.sym} 816 830 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 976 780 0 0 {name=l56 sig_type=std_logic lab=vbinj}
+N 1016 780 1016 750 {lab=vdd}
+N 1016 750 1016 730 {lab=vdd}
+C {devices/lab_pin.sym} 1016 730 0 1 {name=l57 sig_type=std_logic lab=vdd}
+N 1016 810 1016 830 {lab=vbinj}
+C {devices/lab_pin.sym} 1016 830 0 1 {name=l58 sig_type=std_logic lab=vbinj}
+T {second stage into the injector's diode} 716 665 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=a}
 C {devices/ipin.sym} -300 -90 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=g3}

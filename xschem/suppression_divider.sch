@@ -5,8 +5,7 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/cap_cmim.sym} 80 0 0 0 {name=cf1_1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 220 0 0 0 {name=cf1_2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 0 0 0 {name=cf1_1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 80 260 0 0 {name=cf2_1 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 220 260 0 0 {name=cf2_2 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 360 260 0 0 {name=cf2_3 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
@@ -37,25 +36,11 @@ C {sg13g2_pr/cap_cmim.sym} 3720 260 0 0 {name=cf2_27 model=cap_cmim w=8.9u l=8.9
 C {sg13g2_pr/cap_cmim.sym} 3860 260 0 0 {name=cf2_28 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4000 260 0 0 {name=cf2_29 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4140 260 0 0 {name=cf2_30 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4280 260 0 0 {name=cf2_31 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4420 260 0 0 {name=cf2_32 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4560 260 0 0 {name=cf2_33 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4700 260 0 0 {name=cf2_34 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4840 260 0 0 {name=cf2_35 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4980 260 0 0 {name=cf2_36 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5120 260 0 0 {name=cf2_37 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5260 260 0 0 {name=cf2_38 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5400 260 0 0 {name=cf2_39 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 5540 260 0 0 {name=cf2_40 model=cap_cmim w=8.9u l=8.9u m=1 spiceprefix=X}
-N 80 -30 80 -60 {lab=a}
-N 80 30 80 60 {lab=y}
-N 220 -30 220 -60 {lab=a}
-N 220 30 220 60 {lab=y}
-N 80 -60 220 -60 {lab=a}
-N 80 60 220 60 {lab=y}
-C {devices/lab_pin.sym} 80 -60 0 0 {name=l1 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 80 60 0 0 {name=l2 sig_type=std_logic lab=y}
-T {Cf1 240 fF, top plate on a} 20 -115 0 0 0.3 0.3 {}
+N 380 -30 380 -50 {lab=a}
+C {devices/lab_pin.sym} 380 -50 0 1 {name=l1 sig_type=std_logic lab=a}
+N 380 30 380 50 {lab=y}
+C {devices/lab_pin.sym} 380 50 0 1 {name=l2 sig_type=std_logic lab=y}
+T {Cf1 120 fF, one unit off y} 320 -115 0 0 0.3 0.3 {}
 N 80 230 80 200 {lab=a}
 N 80 290 80 320 {lab=x}
 N 220 230 220 200 {lab=a}
@@ -116,26 +101,6 @@ N 4000 230 4000 200 {lab=a}
 N 4000 290 4000 320 {lab=x}
 N 4140 230 4140 200 {lab=a}
 N 4140 290 4140 320 {lab=x}
-N 4280 230 4280 200 {lab=a}
-N 4280 290 4280 320 {lab=x}
-N 4420 230 4420 200 {lab=a}
-N 4420 290 4420 320 {lab=x}
-N 4560 230 4560 200 {lab=a}
-N 4560 290 4560 320 {lab=x}
-N 4700 230 4700 200 {lab=a}
-N 4700 290 4700 320 {lab=x}
-N 4840 230 4840 200 {lab=a}
-N 4840 290 4840 320 {lab=x}
-N 4980 230 4980 200 {lab=a}
-N 4980 290 4980 320 {lab=x}
-N 5120 230 5120 200 {lab=a}
-N 5120 290 5120 320 {lab=x}
-N 5260 230 5260 200 {lab=a}
-N 5260 290 5260 320 {lab=x}
-N 5400 230 5400 200 {lab=a}
-N 5400 290 5400 320 {lab=x}
-N 5540 230 5540 200 {lab=a}
-N 5540 290 5540 320 {lab=x}
 N 80 200 220 200 {lab=a}
 N 80 320 220 320 {lab=x}
 N 220 200 360 200 {lab=a}
@@ -194,29 +159,9 @@ N 3860 200 4000 200 {lab=a}
 N 3860 320 4000 320 {lab=x}
 N 4000 200 4140 200 {lab=a}
 N 4000 320 4140 320 {lab=x}
-N 4140 200 4280 200 {lab=a}
-N 4140 320 4280 320 {lab=x}
-N 4280 200 4420 200 {lab=a}
-N 4280 320 4420 320 {lab=x}
-N 4420 200 4560 200 {lab=a}
-N 4420 320 4560 320 {lab=x}
-N 4560 200 4700 200 {lab=a}
-N 4560 320 4700 320 {lab=x}
-N 4700 200 4840 200 {lab=a}
-N 4700 320 4840 320 {lab=x}
-N 4840 200 4980 200 {lab=a}
-N 4840 320 4980 320 {lab=x}
-N 4980 200 5120 200 {lab=a}
-N 4980 320 5120 320 {lab=x}
-N 5120 200 5260 200 {lab=a}
-N 5120 320 5260 320 {lab=x}
-N 5260 200 5400 200 {lab=a}
-N 5260 320 5400 320 {lab=x}
-N 5400 200 5540 200 {lab=a}
-N 5400 320 5540 320 {lab=x}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l3 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 80 320 0 0 {name=l4 sig_type=std_logic lab=x}
-T {Cf2 4.81 pF, 40 units} 20 145 0 0 0.3 0.3 {}
+T {Cf2 3.6 pF, 30 units} 20 145 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -130 0 0 {name=p1 lab=x}
 C {devices/iopin.sym} -300 -90 0 0 {name=p2 lab=a}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=y}
