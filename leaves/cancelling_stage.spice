@@ -28,7 +28,9 @@ xrs out sense vss rppd w=0.5u l=40u m=1 b=0
 xcc_1 ota vss cap_cmim w=58u l=58u m=1
 xcc_2 ota vss cap_cmim w=58u l=58u m=1
 * second stage into the injector's diode
-xg2 vbinj ota vss vss sg13_lv_nmos w=3u l=1u ng=1 m=1
+xg2 vbinj ota g2s vss sg13_lv_nmos w=3u l=1u ng=1 m=1
+* opens the second stage when iref and so vbc fall to 0
+xsw g2s vbc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xinjr vbinj vbinj vdd vdd sg13_lv_pmos w=6.6u l=0.3u ng=1 m=1
 * injector, takes I2 less I3
 xinj out vbinj vdd vdd sg13_lv_pmos w=257.4u l=0.3u ng=39 m=1
