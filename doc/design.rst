@@ -11,22 +11,31 @@ two signal paths add.
 Bias and trim
 -------------
 
-Figures in this section are from the schematic at tt in ``signoff run signoff/rajah_hush.toml`` (cancel and
-power benches).
+Figures in this section are from the schematic at tt in ``signoff run signoff/rajah_hush.toml`` (cancel, power
+and servo benches) unless another run is named.
 
 The macro sinks 50 uA at iref into a diode of four 1 um by 1 um units. One NMOS copy feeds the PMOS reference
-(vbp) that sets Mp (38 units, 1.9 mA), the code-0 part of the cancelling-stage reference, the fixed current of
-the injector reference and the 25 uA of the cascode bias. A second copy feeds the DAC's unit reference, so
-one DAC unit carries about 4 uA.
+(vbp), which sets Mp (48 units, 2.3 mA), the code-0 part of M2's reference (about 60 uA) and the 25 uA of the
+cascode bias. A second copy feeds the DAC's unit reference, so one DAC unit carries about 4 uA. The DAC adds its
+current to M2's replica (1/42 of M2, cascoded by a 1/42 copy of M2c), so each code adds about 0.17 mA to I2,
+from 2.51 mA at code 0 to 5.04 mA at code 15.
 
-The cancelling-stage reference is M2's replica (1/42 of M2, cascoded like M2). The DAC adds its current to
-the replica, so each code adds 42 units to I2, about 0.16 mA. A copy of the replica pulls the same current
-from the injector's diode (1/42 of the injector), which also receives the fixed current. The injector then
-carries I2 less 42 times the fixed current, so a code step raises M2's and the injector's current alike and
-leaves I3 near 0.8 mA (5 % spread over the codes at tt). gm2/gm3 rises from 6.2 to 9.1 over the codes at tt.
+The cascode bias vbc is a diode at M2c's current density over an NMOS in triode whose gate is also on vbc. d2
+then sits at the triode device's Vds, which follows M2's saturation voltage over process and temperature, and
+no resistor enters it, so slow and slow_lowr give the same margins.
 
-With iref at 0 every mirror is off. Mp, M2 and the injector then carry no current, and the supply current is
-0.02 uA at tt (power bench).
+M3's current is set directly. A one-finger replica of M3 (1/23, gate and drain on vdd, in its own isolbox)
+carries 19 uA from the iref mirror, so its source r3 sits at vdd less M3's Vgs at I3. A five-transistor OTA
+compares r3 with rf_out, seen through 21 kohm so that the pair's gate stays off the output node, and drives an
+NMOS second stage that sinks the current of the injector's reference diode (one finger of the 39-finger
+injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.41 to 0.45 mA over the codes
+(9 % spread). The 10 pF on the OTA's output is the dominant pole. The servo bench's 50 uA step into rf_out
+swings back past its level by at most 8 % at any corner and code, and rf_out settles within 0.7 to 3.3 us after
+iref returns from power-down. A switch gated by vbc opens the second stage in power-down, and with iref at 0 the
+supply current is 0.1 to 0.2 uA (power bench).
+
+I3 is then no longer the difference of two large currents. The first circuit took the injector's reference as a
+copy of M2's replica less a fixed current, so a 4 % error of a 10 um replica moved I3 by about 20 %.
 
 The DAC has 15 PMOS units (1, 2, 4 and 8 per bit, 1 um by 2 um). A bit that is off steers its units to vss,
 so the units stay biased and the supply current still steps by one M2 step a code.
@@ -119,6 +128,43 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
 
 .. design point ends
 
+Design equations
+----------------
+
+The figures below are from the oppoint bench at tt and code 8 (table above) and from the cancel and trim benches
+of the same schematic run. Node names follow the plan.
+
+- Matching. RL = 1/(gds,Mi + gds,Mp) = 1/(1.54 mS + 0.34 mS) = 532 ohm. With Rf of about 480 ohm and gmi of
+  26.6 mS, Zin = (Rf + RL)/(1 + gmi RL) = 67 ohm at low frequency, against 72 - 30j ohm at 0.3 GHz in the sparam
+  deck. The gain A = (gmi - 1/Rf)(Rf || RL) is 6.2 at DC and 5.2 at 1 GHz in the circuit (trim bench term),
+  where the pole at y has begun.
+- Capacitance at x. Mi's gate and the wires give 214 fF. The divider draws Cf2 (1 - s) = 3.6 pF x 0.33 =
+  1.2 pF more, so x carries about 1.4 pF, 45 ohm at 2.5 GHz. This sets S11 at the top of the band (-7.4 dB at
+  tt), and it is why Cf2 came down from 40 units to 30 and Cin went up to six plates, which lowers the real part
+  at the bottom of the band.
+- Signal at a. s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) = (3.6 - 5.2 x 0.12)/(0.12 + 3.6 + 0.51) = 0.70 pF/pF, against
+  0.667 measured at 1 GHz. s stays high on purpose. At the null the gain is af (k3 A + s gm2/gm3) vx, and
+  s gm2/gm3 = 0.667 x 8.7 = 5.8 is larger than k3 A = 5.0, so the cancelling path carries more than half of the
+  gain. M2's and the injector's noise is referred to the input through that sum, 10.8 here. With s near 0.11,
+  as in section 4.3 of "A Study of Wideband Low-Noise Amplifier Circuits", the sum would fall towards
+  k3 A = 5.0, which at the same gm3 raises their share of the output noise by up to (10.8/5.0)^2 = 4.7 times.
+  The price of the large s is the capacitance at x (above).
+- Null. Avc* = (Rs + Rf)(Cf1 + Cf2 + Ca)/(Rs (Cf1 + Cf2) + Rf Cf1) = 530 x 4.23 / (50 x 3.72 + 480 x 0.12) =
+  9.2, and 9.17 in the circuit from a test current at y. With k3 = 0.95 the target k3 Avc* is 8.73 at code 8.
+  gm2/gm3 in the circuit (gm2_eff 47.2 mS and gm3_eff 6.01 mS into a shorted rf_out) rises from 6.02 at code 0
+  to 9.13 at code 15, and crosses the target at code 13.0. Mi's share of the output noise is least at code 13.1.
+  Cf1 is one unit: Rf Cf1 = 58 fF kohm is small against Rs (Cf1 + Cf2) = 186, so Avc* follows Rf by
+  d ln Avc*/d ln Rf = Rf/(Rs + Rf) - Rf Cf1/(Rs (Cf1 + Cf2) + Rf Cf1) = 0.91 - 0.24 = 0.67, and slow_lowr's 10 %
+  lower Rf lowers the target by about 6 %, or 2.5 codes.
+- Output pole. rf_out carries 640 fF with the mixer, and the conductance there is gm3 + gds of M2c, M3 and the
+  injector, about 7 mS, so its pole sits near 1.7 GHz. The pole at y (191 fF of devices and wires plus Cf1 and
+  C3 in series with Cg3) sits near 2 GHz. Both eat the 16.2 dB at 1 GHz down to 10.1 dB at 2.5 GHz (code 0).
+- Noise at 1 GHz, tt, code 8 (cancel bench breakdown). The source gives about 38 % of the output noise, the
+  injector 27 %, M2 24 %, M3 4 %, Rf 3.5 % and Mi 0.3 %. M2's and the injector's current noise reach rf_out
+  directly and are divided by the whole gain, so both fall as 1/(gm3 (k3 A + s r))^2 with r = gm2/gm3.
+- Power. At code 15 the supply current at tt is 7.8 mA: Mi 2.3 mA, I2 5.0 mA and 0.4 mA of bias, replicas and
+  the servo, 9.33 mW (power bench).
+
 Sizing notes
 ------------
 
@@ -126,18 +172,17 @@ The leaf cells are written as SPICE sources in leaves/, one block a file, with a
 of devices. ``make schematics`` types out the xschem schematic and symbol of each cell from its source
 (scripts/draw_schematics.py), and a test checks that xschem's netlist of each schematic equals its source.
 
-- Mi is 0.2 um long. In this kit a 0.2 um NMOS carries about twice the current per um of a 0.13 um one at the
-  same Vgs (reverse short-channel effect) and has a higher gm/gds.
-- Rf is about 480 ohm rather than the plan's 400 ohm, because the load at y is only about 600 ohm.
-- Cf1 and Cf2 are 2 and 40 units of 120 fF (0.24 pF and 4.8 pF). The large Cf2 lowers Avc* towards
-  (Rs + Rf)/Rs times a ratio that Ca no longer dominates, and raises s, so the cancelling path carries more of
-  the gain. The price is S11 at 2.5 GHz.
-- M3 is narrow (26 um) so that gm3 is 7 mS at 0.8 mA. The null then falls inside the trim range with I2 below
-  5.3 mA, which keeps the supply power at code 15 near 9 mW.
-- M2c is 240 um, narrower than M2, to take capacitance off rf_out (660 fF with the mixer at code 8).
-- The sizes of Mi, Mp, Rf, the divider, M2c, M3, the injector, the fixed current and the code-0 reference were
-  chosen by a local random search over these ten values on the tt benches (S21, S11, NF, the predicted and the
-  least-share code, the power at code 15 and the headroom at slow), run outside the project on scratch copies.
+- Mi is 0.13 um long, 150 um wide, at 2.3 mA. Its gm of 26.6 mS brings the real part of Zin down to 72 ohm at
+  0.3 GHz.
+- Cf1 is one unit (120 fF), which takes load off y, and Cf2 is 30 units (3.6 pF).
+- M3 is 57.5 um wide at 0.43 mA, so that it runs at gm/Id 14 and its Vgs leaves rf_out high enough for M2 and
+  M2c at 1.14 V. It sits in an isolbox with its bulk on rf_out, drawn 16.04 um by 7.59 um.
+- M2c is 180 um, narrower than M2, to take capacitance off rf_out.
+- The sizes of Mi, Mp, Rf, Cin, the divider, M2c, M3, the injector, I3, C3, the code-0 reference, the DAC step and
+  the triode device were tuned around this point by scripts/tune.py, a local random search with a fixed seed and
+  a fixed number of trials that runs the sparam, power and cancel benches at the five corners and scores the
+  missed margins (S21, S11, NF at the least-share code, headroom, the typical null inside the range, I3's spread,
+  power). The last pass ran 25 trials with seed 6 from a point set by hand (doc/notes.rst).
 
 Trim procedure
 --------------

@@ -135,3 +135,198 @@ Second review
      - The trim bench sweeps .noise from 0.3 to 2.5 GHz at every code and prints the worst. NF over the band
        reaches 5.0 dB at tt.
      - row nf_band (missed)
+
+Review of the first circuit and of the redesign plan
+----------------------------------------------------
+
+The first circuit was reviewed on its schematic (FC1 to FC12), and the plan for its redesign by reading and hand
+calculation (RP1 to RP7). Figures in the fix column are from the schematic run of the redesigned circuit,
+``signoff run signoff/rajah_hush.toml``, at the corner named, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - FC1
+     - The top of the band was lost to the poles at y and rf_out while the bottom had 6 to 7 dB to spare.
+     - serious
+     - The design point is derived in doc/design.rst (poles at y and rf_out, null ratio, noise terms). One Cf1
+       unit takes load off y, and Mi at 0.13 um with more current lowers the matching stage's output
+       resistance. S21 at 2.5 GHz is now 10.1 dB at tt and 9.5 dB at slow_lowr on the schematic, still short at
+       slow and slow_lowr.
+     - row s21_band (pending)
+   * - FC2
+     - Zin was 76 - 28j ohm at 0.32 GHz and 30 - 35j ohm at 2.5 GHz, with 1.5 pF of divider at x.
+     - serious
+     - Cf2 is 30 units instead of 40, which takes x's load from the divider to 1.2 pF, and Cin has six plates.
+       Zin is 72 - 30j ohm at 0.3 GHz and 28 - 31j ohm at 2.5 GHz at tt. S11 is -7.4 dB at tt and -6.95 dB at
+       slow, where it still misses by 0.05 dB.
+     - row s11_band (pending)
+   * - FC3
+     - s was 0.68 against 0.11 in the reference's capacitive circuit.
+     - serious
+     - s stays high (0.667 at 1 GHz, code 8) on purpose. The cancelling path then carries more than half of the
+       gain, so M2's and the injector's noise, 51 % of the output noise, is referred to the input through
+       k3 A + s gm2/gm3 = 10.8 rather than about 5. The figures are in doc/design.rst, Design equations. The
+       cancel bench prints s.
+     - cancel bench (s); rows s11_band, iip3
+   * - FC4
+     - NF at 1 GHz missed 4.0 dB at slow_lowr at every code, with M2 out of saturation.
+     - serious
+     - The cascode bias is a diode over an NMOS in triode, which follows M2's saturation voltage, and M3 sits in
+       an isolbox. M2 and M2c keep at least 24 mV at every corner and both end codes. NF at the picked code is
+       3.50 dB at tt and 4.05 dB at slow_lowr, just over the limit.
+     - rows nf_trimmed (pending at slow_lowr), headroom
+   * - FC5
+     - NF was least at the top code, away from the null.
+     - moderate
+     - NF still falls with code at tt, slow and slow_lowr. The trim bench prints NF at every code and the excess
+       of the picked code over the best, which is 0.03 dB at tt.
+     - rows trim_excess, trim_excess_mismatch
+   * - FC6
+     - s21_1g_db was taken at 0.65 GHz.
+     - serious
+     - The sparam deck measures it at 1 GHz by frequency.
+     - sparam bench
+   * - FC7
+     - The span, I3's spread, the predicted margin and the least share were computed in bench code that no test
+       reached.
+     - serious
+     - The arithmetic is in hush.cancellation and hush.figures, with known-answer tests that give the codes in
+       both orders.
+     - tests/test_cancellation.py, tests/test_figures.py
+   * - FC8
+     - A nan could vanish through max().
+     - serious
+     - hush.bench.values and emit refuse non-finite values.
+     - tests/test_bench.py
+   * - FC9
+     - Several measurement tests could not fail on the slips they guard.
+     - serious
+     - An asymmetric complex two-port at three frequencies for K, mu and delta, both IM3 orders, unequal Cf1 and
+       Cf2, and a fake ngspice that exits 1 or prints an error.
+     - tests/test_stability.py, tests/test_twotone.py, tests/test_cancellation.py, tests/test_bench.py
+   * - FC10
+     - A pending reason did not match its run.
+     - minor
+     - Each reason in signoff/pending is restated from the last schematic run.
+     - signoff/pending
+   * - FC11
+     - ``make tt`` stopped at the first missed row.
+     - moderate
+     - scripts/typical.py runs every bench, lists the missed rows at the end and fails only where a bench
+       could not run.
+     - tests/test_typical.py
+   * - FC12
+     - The RF point and the trim's bias did not hold together.
+     - serious
+     - The bias was redesigned around the RF point: the tracking cascode bias, the isolated M3 and I3 held by a
+       servo (RP2). The typical null sits at code 13.1, and the in-circuit prediction finds it within 0.15 codes.
+       At slow and slow_cold the null leaves the top of the range, and the span is 1.46 at fast.
+     - rows cancel_typical, cancel_in_range and trim_span (pending)
+   * - RP1
+     - Avc* and k3 alone in the circuit put the prediction about 3 codes off.
+     - serious
+     - The cancel bench measures gm2_eff and gm3_eff into a shorted rf_out from test voltages at a and g3 at
+       1 GHz, besides Avc* and k3 from a test current at y, and predicts the null from their crossing.
+     - row cancel_typical (0.15 codes at tt)
+   * - RP2
+     - I3 as a difference of large currents moves the null far outside the range under mismatch.
+     - serious
+     - I3 is set by a replica of M3 and a servo on the injector (Bias and trim in doc/design.rst). The trim
+       bench runs the 20 mismatch samples through the procedure.
+     - rows i3_flat, trim_excess_mismatch
+   * - RP3
+     - The matching stage and the bias could not give 1 mW without NF.
+     - serious
+     - The power came from neither: the null ratio itself changed (one Cf1 unit, 30 Cf2 units), and Mi runs at
+       2.3 mA, more than before. Power at code 15 is 9.33 mW at tt.
+     - rows power_max_code, nf_trimmed
+   * - RP4
+     - Magic does not extract the isolbox, and its junction sits on rf_out.
+     - serious
+     - cancelling_stage instantiates the kit's isolbox at its drawn size (16.04 um by 7.59 um for M3). The
+       extracted view is Magic's extraction plus the isolbox instances, checked against the drawn wells
+       (doc/layout.rst).
+     - s21_band; the core's configuration of kind analog
+   * - RP5
+     - Headroom was printed at code 15 only.
+     - minor
+     - The power bench prints every margin at codes 0 and 15, the servo's devices included.
+     - row headroom
+   * - RP6
+     - Coupling from a to y, g3 or C3 moves the null by about 0.8 code per 10 fF.
+     - minor
+     - Node a is routed away from y, g3 and C3. The extraction gives 3.9 fF from a to y, nearly all inside the
+       divider, and none to g3 (doc/layout.rst).
+     - extracted netlist; row cancel_typical
+   * - RP7
+     - The isolbox junction could forward-bias when the supply collapses.
+     - minor
+     - A supply collapse from 1.2 V to 0 in 10 ns in power-down was run on a scratch copy by the reviewer of the
+       servo: rf_out rose at most 0.15 V above vdd and the junction carried at most 2.4 uA of displacement
+       current. The isolbox model has no bipolar action, so this is stated as outside the model.
+     - the review's scratch run, recorded here
+
+Review of the servo and the bias
+--------------------------------
+
+The change of topology (the isolated M3, the tracking cascode bias and the I3 servo) was reviewed by a reviewer
+who had no part in it, on scratch copies, at the five corners and the fast, hot, low-supply crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - TR1
+     - An OTA that drives the injector's gate must pull it below its own input level. At ff, 85 C, 1.14 V,
+       code 15 its output device was 96 mV out of saturation and I3 rose 32 % over the codes.
+     - serious
+     - The OTA drives an NMOS second stage into the injector's reference diode. The second stage is still
+       out of saturation at slow and slow_lowr at code 15 (power bench), where the injector needs its largest
+       Vsg, and I3 then rises by up to 17 %.
+     - rows headroom (pending), i3_flat
+   * - TR2
+     - The OTA's low gain let I3 rise with the code and cost trim span.
+     - moderate
+     - Partly fixed. The OTA's devices are 3 um long and the output sits near an NMOS Vgs, but I3 still rises
+       9 % over the codes at tt. The span is 1.53 at tt and 1.46 at fast.
+     - rows i3_flat, trim_span (pending)
+   * - TR3
+     - vbc does not follow the code, so M2's margin falls at code 15 (5.8 mV at slow_cold, 4 of 20 mismatch
+       samples below 0).
+     - serious
+     - Open. The triode device is longer (2.6 um), which gives M2 24 mV at slow_cold, code 15, on the nominal
+       schematic. Feeding the vbc leg a copy of the DAC's current is the fix named and not built.
+     - row headroom
+   * - TR4
+     - The OTA's gate on rf_out cost 0.2 dB of S21 at 2.5 GHz.
+     - moderate
+     - rf_out reaches the pair through 21 kohm.
+     - row s21_band
+   * - TR5
+     - The isolbox sizes in the schematic were smaller than the devices need.
+     - moderate
+     - The schematic carries the drawn sizes (16.04 um by 7.59 um, and 5.4 um by 6.54 um for the replica).
+     - LVS of the core; row s21_band
+   * - TR6
+     - M2's replica cascode was 1/16 of M2c, not 1/42, so the DAC steps were 2 % nonlinear.
+     - minor
+     - It is M2c/42 (4.286 um), and scripts/tune.py keeps it so when M2c changes.
+     - cancel bench (I2 at every code)
+   * - TR7
+     - No bench showed the servo's stability or its start-up.
+     - minor
+     - benches/servo.sp steps 50 uA into rf_out and wakes the macro from power-down at codes 0 and 15. Rows
+       servo_stable (swing past the level at most 20 %) and servo_wake (at most 10 us).
+     - rows servo_stable, servo_wake

@@ -4,8 +4,8 @@ rajah-hush is an inductorless wideband low-noise amplifier for the multi-band re
 a hard macro on IHP SG13G2 with sg13_lv devices at 1.2 V. It covers 0.3 to 2.5 GHz from a 50 ohm source into
 a 300 fF mixer input. The matching stage's noise is cancelled by capacitive signal-suppression feed-forward,
 and a 4-bit current DAC set by pins trims the cancelling stage so that the cancellation holds over process.
-This is the first cut on transistors. The trim DAC and the suppression divider are drawn, the rest of the
-core is not yet.
+M3's current is held by a servo against a replica of M3, and the cascode bias follows M2's saturation voltage.
+The circuit is sized on the schematic at the five corners, and the core is drawn in Magic Tcl.
 
 ```
                  +------------------------ Rf -------------------------+
@@ -17,8 +17,8 @@ core is not yet.
                                 |                                               |
                                 +------------ rf_out ---------------------------+
                                                 |
-                                           [injector]
- trim3..trim0 --> [trim_dac] --> M2's replica (vb2) and the injector reference (vbinj) in [bias_generator] <-- iref
+                                           [injector] <-- I3 servo (OTA against M3's replica)
+ trim3..trim0 --> [trim_dac] --> M2's replica (vb2) in [bias_generator] <-- iref
 ```
 
 | Port | Direction | Description |
@@ -86,11 +86,11 @@ which must be set, and Python 3 with numpy, scikit-rf and pytest (`.ci/run` inst
 | leaves | the five leaf cells as hand-written SPICE, one block a file, with a label above each device group |
 | xschem | the leaf cells' schematics and symbols, typed out from leaves/ by `make schematics` |
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
-| benches | ngspice decks and the command benches (cancel, trim, oppoint) |
+| benches | ngspice decks (sparam, stability, iip3, power, servo) and the command benches (cancel, trim, oppoint) |
 | hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the benches' runner |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
-| scripts | the schematic writer, the writers of the README's and doc/design.rst's tables, and of the trim constants |
+| scripts | the schematic writer, the sizing search, the writers of the README's and doc/design.rst's tables and of the trim constants, and the rule measurement |
 | crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
 | layout | the Magic Tcl script that draws the core's blocks (`make layout`) |
 | doc | design notes, the design review and the design point |
