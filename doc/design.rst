@@ -62,46 +62,46 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
      - Vds - Vdsat (mV)
      - Target of the plan
    * - Mi
-     - 1.86
-     - 19.5
-     - 1.05
-     - 10.5
-     - 330
+     - 2.34
+     - 26.6
+     - 1.54
+     - 11.4
+     - 383
      - gm 27 mS at 2.5 mA
    * - Mp
-     - 1.86
-     - 10.1
-     - 0.25
+     - 2.34
+     - 12.7
+     - 0.34
      - 5.4
-     - 388
+     - 341
      - 2.5 mA
    * - M2
-     - 4.16
-     - 55.1
-     - 4.87
-     - 13.3
-     - 80
+     - 3.86
+     - 52.3
+     - 4.25
+     - 13.6
+     - 124
      - gm 50 mS at 3.8 mA, gm/Id near 13
    * - M2c
-     - 4.16
-     - 45.6
-     - 3.99
-     - 11.0
-     - 103
+     - 3.86
+     - 39.3
+     - 2.85
+     - 10.2
+     - 209
      - same current as M2
    * - M3
-     - 0.79
-     - 7.0
+     - 0.43
+     - 6.0
      - 0.40
-     - 8.8
-     - 465
+     - 13.9
+     - 363
      - gm 8.5 mS at 1.2 mA
    * - injector
-     - 3.37
-     - 16.4
-     - 0.33
-     - 4.9
-     - 338
+     - 3.42
+     - 19.9
+     - 0.71
+     - 5.8
+     - 228
      - I2 - I3
 
 .. list-table:: Capacitance at the named nodes, tt, code 8
@@ -111,19 +111,19 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
      - C (fF)
      - Target of the plan
    * - x
-     - 223
+     - 214
      - set by the S11 row
    * - y
-     - 150
+     - 191
      - none given
    * - a (Ca)
-     - 519
+     - 512
      - at most 600 fF
    * - g3 (Cg3)
-     - 46
+     - 78
      - none given
    * - rf_out
-     - 662
+     - 640
      - at most 480 fF with the mixer
 
 .. design point ends
@@ -195,7 +195,7 @@ cascode's conductances at rf_out grow with it, and the procedure carries that as
 (I2(code) - I2(0)). The linear gain is divided by this term, and a least-squares line G = Gy + Ga gm2/gm3
 through it gives the gain level Gy and the slope Ga gm2/gm3(0).
 
-The gain level carries the matching stage's gain, Gy = gamma A with gamma = af0 |vx/vs| k3, so the procedure
+The gain level carries the matching stage's gain, Gy = gamma A with gamma = af0 \|vx/vs\| k3, so the procedure
 reads A = Gy/gamma on each die. The divider's s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) then follows as
 s0 - (A - A0) Cf1/(Cf1 + Cf2 + Ca), and rho = s/(k3 A). Ga is computed as rho Gy and never fitted on its own.
 The line stays linear in Gy and in Ga gm2/gm3(0), so no iteration is needed. gm2/gm3 at code 0 is the slope
@@ -211,7 +211,8 @@ the tt record, over A. n is the exponent of the in-circuit gm2/gm3 against I2 fr
 a least-squares line, against I2, through the linear gain over 1 + rho gm2/gm3. af itself falls by 7.4 % from
 code 0 to code 15 at tt (kappa 0.029 /mA alone), and the gain over 1 + rho gm2/gm3 gives kappa = 0.032 /mA.
 
-The terms move over process as follows. The trim bench prints each one at every corner.
+The terms move over process as follows (trim bench, ``signoff run signoff/rajah_hush.toml``, schematic, final
+sizes). The trim bench prints each one at every corner.
 
 .. list-table:: Design terms of the procedure over the corners, change against tt
    :header-rows: 1
@@ -223,68 +224,61 @@ The terms move over process as follows. The trim bench prints each one at every 
      - slow_cold
      - slow_lowr
    * - gamma
-     - 0.644
-     - +3.2 %
-     - -12.5 %
-     - +3.8 %
-     - +3.5 %
+     - 0.698
+     - +4.3 %
+     - -8.3 %
+     - +6.6 %
+     - +2.6 %
    * - A
-     - 4.98
-     - -7.3 %
-     - +9.6 %
-     - +8.9 %
-     - -13.6 %
+     - 5.22
+     - -5.4 %
+     - +7.5 %
+     - +11.7 %
+     - -13.7 %
    * - s
-     - 0.674
-     - +5.3 %
-     - -6.4 %
-     - +1.8 %
-     - +5.3 %
+     - 0.668
+     - +4.6 %
+     - -6.0 %
+     - +0.3 %
+     - +5.5 %
    * - rho
-     - 0.138
-     - +13.2 %
-     - -14.2 %
-     - -6.6 %
-     - +21.3 %
+     - 0.131
+     - +10.3 %
+     - -12.2 %
+     - -10.4 %
+     - +21.7 %
    * - Cf1/(Cf1 + Cf2 + Ca)
-     - 0.0430
-     - +1.7 %
+     - 0.0295
+     - +1.8 %
      - -2.3 %
-     - +0.7 %
-     - +1.7 %
+     - +0.5 %
+     - +1.8 %
    * - kappa (1/mA)
-     - 0.0322
-     - -12.4 %
-     - +7.0 %
-     - +22.3 %
-     - -13.6 %
+     - 0.0327
+     - -10.7 %
+     - +4.8 %
+     - +2.7 %
+     - -11.9 %
    * - I2(0) (mA)
-     - 3.05
+     - 2.51
      - -5.8 %
-     - +5.9 %
-     - -8.7 %
+     - +5.8 %
+     - -8.9 %
      - -5.8 %
    * - rest of the supply at code 0 (mA)
-     - 2.49
-     - -5.3 %
+     - 2.67
+     - -5.4 %
      - +5.9 %
-     - -7.0 %
-     - -5.3 %
+     - -7.1 %
+     - -5.4 %
    * - n
-     - 0.561
-     - -5.6 %
-     - -22.9 %
-     - -20.8 %
-     - -5.6 %
+     - 0.595
+     - -4.7 %
+     - -10.8 %
+     - -9.4 %
+     - -4.7 %
 
-gamma moves less than A except at fast. The supply current at code 0 less the typical rest gives I2(0) within
--6.2 % to +4.5 % over the corners, where a fixed I2(0) is off by -5.6 % to +9.5 %. In 20 mismatch samples at tt
-the subtraction is off by 2.2 % (standard deviation) and a fixed I2(0) by 6.7 %, so the procedure subtracts. I2(0)
-as a fixed share of the supply current at code 0 (0.551 at tt) holds within 0.8 % over the corners but is off by
-2.9 % in the mismatch samples, where M2's mirror moves alone.
-
-The trim bench on the schematic, with the constants from its tt run, gives the following. The last column is
-the procedure with a fixed rho and a fixed I2(0), with its constants from the same tt run.
+The trim bench on the schematic, with the constants from its tt run, gives the following (same run).
 
 .. list-table:: Trim procedure against the circuit
    :header-rows: 1
@@ -296,65 +290,54 @@ the procedure with a fixed rho and a fixed I2(0), with its constants from the sa
      - NF at the picked code (dB)
      - Excess over the best code (dB)
      - A read from Gy
-     - Fixed rho: code (unclamped)
    * - tt
-     - 4 (4.2)
-     - 3.4
-     - 0.6
-     - 4.01
-     - 0.12
-     - 4.98
-     - 4 (4.2)
+     - 13 (12.8)
+     - 13.4
+     - -0.4
+     - 3.49
+     - 0.03
+     - 5.22
    * - slow
-     - 6 (5.6)
-     - 6.6
-     - -0.6
-     - 4.44
-     - 0.14
-     - 4.97
-     - 0 (-1.1)
+     - 14 (13.9)
+     - 15.0
+     - -1.0
+     - 3.80
+     - 0.02
+     - 5.41
    * - fast
-     - 13 (13.2)
-     - 0.0
-     - 13.0
-     - 3.44
-     - 0.01
-     - 6.12
-     - 15 (43)
+     - 15 (18.1)
+     - 9.3
+     - 5.8
+     - 3.09
+     - 0.00
+     - 5.61
    * - slow_cold
-     - 15 (22.1)
-     - 8.8
-     - 6.2
-     - 3.25
-     - 0.08
-     - 7.38
-     - 15 (68)
+     - 15 (18.6)
+     - 15.0
+     - 0.0
+     - 2.67
+     - 0.00
+     - 6.98
    * - slow_lowr
-     - 6 (6.2)
-     - 4.0
-     - 2.0
-     - 4.59
-     - 0.15
-     - 4.64
-     - 0 (-3.6)
+     - 15 (15.4)
+     - 14.5
+     - 0.5
+     - 4.04
+     - 0.00
+     - 4.87
 
-Reading A from the gain level brings slow and slow_lowr within 2 codes of the least Mi share, where the fixed
-rho missed by 6.6 and 4.0 codes. fast and slow_cold still miss. There n is 21 to 23 % below its typical value,
-and the fit's gain level takes up the error, so A reads 12 and 36 % high. With each corner's own n the same
-records give codes 3.8 at fast and 13.5 at slow_cold, and with its own n and kappa 2.0 and 6.5. n is now the
-term that moves the pick most over process. At fast the Mi share is least at code 0, and NF at the pick is
-within 0.01 dB of the best code.
+The null sits near the top of the range at tt and leaves it at slow and slow_cold, so the procedure's pick and the
+least Mi share meet at code 15 there. At fast the pick lands 5.8 codes above the least share, because A reads
+high where n is 11 % below its typical value, but NF falls with code at every corner, so the excess over the best
+code stays under 0.03 dB. At slow_lowr NF at the best code is itself 4.04 dB, over the specification's 4.0 dB.
 
-In 20 mismatch samples at tt the procedure picks codes 2 to 7 (mean 4.35), 2.8 codes below to 3.0 codes above
-the least Mi share (standard deviation 1.5), and 9 samples land within one code of it, 15 within two. NF at the
-picked code runs from 3.83 to 4.27 dB and its excess over the best code from 0.07 to 0.18 dB. With a fixed rho
-and a fixed I2(0) the same records give codes 0 to 13, a standard deviation of 4.9 codes and 3 samples within
-one code. Most of the gain comes from the slope: gm2/gm3 at code 0 is now the slope over gamma s/k3, and no
-longer the slope over the intercept, which the fit extrapolates from the codes to no current in M2.
+In the 20 mismatch samples at tt the procedure picks codes 11 to 15 (mean 12.8), 2.0 codes below to 6.0 codes
+above the least Mi share (standard deviation 2.1), and 9 samples land within one code of it, 16 within two. NF
+at the picked code runs from 3.30 to 3.78 dB and its excess over the best code from 0 to 0.06 dB.
 
-NF at 1 GHz falls with code at tt, from 4.09 dB at code 0 to 3.88 dB at code 15, while the Mi share is least at
-code 3.4. A pick at the null therefore costs 0.12 dB at tt, and NF there is 4.01 dB, over the specification's
-4.0 dB for nf_trimmed.
+On an earlier set of sizes (before the last pass of the search), where the null sat near code 4, reading A from
+the gain level brought slow and slow_lowr from 6.6 and 4.0 codes off the least share to within 2 codes, and the
+standard deviation of the pick under mismatch from 4.9 to 1.5 codes, against a fixed rho and a fixed I2(0).
 
 In tests/test_trim.py, with the null at code 7.3, I2(0) 20 % off moves the unclamped code by 3.5 to 3.7 codes, n
 off by 0.1 by 3 to 4 codes, kappa off by 10 % by about 1 code, and gamma off by 2 % by 1 code. A gain level 15 %

@@ -170,6 +170,32 @@ and 10.55 dB, S11 -7.17, -6.81, -7.58, -7.18 and -7.21 dB and the best NF at 1 G
 3.59 dB, at 9.12 mW. The null left the range at every corner (predicted codes 28, 39, 24, 40 and 27), because
 gm2/gm3 reached only 7.6 at code 15 against k3 Avc* of 9.1.
 
+Pass 3: sizing search around the servo
+--------------------------------------
+
+scripts/tune.py (fixed seeds, a fixed number of trials, three trials at a time) ran about 120 trials in four
+passes over 13 to 14 sizes, first against S21 of 10.7 dB and S11 of -7.7 dB with a span of 1.5 at every corner,
+which no trial came near (best score -19, with S11 stuck between -6.7 and -7.2 dB), and last against the
+specification's limits with a margin and the typical null inside the range (best score -0.80 in 25 trials with
+seed 6). The last pass chose six Cin plates, Mp of 48 units, 30 Cf2 units, M2c of 180 um and a 257 um injector.
+With the drawn isolbox sizes and the servo's final second stage, the schematic run of ``signoff run
+signoff/rajah_hush.toml`` gives:
+
+- S21 10.16, 9.68, 10.62, 10.80 and 9.52 dB, S11 -7.37, -6.95, -7.85, -7.37 and -7.38 dB;
+- NF at the picked code 3.49, 3.80, 3.09, 2.67 and 4.04 dB, with the excess over the best code at most 0.03 dB;
+- the null (in-circuit prediction) at codes 13.2, 21.5, 9.0, 25.0 and 14.3, least Mi share at 13.4 at tt
+  (cancel_typical 0.14 codes);
+- 9.33 mW at code 15 at tt, IIP3 at least -4.9 dBm, K at least 4.0.
+
+S21 at slow and slow_lowr, S11 at slow and NF at slow_lowr are still missed, by 0.32 to 0.48 dB, 0.05 dB and
+0.04 dB. These are the third recorded attempt of the redesign, after passes 1 and 2.
+
+The bound is power. At the null gm2 = k3 Avc* gm3 with k3 Avc* near 8.7, and M2 at gm/Id 13.5 then carries
+about 0.64 mA per mS of gm3. The pole at rf_out (640 fF with the mixer) needs gm3 near 9 mS for 2.5 GHz, which
+puts I2 at the null near 5.8 mA and, with the +/- 20 % span above it, I2 at code 15 near 8 mA: 12.7 mW with Mi
+and the bias, against the specification's 10 mW. At 10 mW I2 reaches 5.0 mA at code 15, so gm3 stays near 6 mS
+and the band edge gives up about 0.5 dB at the slow corners.
+
 Servo output out of range
 -------------------------
 
@@ -209,3 +235,20 @@ Levers that did not help
   kept, which lowered NF at 1 GHz by 0.05 to 0.2 dB against 0.3 um.
 - An OTA with 1 um or 2 um long devices kept its gain near 12, because the output device sat near triode
   (above). Its length was not the limit.
+
+Crossings of the ranges, redesigned circuit
+-------------------------------------------
+
+``make crossings`` ran every bench of the redesigned schematic (commit with the servo's power-down switch) at
+the three crossings as well as the five corners. No bench failed to run. Against the five corners:
+
+- fast_hot_low (ff, 1.14 V, 85 C, bcs) is the worst case for S21 (9.41 dB), NF at the picked code (4.28 dB),
+  IIP3 (-7.3 dBm, still inside the limit) and I3's spread (19.5 %), and its headroom is -76 mV (the servo's
+  second stage at code 15). The null stays in the range.
+- slow_fast_passives (ss, 1.14 V, 85 C, bcs) gives S21 of 9.59 dB, NF of 4.10 dB and the same -154 mV headroom
+  as slow_lowr, and its null sits 2 codes above the range.
+- fast_slow_passives (ff, 1.26 V, -40 C, wcs) meets every RF row: S21 10.7 dB, S11 -7.25 dB, NF 2.81 dB.
+
+Each miss is one that the five corners already show (s21_band, nf_trimmed, cancel_in_range, headroom,
+trim_span, nf_band), so no new row was added. fast_hot_low sets the worst NF and S21 of all eight cases, so it
+is listed on signoff/pending under the key crossings.

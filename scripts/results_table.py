@@ -10,6 +10,7 @@ TRIM = ROOT / "build/signoff/rajah_hush/spec/trim/tt/command.log"
 README = ROOT / "README.md"
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 CORNERS = ["tt", "slow", "fast", "slow_cold", "slow_lowr"]
+MISMATCH_SAMPLES = 20
 # Row, what it shows, the bound, and which end of a range is the worst
 ROWS = [("s21_band", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min), ("s11_band", "S11, 0.3 to 2.5 GHz, dB", "<= -7", max),
         ("nf_trimmed", "NF at 1 GHz, picked code, dB", "<= 4.0", max),
@@ -47,6 +48,11 @@ def table(found):
             raise SystemExit(f"the run has no row {name}")
         cells = [f"{worst(found[name][corner]):.4g}" if corner in found[name] else "" for corner in CORNERS]
         lines.append(f"| {label} ({name}) | {bound} | " + " | ".join(cells) + " |")
+    samples = [value for where, values in found.get("trim_excess_mismatch", {}).items() for value in values]
+    if len(samples) != MISMATCH_SAMPLES:
+        raise SystemExit(f"the run has {len(samples)} mismatch samples of trim_excess_mismatch, not {MISMATCH_SAMPLES}")
+    lines += ["", f"In the {MISMATCH_SAMPLES} mismatch samples at tt, NF at the picked code lies at most "
+              f"{max(samples):.3g} dB above the best code (trim_excess_mismatch, at most 0.3)."]
     if not TRIM.is_file():
         raise SystemExit(f"{TRIM} is missing")
     names = ("nf_best_db", "best_code", "picked_code", "least_share_code")

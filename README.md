@@ -37,19 +37,26 @@ Schematic view, from `signoff run signoff/rajah_hush.toml` (written by `make res
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 9.552 | 8.878 | 10.21 | 9.665 | 8.853 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.54 | -6.135 | -6.932 | -6.722 | -6.241 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -1.379 | -3.489 | -0.292 | -5.353 | -3.012 |
-| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.528 | 4.623 | 4.468 | 4.46 | 4.962 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.5809 |  |  |  |  |
-| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.08478 | 0.2842 | 0.006918 | 0.2122 | 0.07939 |
-| supply power at code 15, mW (power_max_code) | <= 10 | 9.024 |  |  |  |  |
-| NF 0.3 to 2.5 GHz, worst code, dB (nf_band) | <= 4.0 | 5.008 | 5.834 | 4.038 | 4.195 | 5.94 |
-| least saturation margin, mV (headroom) | >= 0 | 52.17 | 26.01 | 65.09 | 22.74 | -11.61 |
-| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.469 | 1.358 | 1.499 | 1.445 | 1.405 |
-| spread of I3 over the codes, % (i3_flat) | <= 20 | 4.633 | 15.81 | 0.4745 | 5.269 | 6.619 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.16 | 9.675 | 10.62 | 10.8 | 9.515 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.37 | -6.952 | -7.845 | -7.367 | -7.383 |
+| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.487 | 3.798 | 3.092 | 2.672 | 4.04 |
+| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0.02969 | 0.02136 | 0 | 0 | 0 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -4.629 | -4.933 | -4.331 | -3.899 | -4.236 |
+| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.064 | 4.224 | 4.008 | 4.256 | 4.262 |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.139 |  |  |  |  |
+| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.02768 | 0.09302 | 0.1001 | 0.156 | 0.03262 |
+| supply power at code 15, mW (power_max_code) | <= 10 | 9.328 |  |  |  |  |
+| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.34 | 4.842 | 3.716 | 3.559 | 4.92 |
+| least saturation margin, mV (headroom) | >= 0 | 23.92 | -154 | -32.33 | -52.69 | -154 |
+| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.528 | 1.498 | 1.475 | 1.515 | 1.498 |
+| spread of I3 over the codes, % (i3_flat) | <= 20 | 9.684 | 11.88 | 11.78 | 6.264 | 11.88 |
+| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 1.777 | -6.507 | 6.042 | -10.01 | 0.7308 |
+| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.287 | 3.296 | 8.419 | 1.619 | 3.295 |
+| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 1.333 | 1.645 | 1.243 | 1.03 | 1.556 |
 
-NF at 1 GHz at tt is 3.39 dB at its best code (15) (trim bench, same run). The trim procedure is not built yet, so nf_trimmed is not measured.
+In the 20 mismatch samples at tt, NF at the picked code lies at most 0.0612 dB above the best code (trim_excess_mismatch, at most 0.3).
+
+NF at 1 GHz at tt is 3.46 dB at its best code (15). The trim procedure picks code 13, and Mi's share of the output noise is least at code 13.4 (trim bench, same run).
 
 <!-- results end -->
 
