@@ -36,8 +36,13 @@ class Setting:
         # dtemp, not temp, holds the source resistor at 290 K whatever the corner
         return f"rsource source rf_in 50 dtemp={NOISE_KELVIN - 273.15 - self.temp:.4f}"
 
+    def core_drawn(self):
+        """True where signoff hands the extracted core itself, which then replaces spice/rajah_hush.spice."""
+        return re.search(r"(?im)^\.subckt\s+rajah_hush\s", self.netlist.read_text()) is not None
+
     def deck(self, title, control, *elements):
-        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{CORE}"',
+        core = [] if self.core_drawn() else [f'.include "{CORE}"']
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"', *core,
                  f'.include "{FIXTURE}"', "vsource source 0 dc 0 ac 1", self.source_line(), *elements, ".control",
                  "set num_threads=1", control.strip(), ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -55,7 +60,9 @@ class Setting:
         return done.stdout
 
     def devices(self):
-        text = self.netlist.read_text() + "\n" + CORE.read_text()
+        text = self.netlist.read_text()
+        if not self.core_drawn():
+            text += "\n" + CORE.read_text()
         return netlist.flatten(text, INSTANCE)
 
 

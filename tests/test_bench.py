@@ -105,3 +105,24 @@ def test_runner_fails_on_an_error_line_with_exit_zero(monkeypatch, tmp_path, lin
     setting = setting_with_fake_ngspice(monkeypatch, tmp_path, script)
     with pytest.raises(SystemExit, match="ngspice failed"):
         setting.run("fake", "* deck\n")
+
+
+def test_extracted_core_replaces_the_hand_written_one(monkeypatch, tmp_path):
+    leaves = ".subckt matching_stage rf_in x y vbp vdd vss\nr1 x y 480\n.ends\n"
+    drawn = ".subckt rajah_hush rf_in rf_out trim3 trim2 trim1 trim0 iref vdd vss\nc1 rf_in 0 1p\n.ends\n"
+    for name, text in (("SIGNOFF_HEADER", "* corner\n"), ("leaves.spice", leaves), ("drawn.spice", drawn)):
+        (tmp_path / name).write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "SIGNOFF_HEADER"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "leaves.spice"))
+    setting = bench.Setting()
+    assert not setting.core_drawn()
+    assert str(bench.CORE) in setting.deck("t", "op")
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "drawn.spice"))
+    setting = bench.Setting()
+    assert setting.core_drawn()
+    assert str(bench.CORE) not in setting.deck("t", "op")
+    assert [device.path for device in setting.devices()] == ["xdut.c1"]
