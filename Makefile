@@ -49,7 +49,7 @@ layout-image: layout
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam stability iip3 power cancel trim
+BENCHES := sparam stability iip3 power headroom servo cancel trim
 
 .PHONY: test tt check design-point results crossings trim-constants
 test: netlists

@@ -257,7 +257,8 @@ calculation (RP1 to RP7). Figures in the fix column are from the schematic run o
    * - RP5
      - Headroom was printed at code 15 only.
      - minor
-     - The power bench prints every margin at codes 0 and 15, the servo's devices included.
+     - The headroom bench prints every margin at codes 0 and 15 from the operating point, the servo's
+       devices included.
      - row headroom
    * - RP6
      - Coupling from a to y, g3 or C3 moves the null by about 0.8 code per 10 fF.
@@ -293,8 +294,8 @@ who had no part in it, on scratch copies, at the five corners and the fast, hot,
        code 15 its output device was 96 mV out of saturation and I3 rose 32 % over the codes.
      - serious
      - The OTA drives an NMOS second stage into the injector's reference diode. The second stage is still
-       out of saturation at slow and slow_lowr at code 15 (power bench), where the injector needs its largest
-       Vsg, and I3 then rises by up to 17 %.
+       out of saturation at slow and slow_lowr at code 15 (headroom bench), where the injector needs its largest
+       Vsg, and I3 then rises by up to 12 % over the codes.
      - rows headroom (pending), i3_flat
    * - TR2
      - The OTA's low gain let I3 rise with the code and cost trim span.

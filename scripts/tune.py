@@ -1,6 +1,6 @@
 """Local random search over the sizes of the hand-written leaves, around the design point of doc/design.rst.
 
-Each trial rewrites the sizes of named devices in a copy of leaves/, runs the sparam, power and cancel
+Each trial rewrites the sizes of named devices in a copy of leaves/, runs the sparam, power, headroom and cancel
 benches at the five corners through `signoff sim`, and scores the worst normalised margin over the goals below.
 The search is reproducible: a fixed seed and a fixed number of trials. With --apply the best point is written
 back into leaves/.
@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "tune"
 CORNERS = ("tt", "slow", "fast", "slow_cold", "slow_lowr")
-BENCHES = ("sparam", "power", "cancel")
+BENCHES = ("sparam", "power", "headroom", "cancel")
 
 # SIZES: name -> (leaf, device, attribute, low, high, step); widths keep their finger width
 SIZES = {

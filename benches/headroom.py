@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hush import bench, netlist  # noqa: E402
+
+CODES = (0, 15)
+
+
+def stack(devices):
+    """The devices whose saturation the amplifier needs, found by their terminals."""
+    found = {
+        "mi": netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y"),
+        "mp": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbp", d="xdut.y"),
+        "m2": netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
+        "m3": netlist.find(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
+        "injector": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
+        "stage": netlist.find(devices, "sg13_lv_nmos", g="xdut.xcancel.ota", d="xdut.vbinj"),
+    }
+    found["m2c"] = netlist.find(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
+    found["ota"] = netlist.find(devices, "sg13_lv_nmos", d="xdut.xcancel.ota", g="xdut.xcancel.sense")
+    found["tail"] = netlist.find(devices, "sg13_lv_nmos", d=found["ota"].nodes[2], s="0")
+    return found
+
+
+def main():
+    setting = bench.Setting()
+    found = stack(setting.devices())
+    lines = []
+    for code in CODES:
+        lines += [f"alterparam code = {code}", "reset", "op", f'echo "@@margins {code}"']
+        lines += [f"print {bench.mos_probe(device, parameter)}" for device in found.values() for parameter in ("vds", "vdss")]
+    printed = setting.run("headroom", setting.deck("rajah-hush saturation margins at codes 0 and 15", "\n".join(lines)))
+
+    margins = []
+    for code, text in zip(CODES, printed.split("@@margins ")[1:]):
+        if int(text.split()[0]) != code:
+            raise SystemExit(f"margins printed out of order at code {code}")
+        values = bench.values(text)
+        for name, device in found.items():
+            margin = 1e3 * (bench.probe(values, bench.mos_probe(device, "vds")) -
+                            bench.probe(values, bench.mos_probe(device, "vdss")))
+            bench.emit(f"margin_{name}_code{code}_mv", margin)
+            margins.append(margin)
+    if len(margins) != len(CODES) * len(found):
+        raise SystemExit("the run printed margins for fewer codes than asked")
+    bench.emit("headroom_min_mv", min(margins))
+
+
+if __name__ == "__main__":
+    main()
