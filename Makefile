@@ -34,13 +34,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DAC_RULES := lu_b,m1_e,m1_f,m2_e,m2_f,m3_e,m3_f
 DIVIDER_RULES := m4_e,m4_f,m5_e,m5_f
+BLOCK_RULES := lu_b,m1_e,m1_f,m2_e,m2_f,m3_e,m3_f,m4_e,m4_f,m5_e,m5_f
+
+# Magic writes no EXTBlock over rppd, which the kit's decks need to see a resistor
+LAYOUT_RESISTORS := matching_stage
 
 .PHONY: layout layout-image
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rajah_hush.tcl < /dev/null
+	for cell in $(LAYOUT_RESISTORS); do python3 scripts/extblock.py build/layout/$$cell.gds $$cell || exit 1; done
 	python3 scripts/rule_check.py build/layout/trim_dac.gds trim_dac --rules $(DAC_RULES)
 	python3 scripts/rule_check.py build/layout/suppression_divider.gds suppression_divider --rules $(DIVIDER_RULES)
+	python3 scripts/rule_check.py build/layout/matching_stage.gds matching_stage --rules $(BLOCK_RULES)
 
 # doc/trim_dac.png, committed
 layout-image: layout

@@ -61,6 +61,73 @@ proc mos {name kind w l x y {orient 0}} {
         viasrc 0 viadrn 0 viagate 0 doports 0] $x $y $orient
 }
 
+# A MOS device placed by the centre of its diffusion, with fingers of width w and its gate
+# contacts above it (n) or below it (s). The generator centres its cell on the diffusion and
+# the gate contacts together, 0.095 um off the diffusion's centre.
+proc fet {name kind w l nf x y {gate n}} {
+    set top [expr {$gate eq "n"}]
+    set parameters [list w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}] full_metal 1 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+    device $name $kind $parameters $x [expr {$top ? $y + 0.095 : $y - 0.095}]
+}
+
+# Centre of source or drain strip k (0 to nf, left to right) of a fet
+proc strip {x l nf k} {
+    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
+}
+
+# Metal1 bar over a fet's gate contacts, reaching height away from the diffusion
+proc gate_bar {x y w l nf gate {height 0.3}} {
+    set half [expr {max(0.13, ($l - 0.04) / 2.0)}]
+    set pitch [expr {$l + 0.38}]
+    set x1 [expr {[strip $x $l $nf 0] + $pitch / 2.0 - $half}]
+    set x2 [expr {[strip $x $l $nf $nf] - $pitch / 2.0 + $half}]
+    if {$gate eq "n"} {
+        set edge [expr {$y + $w / 2.0 + 0.14}]
+        rect m1 $x1 $edge $x2 [expr {$edge + $height}]
+    } else {
+        set edge [expr {$y - $w / 2.0 - 0.14}]
+        rect m1 $x1 [expr {$edge - $height}] $x2 $edge
+    }
+}
+
+# Via1 over every strip of one parity (0 sources, 1 drains) of a fet, from y1 to y2
+proc strip_vias {x l nf parity y1 y2} {
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set centre [strip $x $l $nf $k]
+        rect via1 [expr {$centre - 0.1}] $y1 [expr {$centre + 0.1}] $y2
+    }
+}
+
+# Metal1 from every strip of one parity down or up to a tie at y
+proc strips_to {x l nf parity w y_fet y} {
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set centre [strip $x $l $nf $k]
+        set end [expr {$y < $y_fet ? $y_fet - $w / 2.0 + 0.07 : $y_fet + $w / 2.0 - 0.07}]
+        rect m1 [expr {$centre - 0.13}] [expr {min($y, $end)}] [expr {$centre + 0.13}] [expr {max($y, $end)}]
+    }
+}
+
+# Via stack from metal lo up to metal hi with square pads of side size
+proc vias {x y lo hi {size 0.4}} {
+    set half [expr {$size / 2.0}]
+    for {set level $lo} {$level < $hi} {incr level} {
+        set upper [expr {$level + 1}]
+        if {$level < 5} {
+            set cut [expr {$half - 0.05}]
+            rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            rect m$upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+            rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+        } else {
+            set low [expr {max($half, 0.41)}]
+            set high [expr {max($half, 1.0)}]
+            rect m5 [expr {$x - $low}] [expr {$y - $low}] [expr {$x + $low}] [expr {$y + $low}]
+            rect m6 [expr {$x - $high}] [expr {$y - $high}] [expr {$x + $high}] [expr {$y + $high}]
+            rect via5 [expr {$x - $low + 0.1}] [expr {$y - $low + 0.1}] [expr {$x + $low - 0.1}] [expr {$y + $low - 0.1}]
+        }
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
@@ -509,10 +576,152 @@ proc suppression_divider {} {
     finish suppression_divider
 }
 
+# MATCHING STAGE
+# Cin's units fill a two-column grid whose top right place holds Mi, Mp and Rf. Bottom plates
+# (Metal5) are rf_in and top plates (TopMetal1) are x, each joined across the gaps. Pins leave on
+# the right edge: vss, x, vbp, vdd and y upwards.
+proc matching_stage {} {
+    set cin_units 5
+    set cin_side 70.0
+    set mi_w 145.0
+    set mi_fingers 29
+    set mi_l 0.13
+    set mp_w 132.0
+    set mp_fingers 44
+    set mp_l 0.3
+    set rf_w 2.0
+    set rf_l 4.04
+
+    load matching_stage_drawn -silent
+    box values 0 0 0 0
+
+    # CIN
+    set pitch [expr {$cin_side + 2.0}]
+    set rows [expr {($cin_units + 2) / 2}]
+    set slot [list 1 [expr {$rows - 1}]]
+    set half [expr {$cin_side / 2.0}]
+    set places {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < 2} {incr col} {
+            if {[llength $places] < $cin_units && [list $col $row] ne $slot} {
+                lappend places [list $col $row]
+            }
+        }
+    }
+    foreach place $places {
+        lassign $place col row
+        set x [expr {$pitch * ($col + 0.5)}]
+        set y [expr {$pitch * ($row + 0.5)}]
+        device xcin_${col}_$row cap_cmim [list w $cin_side l $cin_side nx 1 ny 1 doports 0] $x $y
+        foreach {dx dy} {1 0 0 1} {
+            if {[lsearch $places [list [expr {$col + $dx}] [expr {$row + $dy}]]] < 0} continue
+            set x2 [expr {$x + $dx * $pitch}]
+            set y2 [expr {$y + $dy * $pitch}]
+            rect m5 [expr {$x - $dy * ($half + 0.6)}] [expr {$y - $dx * ($half + 0.6)}] \
+                [expr {$x2 + $dy * ($half + 0.6)}] [expr {$y2 + $dx * ($half + 0.6)}]
+            rect m6 [expr {$x - $dy * 10.0}] [expr {$y - $dx * 10.0}] [expr {$x2 + $dy * 10.0}] [expr {$y2 + $dx * 10.0}]
+        }
+    }
+
+    # AMPLIFIER
+    set sx [expr {$pitch * [lindex $slot 0]}]
+    set sy [expr {$pitch * [lindex $slot 1]}]
+    set right [expr {2 * $pitch}]
+    set mi_finger [expr {$mi_w / $mi_fingers}]
+    set mp_finger [expr {$mp_w / $mp_fingers}]
+    set mi_half [expr {$mi_fingers * ($mi_l + 0.38) / 2.0 + 0.15}]
+
+    # Mi: sources down to a tie below, drains up to the y bus over it, gate bar x on top
+    set xi [expr {$sx + 24.0}]
+    set yi [expr {$sy + 14.0}]
+    set mi_bottom [expr {$yi - $mi_finger / 2.0}]
+    set mi_top [expr {$yi + $mi_finger / 2.0}]
+    fet xmi sg13_lv_nmos $mi_finger $mi_l $mi_fingers $xi $yi n
+    gate_bar $xi $yi $mi_finger $mi_l $mi_fingers n 0.4
+    set tie_top [expr {$mi_bottom - 0.55}]
+    tie psd psc [expr {$xi - $mi_half - 0.3}] [expr {$tie_top - 0.6}] [expr {$xi + $mi_half + 0.3}] $tie_top
+    strips_to $xi $mi_l $mi_fingers 0 $mi_finger $yi [expr {$tie_top - 0.3}]
+    set y_bus [expr {$yi + 1.0}]
+    strip_vias $xi $mi_l $mi_fingers 1 [expr {$y_bus - 0.6}] [expr {$y_bus + 0.6}]
+    set x_y [expr {$xi + $mi_half + 0.9}]
+    rect m2 [expr {$xi - $mi_half}] [expr {$y_bus - 0.7}] [expr {$x_y + 0.25}] [expr {$y_bus + 0.7}]
+    set x_gate [expr {$mi_top + 0.34}]
+    vias [expr {$xi - $mi_half + 1.6}] $x_gate 1 4
+
+    # Rf: its guard ring joins the tie, its lower end is y and its upper end x
+    set xr [expr {$x_y + 3.5}]
+    set rf_end [expr {$rf_l / 2.0 + 0.24}]
+    device xrf rppd [list w $rf_w l $rf_l m 1 nx 1 bar 0 doports 0] $xr $yi
+    rect m1 [expr {$xi + $mi_half}] [expr {$tie_top - 0.65}] [expr {$xr - 1.4}] [expr {$tie_top + 0.05}]
+    via1 $xr [expr {$yi - $rf_end}]
+    rect m2 [expr {$x_y - 0.25}] [expr {$yi - $rf_end - 0.15}] [expr {$xr + 0.3}] [expr {$yi - $rf_end + 0.15}]
+    vias $xr [expr {$yi + $rf_end}] 1 4
+
+    # Mp: in its well under a vdd tie, gate bar vbp below, drains down to the y bus
+    set xp [expr {$sx + 36.0}]
+    set yp [expr {$yi + 14.0}]
+    set mp_half [expr {$mp_fingers * ($mp_l + 0.38) / 2.0 + 0.15}]
+    set mp_bottom [expr {$yp - $mp_finger / 2.0}]
+    set mp_top [expr {$yp + $mp_finger / 2.0}]
+    fet xmp sg13_lv_pmos $mp_finger $mp_l $mp_fingers $xp $yp s
+    gate_bar $xp $yp $mp_finger $mp_l $mp_fingers s 0.4
+    set well_tie [expr {$mp_top + 0.6}]
+    tie nsd nsc [expr {$xp - $mp_half - 0.4}] $well_tie [expr {$xp + $mp_half + 0.4}] [expr {$well_tie + 0.6}]
+    rect nwell [expr {$xp - $mp_half - 1.0}] [expr {$mp_bottom - 0.9}] [expr {$xp + $mp_half + 1.0}] [expr {$well_tie + 1.2}]
+    strips_to $xp $mp_l $mp_fingers 0 $mp_finger $yp [expr {$well_tie + 0.3}]
+    set mp_bus [expr {$mp_bottom + 0.65}]
+    strip_vias $xp $mp_l $mp_fingers 1 [expr {$mp_bus - 0.3}] [expr {$mp_bus + 0.3}]
+    rect m2 [expr {$xp - $mp_half}] [expr {$mp_bus - 0.4}] [expr {$xp + $mp_half}] [expr {$mp_bus + 0.4}]
+    vwire m2 $x_y [expr {$yi - $rf_end - 0.15}] [expr {$mp_bus + 0.4}] 0.5
+
+    # ROUTES TO THE RIGHT EDGE
+    # x: TopMetal1 tab from the nearest unit's top plate, down to a Metal4 bar
+    set x_line [expr {$x_gate + 0.2}]
+    set tab [expr {$sx - 2.0}]
+    rect m6 $tab [expr {$x_line - 1.0}] [expr {$sx + 8.0}] [expr {$x_line + 1.0}]
+    vias [expr {$sx + 6.5}] $x_line 4 6
+    rect m4 [expr {$sx + 6.0}] [expr {$yi + $rf_end - 0.2}] $right [expr {$x_line + 0.4}]
+
+    set vbp_line [expr {$mp_bottom - 0.34}]
+    vias [expr {$xp + $mp_half - 0.6}] $vbp_line 1 3
+    hwire m3 $vbp_line [expr {$xp + $mp_half - 0.8}] $right 0.4
+
+    set vdd_line [expr {$well_tie + 0.3}]
+    vias [expr {$xp + $mp_half + 0.1}] $vdd_line 1 3
+    hwire m3 $vdd_line [expr {$xp + $mp_half - 0.1}] $right 0.4
+
+    set vss_line [expr {$tie_top - 0.3}]
+    vias [expr {$xr - 1.6}] $vss_line 1 3
+    hwire m3 $vss_line [expr {$xr - 1.8}] $right 0.4
+
+    set y_line [expr {$well_tie + 4.0}]
+    vias $x_y $mp_bus 2 4
+    vwire m4 $x_y $mp_bus $y_line 1.0
+    hwire m4 $y_line [expr {$x_y - 0.5}] $right 1.0
+
+    # PINS
+    set edge [expr {$right - 0.5}]
+    set centre [expr {$pitch * 1.5}]
+    pin rf_in m5 0.4 [expr {$centre - 1.0}] 2.4 [expr {$centre + 1.0}]
+    pin x m4 $edge [expr {$x_line - 0.4}] $right [expr {$x_line + 0.4}]
+    pin y m4 $edge [expr {$y_line - 0.5}] $right [expr {$y_line + 0.5}]
+    pin vbp m3 $edge [expr {$vbp_line - 0.2}] $right [expr {$vbp_line + 0.2}]
+    pin vdd m3 $edge [expr {$vdd_line - 0.2}] $right [expr {$vdd_line + 0.2}]
+    pin vss m3 $edge [expr {$vss_line - 0.2}] $right [expr {$vss_line + 0.2}]
+
+    finish matching_stage
+}
+
 # CELLS
+# A list of blocks in LAYOUT_CELLS draws only those
+set cells {trim_dac suppression_divider matching_stage}
+if {[info exists env(LAYOUT_CELLS)]} {
+    set cells $env(LAYOUT_CELLS)
+}
 if {[catch {
-    trim_dac
-    suppression_divider
+    foreach cell $cells {
+        $cell
+    }
 } error]} {
     puts stderr "layout failed: $error"
     exit 1
