@@ -37,7 +37,7 @@ DIVIDER_RULES := m4_e,m4_f,m5_e,m5_f
 BLOCK_RULES := lu_b,m1_e,m1_f,m2_e,m2_f,m3_e,m3_f,m4_e,m4_f,m5_e,m5_f
 
 # Magic writes no EXTBlock over rppd, which the kit's decks need to see a resistor
-LAYOUT_RESISTORS := matching_stage
+LAYOUT_RESISTORS := matching_stage cancelling_stage
 
 .PHONY: layout layout-image
 layout:
@@ -46,7 +46,8 @@ layout:
 	for cell in $(LAYOUT_RESISTORS); do python3 scripts/extblock.py build/layout/$$cell.gds $$cell || exit 1; done
 	python3 scripts/rule_check.py build/layout/trim_dac.gds trim_dac --rules $(DAC_RULES)
 	python3 scripts/rule_check.py build/layout/suppression_divider.gds suppression_divider --rules $(DIVIDER_RULES)
-	python3 scripts/rule_check.py build/layout/matching_stage.gds matching_stage --rules $(BLOCK_RULES)
+	for cell in matching_stage cancelling_stage bias_generator; do \
+		python3 scripts/rule_check.py build/layout/$$cell.gds $$cell --rules $(BLOCK_RULES) || exit 1; done
 
 # doc/trim_dac.png, committed
 layout-image: layout

@@ -2,6 +2,7 @@
 set out_dir build/layout
 file mkdir $out_dir
 drc off
+set isolboxes {}
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -128,6 +129,20 @@ proc vias {x y lo hi {size 0.4}} {
     }
 }
 
+# The kit's isolbox drawn by its outer edge: an NWell ring 1.05 um wide with its N+ tie, over
+# nBuLay 0.4 um inside the edge. Magic extracts no device for it, so each one drawn is listed
+# with its size for the extracted netlist (scripts/isolbox.py).
+proc isolbox {name isosub x1 y1 x2 y2} {
+    global isolboxes
+    rect dnwell [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    rect nwell $x1 $y1 $x2 [expr {$y1 + 1.05}]
+    rect nwell $x1 [expr {$y2 - 1.05}] $x2 $y2
+    rect nwell $x1 $y1 [expr {$x1 + 1.05}] $y2
+    rect nwell [expr {$x2 - 1.05}] $y1 $x2 $y2
+    ring nsd nsc [expr {$x1 + 0.24}] [expr {$y1 + 0.24}] [expr {$x2 - 0.24}] [expr {$y2 - 0.24}] 0.57
+    lappend isolboxes [list $name $isosub [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
@@ -137,12 +152,25 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Draws cell into the build folder, flattened so that implants and cuts are made once
 proc finish {cell} {
-    global out_dir
+    global out_dir isolboxes
     load ${cell}_drawn
     select top cell
     flatten $cell
     load $cell
     gds write $out_dir/$cell.gds
+    write_isolboxes $cell
+}
+
+# One line for each isolbox drawn in cell: name, isosub net, l and w in um
+proc write_isolboxes {cell} {
+    global out_dir isolboxes
+    set file [open $out_dir/$cell.isolbox w]
+    foreach box $isolboxes {
+        lassign $box name isosub l w
+        puts $file [format "%s %s %.3f %.3f" $name $isosub $l $w]
+    }
+    close $file
+    set isolboxes {}
 }
 
 # TRIM DAC
@@ -712,9 +740,574 @@ proc matching_stage {} {
     finish matching_stage
 }
 
+# M2 REPLICA
+# The cascoded replica of M2 for the bias generator, two fingers of M2's width under two of M2c's,
+# placed by the centre of the lower device's diffusion. It leaves stubs for its neighbours:
+# vss on Metal2 and vbc on Metal1 to the left, vb2 on Metal2 down to y - 6.
+proc m2_replica {x y} {
+    set replica_w 10.0
+    set replica_fingers 2
+    set l 0.13
+
+    set finger [expr {$replica_w / $replica_fingers}]
+    set half [expr {$replica_fingers * ($l + 0.38) / 2.0 + 0.15}]
+    set x_cascode [expr {$x + ($l + 0.38)}]
+    set y_cascode [expr {$y + $finger + 0.8}]
+    fet xm2r sg13_lv_nmos $finger $l $replica_fingers $x $y s
+    fet xm2cr sg13_lv_nmos $finger $l $replica_fingers $x_cascode $y_cascode n
+    gate_bar $x $y $finger $l $replica_fingers s 0.5
+    gate_bar $x_cascode $y_cascode $finger $l $replica_fingers n 0.4
+
+    # d2r: M2r's drain straight up into the cascode's first source, its second source on Metal2
+    set join [strip $x $l $replica_fingers 1]
+    rect m1 [expr {$join - 0.13}] [expr {$y + $finger / 2.0 - 0.1}] [expr {$join + 0.13}] [expr {$y_cascode - $finger / 2.0 + 0.1}]
+    set d2r [expr {$y_cascode - $finger / 2.0 + 1.0}]
+    strip_vias $x_cascode $l $replica_fingers 0 [expr {$d2r - 0.5}] [expr {$d2r + 0.5}]
+    rect m2 [expr {$x_cascode - $half}] [expr {$d2r - 0.6}] [expr {$x_cascode + $half}] [expr {$d2r + 0.6}]
+
+    # vss: sources on a Metal2 bus reaching left
+    set source [expr {$y - $finger / 2.0 + 0.8}]
+    strip_vias $x $l $replica_fingers 0 [expr {$source - 0.5}] [expr {$source + 0.5}]
+    rect m2 [expr {$x - 1.8}] [expr {$source - 0.6}] [expr {$x + $half}] [expr {$source + 0.6}]
+
+    # vb2: the cascode's drain and M2r's gate
+    set gate [expr {$y - $finger / 2.0 - 0.39}]
+    set drain [expr {$y_cascode + $finger / 2.0 - 0.8}]
+    set x_drain [strip $x_cascode $l $replica_fingers 1]
+    via1 $x_drain $drain
+    hwire m2 $drain [expr {$x_drain - 0.15}] [expr {$x + 2.15}] 0.3
+    vwire m2 [expr {$x + 2.0}] [expr {$y - 6.15}] [expr {$drain + 0.15}]
+    via1 $x $gate
+    vwire m2 $x [expr {$y - 6.15}] [expr {$gate + 0.15}]
+    hwire m2 [expr {$y - 6.0}] [expr {$x - 0.15}] [expr {$x + 2.15}] 0.3
+
+    # vbc: the cascode's gate bar reaches left
+    set bar [expr {$y_cascode + $finger / 2.0 + 0.34}]
+    hwire m1 $bar [expr {$x - 1.35}] $x_cascode 0.4
+}
+
+# BIAS GENERATOR
+# Four bypass capacitors in a row with their top plates taken up on TopMetal1 tabs; the transistors
+# above them. The iref mirror is one row of unit fingers with a common gate, its drains ordered
+# vpd, vbp, iref, iref, vbp from the left so that vbp and iref share a centre. With replica 0 the
+# block is drawn without M2's replica, which the core then draws beside M2.
+proc bias_generator {{replica 1}} {
+    set mirror_w 1.0
+    set mirror_l 1.0
+    set p0_w 3.0
+    set pb2_w 4.43
+    set pc_w 1.5
+    set p_l 0.3
+    set pd_w 1.0
+    set pd_l 2.0
+    set pd_units 3
+    set nc_w 1.5
+    set nt_w 1.0
+    set nt_l 2.5
+    set cbp_side 50.0
+    set cbinj_side 50.0
+    set cbc_side 20.0
+    set cpd_side 20.0
+
+    set cell [expr {$replica ? "bias_generator" : "bias_generator_core"}]
+    load ${cell}_drawn -silent
+    box values 0 0 0 0
+
+    # CAPACITORS
+    # cbc (bottom plate vss), then cbp, cbinj and cpd, whose bottom plates join on vdd
+    set plate_top 51.6
+    set x 0.4
+    foreach {name side} [list cbc $cbc_side cbp $cbp_side cbinj $cbinj_side cpd $cpd_side] {
+        set half [expr {$side / 2.0}]
+        set centre($name) [expr {$x + $half + 0.6}]
+        set top($name) [expr {$plate_top - 0.6 - 0.2}]
+        device x$name cap_cmim [list w $side l $side nx 1 ny 1 doports 0] $centre($name) [expr {$plate_top - 0.6 - $half}]
+        set left($name) $x
+        set x [expr {$x + $side + 1.2 + 0.8}]
+    }
+    set right [expr {$x - 0.8}]
+    rect m5 [expr {$left(cbinj) - 1.0}] [expr {$plate_top - 10.0}] [expr {$left(cbinj) + 0.2}] $plate_top
+    rect m5 [expr {$left(cpd) - 1.0}] [expr {$plate_top - 10.0}] [expr {$left(cpd) + 0.2}] $plate_top
+
+    # top plates: a tab up to a via stack at y_tab, then Metal4 up to the plate's track
+    set y_tab 53.6
+    set t_vbp 62.0
+    set t_vpd 63.0
+    set t_vbc 64.0
+    set top_edge 70.0
+    foreach {name x_tab track} [list cbc 11.0 $t_vbc cbp 30.0 $t_vbp cbinj 100.0 $top_edge cpd 137.0 $t_vpd] {
+        rect m6 [expr {$x_tab - 1.0}] [expr {$top($name) - 1.0}] [expr {$x_tab + 1.0}] [expr {$y_tab + 1.0}]
+        vias $x_tab $y_tab 4 6
+        vwire m4 $x_tab $y_tab $track 0.4
+        if {$track < $top_edge} {
+            vias $x_tab $track 3 4
+        }
+    }
+
+    # NMOS
+    set tie_low 55.0
+    set tie_high 55.6
+    set bottom 56.2
+    tie psd psc 2.0 $tie_low 45.0 $tie_high
+    set y_tie [expr {($tie_low + $tie_high) / 2.0}]
+    set x_mirror 10.0
+    set mirror_fingers 9
+    set y_mirror [expr {$bottom + $mirror_w / 2.0}]
+    fet xn sg13_lv_nmos $mirror_w $mirror_l $mirror_fingers $x_mirror $y_mirror n
+    gate_bar $x_mirror $y_mirror $mirror_w $mirror_l $mirror_fingers n 0.4
+    set y_iref [expr {$bottom + $mirror_w + 0.34}]
+    for {set k 1} {$k <= $mirror_fingers} {incr k 2} {
+        strips_to $x_mirror $mirror_l $mirror_fingers $k $mirror_w $y_mirror $y_tie
+    }
+    set strip_via [expr {$bottom + $mirror_w / 2.0}]
+    foreach {k net} {0 vpd 2 vbp 4 iref 6 iref 8 vbp} {
+        set x [strip $x_mirror $mirror_l $mirror_fingers $k]
+        via1 $x $strip_via
+        switch $net {
+            vpd {vwire m2 $x [expr {$strip_via - 0.15}] $t_vpd 0.3; via2 $x $t_vpd}
+            vbp {vwire m2 $x [expr {$strip_via - 0.15}] $t_vbp 0.3; via2 $x $t_vbp}
+            iref {
+                vwire m2 $x [expr {$strip_via - 0.15}] [expr {$y_iref + 0.15}] 0.3
+                via1 $x $y_iref
+            }
+        }
+    }
+    set x_iref [strip $x_mirror $mirror_l $mirror_fingers 4]
+    vwire m2 $x_iref $y_iref $top_edge 0.3
+
+    # cascode bias: xnt (triode) under xnc (diode), joined at nc on Metal2
+    set x_nt 22.0
+    set x_nc 27.0
+    set y_nt [expr {$bottom + $nt_w / 2.0}]
+    set y_nc [expr {$bottom + $nc_w / 2.0}]
+    fet xnt sg13_lv_nmos $nt_w $nt_l 1 $x_nt $y_nt n
+    fet xnc sg13_lv_nmos $nc_w 0.13 1 $x_nc $y_nc n
+    gate_bar $x_nt $y_nt $nt_w $nt_l 1 n [expr {0.4 + $nc_w - $nt_w}]
+    gate_bar $x_nc $y_nc $nc_w 0.13 1 n 0.4
+    set y_vbc_bar [expr {$bottom + $nc_w + 0.34}]
+    hwire m1 $y_vbc_bar [expr {$x_nt + 1.0}] [expr {$x_nc + 0.13}] 0.4
+    strips_to $x_nt $nt_l 1 1 $nt_w $y_nt $y_tie
+    set x_nc_drain [strip $x_nc 0.13 1 0]
+    rect m1 [expr {$x_nc_drain - 0.13}] [expr {$bottom + $nc_w - 0.2}] [expr {$x_nc_drain + 0.13}] [expr {$y_vbc_bar + 0.2}]
+    set y_nc_node [expr {$bottom + 0.6}]
+    via1 [strip $x_nt $nt_l 1 0] $y_nc_node
+    via1 [strip $x_nc 0.13 1 1] $y_nc_node
+    hwire m2 $y_nc_node [expr {[strip $x_nt $nt_l 1 0] - 0.15}] [expr {[strip $x_nc 0.13 1 1] + 0.15}] 0.3
+    set x_vbc_device 25.0
+    via1 $x_vbc_device $y_vbc_bar
+    vwire m2 $x_vbc_device [expr {$y_vbc_bar - 0.15}] $t_vbc 0.3
+    via2 $x_vbc_device $t_vbc
+
+    # PMOS: p0, pb2 and pc under one vbp gate bar, the vpd diode beside, sources to an N+ tie
+    set well_low [expr {$tie_low - 0.6}]
+    set p_top [expr {$bottom + max($p0_w, $pb2_w, $pc_w, $pd_w)}]
+    set x_p0 54.0
+    set x_pb2 56.5
+    set x_pc 59.0
+    set x_pd [expr {62.0 + $pd_units * ($pd_l + 0.38) / 2.0}]
+    set pd_right [expr {$x_pd + $pd_units * ($pd_l + 0.38) / 2.0 + 0.15}]
+    tie nsd nsc [expr {$x_p0 - 1.2}] $tie_low [expr {$pd_right + 1.0}] $tie_high
+    rect nwell [expr {$x_p0 - 1.5}] $well_low [expr {$pd_right + 1.3}] [expr {$p_top + 1.2}]
+    foreach {name w l nf x} [list xp0 $p0_w $p_l 1 $x_p0 xpb2 $pb2_w $p_l 1 $x_pb2 xpc $pc_w $p_l 1 $x_pc xpd $pd_w $pd_l $pd_units $x_pd] {
+        set y [expr {$p_top - $w / 2.0}]
+        fet $name sg13_lv_pmos $w $l $nf $x $y n
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            strips_to $x $l $nf $k $w $y $y_tie
+        }
+        set geometry($name) [list $w $l $nf $x $y]
+    }
+    set y_gates [expr {$p_top + 0.34}]
+    hwire m1 $y_gates [expr {$x_p0 - 0.13}] [expr {$x_pc + 0.13}] 0.4
+    hwire m1 $y_gates [expr {[strip $x_pd $pd_l $pd_units 0] - 0.13}] [expr {[strip $x_pd $pd_l $pd_units $pd_units] + 0.13}] 0.4
+    set x_p0_drain [strip $x_p0 $p_l 1 1]
+    rect m1 [expr {$x_p0_drain - 0.13}] [expr {$p_top - 0.2}] [expr {$x_p0_drain + 0.13}] [expr {$y_gates + 0.2}]
+    for {set k 1} {$k <= $pd_units} {incr k 2} {
+        set x [strip $x_pd $pd_l $pd_units $k]
+        rect m1 [expr {$x - 0.13}] [expr {$p_top - 0.2}] [expr {$x + 0.13}] [expr {$y_gates + 0.2}]
+    }
+    set x_vbp_stack [expr {$x_p0 + 1.25}]
+    vias $x_vbp_stack $y_gates 1 3
+    vwire m3 $x_vbp_stack $y_gates $t_vbp 0.4
+    set x_vpd_stack $x_pd
+    vias $x_vpd_stack $y_gates 1 3
+    vwire m3 $x_vpd_stack $y_gates $t_vpd 0.4
+
+    # pc's drain to vbc, pb2's drain to vb2 under the devices
+    set x_pc_drain [strip $x_pc $p_l 1 1]
+    set y_pc_via [expr {$p_top - 0.6}]
+    via1 $x_pc_drain $y_pc_via
+    vwire m2 $x_pc_drain [expr {$y_pc_via - 0.15}] $t_vbc 0.3
+    via2 $x_pc_drain $t_vbc
+    set x_pb2_drain [strip $x_pb2 $p_l 1 1]
+    set y_vb2 54.0
+    set x_vb2 47.0
+    via1 $x_pb2_drain [expr {$bottom + 0.8}]
+    vwire m2 $x_pb2_drain $y_vb2 [expr {$bottom + 0.95}] 0.3
+    hwire m2 $y_vb2 [expr {$replica ? $x_vb2 - 5.15 : $x_vb2 - 0.2}] [expr {$x_pb2_drain + 0.15}] 0.3
+    vias $x_vb2 $y_vb2 2 4
+    vwire m4 $x_vb2 $y_vb2 $top_edge 0.4
+
+    # TRACKS
+    hwire m3 $t_vbp 0 [expr {$x_vbp_stack + 0.2}] 0.4
+    hwire m3 $t_vpd [expr {[strip $x_mirror $mirror_l $mirror_fingers 0] - 0.3}] $right 0.4
+    hwire m3 $t_vbc 11.0 [expr {$x_pc_drain + 0.2}] 0.4
+
+    # SUPPLIES: each tie down to its capacitor's bottom plate
+    vias 5.0 $y_tie 1 5
+    vwire m5 5.0 [expr {$plate_top - 1.0}] $y_tie 0.8
+    set x_vdd [expr {$pd_right + 0.6}]
+    vias $x_vdd $y_tie 1 5
+    vwire m5 $x_vdd [expr {$plate_top - 1.0}] $y_tie 0.8
+
+    # REPLICA
+    set x_vbc_pin 38.85
+    if {$replica} {
+        set x_replica 40.0
+        m2_replica $x_replica [expr {$y_vb2 + 6.0}]
+        via1 38.4 $y_tie
+        vwire m2 38.4 [expr {$y_tie - 0.15}] [expr {$y_vb2 + 6.0 - 2.5 + 0.8}] 0.3
+        set y_stub [expr {$y_vb2 + 6.0 + 5.0 + 0.8 + 2.5 + 0.34}]
+        vias $x_vbc_pin $y_stub 1 3
+        vwire m3 $x_vbc_pin $t_vbc $y_stub 0.4
+    }
+    vwire m3 $x_vbc_pin $t_vbc $top_edge 0.4
+    hwire m3 $t_vbc 11.0 [expr {$x_vbc_pin + 0.2}] 0.4
+
+    # PINS
+    pin iref m2 [expr {$x_iref - 0.15}] [expr {$top_edge - 0.3}] [expr {$x_iref + 0.15}] $top_edge
+    pin vbp m3 0 [expr {$t_vbp - 0.2}] 0.4 [expr {$t_vbp + 0.2}]
+    pin vb2 m4 [expr {$x_vb2 - 0.2}] [expr {$top_edge - 0.4}] [expr {$x_vb2 + 0.2}] $top_edge
+    pin vbinj m4 99.8 [expr {$top_edge - 0.4}] 100.2 $top_edge
+    pin vbc m3 [expr {$x_vbc_pin - 0.2}] [expr {$top_edge - 0.4}] [expr {$x_vbc_pin + 0.2}] $top_edge
+    pin vpd m3 [expr {$right - 0.4}] [expr {$t_vpd - 0.2}] $right [expr {$t_vpd + 0.2}]
+    pin vdd m5 [expr {$right - 1.0}] [expr {$plate_top - 12.0}] $right [expr {$plate_top - 10.0}]
+    pin vss m5 0.4 [expr {$plate_top - 12.0}] 1.4 [expr {$plate_top - 10.0}]
+
+    finish $cell
+}
+
+# CANCELLING STAGE
+# From the bottom: rb2 lying under M2 (its guard ring is M2's tie), M2 with node a's gate bar below
+# it, M2c over the middle of M2 with each of its sources straight above a drain of M2, the injector
+# in its well, M3 in its isolbox, then C3 with rb3 beside it. The OTA and M3's replica stand in a
+# column on the right. The place right of M2 is left free for M2's replica, which the core draws.
+proc cancelling_stage {} {
+    set m2_w 420.0
+    set m2_fingers 84
+    set m2c_w 160.0
+    set m2c_fingers 32
+    set m3_w 60.0
+    set m3_fingers 24
+    set m3r_w 2.5
+    set inj_w 349.8
+    set inj_fingers 53
+    set inj_l 0.3
+    set pair_w 16.0
+    set mirror_w 12.0
+    set tail_w 1.0
+    set n3_w 1.5
+    set ota_l 1.0
+    set rb_w 0.5
+    set rb_l 40.0
+    set c3_side 31.6
+    set l 0.13
+
+    load cancelling_stage_drawn -silent
+    box values 0 0 0 0
+    set pitch [expr {$l + 0.38}]
+
+    # M2 AND RB2
+    set m2_finger [expr {$m2_w / $m2_fingers}]
+    set m2_half [expr {$m2_fingers * $pitch / 2.0 + 0.15}]
+    set xm [expr {6.5 + $m2_half}]
+    set ym [expr {5.5 + $m2_finger / 2.0}]
+    set rb_end [expr {$rb_l / 2.0 + 0.26}]
+    device xrb2 rppd [list w $rb_w l $rb_l m 1 nx 1 bar 0 doports 0] $xm 2.0 90
+    fet xm2 sg13_lv_nmos $m2_finger $l $m2_fingers $xm $ym s
+    gate_bar $xm $ym $m2_finger $l $m2_fingers s 0.5
+    set y_a [expr {$ym - $m2_finger / 2.0 - 0.39}]
+    set m2_bottom [expr {$ym - $m2_finger / 2.0}]
+    set m2_top [expr {$ym + $m2_finger / 2.0}]
+
+    # a: the gate bar strapped on Metal3 out to the left edge, fed by rb2's left end
+    hwire m3 $y_a 0 [expr {$xm + $m2_half - 0.3}] 0.5
+    for {set x [expr {$xm - $m2_half + 6.5}]} {$x < $xm + $m2_half - 4.0} {set x [expr {$x + 5.0}]} {
+        vias $x $y_a 1 3
+    }
+    via1 [expr {$xm - $rb_end}] 2.0
+    vwire m2 [expr {$xm - $rb_end}] 1.85 [expr {$y_a + 0.15}]
+    via1 [expr {$xm - $rb_end}] $y_a
+
+    # vss: sources on a Metal2 bus, down to rb2's ring at both ends
+    set source [expr {$m2_bottom + 0.8}]
+    strip_vias $xm $l $m2_fingers 0 [expr {$source - 0.5}] [expr {$source + 0.5}]
+    rect m2 [expr {$xm - $m2_half}] [expr {$source - 0.6}] [expr {$xm + $m2_half}] [expr {$source + 0.6}]
+    set ring_top [expr {2.0 + 0.81}]
+    foreach x [list [expr {$xm - $m2_half + 3.5}] [expr {$xm + $m2_half - 3.5}]] {
+        vias $x $ring_top 1 2
+        vwire m2 $x [expr {$ring_top - 0.15}] $source 0.4
+    }
+
+    # d2: drains on a Metal2 bus
+    set d2 [expr {$m2_top - 0.8}]
+    strip_vias $xm $l $m2_fingers 1 [expr {$d2 - 0.5}] [expr {$d2 + 0.5}]
+    rect m2 [expr {$xm - $m2_half}] [expr {$d2 - 0.6}] [expr {$xm + $m2_half}] [expr {$d2 + 0.6}]
+
+    # vb2: rb2's right end, to a pin on the lower edge and to the replica's place
+    set x_vb2 [expr {$xm + $rb_end}]
+    via1 $x_vb2 2.0
+    hwire m2 2.0 [expr {$x_vb2 - 0.15}] [expr {$xm + $m2_half + 1.8}] 0.3
+    vwire m2 [expr {$xm + $m2_half + 0.9}] 0 2.15 0.3
+
+    # M2C
+    set m2c_finger [expr {$m2c_w / $m2c_fingers}]
+    set m2c_half [expr {$m2c_fingers * $pitch / 2.0 + 0.15}]
+    set first [expr {($m2_fingers - $m2c_fingers) / 2}]
+    if {$first % 2 == 0} {incr first}
+    set xc [expr {[strip $xm $l $m2_fingers $first] + $m2c_fingers * $pitch / 2.0}]
+    set yc [expr {$m2_top + 0.8 + $m2c_finger / 2.0}]
+    fet xm2c sg13_lv_nmos $m2c_finger $l $m2c_fingers $xc $yc n
+    set y_vbc [expr {$yc + $m2c_finger / 2.0 + 0.34}]
+    gate_bar $xc $yc $m2c_finger $l $m2c_fingers n 0.4
+    set x_vbc [expr {$xm + $m2_half + 0.3}]
+    hwire m1 $y_vbc [expr {$xc + $m2c_half - 0.5}] [expr {$x_vbc + 0.2}] 0.4
+    vias $x_vbc $y_vbc 1 3
+    vwire m3 $x_vbc 0 [expr {$y_vbc + 0.2}] 0.4
+    for {set k 0} {$k <= $m2c_fingers} {incr k 2} {
+        set x [strip $xc $l $m2c_fingers $k]
+        rect m1 [expr {$x - 0.13}] [expr {$m2_top - 0.1}] [expr {$x + 0.13}] [expr {$m2_top + 0.9}]
+    }
+    set out_low [expr {$yc + $m2c_finger / 2.0 - 0.8}]
+    strip_vias $xc $l $m2c_fingers 1 [expr {$out_low - 0.5}] [expr {$out_low + 0.5}]
+    rect m2 [expr {$xc - $m2c_half}] [expr {$out_low - 0.6}] [expr {$xc + $m2c_half}] [expr {$out_low + 0.6}]
+
+    # INJECTOR
+    set inj_finger [expr {$inj_w / $inj_fingers}]
+    set inj_half [expr {$inj_fingers * ($inj_l + 0.38) / 2.0 + 0.15}]
+    set yi [expr {$y_vbc + 0.2 + 0.5 + 0.54 + $inj_finger / 2.0}]
+    set inj_bottom [expr {$yi - $inj_finger / 2.0}]
+    set inj_top [expr {$yi + $inj_finger / 2.0}]
+    fet xinj sg13_lv_pmos $inj_finger $inj_l $inj_fingers $xm $yi s
+    gate_bar $xm $yi $inj_finger $inj_l $inj_fingers s 0.4
+    set y_vbinj [expr {$inj_bottom - 0.34}]
+    set inj_tie [expr {$inj_top + 0.6}]
+    tie nsd nsc [expr {$xm - $inj_half - 0.4}] $inj_tie [expr {$xm + $inj_half + 0.4}] [expr {$inj_tie + 0.6}]
+    set inj_well_top [expr {$inj_tie + 1.2}]
+    rect nwell [expr {$xm - $inj_half - 1.0}] [expr {$inj_bottom - 0.88}] [expr {$xm + $inj_half + 1.0}] $inj_well_top
+    strips_to $xm $inj_l $inj_fingers 0 $inj_finger $yi [expr {$inj_tie + 0.3}]
+    set out_high [expr {$inj_bottom + 0.8}]
+    strip_vias $xm $inj_l $inj_fingers 1 [expr {$out_high - 0.5}] [expr {$out_high + 0.5}]
+    rect m2 [expr {$xm - $inj_half}] [expr {$out_high - 0.6}] [expr {$xm + $inj_half}] [expr {$out_high + 0.6}]
+    foreach x [list [expr {$xc - $m2c_half + 1.5}] $xc [expr {$xc + $m2c_half - 1.5}]] {
+        vwire m2 $x [expr {$out_low - 0.6}] [expr {$out_high + 0.6}] 1.0
+    }
+
+    # M3 IN ITS ISOLBOX
+    set m3_finger [expr {$m3_w / $m3_fingers}]
+    set m3_half [expr {$m3_fingers * $pitch / 2.0 + 0.15}]
+    set iso_l [expr {2 * $m3_half + 1.4 + 2.1}]
+    set iso_w [expr {$m3_finger + 2.99 + 2.1}]
+    set iso_x [expr {$xm - $iso_l / 2.0}]
+    set iso_y [expr {$inj_well_top + 1.0}]
+    isolbox xiso3 out $iso_x $iso_y [expr {$iso_x + $iso_l}] [expr {$iso_y + $iso_w}]
+    set inner [expr {$iso_y + 1.05}]
+    set m3_tie [expr {$inner + 0.7}]
+    tie psd psc [expr {$xm - $m3_half}] $m3_tie [expr {$xm + $m3_half}] [expr {$m3_tie + 0.5}]
+    set y3 [expr {$m3_tie + 0.5 + 0.55 + $m3_finger / 2.0}]
+    fet xm3 sg13_lv_nmos $m3_finger $l $m3_fingers $xm $y3 n
+    gate_bar $xm $y3 $m3_finger $l $m3_fingers n 0.4
+    set y_g3 [expr {$y3 + $m3_finger / 2.0 + 0.34}]
+    strips_to $xm $l $m3_fingers 0 $m3_finger $y3 [expr {$m3_tie + 0.25}]
+    set m3_drain [expr {$y3 + 0.4}]
+    strip_vias $xm $l $m3_fingers 1 [expr {$m3_drain - 0.25}] [expr {$m3_drain + 0.25}]
+    set ring_right [expr {$iso_x + $iso_l - 0.525}]
+    rect m2 [expr {$xm - $m3_half}] [expr {$m3_drain - 0.35}] [expr {$ring_right + 0.2}] [expr {$m3_drain + 0.35}]
+    via1 $ring_right $m3_drain
+
+    # out from the isolbox's tie down across the ring to the injector's drain bus
+    vwire m2 [expr {$xm + 0.5}] [expr {$out_high - 0.6}] [expr {$m3_tie + 0.4}] 1.0
+    rect via1 [expr {$xm + 0.1}] [expr {$m3_tie + 0.15}] [expr {$xm + 0.9}] [expr {$m3_tie + 0.35}]
+
+    # vdd: the isolbox ring joins the injector's tie on Metal1 at both sides
+    foreach x [list [expr {$iso_x + 0.525}] [expr {$iso_x + $iso_l - 0.525}]] {
+        rect m1 [expr {$x - 0.285}] [expr {$inj_tie + 0.3}] [expr {$x + 0.285}] [expr {$iso_y + 0.5}]
+    }
+
+    # C3 AND RB3
+    set c3_half [expr {$c3_side / 2.0}]
+    set y_c3 [expr {$iso_y + $iso_w + 1.0 + $c3_half + 0.6}]
+    device xc3 cap_cmim [list w $c3_side l $c3_side nx 1 ny 1 doports 0] $xm $y_c3
+    set x_rb3 [expr {$xm + $c3_half + 3.5}]
+    set y_rb3 [expr {$iso_y + $rb_end + 1.2}]
+    device xrb3 rppd [list w $rb_w l $rb_l m 1 nx 1 bar 0 doports 0] $x_rb3 $y_rb3
+
+    # g3: M3's gate bar, rb3's lower end and C3's bottom plate on Metal5
+    vias $xm $y_g3 1 5
+    vias $x_rb3 [expr {$y_rb3 - $rb_end}] 1 5
+    rect m5 [expr {$xm - 0.5}] [expr {$y_g3 - 0.2}] [expr {$x_rb3 + 0.4}] [expr {$y_rb3 - $rb_end + 0.4}]
+    vwire m5 $xm [expr {$y_g3 - 0.2}] [expr {$y_c3 - $c3_half}] 1.0
+
+    # y: a TopMetal1 tab from C3's top plate to the upper edge
+    set top [expr {$y_rb3 + $rb_end + 2.0}]
+    rect m6 [expr {$xm - 1.0}] [expr {$y_c3 + $c3_half - 1.0}] [expr {$xm + 1.0}] $top
+
+    # OTA
+    # One row of devices, gates above: the tail pair, the replica's sink xn3, the input pair as one
+    # device of two fingers (xa1 on the left) and the mirror likewise (xal1 on the left)
+    set ota_pitch [expr {$ota_l + 0.38}]
+    set bottom 6.0
+    set x_tail 57.0
+    set x_n3 61.5
+    set x_pair 66.0
+    set x_mirror 72.0
+    set y_tail [expr {$bottom + $tail_w / 2.0}]
+    set y_n3 [expr {$bottom + $n3_w / 2.0}]
+    set y_pair [expr {$bottom + $pair_w / 2.0}]
+    set y_mirror [expr {$bottom + $mirror_w / 2.0}]
+    fet xat sg13_lv_nmos $tail_w $ota_l 2 $x_tail $y_tail n
+    fet xn3 sg13_lv_nmos $n3_w $ota_l 1 $x_n3 $y_n3 n
+    fet xa sg13_lv_nmos $pair_w $ota_l 2 $x_pair $y_pair n
+    fet xal sg13_lv_pmos $mirror_w $ota_l 2 $x_mirror $y_mirror n
+
+    # ties: P+ under the NMOS, N+ under the mirror in its well
+    set ota_tie [expr {$bottom - 0.6}]
+    tie psd psc [expr {$x_tail - 2.0}] [expr {$ota_tie - 0.6}] [expr {$x_pair + 1.8}] $ota_tie
+    tie nsd nsc [expr {$x_mirror - 2.0}] [expr {$ota_tie - 0.6}] [expr {$x_mirror + 2.0}] $ota_tie
+    rect nwell [expr {$x_mirror - 2.6}] [expr {$ota_tie - 1.2}] [expr {$x_mirror + 2.6}] [expr {$bottom + $mirror_w + 1.2}]
+    foreach {x k} [list $x_tail 0 $x_tail 2] {
+        strips_to $x $ota_l 2 $k $tail_w $y_tail [expr {$ota_tie - 0.3}]
+    }
+    rect m1 [expr {[strip $x_n3 $ota_l 1 1] - 0.13}] [expr {$ota_tie - 0.3}] [expr {[strip $x_n3 $ota_l 1 1] + 0.13}] [expr {$y_n3 - $n3_w / 2.0 + 0.1}]
+    rect m1 [expr {[strip $x_mirror $ota_l 2 1] - 0.13}] [expr {$ota_tie - 0.3}] [expr {[strip $x_mirror $ota_l 2 1] + 0.13}] [expr {$bottom + 0.1}]
+
+    # vbn: the tail's and xn3's gates, to a pin on the lower edge
+    set tail_gate [expr {$bottom + $tail_w + 0.14}]
+    set n3_gate [expr {$bottom + $n3_w + 0.14}]
+    rect m1 [expr {$x_tail - $ota_pitch + 0.21}] $tail_gate [expr {$x_tail + $ota_pitch - 0.21}] [expr {$n3_gate + 0.4}]
+    rect m1 [expr {$x_tail + $ota_pitch - 0.5}] $n3_gate [expr {$x_n3 + 0.48}] [expr {$n3_gate + 0.4}]
+    gate_bar $x_n3 $y_n3 $n3_w $ota_l 1 n 0.4
+    set x_vbn [expr {$x_tail - $ota_pitch - 0.3}]
+    rect m1 [expr {$x_vbn - 0.2}] [expr {$n3_gate}] [expr {$x_tail - $ota_pitch + 0.3}] [expr {$n3_gate + 0.4}]
+    via1 $x_vbn [expr {$n3_gate + 0.2}]
+    vwire m2 $x_vbn 0 [expr {$n3_gate + 0.35}] 0.3
+
+    # tail: the tail's shared drain to the pair's shared source on Metal2
+    set tail_track [expr {$bottom + 0.5}]
+    via1 $x_tail $tail_track
+    via1 $x_pair $tail_track
+    hwire m2 $tail_track [expr {$x_tail - 0.15}] [expr {$x_pair + 0.15}] 0.3
+
+    # dm: xa1's drain, xal1's drain and the mirror's gates
+    set dm_track [expr {$bottom + $mirror_w - 2.0}]
+    set x_dm_pair [strip $x_pair $ota_l 2 0]
+    set x_dm_mirror [strip $x_mirror $ota_l 2 0]
+    via1 $x_dm_pair $dm_track
+    via1 $x_dm_mirror $dm_track
+    hwire m2 $dm_track [expr {$x_dm_pair - 0.15}] [expr {$x_dm_mirror + 0.15}] 0.3
+    gate_bar $x_mirror $y_mirror $mirror_w $ota_l 2 n 0.4
+    rect m1 [expr {$x_dm_mirror - 0.13}] [expr {$bottom + $mirror_w - 0.3}] [expr {$x_dm_mirror + 0.5}] [expr {$bottom + $mirror_w + 0.54}]
+
+    # vbinj: xa2's and xal2's drains, to the injector's gate bar on Metal4 and a pin on the right
+    set vbinj_track [expr {$y_vbinj}]
+    set x_vbinj_pair [strip $x_pair $ota_l 2 2]
+    set x_vbinj_mirror [strip $x_mirror $ota_l 2 2]
+    set right [expr {$x_mirror + 6.0}]
+    via1 $x_vbinj_pair $vbinj_track
+    via1 $x_vbinj_mirror $vbinj_track
+    hwire m2 $vbinj_track [expr {$x_vbinj_pair - 0.15}] [expr {$x_vbinj_mirror + 0.15}] 0.3
+    vias $x_vbinj_pair $vbinj_track 2 4
+    set x_inj_gate [expr {$xm + $inj_half - 0.7}]
+    vias $x_inj_gate $y_vbinj 1 4
+    set x_vdd [expr {$right - 1.0}]
+    hwire m4 $y_vbinj [expr {$x_inj_gate - 0.2}] [expr {$x_vdd - 1.0}] 0.4
+    vias [expr {$x_vdd - 1.2}] $y_vbinj 4 5
+    hwire m5 $y_vbinj [expr {$x_vdd - 1.4}] $right 0.4
+
+    # xa1's gate is out, xa2's is r3, each on its own Metal1 pad above the pair
+    set pair_gate [expr {$bottom + $pair_w + 0.14}]
+    set x_out_gate [expr {$x_pair - $ota_pitch / 2.0}]
+    set x_r3_gate [expr {$x_pair + $ota_pitch / 2.0}]
+    rect m1 [expr {$x_out_gate - 0.48}] $pair_gate [expr {$x_out_gate + 0.48}] [expr {$pair_gate + 1.3}]
+    rect m1 [expr {$x_r3_gate - 0.48}] $pair_gate [expr {$x_r3_gate + 0.48}] [expr {$pair_gate + 0.7}]
+
+    # M3's replica in its own isolbox above xn3, its source on a tie at its right
+    set r_x [expr {$x_n3 - 3.0}]
+    set r_y [expr {$pair_gate + 2.2}]
+    set r_l 5.4
+    set r_w [expr {$m3r_w + 1.94 + 2.1}]
+    isolbox xiso3r r3 $r_x $r_y [expr {$r_x + $r_l}] [expr {$r_y + $r_w}]
+    set x_m3r [expr {$r_x + 1.05 + 0.7 + 0.405}]
+    set y_m3r [expr {$r_y + 1.05 + 0.7 + $m3r_w / 2.0}]
+    fet xm3r sg13_lv_nmos $m3r_w $l 1 $x_m3r $y_m3r n
+    gate_bar $x_m3r $y_m3r $m3r_w $l 1 n 0.4
+    set x_r3_tie [expr {$x_m3r + 0.405 + 0.55}]
+    tie psd psc $x_r3_tie [expr {$y_m3r - $m3r_w / 2.0}] [expr {$x_r3_tie + 0.5}] [expr {$y_m3r + $m3r_w / 2.0}]
+    set x_m3r_source [strip $x_m3r $l 1 1]
+    set x_m3r_drain [strip $x_m3r $l 1 0]
+    rect m1 [expr {$x_m3r_source - 0.13}] [expr {$y_m3r - $m3r_w / 2.0 + 0.07}] $x_r3_tie [expr {$y_m3r - $m3r_w / 2.0 + 0.6}]
+    set r_gate_top [expr {$y_m3r + $m3r_w / 2.0 + 0.54}]
+    rect m1 [expr {$x_m3r - 0.13}] [expr {$r_gate_top - 0.1}] [expr {$x_m3r + 0.13}] [expr {$r_y + $r_w - 0.5}]
+    via1 $x_m3r_drain $y_m3r
+    hwire m2 $y_m3r [expr {$r_x + 0.3}] [expr {$x_m3r_drain + 0.15}] 0.3
+    via1 [expr {$r_x + 0.525}] $y_m3r
+
+    # r3: the replica's tie, xn3's drain and xa2's gate on Metal2
+    set x_r3 [expr {$x_r3_tie + 0.25}]
+    set x_n3_drain [strip $x_n3 $ota_l 1 0]
+    via1 $x_r3 [expr {$y_m3r}]
+    vwire m2 $x_r3 [expr {$pair_gate + 0.35}] [expr {$y_m3r + 0.15}] 0.3
+    hwire m2 [expr {$pair_gate + 0.35}] [expr {$x_n3_drain - 0.15}] [expr {$x_r3_gate + 0.15}] 0.3
+    via1 $x_r3_gate [expr {$pair_gate + 0.35}]
+    via1 $x_n3_drain [expr {$bottom + 1.1}]
+    vwire m2 $x_n3_drain [expr {$bottom + 0.95}] [expr {$pair_gate + 0.5}] 0.3
+
+    # out: xa1's gate to the injector's drain bus, then up to Metal5 and out at the right edge
+    set out_gate [expr {$pair_gate + 1.0}]
+    vias $x_out_gate $out_gate 1 3
+    set x_out [expr {$xm + $inj_half - 1.8}]
+    hwire m3 $out_gate [expr {$x_out - 0.2}] [expr {$x_out_gate + 0.2}] 0.4
+    vwire m3 $x_out $out_high $out_gate 0.4
+    vias $x_out $out_high 2 5 0.8
+    hwire m5 $out_high [expr {$x_out - 0.4}] $right 1.0
+
+    # SUPPLIES
+    # vdd: a Metal4 rail at the right edge, vss a Metal4 line along the lower edge
+    vwire m4 $x_vdd [expr {$ota_tie - 0.3}] [expr {$y_rb3 + $rb_end}] 1.0
+    vias [expr {$x_mirror + 1.6}] [expr {$ota_tie - 0.3}] 1 4
+    hwire m4 [expr {$ota_tie - 0.3}] [expr {$x_mirror + 1.4}] $x_vdd 0.4
+    vias [expr {$xm + $inj_half + 0.1}] [expr {$inj_tie + 0.3}] 1 3
+    hwire m3 [expr {$inj_tie + 0.3}] [expr {$xm + $inj_half - 0.1}] $x_vdd 0.4
+    vias $x_vdd [expr {$inj_tie + 0.3}] 3 4
+    vias [expr {$r_x + $r_l - 0.525}] [expr {$r_y + $r_w - 0.525}] 1 3
+    hwire m3 [expr {$r_y + $r_w - 0.525}] [expr {$r_x + $r_l - 0.725}] $x_vdd 0.4
+    vias $x_vdd [expr {$r_y + $r_w - 0.525}] 3 4
+    vias $x_rb3 [expr {$y_rb3 + $rb_end}] 1 4
+    hwire m4 [expr {$y_rb3 + $rb_end}] [expr {$x_rb3 - 0.2}] $x_vdd 0.4
+
+    set y_vss 2.6
+    vias [expr {$xm + 21.1}] $y_vss 1 4
+    hwire m4 $y_vss [expr {$xm + 20.9}] $right 0.8
+    vias [expr {$x_pair + 1.4}] [expr {$ota_tie - 0.3}] 1 4
+    vwire m4 [expr {$x_pair + 1.4}] $y_vss [expr {$ota_tie - 0.1}] 0.4
+
+    # PINS
+    pin a m3 0 [expr {$y_a - 0.25}] 0.5 [expr {$y_a + 0.25}]
+    pin y m6 [expr {$xm - 1.0}] [expr {$top - 1.0}] [expr {$xm + 1.0}] $top
+    pin g3 m5 [expr {$x_rb3 - 0.4}] [expr {$y_rb3 - $rb_end - 0.4}] [expr {$x_rb3 + 0.4}] [expr {$y_rb3 - $rb_end + 0.4}]
+    pin out m5 [expr {$right - 0.5}] [expr {$out_high - 0.5}] $right [expr {$out_high + 0.5}]
+    pin vb2 m2 [expr {$xm + $m2_half + 0.75}] 0 [expr {$xm + $m2_half + 1.05}] 0.3
+    pin vbc m3 [expr {$x_vbc - 0.2}] 0 [expr {$x_vbc + 0.2}] 0.4
+    pin vbn m2 [expr {$x_vbn - 0.15}] 0 [expr {$x_vbn + 0.15}] 0.3
+    pin vbinj m5 [expr {$right - 0.4}] [expr {$y_vbinj - 0.2}] $right [expr {$y_vbinj + 0.2}]
+    pin vdd m4 [expr {$x_vdd - 0.5}] [expr {$y_rb3 + $rb_end - 0.5}] [expr {$x_vdd + 0.5}] [expr {$y_rb3 + $rb_end}]
+    pin vss m4 [expr {$right - 0.5}] [expr {$y_vss - 0.4}] $right [expr {$y_vss + 0.4}]
+
+    finish cancelling_stage
+}
+
 # CELLS
 # A list of blocks in LAYOUT_CELLS draws only those
-set cells {trim_dac suppression_divider matching_stage}
+set cells {trim_dac suppression_divider matching_stage cancelling_stage bias_generator}
 if {[info exists env(LAYOUT_CELLS)]} {
     set cells $env(LAYOUT_CELLS)
 }
