@@ -144,6 +144,8 @@ proc isolbox {name isosub x1 y1 x2 y2} {
 }
 
 proc pin {name layer x1 y1 x2 y2} {
+    global pins
+    set pins($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     rect $layer $x1 $y1 $x2 $y2
     box values $x1 $y1 $x2 $y2
     label $name c $layer
@@ -152,7 +154,11 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Draws cell into the build folder, flattened so that implants and cuts are made once
 proc finish {cell} {
-    global out_dir isolboxes
+    global out_dir isolboxes pins pin_places
+    foreach name [array names pins] {
+        set pin_places($cell,$name) $pins($name)
+    }
+    array unset pins
     load ${cell}_drawn
     select top cell
     flatten $cell
@@ -1302,12 +1308,238 @@ proc cancelling_stage {} {
     pin vdd m4 [expr {$x_vdd - 0.5}] [expr {$y_rb3 + $rb_end - 0.5}] [expr {$x_vdd + 0.5}] [expr {$y_rb3 + $rb_end}]
     pin vss m4 [expr {$right - 0.5}] [expr {$y_vss - 0.4}] $right [expr {$y_vss + 0.4}]
 
+    global replica_place
+    set replica_place [list [expr {$xm + $m2_half + 1.0 + $pitch + 0.15}] $ym]
+    global cancelling_isolboxes isolboxes
+    set cancelling_isolboxes $isolboxes
     finish cancelling_stage
+}
+
+# CORE
+# The five blocks placed by their origins, the divider upside down so that y leaves it at the top
+# and a at the bottom. Routes run in the gaps: on the left the matching stage's pins, along the
+# bottom the supply rails and the trim pins, between the bias generator and the blocks above it
+# the bias lines, and y over the divider's top.
+proc rajah_hush {} {
+    global replica_place isolboxes cancelling_isolboxes pin_places
+    bias_generator 0
+
+    set origin(matching_stage) {0 0}
+    set origin(suppression_divider) {152 200}
+    set origin(cancelling_stage) {262 104}
+    set origin(bias_generator_core) {150 25}
+    set origin(trim_dac) {300 28}
+    set flipped(suppression_divider) 1
+
+    # pin places in the core
+    foreach {cell names} {
+        matching_stage {rf_in x y vbp vdd vss}
+        suppression_divider {x y a}
+        cancelling_stage {a y out vb2 vbc vbn vbinj vdd vss g3}
+        bias_generator_core {iref vbp vb2 vbinj vbc vpd vdd vss}
+        trim_dac {trim3 trim2 trim1 trim0 vpd iout vdd vss}
+    } {
+        lassign $origin($cell) x0 y0
+        set sign [expr {[info exists flipped($cell)] ? -1 : 1}]
+        foreach name $names {
+            lassign $pin_places($cell,$name) x y
+            set at($cell,$name) [list [expr {$x0 + $x}] [expr {$y0 + $sign * $y}]]
+        }
+    }
+
+    load rajah_hush_drawn -silent
+    box values 0 0 0 0
+    foreach cell [array names origin] {
+        lassign $origin($cell) x0 y0
+        set orient [expr {[info exists flipped($cell)] ? "v" : "0"}]
+        getcell $cell $orient child 0 0 parent $x0 $y0
+    }
+    lassign [lindex [array get origin cancelling_stage] 1] xc yc
+    m2_replica [expr {$xc + [lindex $replica_place 0]}] [expr {$yc + [lindex $replica_place 1]}]
+
+    # LEFT CHANNEL
+    set x_vss 145.0
+    set x_vbp 147.5
+    set x_vdd 148.5
+    set x_iref 149.3
+    set vss_rail 10.0
+    set vdd_rail 16.0
+    lassign $at(matching_stage,x) x y
+    hwire m4 $y [expr {$x - 0.25}] [lindex $at(suppression_divider,x) 0] 0.8
+    set x_label [list [expr {$x + 2.0}] $y]
+
+    lassign $at(matching_stage,vss) x y
+    hwire m3 $y [expr {$x - 0.25}] [expr {$x_vss + 0.2}] 0.4
+    vias $x_vss $y 3 4
+    vwire m4 $x_vss [expr {$vss_rail - 2.0}] $y 0.4
+
+    lassign $at(matching_stage,vdd) x y
+    hwire m3 $y [expr {$x - 0.25}] [expr {$x_vdd + 0.2}] 0.4
+    vias $x_vdd $y 3 5
+    vwire m5 $x_vdd [expr {$vdd_rail - 2.0}] $y 0.8
+
+    lassign $at(matching_stage,vbp) x y
+    lassign $at(bias_generator_core,vbp) xb yb
+    hwire m3 $y [expr {$x - 0.25}] [expr {$x_vbp + 0.2}] 0.4
+    vwire m3 $x_vbp $yb $y 0.4
+    hwire m3 $yb [expr {$x_vbp - 0.2}] [expr {$xb + 0.2}] 0.4
+
+    # y over the divider to C3's top plate
+    set y_line 210.0
+    lassign $at(matching_stage,y) x y
+    set x_up [expr {$x + 2.2}]
+    hwire m4 $y [expr {$x - 0.25}] [expr {$x_up + 0.5}] 1.0
+    vwire m4 $x_up $y $y_line 1.0
+    lassign $at(suppression_divider,y) xd yd
+    lassign $at(cancelling_stage,y) xy yy
+    hwire m4 $y_line [expr {$x_up - 0.5}] [expr {$xy + 1.0}] 1.0
+    vwire m4 $xd $yd $y_line 1.0
+    vias $xy $y_line 4 6 1.0
+    vwire m6 $xy [expr {$yy - 0.5}] [expr {$y_line + 0.5}] 2.0
+    set y_label [list [expr {($x_up + $xd) / 2.0}] $y_line]
+
+    # a: from the divider's lower edge down to Metal3, along under the divider to the cancelling stage
+    set a_line 103.0
+    lassign $at(suppression_divider,a) xa ya
+    lassign $at(cancelling_stage,a) xe ye
+    vwire m6 $xa [expr {$a_line - 1.0}] [expr {$ya + 0.5}] 2.0
+    vias $xa $a_line 3 6
+    set x_turn [expr {$xe - 4.0}]
+    hwire m3 $a_line [expr {$xa - 0.2}] [expr {$x_turn + 0.25}] 0.5
+    vwire m3 $x_turn [expr {$a_line - 0.25}] [expr {$ye + 0.25}] 0.5
+    hwire m3 $ye [expr {$x_turn - 0.25}] [expr {$xe + 0.25}] 0.5
+    set a_label [list [expr {($xa + $x_turn) / 2.0}] $a_line]
+
+    # BIAS LINES
+    # iref on Metal2 at 97 (also down to its pin), vbinj on Metal5 at 98, vbc on Metal3 at 100,
+    # vb2 on Metal4 at 101
+    lassign $at(bias_generator_core,iref) x y
+    lassign $at(cancelling_stage,vbn) xn yn
+    set t_iref 97.0
+    vwire m2 $x [expr {$y - 0.15}] $t_iref 0.3
+    hwire m2 $t_iref $x_iref [expr {$xn + 0.15}] 0.3
+    vwire m2 $xn $t_iref [expr {$yn + 0.15}] 0.3
+    vwire m2 $x_iref 0 [expr {$t_iref + 0.15}] 0.3
+
+    lassign $at(bias_generator_core,vbinj) x y
+    lassign $at(cancelling_stage,vbinj) xv yv
+    set t_vbinj 98.0
+    set x_vbinj [expr {$xv + 1.7}]
+    vwire m4 $x [expr {$y - 0.2}] $t_vbinj 0.4
+    vias $x $t_vbinj 4 5
+    hwire m5 $t_vbinj [expr {$x - 0.2}] [expr {$x_vbinj + 0.2}] 0.4
+    vwire m5 $x_vbinj $t_vbinj [expr {$yv + 0.2}] 0.4
+    hwire m5 $yv [expr {$xv - 0.2}] [expr {$x_vbinj + 0.2}] 0.4
+
+    lassign $at(bias_generator_core,vbc) x y
+    lassign $at(cancelling_stage,vbc) xv yv
+    set t_vbc 100.0
+    vwire m3 $x [expr {$y - 0.2}] $t_vbc 0.4
+    hwire m3 $t_vbc [expr {$x - 0.2}] [expr {$xv + 0.2}] 0.4
+    vwire m3 $xv $t_vbc [expr {$yv + 0.2}] 0.4
+
+    lassign $at(bias_generator_core,vb2) x y
+    lassign $at(cancelling_stage,vb2) xv yv
+    lassign $at(trim_dac,iout) xi yi
+    set t_vb2 101.0
+    set x_iout [expr {$xi + 1.0}]
+    vwire m4 $x [expr {$y - 0.2}] $t_vb2 0.4
+    hwire m4 $t_vb2 [expr {$x - 0.2}] [expr {$x_iout + 0.2}] 0.4
+    vias [expr {$xv + 1.0}] $t_vb2 2 4
+    hwire m2 $t_vb2 [expr {$xv - 0.15}] [expr {$xv + 1.0}] 0.3
+    vwire m2 $xv $t_vb2 [expr {$yv + 0.15}] 0.3
+    hwire m2 $yi [expr {$xi - 0.15}] [expr {$x_iout + 0.2}] 0.26
+    vias $x_iout $yi 2 4
+    vwire m4 $x_iout $yi $t_vb2 0.4
+
+    # vpd from the bias generator's right edge to the DAC's bus, on a Metal2 stub of its own
+    lassign $at(bias_generator_core,vpd) x y
+    lassign $at(trim_dac,vpd) xd yd
+    set x_vpd [expr {$x + 1.4}]
+    set y_stub [expr {[lindex $origin(trim_dac) 1] + 11.775}]
+    hwire m3 $y [expr {$x - 0.2}] [expr {$x_vpd + 0.2}] 0.4
+    vwire m3 $x_vpd $y_stub $y 0.4
+    vias $x_vpd $y_stub 2 3
+    hwire m2 $y_stub [expr {$x_vpd - 0.2}] [expr {$xd + 0.15}] 0.3
+
+    # SUPPLY RAILS
+    # vss on Metal4 and vdd on Metal5 along the lower edge; blocks drop onto them
+    set x_right 346.0
+    hwire m4 $vss_rail [expr {$x_vss - 0.2}] $x_right 4.0
+    hwire m5 $vdd_rail [expr {$x_vdd - 0.4}] $x_right 4.0
+
+    lassign $at(bias_generator_core,vss) x y
+    set x_drop [expr {$x + 1.0}]
+    vias $x_drop $y 4 5
+    vwire m4 $x_drop $vss_rail $y 0.4
+    lassign $at(bias_generator_core,vdd) x y
+    set x_drop [expr {$x - 0.5}]
+    vwire m5 $x_drop $vdd_rail $y 0.8
+
+    lassign $origin(trim_dac) xd yd
+    vias [expr {$xd + 0.55}] [expr {$yd + 8.0}] 1 5
+    vwire m5 [expr {$xd + 0.55}] $vdd_rail [expr {$yd + 8.0}] 0.8
+    vias [expr {$xd + 30.0}] [expr {$yd + 0.25}] 1 4
+    vwire m4 [expr {$xd + 30.0}] $vss_rail [expr {$yd + 0.25}] 0.4
+
+    lassign $at(cancelling_stage,vss) x y
+    set x_spine [expr {$x + 3.0}]
+    hwire m4 $y [expr {$x - 0.25}] [expr {$x_spine + 0.2}] 0.8
+    vwire m4 $x_spine $vss_rail $y 0.4
+    lassign $at(cancelling_stage,vdd) x y
+    set x_spine [expr {$x + 5.5}]
+    hwire m4 $y [expr {$x - 0.5}] [expr {$x_spine + 0.2}] 0.4
+    vwire m4 $x_spine $vdd_rail $y 0.4
+    vias $x_spine $vdd_rail 4 5
+
+    # TRIM PINS
+    foreach bit {3 2 1 0} {
+        lassign $at(trim_dac,trim$bit) x y
+        vwire m3 $x 0 $y 0.3
+    }
+
+    # rf_out on Metal5 to the right edge
+    lassign $at(cancelling_stage,out) x y
+    hwire m5 $y [expr {$x - 0.25}] $x_right 1.0
+
+    # ONE CELL, THE CORE'S LABELS ONLY
+    select top cell
+    flatten rajah_hush
+    load rajah_hush
+    select top cell
+    erase labels
+    lassign $at(matching_stage,rf_in) x y
+    pin rf_in m5 0.4 [expr {$y - 1.0}] 2.4 [expr {$y + 1.0}]
+    lassign $at(cancelling_stage,out) x y
+    pin rf_out m5 [expr {$x_right - 1.0}] [expr {$y - 0.5}] $x_right [expr {$y + 0.5}]
+    foreach bit {3 2 1 0} {
+        lassign $at(trim_dac,trim$bit) x y
+        pin trim$bit m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
+    }
+    pin iref m2 [expr {$x_iref - 0.15}] 0 [expr {$x_iref + 0.15}] 0.3
+    pin vdd m5 [expr {$x_right - 1.0}] [expr {$vdd_rail - 2.0}] $x_right [expr {$vdd_rail + 2.0}]
+    pin vss m4 [expr {$x_right - 1.0}] [expr {$vss_rail - 2.0}] $x_right [expr {$vss_rail + 2.0}]
+    foreach {name layer place} [list x m4 $x_label y m4 $y_label a m3 $a_label g3 m5 $at(cancelling_stage,g3)] {
+        lassign $place x y
+        box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        label $name c $layer
+    }
+
+    # the cancelling stage's isolboxes, by their nets in the core
+    set isolboxes {}
+    foreach box $cancelling_isolboxes {
+        lassign $box name isosub l w
+        set net [expr {$isosub eq "out" ? "rf_out" : "xcancel_$isosub"}]
+        lappend isolboxes [list xcancel_$name $net $l $w]
+    }
+    global out_dir
+    gds write $out_dir/rajah_hush.gds
+    write_isolboxes rajah_hush
 }
 
 # CELLS
 # A list of blocks in LAYOUT_CELLS draws only those
-set cells {trim_dac suppression_divider matching_stage cancelling_stage bias_generator}
+set cells {trim_dac suppression_divider matching_stage cancelling_stage bias_generator rajah_hush}
 if {[info exists env(LAYOUT_CELLS)]} {
     set cells $env(LAYOUT_CELLS)
 }
