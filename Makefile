@@ -37,7 +37,7 @@ DIVIDER_RULES := m4_e,m4_f,m5_e,m5_f
 BLOCK_RULES := lu_b,m1_e,m1_f,m2_e,m2_f,m3_e,m3_f,m4_e,m4_f,m5_e,m5_f
 
 # Magic writes no EXTBlock over rppd, which the kit's decks need to see a resistor
-LAYOUT_RESISTORS := matching_stage cancelling_stage
+LAYOUT_RESISTORS := matching_stage cancelling_stage rajah_hush
 
 .PHONY: layout layout-image
 layout:
@@ -46,13 +46,30 @@ layout:
 	for cell in $(LAYOUT_RESISTORS); do python3 scripts/extblock.py build/layout/$$cell.gds $$cell || exit 1; done
 	python3 scripts/rule_check.py build/layout/trim_dac.gds trim_dac --rules $(DAC_RULES)
 	python3 scripts/rule_check.py build/layout/suppression_divider.gds suppression_divider --rules $(DIVIDER_RULES)
-	for cell in matching_stage cancelling_stage bias_generator; do \
+	for cell in matching_stage cancelling_stage bias_generator rajah_hush; do \
 		python3 scripts/rule_check.py build/layout/$$cell.gds $$cell --rules $(BLOCK_RULES) || exit 1; done
 
-# doc/trim_dac.png, committed
+# The core's schematic over its leaves, without the estimated wire loads. Magic extracts no
+# isolbox, so its match runs on a copy without them (layout/extract.toml), and the netlist that
+# signoff simulates is Magic's extraction with the drawn isolboxes added.
+build/lvs/rajah_hush.spice: spice/rajah_hush.spice scripts/core_netlist.py $(NETLISTS)
+	python3 scripts/core_netlist.py spice/rajah_hush.spice build/xschem $@
+
+build/lvs/rajah_hush_magic.spice: spice/rajah_hush.spice scripts/core_netlist.py $(NETLISTS)
+	python3 scripts/core_netlist.py spice/rajah_hush.spice build/xschem $@ --no-isolbox
+
+.PHONY: core
+core: layout build/lvs/rajah_hush.spice build/lvs/rajah_hush_magic.spice
+	rm -f build/extracted/rajah_hush.spice build/lvs/rajah_hush_extracted.spice
+	signoff extract layout/extract.toml rajah_hush
+	python3 scripts/isolbox.py build/extracted/rajah_hush.spice build/layout/rajah_hush.isolbox \
+		build/layout/rajah_hush.gds rajah_hush build/lvs/rajah_hush_extracted.spice
+
+# doc/trim_dac.png and doc/rajah_hush.png, committed
 layout-image: layout
-	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/trim_dac.gds -rd png=doc/trim_dac.png \
-		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	for cell in trim_dac rajah_hush; do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png \
+			-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -67,8 +84,9 @@ test: netlists
 tt: netlists
 	@python3 scripts/typical.py $(BENCHES)
 
-# What CI runs: netlists, tests, then the whole sign-off of each configuration
-check: test
+# What CI runs: netlists, tests, the core's layout and extraction, then the whole sign-off of
+# each configuration
+check: test core
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Regenerated documents: the design point in doc/design.rst, the results table in README.md
