@@ -4,8 +4,8 @@ rajah-hush is an inductorless wideband low-noise amplifier for the multi-band re
 a hard macro on IHP SG13G2 with sg13_lv devices at 1.2 V. It covers 0.3 to 2.5 GHz from a 50 ohm source into
 a 300 fF mixer input. The matching stage's noise is cancelled by capacitive signal-suppression feed-forward,
 and a 4-bit current DAC set by pins trims the cancelling stage so that the cancellation holds over process.
-This is the first cut on transistors. The trim DAC and the suppression divider are drawn, the rest of the
-core is not yet.
+This is the first cut on transistors. The core is drawn and extracted, and one row is simulated on its
+extracted netlist (doc/layout.rst).
 
 ```
                  +------------------------ Rf -------------------------+
@@ -53,7 +53,7 @@ NF at 1 GHz at tt is 3.39 dB at its best code (15) (trim bench, same run). The t
 
 <!-- results end -->
 
-Rows that are missed, and the parts not built yet (the Verilog-A model, the layout), are
+Rows that are missed, and the parts not built yet (the Verilog-A model), are
 listed with their reasons in signoff/pending, which CI prints.
 
 ## Use
@@ -65,19 +65,25 @@ Run the amplifier at the typical corner and print every bench's figures:
 It runs every bench even where a row is missed, and names the missed rows at the end. It fails only where a
 bench could not run or left a row without a value.
 
-Draw the blocks that have a layout into build/layout with Magic, and measure LU.b and the wide-metal spacing
+Draw the blocks and the core into build/layout with Magic, and measure LU.b and the wide-metal spacing
 on them (doc/layout.rst describes the layout):
 
     make layout
 
-Run the whole check, as CI does (netlists, tests, then `signoff run` on each configuration):
+Write the core's schematic and extracted netlists into build/lvs, after the layout:
+
+    make core
+
+Run the whole check, as CI does (netlists, tests, the core's layout and extraction, then `signoff run` on
+each configuration):
 
     make check
 
 The check needs `signoff`, the project's sign-off command, which is installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list. It also needs xschem and ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-which must be set, and Python 3 with numpy, scikit-rf and pytest (`.ci/run` installs the Python packages).
+failed is on the pending list. It also needs xschem, Magic and ngspice 45 with the IHP SG13G2 kit under
+`$PDK_ROOT`, which must be set, and Python 3 with numpy, scikit-rf, pytest and the klayout module (`.ci/run`
+installs the Python packages).
 
 ## Layout of the repository
 
@@ -88,9 +94,9 @@ which must be set, and Python 3 with numpy, scikit-rf and pytest (`.ci/run` inst
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
 | benches | ngspice decks and the command benches (cancel, trim, oppoint) |
 | hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the benches' runner |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
+| signoff | the configurations (the models and the drawn core), the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
-| scripts | the schematic writer, the writers of the README's and doc/design.rst's tables, and of the trim constants |
+| scripts | the schematic writer, the writers of the README's and doc/design.rst's tables, and of the trim constants, and the layout's rule measurement and netlist helpers |
 | crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
-| layout | the Magic Tcl script that draws the core's blocks (`make layout`) |
+| layout | the Magic Tcl script that draws the core (`make layout`), and the configuration of Magic's match for `make core` |
 | doc | design notes, the design review and the design point |
