@@ -800,6 +800,7 @@ proc m2_replica {x y} {
 proc bias_generator {{replica 1}} {
     set mirror_w 1.0
     set mirror_l 1.0
+    set mirror_drains {vpd vbp iref iref vbp}
     set p0_w 3.0
     set pb2_w 4.43
     set pc_w 1.5
@@ -841,7 +842,8 @@ proc bias_generator {{replica 1}} {
     set t_vpd 63.0
     set t_vbc 64.0
     set top_edge 70.0
-    foreach {name x_tab track} [list cbc 11.0 $t_vbc cbp 30.0 $t_vbp cbinj 100.0 $top_edge cpd 137.0 $t_vpd] {
+    foreach {name x_tab track} [list cbc $centre(cbc) $t_vbc cbp [expr {$left(cbp) + 7.6}] $t_vbp \
+            cbinj $centre(cbinj) $top_edge cpd $centre(cpd) $t_vpd] {
         rect m6 [expr {$x_tab - 1.0}] [expr {$top($name) - 1.0}] [expr {$x_tab + 1.0}] [expr {$y_tab + 1.0}]
         vias $x_tab $y_tab 4 6
         vwire m4 $x_tab $y_tab $track 0.4
@@ -857,7 +859,7 @@ proc bias_generator {{replica 1}} {
     tie psd psc 2.0 $tie_low 45.0 $tie_high
     set y_tie [expr {($tie_low + $tie_high) / 2.0}]
     set x_mirror 10.0
-    set mirror_fingers 9
+    set mirror_fingers [expr {2 * [llength $mirror_drains] - 1}]
     set y_mirror [expr {$bottom + $mirror_w / 2.0}]
     fet xn sg13_lv_nmos $mirror_w $mirror_l $mirror_fingers $x_mirror $y_mirror n
     gate_bar $x_mirror $y_mirror $mirror_w $mirror_l $mirror_fingers n 0.4
@@ -866,8 +868,10 @@ proc bias_generator {{replica 1}} {
         strips_to $x_mirror $mirror_l $mirror_fingers $k $mirror_w $y_mirror $y_tie
     }
     set strip_via [expr {$bottom + $mirror_w / 2.0}]
-    foreach {k net} {0 vpd 2 vbp 4 iref 6 iref 8 vbp} {
+    set k 0
+    foreach net $mirror_drains {
         set x [strip $x_mirror $mirror_l $mirror_fingers $k]
+        incr k 2
         via1 $x $strip_via
         switch $net {
             vpd {vwire m2 $x [expr {$strip_via - 0.15}] $t_vpd 0.3; via2 $x $t_vpd}
@@ -878,7 +882,7 @@ proc bias_generator {{replica 1}} {
             }
         }
     }
-    set x_iref [strip $x_mirror $mirror_l $mirror_fingers 4]
+    set x_iref [strip $x_mirror $mirror_l $mirror_fingers [expr {2 * [lsearch $mirror_drains iref]}]]
     vwire m2 $x_iref $y_iref $top_edge 0.3
 
     # cascode bias: xnt (triode) under xnc (diode), joined at nc on Metal2
@@ -956,7 +960,7 @@ proc bias_generator {{replica 1}} {
     # TRACKS
     hwire m3 $t_vbp 0 [expr {$x_vbp_stack + 0.2}] 0.4
     hwire m3 $t_vpd [expr {[strip $x_mirror $mirror_l $mirror_fingers 0] - 0.3}] $right 0.4
-    hwire m3 $t_vbc 11.0 [expr {$x_pc_drain + 0.2}] 0.4
+    hwire m3 $t_vbc $centre(cbc) [expr {$x_pc_drain + 0.2}] 0.4
 
     # SUPPLIES: each tie down to its capacitor's bottom plate
     vias 5.0 $y_tie 1 5
@@ -977,13 +981,13 @@ proc bias_generator {{replica 1}} {
         vwire m3 $x_vbc_pin $t_vbc $y_stub 0.4
     }
     vwire m3 $x_vbc_pin $t_vbc $top_edge 0.4
-    hwire m3 $t_vbc 11.0 [expr {$x_vbc_pin + 0.2}] 0.4
+    hwire m3 $t_vbc $centre(cbc) [expr {$x_vbc_pin + 0.2}] 0.4
 
     # PINS
     pin iref m2 [expr {$x_iref - 0.15}] [expr {$top_edge - 0.3}] [expr {$x_iref + 0.15}] $top_edge
     pin vbp m3 0 [expr {$t_vbp - 0.2}] 0.4 [expr {$t_vbp + 0.2}]
     pin vb2 m4 [expr {$x_vb2 - 0.2}] [expr {$top_edge - 0.4}] [expr {$x_vb2 + 0.2}] $top_edge
-    pin vbinj m4 99.8 [expr {$top_edge - 0.4}] 100.2 $top_edge
+    pin vbinj m4 [expr {$centre(cbinj) - 0.2}] [expr {$top_edge - 0.4}] [expr {$centre(cbinj) + 0.2}] $top_edge
     pin vbc m3 [expr {$x_vbc_pin - 0.2}] [expr {$top_edge - 0.4}] [expr {$x_vbc_pin + 0.2}] $top_edge
     pin vpd m3 [expr {$right - 0.4}] [expr {$t_vpd - 0.2}] $right [expr {$t_vpd + 0.2}]
     pin vdd m5 [expr {$right - 1.0}] [expr {$plate_top - 12.0}] $right [expr {$plate_top - 10.0}]
