@@ -64,11 +64,13 @@ proc mos {name kind w l x y {orient 0}} {
 
 # A MOS device placed by the centre of its diffusion, with fingers of width w and its gate
 # contacts above it (n) or below it (s). The generator centres its cell on the diffusion and
-# the gate contacts together, 0.095 um off the diffusion's centre.
-proc fet {name kind w l nf x y {gate n}} {
+# the gate contacts together, 0.095 um off the diffusion's centre. Coverage below 100 contacts
+# only the middle of each strip, which keeps the strips' Metal1 short where drain and source
+# would otherwise couple along the whole finger.
+proc fet {name kind w l nf x y {gate n} {coverage 100}} {
     set top [expr {$gate eq "n"}]
     set parameters [list w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}] full_metal 1 \
-        viasrc 0 viadrn 0 viagate 0 doports 0]
+        diffcov $coverage viasrc 0 viadrn 0 viagate 0 doports 0]
     device $name $kind $parameters $x [expr {$top ? $y + 0.095 : $y - 0.095}]
 }
 
@@ -100,12 +102,11 @@ proc strip_vias {x l nf parity y1 y2} {
     }
 }
 
-# Metal1 from every strip of one parity down or up to a tie at y
+# Metal1 from the middle of every strip of one parity down or up to a tie at y
 proc strips_to {x l nf parity w y_fet y} {
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set centre [strip $x $l $nf $k]
-        set end [expr {$y < $y_fet ? $y_fet - $w / 2.0 + 0.07 : $y_fet + $w / 2.0 - 0.07}]
-        rect m1 [expr {$centre - 0.13}] [expr {min($y, $end)}] [expr {$centre + 0.13}] [expr {max($y, $end)}]
+        rect m1 [expr {$centre - 0.13}] [expr {min($y, $y_fet)}] [expr {$centre + 0.13}] [expr {max($y, $y_fet)}]
     }
 }
 
@@ -114,7 +115,12 @@ proc vias {x y lo hi {size 0.4}} {
     set half [expr {$size / 2.0}]
     for {set level $lo} {$level < $hi} {incr level} {
         set upper [expr {$level + 1}]
-        if {$level < 5} {
+        if {$level == 6} {
+            set pad [expr {max($half, 1.0)}]
+            rect m6 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+            rect m7 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+            rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+        } elseif {$level < 5} {
             set cut [expr {$half - 0.05}]
             rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
             rect m$upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -489,155 +495,159 @@ proc centroid_grid {count1 count2} {
 }
 
 # SUPPRESSION DIVIDER
-# Top plates (TopMetal1) are all node a. Cf2's bottom plates (Metal5) join each other and leave
-# for x on Metal4 to the left, Cf1's leave for y on Metal4 downwards. Dummies ring the array with
-# both plates on a, tied through TopVia1 on a tab outside the ring.
+# Top plates (TopMetal1) are all node a, strapped along the rows and joined in the second column
+# from the right. Bottom plates (Metal5) of Cf2 and of the spare corner units join each other and a
+# Metal5 bus on the left, where x comes in on TopMetal1. Cf1's plate leaves for y upwards.
+# a leaves at the right edge on TopMetal1, in the second row from the bottom.
 proc suppression_divider {} {
-    set cf1_units 2
-    set cf2_units 40
+    set cf1_units 1
+    set cf2_units 30
 
     set pitch 11.0
-    set plate 5.05
+    set reach 5.92
     load suppression_divider_drawn -silent
     box values 0 0 0 0
 
     lassign [centroid_grid $cf1_units $cf2_units] rows cols grid
-    set total_rows [expr {$rows + 2}]
-    set total_cols [expr {$cols + 2}]
-    set origin 8.0
-    for {set row 0} {$row < $total_rows} {incr row} {
-        for {set col 0} {$col < $total_cols} {incr col} {
-            set kind D
-            if {$row >= 1 && $row <= $rows && $col >= 1 && $col <= $cols} {
-                set kind [lindex $grid [expr {$row - 1}] [expr {$col - 1}]]
-            }
-            set kinds($row,$col) $kind
+    set origin 12.0
+    for {set row 0} {$row < $rows} {incr row} {
+        set y($row) [expr {$origin + $row * $pitch}]
+        for {set col 0} {$col < $cols} {incr col} {
             set x($col) [expr {$origin + $col * $pitch}]
-            set y($row) [expr {$origin + $row * $pitch}]
+            set kind [lindex $grid $row $col]
+            set kinds($row,$col) $kind
+            set bottom($row,$col) [expr {$kind eq "1" ? "y" : "x"}]
         }
     }
-    for {set row 1} {$row <= $rows} {incr row} {
-        if {$kinds($row,1) eq "1"} {
-            error "a Cf1 unit in the first column would cross the x lines"
+    set last_row [expr {$rows - 1}]
+    set last_col [expr {$cols - 1}]
+    set a_row 1
+    set join_col [expr {$cols - 2}]
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$kinds($row,0) eq "1" || $kinds($row,$last_col) eq "1"} {
+            error "a Cf1 unit at the array's edge would meet the x bus or the a tab"
         }
+        if {$kinds($row,$join_col) eq "D"} {
+            error "a spare unit in the joining column would short a to x"
+        }
+    }
+    if {$kinds($a_row,$last_col) eq "D"} {
+        error "a spare unit at the a tab"
     }
 
     # UNITS
-    for {set row 0} {$row < $total_rows} {incr row} {
-        for {set col 0} {$col < $total_cols} {incr col} {
+    # Spare places are dummies with both plates on x, so that a sees only its own units
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
             device xc_${row}_$col cap_cmim {w 8.9 l 8.9 nx 1 ny 1 doports 0} $x($col) $y($row)
         }
     }
 
-    # top plates: a strap along every row, joined at both ends
-    set x_first $x(0)
-    set x_last $x([expr {$total_cols - 1}])
-    set y_first $y(0)
-    set y_last $y([expr {$total_rows - 1}])
-    for {set row 0} {$row < $total_rows} {incr row} {
-        hwire m6 $y($row) $x_first $x_last 2.0
+    # top plates: a strap along every row over its a units, joined in one column
+    for {set row 0} {$row < $rows} {incr row} {
+        set first 0
+        set final $last_col
+        while {$kinds($row,$first) eq "D"} {incr first}
+        while {$kinds($row,$final) eq "D"} {incr final -1}
+        hwire m6 $y($row) $x($first) $x($final) 2.0
     }
-    vwire m6 $x_first $y_first $y_last 2.0
-    vwire m6 $x_last $y_first $y_last 2.0
+    vwire m6 $x($join_col) $y(0) $y($last_row) 2.0
 
     # bottom plates: neighbours on the same node joined by Metal5 straps
-    for {set row 0} {$row < $total_rows} {incr row} {
-        for {set col 0} {$col < $total_cols} {incr col} {
-            if {$col + 1 < $total_cols && $kinds($row,$col) eq $kinds($row,[expr {$col + 1}])} {
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            if {$col < $last_col && $bottom($row,$col) eq $bottom($row,[expr {$col + 1}])} {
                 hwire m5 $y($row) $x($col) $x([expr {$col + 1}]) 3.0
             }
-            if {$row + 1 < $total_rows && $kinds($row,$col) eq $kinds([expr {$row + 1}],$col)} {
+            if {$row < $last_row && $bottom($row,$col) eq $bottom([expr {$row + 1}],$col)} {
                 vwire m5 $x($col) $y($row) $y([expr {$row + 1}]) 3.0
             }
         }
     }
 
-    # dummy ties: Metal5 tab, TopVia1, TopMetal1 back to the top plate, on the ring's outer side
-    set reach 5.92
-    for {set row 0} {$row < $total_rows} {incr row} {
-        for {set col 0} {$col < $total_cols} {incr col} {
-            if {$col == 0} {
-                set dx -1; set dy 0
-            } elseif {$col == $total_cols - 1} {
-                set dx 1; set dy 0
-            } elseif {$row == 0} {
-                set dx 0; set dy -1
-            } elseif {$row == $total_rows - 1} {
-                set dx 0; set dy 1
-            } else {
-                continue
-            }
-            set via_x [expr {$x($col) + $dx * $reach}]
+    # dummy ties: Metal5 tab outwards, TopVia1, TopMetal1 back to the top plate
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            if {$kinds($row,$col) ne "D"} continue
+            set dy [expr {$row < $rows / 2.0 ? -1 : 1}]
             set via_y [expr {$y($row) + $dy * $reach}]
-            rect m5 [expr {min($x($col), $via_x) - 0.31}] [expr {min($y($row), $via_y) - 0.31}] \
-                [expr {max($x($col), $via_x) + 0.31}] [expr {max($y($row), $via_y) + 0.31}]
-            rect m6 [expr {min($x($col), $via_x + 0.82 * $dx) - 1.0}] [expr {min($y($row), $via_y + 0.82 * $dy) - 1.0}] \
-                [expr {max($x($col), $via_x + 0.82 * $dx) + 1.0}] [expr {max($y($row), $via_y + 0.82 * $dy) + 1.0}]
-            rect via5 [expr {$via_x - 0.31}] [expr {$via_y - 0.31}] [expr {$via_x + 0.31}] [expr {$via_y + 0.31}]
+            rect m5 [expr {$x($col) - 0.31}] [expr {min($y($row), $via_y) - 0.31}] \
+                [expr {$x($col) + 0.31}] [expr {max($y($row), $via_y) + 0.31}]
+            rect m6 [expr {$x($col) - 1.0}] [expr {min($y($row), $via_y + 0.82 * $dy) - 1.0}] \
+                [expr {$x($col) + 1.0}] [expr {max($y($row), $via_y + 0.82 * $dy) + 1.0}]
+            rect via5 [expr {$x($col) - 0.31}] [expr {$via_y - 0.31}] [expr {$x($col) + 0.31}] [expr {$via_y + 0.31}]
         }
     }
 
-    # x: Cf2 plates of the first column down to a Metal4 bus on the left
-    set x_bus [expr {$x_first - 8.0}]
-    set x_rows {}
-    for {set row 1} {$row <= $rows} {incr row} {
-        if {$kinds($row,1) ne "2"} continue
-        lappend x_rows $y($row)
-        rect via4 [expr {$x(1) - 0.8}] [expr {$y($row) - 0.8}] [expr {$x(1) + 0.8}] [expr {$y($row) + 0.8}]
-        hwire m4 $y($row) [expr {$x_bus - 1.0}] [expr {$x(1) + 0.8}] 2.0
+    # x: a Metal5 bus along the left column's plates, TopVia1 up to a TopMetal1 bar beside it
+    set plate_edge [expr {$x(0) - 5.05}]
+    set x_bar [expr {$plate_edge - 2.9}]
+    set bus_low [expr {$y(0) - 5.05}]
+    set bus_high [expr {$y($last_row) + 5.05}]
+    rect m5 [expr {$x_bar - 1.0}] $bus_low [expr {$plate_edge + 0.5}] $bus_high
+    rect m6 [expr {$x_bar - 1.0}] $bus_low [expr {$x_bar + 1.0}] $bus_high
+    for {set row 0} {$row < $rows} {incr row} {
+        rect via5 [expr {$x_bar - 0.31}] [expr {$y($row) - 0.31}] [expr {$x_bar + 0.31}] [expr {$y($row) + 0.31}]
     }
-    vwire m4 $x_bus [expr {[lindex $x_rows 0] - 1.0}] [expr {[lindex $x_rows end] + 1.0}] 2.0
 
-    # y: each Cf1 plate down a Metal4 line under the array to a bus below it
-    set y_bus [expr {$y_first - 8.0}]
+    # y: Cf1's plate down to a thin Metal2 line under the units above it, up to Metal4 at the upper
+    # edge. Metal2 keeps the line far from Cf2's bottom plates, whose coupling to y Mi multiplies.
+    set top_edge [expr {$y($last_row) + $reach + 2.5}]
     set y_cols {}
-    for {set row 1} {$row <= $rows} {incr row} {
-        for {set col 1} {$col <= $cols} {incr col} {
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
             if {$kinds($row,$col) ne "1"} continue
             lappend y_cols $x($col)
-            rect via4 [expr {$x($col) - 0.5}] [expr {$y($row) - 0.5}] [expr {$x($col) + 0.5}] [expr {$y($row) + 0.5}]
-            vwire m4 $x($col) [expr {$y_bus - 1.0}] [expr {$y($row) + 0.5}] 1.0
+            vias $x($col) $y($row) 2 5
+            vwire m2 $x($col) [expr {$y($row) - 0.2}] [expr {$top_edge - 0.5}] 0.3
+            vias $x($col) [expr {$top_edge - 0.7}] 2 4
         }
     }
-    set y_cols [lsort -real $y_cols]
-    hwire m4 $y_bus [expr {[lindex $y_cols 0] - 0.5}] [expr {[lindex $y_cols end] + 0.5}] 2.0
+    if {[llength $y_cols] != 1} {
+        error "the y line is drawn for one Cf1 column"
+    }
+
+    # a: the strap of row a_row out past the right edge
+    set right_edge [expr {$x($last_col) + 5.05 + 3.0}]
+    hwire m6 $y($a_row) $x($last_col) $right_edge 2.0
 
     # PINS
-    pin x m4 [expr {$x_bus - 1.0}] [expr {[lindex $x_rows 0] - 1.0}] [expr {$x_bus + 1.0}] [expr {[lindex $x_rows 0] + 1.0}]
-    pin y m4 [expr {[lindex $y_cols 0] - 0.5}] [expr {$y_bus - 1.0}] [expr {[lindex $y_cols 0] + 0.5}] [expr {$y_bus + 1.0}]
-    pin a m6 [expr {$x(1) - 1.0}] [expr {$y_last + $reach - 0.5}] [expr {$x(1) + 1.0}] [expr {$y_last + $reach + 0.5}]
+    pin x m6 [expr {$x_bar - 1.0}] [expr {$y(0) - 1.0}] [expr {$x_bar + 1.0}] [expr {$y(0) + 1.0}]
+    pin y m4 [expr {[lindex $y_cols 0] - 0.5}] [expr {$top_edge - 1.0}] [expr {[lindex $y_cols 0] + 0.5}] $top_edge
+    pin a m6 [expr {$right_edge - 1.0}] [expr {$y($a_row) - 1.0}] $right_edge [expr {$y($a_row) + 1.0}]
 
     finish suppression_divider
 }
 
 # MATCHING STAGE
-# Cin's units fill a two-column grid whose top right place holds Mi, Mp and Rf. Bottom plates
-# (Metal5) are rf_in and top plates (TopMetal1) are x, each joined across the gaps. Pins leave on
-# the right edge: vss, x, vbp, vdd and y upwards.
+# Cin's units fill a grid of two columns, bottom plates (Metal5) on rf_in and top plates (TopMetal1)
+# on x, each joined across the gaps. Mi, Rf and Mp stand right of the grid near its top, with x on
+# a TopMetal1 line from the grid to Mi's gate and Rf's head. vss, vbp and vdd leave on Metal3 to the
+# left, y on Metal4 downwards.
 proc matching_stage {} {
-    set cin_units 5
+    set cin_units 6
     set cin_side 70.0
-    set mi_w 145.0
-    set mi_fingers 29
+    set mi_w 150.0
+    set mi_fingers 30
     set mi_l 0.13
-    set mp_w 132.0
-    set mp_fingers 44
+    set mp_w 144.0
+    set mp_fingers 48
     set mp_l 0.3
     set rf_w 2.0
-    set rf_l 4.04
+    set rf_l 3.34
+    set coverage 50
 
     load matching_stage_drawn -silent
     box values 0 0 0 0
 
     # CIN
     set pitch [expr {$cin_side + 2.0}]
-    set rows [expr {($cin_units + 2) / 2}]
-    set slot [list 1 [expr {$rows - 1}]]
+    set rows [expr {($cin_units + 1) / 2}]
     set half [expr {$cin_side / 2.0}]
     set places {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set col 0} {$col < 2} {incr col} {
-            if {[llength $places] < $cin_units && [list $col $row] ne $slot} {
+            if {[llength $places] < $cin_units} {
                 lappend places [list $col $row]
             }
         }
@@ -658,128 +668,126 @@ proc matching_stage {} {
     }
 
     # AMPLIFIER
-    set sx [expr {$pitch * [lindex $slot 0]}]
-    set sy [expr {$pitch * [lindex $slot 1]}]
     set right [expr {2 * $pitch}]
+    set top [expr {$rows * $pitch}]
+    set left [expr {$right + 4.0}]
     set mi_finger [expr {$mi_w / $mi_fingers}]
     set mp_finger [expr {$mp_w / $mp_fingers}]
     set mi_half [expr {$mi_fingers * ($mi_l + 0.38) / 2.0 + 0.15}]
+    set mp_half [expr {$mp_fingers * ($mp_l + 0.38) / 2.0 + 0.15}]
 
     # Mi: sources down to a tie below, drains up to the y bus over it, gate bar x on top
-    set xi [expr {$sx + 24.0}]
-    set yi [expr {$sy + 14.0}]
+    set xi [expr {$left + 7.0 + $mi_half}]
+    set yi [expr {$top - 36.0}]
     set mi_bottom [expr {$yi - $mi_finger / 2.0}]
     set mi_top [expr {$yi + $mi_finger / 2.0}]
-    fet xmi sg13_lv_nmos $mi_finger $mi_l $mi_fingers $xi $yi n
+    fet xmi sg13_lv_nmos $mi_finger $mi_l $mi_fingers $xi $yi n $coverage
     gate_bar $xi $yi $mi_finger $mi_l $mi_fingers n 0.4
     set tie_top [expr {$mi_bottom - 0.55}]
     tie psd psc [expr {$xi - $mi_half - 0.3}] [expr {$tie_top - 0.6}] [expr {$xi + $mi_half + 0.3}] $tie_top
     strips_to $xi $mi_l $mi_fingers 0 $mi_finger $yi [expr {$tie_top - 0.3}]
-    set y_bus [expr {$yi + 1.0}]
-    strip_vias $xi $mi_l $mi_fingers 1 [expr {$y_bus - 0.6}] [expr {$y_bus + 0.6}]
+    set y_bus [expr {$yi + 0.6}]
+    strip_vias $xi $mi_l $mi_fingers 1 [expr {$y_bus - 0.5}] [expr {$y_bus + 0.5}]
     set x_y [expr {$xi + $mi_half + 0.9}]
     rect m2 [expr {$xi - $mi_half}] [expr {$y_bus - 0.7}] [expr {$x_y + 0.25}] [expr {$y_bus + 0.7}]
     set x_gate [expr {$mi_top + 0.34}]
-    vias [expr {$xi - $mi_half + 1.6}] $x_gate 1 4
 
-    # Rf: its guard ring joins the tie, its lower end is y and its upper end x
+    # Rf: its guard ring joins the tie, its lower end is y and its head x
     set xr [expr {$x_y + 3.5}]
     set rf_end [expr {$rf_l / 2.0 + 0.24}]
     device xrf rppd [list w $rf_w l $rf_l m 1 nx 1 bar 0 doports 0] $xr $yi
-    rect m1 [expr {$xi + $mi_half}] [expr {$tie_top - 0.65}] [expr {$xr - 1.4}] [expr {$tie_top + 0.05}]
+    rect m1 [expr {$xi + $mi_half - 0.4}] [expr {$tie_top - 0.65}] [expr {$xr - 1.4}] [expr {$tie_top + 0.05}]
     via1 $xr [expr {$yi - $rf_end}]
     rect m2 [expr {$x_y - 0.25}] [expr {$yi - $rf_end - 0.15}] [expr {$xr + 0.3}] [expr {$yi - $rf_end + 0.15}]
-    vias $xr [expr {$yi + $rf_end}] 1 4
 
     # Mp: in its well under a vdd tie, gate bar vbp below, drains down to the y bus
-    set xp [expr {$sx + 36.0}]
+    set xp [expr {$left + 2.5 + $mp_half}]
     set yp [expr {$yi + 14.0}]
-    set mp_half [expr {$mp_fingers * ($mp_l + 0.38) / 2.0 + 0.15}]
     set mp_bottom [expr {$yp - $mp_finger / 2.0}]
     set mp_top [expr {$yp + $mp_finger / 2.0}]
-    fet xmp sg13_lv_pmos $mp_finger $mp_l $mp_fingers $xp $yp s
+    fet xmp sg13_lv_pmos $mp_finger $mp_l $mp_fingers $xp $yp s $coverage
     gate_bar $xp $yp $mp_finger $mp_l $mp_fingers s 0.4
     set well_tie [expr {$mp_top + 0.6}]
     tie nsd nsc [expr {$xp - $mp_half - 0.4}] $well_tie [expr {$xp + $mp_half + 0.4}] [expr {$well_tie + 0.6}]
     rect nwell [expr {$xp - $mp_half - 1.0}] [expr {$mp_bottom - 0.9}] [expr {$xp + $mp_half + 1.0}] [expr {$well_tie + 1.2}]
     strips_to $xp $mp_l $mp_fingers 0 $mp_finger $yp [expr {$well_tie + 0.3}]
-    set mp_bus [expr {$mp_bottom + 0.65}]
+    set mp_bus [expr {$yp - 0.3}]
     strip_vias $xp $mp_l $mp_fingers 1 [expr {$mp_bus - 0.3}] [expr {$mp_bus + 0.3}]
     rect m2 [expr {$xp - $mp_half}] [expr {$mp_bus - 0.4}] [expr {$xp + $mp_half}] [expr {$mp_bus + 0.4}]
     vwire m2 $x_y [expr {$yi - $rf_end - 0.15}] [expr {$mp_bus + 0.4}] 0.5
 
-    # ROUTES TO THE RIGHT EDGE
-    # x: TopMetal1 tab from the nearest unit's top plate, down to a Metal4 bar
-    set x_line [expr {$x_gate + 0.2}]
-    set tab [expr {$sx - 2.0}]
-    rect m6 $tab [expr {$x_line - 1.0}] [expr {$sx + 8.0}] [expr {$x_line + 1.0}]
-    vias [expr {$sx + 6.5}] $x_line 4 6
-    rect m4 [expr {$sx + 6.0}] [expr {$yi + $rf_end - 0.2}] $right [expr {$x_line + 0.4}]
+    # x: Mi's gate bar and Rf's head up to a TopMetal1 line into Cin's top plates, clear of the y bus
+    set x_line [expr {$x_gate + 0.66}]
+    vias [expr {$xi - $mi_half + 1.6}] $x_gate 1 6
+    vias $xr [expr {$yi + $rf_end}] 1 6
+    hwire m6 $x_line [expr {$right - 3.0}] [expr {$xr + 1.0}] 2.0
 
+    # ROUTES TO THE LEFT
     set vbp_line [expr {$mp_bottom - 0.34}]
-    vias [expr {$xp + $mp_half - 0.6}] $vbp_line 1 3
-    hwire m3 $vbp_line [expr {$xp + $mp_half - 0.8}] $right 0.4
+    vias [expr {$xp - $mp_half + 0.6}] $vbp_line 1 3
+    hwire m3 $vbp_line $left [expr {$xp - $mp_half + 0.8}] 0.4
 
     set vdd_line [expr {$well_tie + 0.3}]
-    vias [expr {$xp + $mp_half + 0.1}] $vdd_line 1 3
-    hwire m3 $vdd_line [expr {$xp + $mp_half - 0.1}] $right 0.4
+    vias [expr {$xp - $mp_half - 0.1}] $vdd_line 1 3
+    hwire m3 $vdd_line $left [expr {$xp - $mp_half + 0.1}] 0.4
 
     set vss_line [expr {$tie_top - 0.3}]
-    vias [expr {$xr - 1.6}] $vss_line 1 3
-    hwire m3 $vss_line [expr {$xr - 1.8}] $right 0.4
+    vias [expr {$xi - $mi_half}] $vss_line 1 3
+    hwire m3 $vss_line $left [expr {$xi - $mi_half + 0.2}] 0.4
 
-    set y_line [expr {$well_tie + 4.0}]
-    vias $x_y $mp_bus 2 4
-    vwire m4 $x_y $mp_bus $y_line 1.0
-    hwire m4 $y_line [expr {$x_y - 0.5}] $right 1.0
+    # y: down from Rf's lower end on Metal4
+    set y_low [expr {$tie_top - 4.0}]
+    set y_via [expr {$yi - $rf_end}]
+    vias $x_y $y_via 2 4
+    vwire m4 $x_y $y_low [expr {$y_via + 0.2}] 0.8
 
     # PINS
-    set edge [expr {$right - 0.5}]
-    set centre [expr {$pitch * 1.5}]
+    set centre [expr {$top / 2.0}]
     pin rf_in m5 0.4 [expr {$centre - 1.0}] 2.4 [expr {$centre + 1.0}]
-    pin x m4 $edge [expr {$x_line - 0.4}] $right [expr {$x_line + 0.4}]
-    pin y m4 $edge [expr {$y_line - 0.5}] $right [expr {$y_line + 0.5}]
-    pin vbp m3 $edge [expr {$vbp_line - 0.2}] $right [expr {$vbp_line + 0.2}]
-    pin vdd m3 $edge [expr {$vdd_line - 0.2}] $right [expr {$vdd_line + 0.2}]
-    pin vss m3 $edge [expr {$vss_line - 0.2}] $right [expr {$vss_line + 0.2}]
+    pin x m6 [expr {$right - 3.0}] [expr {$x_line - 1.0}] [expr {$right - 1.0}] [expr {$x_line + 1.0}]
+    pin y m4 [expr {$x_y - 0.4}] $y_low [expr {$x_y + 0.4}] [expr {$y_low + 0.8}]
+    pin vbp m3 $left [expr {$vbp_line - 0.2}] [expr {$left + 0.4}] [expr {$vbp_line + 0.2}]
+    pin vdd m3 $left [expr {$vdd_line - 0.2}] [expr {$left + 0.4}] [expr {$vdd_line + 0.2}]
+    pin vss m3 $left [expr {$vss_line - 0.2}] [expr {$left + 0.4}] [expr {$vss_line + 0.2}]
 
     finish matching_stage
 }
 
 # M2 REPLICA
-# The cascoded replica of M2 for the bias generator, two fingers of M2's width under two of M2c's,
-# placed by the centre of the lower device's diffusion. It leaves stubs for its neighbours:
-# vss on Metal2 and vbc on Metal1 to the left, vb2 on Metal2 down to y - 6.
+# The cascoded replica of M2 for the bias generator: two fingers of M2's width under one finger of
+# the cascode, contacted like M2 and M2c, placed by the centre of the lower device's diffusion.
+# The cascode's top is where M2c's is over M2, so that its gate bar meets M2c's vbc bar beside M2.
+# It leaves stubs for its neighbours: vss on Metal2 and vbc on Metal1 to the left, vb2 on Metal2
+# down to y - 6. Returns the height of the vbc bar.
 proc m2_replica {x y} {
     set replica_w 10.0
     set replica_fingers 2
+    set cascode_w 4.286
     set l 0.13
 
     set finger [expr {$replica_w / $replica_fingers}]
-    set half [expr {$replica_fingers * ($l + 0.38) / 2.0 + 0.15}]
-    set x_cascode [expr {$x + ($l + 0.38)}]
-    set y_cascode [expr {$y + $finger + 0.8}]
-    fet xm2r sg13_lv_nmos $finger $l $replica_fingers $x $y s
-    fet xm2cr sg13_lv_nmos $finger $l $replica_fingers $x_cascode $y_cascode n
+    set pitch [expr {$l + 0.38}]
+    set half [expr {$replica_fingers * $pitch / 2.0 + 0.15}]
+    set x_cascode [expr {$x + $pitch / 2.0}]
+    set y_cascode [expr {$y + $finger * 1.5 + 0.8 - $cascode_w / 2.0}]
+    fet xm2r sg13_lv_nmos $finger $l $replica_fingers $x $y s 50
+    fet xm2cr sg13_lv_nmos $cascode_w $l 1 $x_cascode $y_cascode n 30
     gate_bar $x $y $finger $l $replica_fingers s 0.5
-    gate_bar $x_cascode $y_cascode $finger $l $replica_fingers n 0.4
+    gate_bar $x_cascode $y_cascode $cascode_w $l 1 n 0.4
 
-    # d2r: M2r's drain straight up into the cascode's first source, its second source on Metal2
+    # d2r: M2r's drain straight up into the cascode's source
     set join [strip $x $l $replica_fingers 1]
-    rect m1 [expr {$join - 0.13}] [expr {$y + $finger / 2.0 - 0.1}] [expr {$join + 0.13}] [expr {$y_cascode - $finger / 2.0 + 0.1}]
-    set d2r [expr {$y_cascode - $finger / 2.0 + 1.0}]
-    strip_vias $x_cascode $l $replica_fingers 0 [expr {$d2r - 0.5}] [expr {$d2r + 0.5}]
-    rect m2 [expr {$x_cascode - $half}] [expr {$d2r - 0.6}] [expr {$x_cascode + $half}] [expr {$d2r + 0.6}]
+    rect m1 [expr {$join - 0.13}] [expr {$y + 1.0}] [expr {$join + 0.13}] $y_cascode
 
     # vss: sources on a Metal2 bus reaching left
-    set source [expr {$y - $finger / 2.0 + 0.8}]
-    strip_vias $x $l $replica_fingers 0 [expr {$source - 0.5}] [expr {$source + 0.5}]
+    set source [expr {$y - 0.75}]
+    strip_vias $x $l $replica_fingers 0 [expr {$source - 0.3}] [expr {$source + 0.3}]
     rect m2 [expr {$x - 1.8}] [expr {$source - 0.6}] [expr {$x + $half}] [expr {$source + 0.6}]
 
     # vb2: the cascode's drain and M2r's gate
     set gate [expr {$y - $finger / 2.0 - 0.39}]
-    set drain [expr {$y_cascode + $finger / 2.0 - 0.8}]
-    set x_drain [strip $x_cascode $l $replica_fingers 1]
+    set drain [expr {$y_cascode + 0.4}]
+    set x_drain [strip $x_cascode $l 1 1]
     via1 $x_drain $drain
     hwire m2 $drain [expr {$x_drain - 0.15}] [expr {$x + 2.15}] 0.3
     vwire m2 [expr {$x + 2.0}] [expr {$y - 6.15}] [expr {$drain + 0.15}]
@@ -788,8 +796,9 @@ proc m2_replica {x y} {
     hwire m2 [expr {$y - 6.0}] [expr {$x - 0.15}] [expr {$x + 2.15}] 0.3
 
     # vbc: the cascode's gate bar reaches left
-    set bar [expr {$y_cascode + $finger / 2.0 + 0.34}]
+    set bar [expr {$y_cascode + $cascode_w / 2.0 + 0.34}]
     hwire m1 $bar [expr {$x - 1.35}] $x_cascode 0.4
+    return $bar
 }
 
 # BIAS GENERATOR
@@ -802,7 +811,7 @@ proc bias_generator {{replica 1}} {
     set mirror_l 1.0
     set mirror_drains {vpd vbp iref iref vbp}
     set p0_w 3.0
-    set pb2_w 4.43
+    set pb2_w 3.61
     set pc_w 1.5
     set p_l 0.3
     set pd_w 1.0
@@ -810,7 +819,7 @@ proc bias_generator {{replica 1}} {
     set pd_units 3
     set nc_w 1.5
     set nt_w 1.0
-    set nt_l 2.5
+    set nt_l 2.6
     set cbp_side 50.0
     set cbinj_side 50.0
     set cbc_side 20.0
@@ -973,10 +982,9 @@ proc bias_generator {{replica 1}} {
     set x_vbc_pin 38.85
     if {$replica} {
         set x_replica 40.0
-        m2_replica $x_replica [expr {$y_vb2 + 6.0}]
+        set y_stub [m2_replica $x_replica [expr {$y_vb2 + 6.0}]]
         via1 38.4 $y_tie
-        vwire m2 38.4 [expr {$y_tie - 0.15}] [expr {$y_vb2 + 6.0 - 2.5 + 0.8}] 0.3
-        set y_stub [expr {$y_vb2 + 6.0 + 5.0 + 0.8 + 2.5 + 0.34}]
+        vwire m2 38.4 [expr {$y_tie - 0.15}] [expr {$y_vb2 + 6.0 - 0.75}] 0.3
         vias $x_vbc_pin $y_stub 1 3
         vwire m3 $x_vbc_pin $t_vbc $y_stub 0.4
     }
@@ -999,44 +1007,54 @@ proc bias_generator {{replica 1}} {
 # CANCELLING STAGE
 # From the bottom: rb2 lying under M2 (its guard ring is M2's tie), M2 with node a's gate bar below
 # it, M2c over the middle of M2 with each of its sources straight above a drain of M2, the injector
-# in its well, M3 in its isolbox, then C3 with rb3 beside it. The OTA and M3's replica stand in a
-# column on the right. The place right of M2 is left free for M2's replica, which the core draws.
+# and its reference diode in one well, M3 in its isolbox, then C3 with rb3 beside it. The servo's
+# two capacitors stand in a column on the right with a gap between them at the height of the
+# injector's drains, over which out leaves on TopMetal2. The OTA, M3's replica and rs lie under
+# the capacitors on the lower metals. The place right of M2 is left free for M2's replica, which
+# the core draws.
 proc cancelling_stage {} {
     set m2_w 420.0
     set m2_fingers 84
-    set m2c_w 160.0
-    set m2c_fingers 32
-    set m3_w 60.0
-    set m3_fingers 24
+    set m2c_w 180.0
+    set m2c_fingers 36
+    set m3_w 57.5
+    set m3_fingers 23
     set m3r_w 2.5
-    set inj_w 349.8
-    set inj_fingers 53
+    set inj_w 257.4
+    set inj_fingers 39
     set inj_l 0.3
-    set pair_w 16.0
-    set mirror_w 12.0
+    set pair_w 6.0
+    set pair_l 3.0
+    set mirror_w 16.0
+    set mirror_l 3.0
     set tail_w 1.0
+    set tail_l 4.0
     set n3_w 1.5
-    set ota_l 1.0
+    set n3_l 1.0
+    set g2_w 3.0
+    set g2_l 1.0
     set rb_w 0.5
     set rb_l 40.0
     set c3_side 31.6
+    set cc_side 58.0
     set l 0.13
+    set coverage 50
+    set out_coverage 30
 
     load cancelling_stage_drawn -silent
     box values 0 0 0 0
     set pitch [expr {$l + 0.38}]
+    set rb_end [expr {$rb_l / 2.0 + 0.26}]
 
     # M2 AND RB2
     set m2_finger [expr {$m2_w / $m2_fingers}]
     set m2_half [expr {$m2_fingers * $pitch / 2.0 + 0.15}]
     set xm [expr {6.5 + $m2_half}]
     set ym [expr {5.5 + $m2_finger / 2.0}]
-    set rb_end [expr {$rb_l / 2.0 + 0.26}]
     device xrb2 rppd [list w $rb_w l $rb_l m 1 nx 1 bar 0 doports 0] $xm 2.0 90
-    fet xm2 sg13_lv_nmos $m2_finger $l $m2_fingers $xm $ym s
+    fet xm2 sg13_lv_nmos $m2_finger $l $m2_fingers $xm $ym s $coverage
     gate_bar $xm $ym $m2_finger $l $m2_fingers s 0.5
     set y_a [expr {$ym - $m2_finger / 2.0 - 0.39}]
-    set m2_bottom [expr {$ym - $m2_finger / 2.0}]
     set m2_top [expr {$ym + $m2_finger / 2.0}]
 
     # a: the gate bar strapped on Metal3 out to the left edge, fed by rb2's left end
@@ -1049,9 +1067,9 @@ proc cancelling_stage {} {
     via1 [expr {$xm - $rb_end}] $y_a
 
     # vss: sources on a Metal2 bus, down to rb2's ring at both ends
-    set source [expr {$m2_bottom + 0.8}]
-    strip_vias $xm $l $m2_fingers 0 [expr {$source - 0.5}] [expr {$source + 0.5}]
-    rect m2 [expr {$xm - $m2_half}] [expr {$source - 0.6}] [expr {$xm + $m2_half}] [expr {$source + 0.6}]
+    set source [expr {$ym - 0.75}]
+    strip_vias $xm $l $m2_fingers 0 [expr {$source - 0.3}] [expr {$source + 0.3}]
+    rect m2 [expr {$xm - $m2_half}] [expr {$source - 0.4}] [expr {$xm + $m2_half}] [expr {$source + 0.4}]
     set ring_top [expr {2.0 + 0.81}]
     foreach x [list [expr {$xm - $m2_half + 3.5}] [expr {$xm + $m2_half - 3.5}]] {
         vias $x $ring_top 1 2
@@ -1059,9 +1077,9 @@ proc cancelling_stage {} {
     }
 
     # d2: drains on a Metal2 bus
-    set d2 [expr {$m2_top - 0.8}]
-    strip_vias $xm $l $m2_fingers 1 [expr {$d2 - 0.5}] [expr {$d2 + 0.5}]
-    rect m2 [expr {$xm - $m2_half}] [expr {$d2 - 0.6}] [expr {$xm + $m2_half}] [expr {$d2 + 0.6}]
+    set d2 [expr {$ym + 0.75}]
+    strip_vias $xm $l $m2_fingers 1 [expr {$d2 - 0.3}] [expr {$d2 + 0.3}]
+    rect m2 [expr {$xm - $m2_half}] [expr {$d2 - 0.4}] [expr {$xm + $m2_half}] [expr {$d2 + 0.4}]
 
     # vb2: rb2's right end, to a pin on the lower edge and to the replica's place
     set x_vb2 [expr {$xm + $rb_end}]
@@ -1076,7 +1094,7 @@ proc cancelling_stage {} {
     if {$first % 2 == 0} {incr first}
     set xc [expr {[strip $xm $l $m2_fingers $first] + $m2c_fingers * $pitch / 2.0}]
     set yc [expr {$m2_top + 0.8 + $m2c_finger / 2.0}]
-    fet xm2c sg13_lv_nmos $m2c_finger $l $m2c_fingers $xc $yc n
+    fet xm2c sg13_lv_nmos $m2c_finger $l $m2c_fingers $xc $yc n $out_coverage
     set y_vbc [expr {$yc + $m2c_finger / 2.0 + 0.34}]
     gate_bar $xc $yc $m2c_finger $l $m2c_fingers n 0.4
     set x_vbc [expr {$xm + $m2_half + 0.3}]
@@ -1085,28 +1103,38 @@ proc cancelling_stage {} {
     vwire m3 $x_vbc 0 [expr {$y_vbc + 0.2}] 0.4
     for {set k 0} {$k <= $m2c_fingers} {incr k 2} {
         set x [strip $xc $l $m2c_fingers $k]
-        rect m1 [expr {$x - 0.13}] [expr {$m2_top - 0.1}] [expr {$x + 0.13}] [expr {$m2_top + 0.9}]
+        rect m1 [expr {$x - 0.13}] [expr {$ym + 1.0}] [expr {$x + 0.13}] $yc
     }
-    set out_low [expr {$yc + $m2c_finger / 2.0 - 0.8}]
-    strip_vias $xc $l $m2c_fingers 1 [expr {$out_low - 0.5}] [expr {$out_low + 0.5}]
+    set out_low [expr {$yc + 0.3}]
+    strip_vias $xc $l $m2c_fingers 1 [expr {$out_low - 0.35}] [expr {$out_low + 0.35}]
     rect m2 [expr {$xc - $m2c_half}] [expr {$out_low - 0.6}] [expr {$xc + $m2c_half}] [expr {$out_low + 0.6}]
 
-    # INJECTOR
+    # INJECTOR AND ITS DIODE
+    # xinjr is one more finger of the injector, left of it in the same well, its drain on the gate bar
     set inj_finger [expr {$inj_w / $inj_fingers}]
-    set inj_half [expr {$inj_fingers * ($inj_l + 0.38) / 2.0 + 0.15}]
+    set inj_pitch [expr {$inj_l + 0.38}]
+    set inj_half [expr {$inj_fingers * $inj_pitch / 2.0 + 0.15}]
+    set x_injr [expr {$xm - $inj_half - 1.0 - ($inj_pitch / 2.0 + 0.15)}]
     set yi [expr {$y_vbc + 0.2 + 0.5 + 0.54 + $inj_finger / 2.0}]
     set inj_bottom [expr {$yi - $inj_finger / 2.0}]
     set inj_top [expr {$yi + $inj_finger / 2.0}]
-    fet xinj sg13_lv_pmos $inj_finger $inj_l $inj_fingers $xm $yi s
+    fet xinj sg13_lv_pmos $inj_finger $inj_l $inj_fingers $xm $yi s $out_coverage
+    fet xinjr sg13_lv_pmos $inj_finger $inj_l 1 $x_injr $yi s $out_coverage
     gate_bar $xm $yi $inj_finger $inj_l $inj_fingers s 0.4
+    gate_bar $x_injr $yi $inj_finger $inj_l 1 s 0.4
     set y_vbinj [expr {$inj_bottom - 0.34}]
+    set x_injr_drain [strip $x_injr $inj_l 1 1]
+    hwire m1 $y_vbinj [expr {$x_injr - 0.13}] [expr {$xm - $inj_half + 0.5}] 0.4
+    rect m1 [expr {$x_injr_drain - 0.13}] [expr {$y_vbinj - 0.2}] [expr {$x_injr_drain + 0.13}] $yi
     set inj_tie [expr {$inj_top + 0.6}]
-    tie nsd nsc [expr {$xm - $inj_half - 0.4}] $inj_tie [expr {$xm + $inj_half + 0.4}] [expr {$inj_tie + 0.6}]
+    set well_left [expr {$x_injr - $inj_pitch / 2.0 - 0.15}]
+    tie nsd nsc [expr {$well_left - 0.4}] $inj_tie [expr {$xm + $inj_half + 0.4}] [expr {$inj_tie + 0.6}]
     set inj_well_top [expr {$inj_tie + 1.2}]
-    rect nwell [expr {$xm - $inj_half - 1.0}] [expr {$inj_bottom - 0.88}] [expr {$xm + $inj_half + 1.0}] $inj_well_top
+    rect nwell [expr {$well_left - 1.0}] [expr {$inj_bottom - 0.88}] [expr {$xm + $inj_half + 1.0}] $inj_well_top
     strips_to $xm $inj_l $inj_fingers 0 $inj_finger $yi [expr {$inj_tie + 0.3}]
-    set out_high [expr {$inj_bottom + 0.8}]
-    strip_vias $xm $inj_l $inj_fingers 1 [expr {$out_high - 0.5}] [expr {$out_high + 0.5}]
+    strips_to $x_injr $inj_l 1 0 $inj_finger $yi [expr {$inj_tie + 0.3}]
+    set out_high [expr {$yi - 0.4}]
+    strip_vias $xm $inj_l $inj_fingers 1 [expr {$out_high - 0.4}] [expr {$out_high + 0.4}]
     rect m2 [expr {$xm - $inj_half}] [expr {$out_high - 0.6}] [expr {$xm + $inj_half}] [expr {$out_high + 0.6}]
     foreach x [list [expr {$xc - $m2c_half + 1.5}] $xc [expr {$xc + $m2c_half - 1.5}]] {
         vwire m2 $x [expr {$out_low - 0.6}] [expr {$out_high + 0.6}] 1.0
@@ -1124,12 +1152,12 @@ proc cancelling_stage {} {
     set m3_tie [expr {$inner + 0.7}]
     tie psd psc [expr {$xm - $m3_half}] $m3_tie [expr {$xm + $m3_half}] [expr {$m3_tie + 0.5}]
     set y3 [expr {$m3_tie + 0.5 + 0.55 + $m3_finger / 2.0}]
-    fet xm3 sg13_lv_nmos $m3_finger $l $m3_fingers $xm $y3 n
+    fet xm3 sg13_lv_nmos $m3_finger $l $m3_fingers $xm $y3 n $out_coverage
     gate_bar $xm $y3 $m3_finger $l $m3_fingers n 0.4
     set y_g3 [expr {$y3 + $m3_finger / 2.0 + 0.34}]
     strips_to $xm $l $m3_fingers 0 $m3_finger $y3 [expr {$m3_tie + 0.25}]
-    set m3_drain [expr {$y3 + 0.4}]
-    strip_vias $xm $l $m3_fingers 1 [expr {$m3_drain - 0.25}] [expr {$m3_drain + 0.25}]
+    set m3_drain [expr {$y3 + 0.15}]
+    strip_vias $xm $l $m3_fingers 1 [expr {$m3_drain - 0.15}] [expr {$m3_drain + 0.15}]
     set ring_right [expr {$iso_x + $iso_l - 0.525}]
     rect m2 [expr {$xm - $m3_half}] [expr {$m3_drain - 0.35}] [expr {$ring_right + 0.2}] [expr {$m3_drain + 0.35}]
     via1 $ring_right $m3_drain
@@ -1161,156 +1189,219 @@ proc cancelling_stage {} {
     set top [expr {$y_rb3 + $rb_end + 2.0}]
     rect m6 [expr {$xm - 1.0}] [expr {$y_c3 + $c3_half - 1.0}] [expr {$xm + 1.0}] $top
 
+    # SERVO CAPACITORS
+    # Bottom plates on vss, top plates joined on a TopMetal1 bar at their left. out crosses over
+    # the gap between them on TopMetal2, at the height of the injector's drain bus.
+    set cc_half [expr {$cc_side / 2.0}]
+    set cc_left [expr {$xm + $m2_half + 14.4}]
+    set x_cc [expr {$cc_left + 0.6 + $cc_half}]
+    set right [expr {$x_cc + $cc_half + 1.9}]
+    set gap 3.0
+    set y_cc1 [expr {$out_high - $gap - 0.6 - $cc_half}]
+    set y_cc2 [expr {$out_high + $gap + 0.6 + $cc_half}]
+    device xcc_1 cap_cmim [list w $cc_side l $cc_side nx 1 ny 1 doports 0] $x_cc $y_cc1
+    device xcc_2 cap_cmim [list w $cc_side l $cc_side nx 1 ny 1 doports 0] $x_cc $y_cc2
+    set x_ota_bar [expr {$cc_left - 2.3}]
+    vwire m6 $x_ota_bar [expr {$y_cc1 - 10.0}] [expr {$y_cc2 + 10.0}] 2.0
+    foreach y_cap [list $y_cc1 $y_cc2] {
+        foreach dy {-8.0 8.0} {
+            rect m6 [expr {$x_ota_bar}] [expr {$y_cap + $dy - 1.0}] [expr {$cc_left + 3.0}] [expr {$y_cap + $dy + 1.0}]
+        }
+    }
+
+    # out: the injector's drain bus up to TopMetal2 at its right end, over the gap to the right edge
+    set x_out [expr {$xm + $inj_half - 0.6}]
+    vias $x_out $out_high 2 7 0.8
+    hwire m7 $out_high [expr {$x_out - 1.0}] $right 2.0
+
     # OTA
-    # One row of devices, gates above: the tail pair, the replica's sink xn3, the input pair as one
-    # device of two fingers (xa1 on the left) and the mirror likewise (xal1 on the left)
-    set ota_pitch [expr {$ota_l + 0.38}]
-    set bottom 6.0
-    set x_tail 57.0
-    set x_n3 61.5
-    set x_pair 66.0
-    set x_mirror 72.0
+    # One row of devices with their gates above, under the lower capacitor: the tail, the replica's
+    # sink xn3, the input pair as one device of two fingers (xa1 left, xa2 right), the mirror
+    # likewise (xal1 left), and the second stage xg2
+    set bottom -8.0
+    set x_tail [expr {$cc_left + 4.0}]
+    set x_n3 [expr {$x_tail + 5.5}]
+    set x_pair [expr {$x_n3 + 6.5}]
+    set x_g2 [expr {$x_pair + 7.0}]
+    set x_mirror [expr {$x_g2 + 8.0}]
+
     set y_tail [expr {$bottom + $tail_w / 2.0}]
     set y_n3 [expr {$bottom + $n3_w / 2.0}]
     set y_pair [expr {$bottom + $pair_w / 2.0}]
     set y_mirror [expr {$bottom + $mirror_w / 2.0}]
-    fet xat sg13_lv_nmos $tail_w $ota_l 2 $x_tail $y_tail n
-    fet xn3 sg13_lv_nmos $n3_w $ota_l 1 $x_n3 $y_n3 n
-    fet xa sg13_lv_nmos $pair_w $ota_l 2 $x_pair $y_pair n
-    fet xal sg13_lv_pmos $mirror_w $ota_l 2 $x_mirror $y_mirror n
+    set y_g2 [expr {$bottom + $g2_w / 2.0}]
+    set pair_pitch [expr {$pair_l + 0.38}]
+    fet xat sg13_lv_nmos $tail_w $tail_l 1 $x_tail $y_tail n
+    fet xn3 sg13_lv_nmos $n3_w $n3_l 1 $x_n3 $y_n3 n
+    fet xa sg13_lv_nmos $pair_w $pair_l 2 $x_pair $y_pair n
+    fet xal sg13_lv_pmos $mirror_w $mirror_l 2 $x_mirror $y_mirror n
+    fet xg2 sg13_lv_nmos $g2_w $g2_l 1 $x_g2 $y_g2 n
 
     # ties: P+ under the NMOS, N+ under the mirror in its well
     set ota_tie [expr {$bottom - 0.6}]
-    tie psd psc [expr {$x_tail - 2.0}] [expr {$ota_tie - 0.6}] [expr {$x_pair + 1.8}] $ota_tie
-    tie nsd nsc [expr {$x_mirror - 2.0}] [expr {$ota_tie - 0.6}] [expr {$x_mirror + 2.0}] $ota_tie
-    rect nwell [expr {$x_mirror - 2.6}] [expr {$ota_tie - 1.2}] [expr {$x_mirror + 2.6}] [expr {$bottom + $mirror_w + 1.2}]
-    foreach {x k} [list $x_tail 0 $x_tail 2] {
-        strips_to $x $ota_l 2 $k $tail_w $y_tail [expr {$ota_tie - 0.3}]
-    }
-    rect m1 [expr {[strip $x_n3 $ota_l 1 1] - 0.13}] [expr {$ota_tie - 0.3}] [expr {[strip $x_n3 $ota_l 1 1] + 0.13}] [expr {$y_n3 - $n3_w / 2.0 + 0.1}]
-    rect m1 [expr {[strip $x_mirror $ota_l 2 1] - 0.13}] [expr {$ota_tie - 0.3}] [expr {[strip $x_mirror $ota_l 2 1] + 0.13}] [expr {$bottom + 0.1}]
+    tie psd psc [expr {$x_tail - 3.0}] [expr {$ota_tie - 0.6}] [expr {$x_g2 + 1.5}] $ota_tie
+    set mirror_half [expr {2 * $pair_pitch / 2.0 + 0.15}]
+    tie nsd nsc [expr {$x_mirror - $mirror_half - 0.4}] [expr {$ota_tie - 0.6}] [expr {$x_mirror + $mirror_half + 0.4}] $ota_tie
+    rect nwell [expr {$x_mirror - $mirror_half - 1.0}] [expr {$ota_tie - 1.2}] [expr {$x_mirror + $mirror_half + 1.0}] [expr {$bottom + $mirror_w + 1.2}]
+    strips_to $x_tail $tail_l 1 0 $tail_w $y_tail [expr {$ota_tie - 0.3}]
+    strips_to $x_n3 $n3_l 1 1 $n3_w $y_n3 [expr {$ota_tie - 0.3}]
+    strips_to $x_g2 $g2_l 1 0 $g2_w $y_g2 [expr {$ota_tie - 0.3}]
+    strips_to $x_mirror $mirror_l 2 1 $mirror_w $y_mirror [expr {$ota_tie - 0.3}]
 
     # vbn: the tail's and xn3's gates, to a pin on the lower edge
-    set tail_gate [expr {$bottom + $tail_w + 0.14}]
     set n3_gate [expr {$bottom + $n3_w + 0.14}]
-    rect m1 [expr {$x_tail - $ota_pitch + 0.21}] $tail_gate [expr {$x_tail + $ota_pitch - 0.21}] [expr {$n3_gate + 0.4}]
-    rect m1 [expr {$x_tail + $ota_pitch - 0.5}] $n3_gate [expr {$x_n3 + 0.48}] [expr {$n3_gate + 0.4}]
-    gate_bar $x_n3 $y_n3 $n3_w $ota_l 1 n 0.4
-    set x_vbn [expr {$x_tail - $ota_pitch - 0.3}]
-    rect m1 [expr {$x_vbn - 0.2}] [expr {$n3_gate}] [expr {$x_tail - $ota_pitch + 0.3}] [expr {$n3_gate + 0.4}]
+    gate_bar $x_tail $y_tail $tail_w $tail_l 1 n 0.9
+    gate_bar $x_n3 $y_n3 $n3_w $n3_l 1 n 0.4
+    rect m1 [expr {$x_tail - 1.98}] $n3_gate [expr {$x_n3 + 0.48}] [expr {$n3_gate + 0.4}]
+    set x_vbn [expr {$x_tail - 2.6}]
+    rect m1 [expr {$x_vbn - 0.2}] $n3_gate [expr {$x_tail - 1.9}] [expr {$n3_gate + 0.4}]
     via1 $x_vbn [expr {$n3_gate + 0.2}]
-    vwire m2 $x_vbn 0 [expr {$n3_gate + 0.35}] 0.3
+    set ota_low [expr {$ota_tie - 3.0}]
+    vwire m2 $x_vbn $ota_low [expr {$n3_gate + 0.35}] 0.3
 
-    # tail: the tail's shared drain to the pair's shared source on Metal2
+    # tail: the tail's drain to the pair's shared source on Metal2
     set tail_track [expr {$bottom + 0.5}]
-    via1 $x_tail $tail_track
+    set x_tail_drain [strip $x_tail $tail_l 1 1]
+    via1 $x_tail_drain $tail_track
     via1 $x_pair $tail_track
-    hwire m2 $tail_track [expr {$x_tail - 0.15}] [expr {$x_pair + 0.15}] 0.3
+    hwire m2 $tail_track [expr {$x_tail_drain - 0.15}] [expr {$x_pair + 0.15}] 0.3
 
     # dm: xa1's drain, xal1's drain and the mirror's gates
-    set dm_track [expr {$bottom + $mirror_w - 2.0}]
-    set x_dm_pair [strip $x_pair $ota_l 2 0]
-    set x_dm_mirror [strip $x_mirror $ota_l 2 0]
+    set dm_track [expr {$bottom + 2.5}]
+    set x_dm_pair [strip $x_pair $pair_l 2 0]
+    set x_dm_mirror [strip $x_mirror $mirror_l 2 0]
     via1 $x_dm_pair $dm_track
     via1 $x_dm_mirror $dm_track
     hwire m2 $dm_track [expr {$x_dm_pair - 0.15}] [expr {$x_dm_mirror + 0.15}] 0.3
-    gate_bar $x_mirror $y_mirror $mirror_w $ota_l 2 n 0.4
+    gate_bar $x_mirror $y_mirror $mirror_w $mirror_l 2 n 0.4
     rect m1 [expr {$x_dm_mirror - 0.13}] [expr {$bottom + $mirror_w - 0.3}] [expr {$x_dm_mirror + 0.5}] [expr {$bottom + $mirror_w + 0.54}]
 
-    # vbinj: xa2's and xal2's drains, to the injector's gate bar on Metal4 and a pin on the right
-    set vbinj_track [expr {$y_vbinj}]
-    set x_vbinj_pair [strip $x_pair $ota_l 2 2]
-    set x_vbinj_mirror [strip $x_mirror $ota_l 2 2]
-    set right [expr {$x_mirror + 6.0}]
-    via1 $x_vbinj_pair $vbinj_track
-    via1 $x_vbinj_mirror $vbinj_track
-    hwire m2 $vbinj_track [expr {$x_vbinj_pair - 0.15}] [expr {$x_vbinj_mirror + 0.15}] 0.3
-    vias $x_vbinj_pair $vbinj_track 2 4
-    set x_inj_gate [expr {$xm + $inj_half - 0.7}]
-    vias $x_inj_gate $y_vbinj 1 4
-    set x_vdd [expr {$right - 1.0}]
-    hwire m4 $y_vbinj [expr {$x_inj_gate - 0.2}] [expr {$x_vdd - 1.0}] 0.4
-    vias [expr {$x_vdd - 1.2}] $y_vbinj 4 5
-    hwire m5 $y_vbinj [expr {$x_vdd - 1.4}] $right 0.4
+    # ota: xa2's and xal2's drains and xg2's gate on Metal2, then Metal3 left to the capacitors' bar
+    set ota_track [expr {$bottom + 4.5}]
+    set x_ota_pair [strip $x_pair $pair_l 2 2]
+    set x_ota_mirror [strip $x_mirror $mirror_l 2 2]
+    via1 $x_ota_pair $ota_track
+    via1 $x_ota_mirror $ota_track
+    gate_bar $x_g2 $y_g2 $g2_w $g2_l 1 n 0.4
+    set g2_gate [expr {$bottom + $g2_w + 0.34}]
+    via1 $x_g2 $g2_gate
+    hwire m2 $ota_track [expr {$x_ota_pair - 0.15}] [expr {$x_ota_mirror + 0.15}] 0.3
+    vwire m2 $x_g2 [expr {$g2_gate - 0.15}] [expr {$ota_track + 0.15}] 0.3
+    via2 $x_ota_pair $ota_track
+    set y_ota_stack [expr {$ota_track}]
+    hwire m3 $ota_track [expr {$x_ota_bar - 0.2}] [expr {$x_ota_pair + 0.15}] 0.3
+    vias $x_ota_bar $y_ota_stack 3 6
 
-    # xa1's gate is out, xa2's is r3, each on its own Metal1 pad above the pair
+    # xa1's gate is r3, xa2's is sense, each on its own Metal1 pad above the pair
     set pair_gate [expr {$bottom + $pair_w + 0.14}]
-    set x_out_gate [expr {$x_pair - $ota_pitch / 2.0}]
-    set x_r3_gate [expr {$x_pair + $ota_pitch / 2.0}]
-    rect m1 [expr {$x_out_gate - 0.48}] $pair_gate [expr {$x_out_gate + 0.48}] [expr {$pair_gate + 1.3}]
-    rect m1 [expr {$x_r3_gate - 0.48}] $pair_gate [expr {$x_r3_gate + 0.48}] [expr {$pair_gate + 0.7}]
+    set gate_half [expr {($pair_l - 0.04) / 2.0}]
+    set x_r3_gate [expr {$x_pair - $pair_pitch / 2.0}]
+    set x_sense_gate [expr {$x_pair + $pair_pitch / 2.0}]
+    rect m1 [expr {$x_r3_gate - $gate_half}] $pair_gate [expr {$x_r3_gate + $gate_half}] [expr {$pair_gate + 0.4}]
+    rect m1 [expr {$x_sense_gate - $gate_half}] $pair_gate [expr {$x_sense_gate + $gate_half}] [expr {$pair_gate + 0.4}]
 
     # M3's replica in its own isolbox above xn3, its source on a tie at its right
     set r_x [expr {$x_n3 - 3.0}]
-    set r_y [expr {$pair_gate + 2.2}]
+    set r_y [expr {$pair_gate + 1.2}]
     set r_l 5.4
     set r_w [expr {$m3r_w + 1.94 + 2.1}]
     isolbox xiso3r r3 $r_x $r_y [expr {$r_x + $r_l}] [expr {$r_y + $r_w}]
     set x_m3r [expr {$r_x + 1.05 + 0.7 + 0.405}]
     set y_m3r [expr {$r_y + 1.05 + 0.7 + $m3r_w / 2.0}]
-    fet xm3r sg13_lv_nmos $m3r_w $l 1 $x_m3r $y_m3r n
+    fet xm3r sg13_lv_nmos $m3r_w $l 1 $x_m3r $y_m3r n $out_coverage
     gate_bar $x_m3r $y_m3r $m3r_w $l 1 n 0.4
     set x_r3_tie [expr {$x_m3r + 0.405 + 0.55}]
     tie psd psc $x_r3_tie [expr {$y_m3r - $m3r_w / 2.0}] [expr {$x_r3_tie + 0.5}] [expr {$y_m3r + $m3r_w / 2.0}]
     set x_m3r_source [strip $x_m3r $l 1 1]
     set x_m3r_drain [strip $x_m3r $l 1 0]
-    rect m1 [expr {$x_m3r_source - 0.13}] [expr {$y_m3r - $m3r_w / 2.0 + 0.07}] $x_r3_tie [expr {$y_m3r - $m3r_w / 2.0 + 0.6}]
+    rect m1 [expr {$x_m3r_source - 0.13}] [expr {$y_m3r - 0.5}] $x_r3_tie [expr {$y_m3r - 0.1}]
     set r_gate_top [expr {$y_m3r + $m3r_w / 2.0 + 0.54}]
     rect m1 [expr {$x_m3r - 0.13}] [expr {$r_gate_top - 0.1}] [expr {$x_m3r + 0.13}] [expr {$r_y + $r_w - 0.5}]
     via1 $x_m3r_drain $y_m3r
     hwire m2 $y_m3r [expr {$r_x + 0.3}] [expr {$x_m3r_drain + 0.15}] 0.3
     via1 [expr {$r_x + 0.525}] $y_m3r
 
-    # r3: the replica's tie, xn3's drain and xa2's gate on Metal2
+    # r3: the replica's tie, xn3's drain and xa1's gate on Metal2
     set x_r3 [expr {$x_r3_tie + 0.25}]
-    set x_n3_drain [strip $x_n3 $ota_l 1 0]
-    via1 $x_r3 [expr {$y_m3r}]
-    vwire m2 $x_r3 [expr {$pair_gate + 0.35}] [expr {$y_m3r + 0.15}] 0.3
-    hwire m2 [expr {$pair_gate + 0.35}] [expr {$x_n3_drain - 0.15}] [expr {$x_r3_gate + 0.15}] 0.3
-    via1 $x_r3_gate [expr {$pair_gate + 0.35}]
+    set x_n3_drain [strip $x_n3 $n3_l 1 0]
+    set r3_track [expr {$pair_gate + 0.2}]
+    via1 $x_r3 $y_m3r
+    vwire m2 $x_r3 [expr {$r3_track - 0.15}] [expr {$y_m3r + 0.15}] 0.3
+    hwire m2 $r3_track [expr {$x_n3_drain - 0.15}] [expr {$x_r3_gate + 0.15}] 0.3
+    via1 $x_r3_gate $r3_track
     via1 $x_n3_drain [expr {$bottom + 1.1}]
-    vwire m2 $x_n3_drain [expr {$bottom + 0.95}] [expr {$pair_gate + 0.5}] 0.3
+    vwire m2 $x_n3_drain [expr {$bottom + 0.95}] [expr {$r3_track + 0.15}] 0.3
 
-    # out: xa1's gate to the injector's drain bus, then up to Metal5 and out at the right edge
-    set out_gate [expr {$pair_gate + 1.0}]
-    vias $x_out_gate $out_gate 1 3
-    set x_out [expr {$xm + $inj_half - 1.8}]
-    hwire m3 $out_gate [expr {$x_out - 0.2}] [expr {$x_out_gate + 0.2}] 0.4
-    vwire m3 $x_out $out_high $out_gate 0.4
-    vias $x_out $out_high 2 5 0.8
-    hwire m5 $out_high [expr {$x_out - 0.4}] $right 1.0
+    # RS
+    # rs lies between the injector and the pair, its left end on out and its right end on sense
+    set y_rs [expr {$out_high + 2.9}]
+    set x_rs [expr {$xm + $inj_half + 4.0 + $rb_end}]
+    device xrs rppd [list w $rb_w l $rb_l m 1 nx 1 bar 0 doports 0] $x_rs $y_rs 90
+    vias [expr {$x_rs - $rb_end}] $y_rs 1 5
+    hwire m5 $out_high [expr {$x_out - 0.4}] [expr {$x_rs - $rb_end + 0.4}] 0.8
+    vwire m5 [expr {$x_rs - $rb_end}] [expr {$out_high - 0.4}] [expr {$y_rs + 0.2}] 0.8
+    set x_sense [expr {$x_rs + $rb_end}]
+    via1 $x_sense $y_rs
+    vwire m2 $x_sense [expr {$pair_gate + 0.05}] [expr {$y_rs + 0.15}] 0.3
+    hwire m2 [expr {$pair_gate + 0.2}] [expr {$x_sense_gate - 0.15}] [expr {$x_sense + 0.15}] 0.3
+    via1 $x_sense_gate [expr {$pair_gate + 0.2}]
+
+    # VBINJ
+    # From the gate bar's right end on Metal4, down past M2c and right to xg2's drain and the pin
+    set x_vbinj [expr {$xm + $inj_half + 1.6}]
+    hwire m1 $y_vbinj [expr {$xm + $inj_half - 0.5}] [expr {$x_vbinj + 0.2}] 0.4
+    vias $x_vbinj $y_vbinj 1 4
+    set vbinj_track [expr {$y_vbinj - 4.5}]
+    vwire m4 $x_vbinj $vbinj_track [expr {$y_vbinj + 0.2}] 0.4
+    set x_g2_drain [strip $x_g2 $g2_l 1 1]
+    set x_vbinj_pin [expr {$x_g2_drain + 1.5}]
+    hwire m4 $vbinj_track [expr {$x_vbinj - 0.2}] [expr {$x_vbinj_pin + 0.2}] 0.4
+    vwire m4 $x_vbinj_pin $ota_low [expr {$vbinj_track + 0.2}] 0.4
+    vias $x_g2_drain [expr {$bottom + 1.5}] 1 3
+    hwire m3 [expr {$bottom + 1.5}] [expr {$x_g2_drain - 0.2}] [expr {$x_vbinj_pin + 0.2}] 0.4
+    vias $x_vbinj_pin [expr {$bottom + 1.5}] 3 4
 
     # SUPPLIES
-    # vdd: a Metal4 rail at the right edge, vss a Metal4 line along the lower edge
-    vwire m4 $x_vdd [expr {$ota_tie - 0.3}] [expr {$y_rb3 + $rb_end}] 1.0
-    vias [expr {$x_mirror + 1.6}] [expr {$ota_tie - 0.3}] 1 4
-    hwire m4 [expr {$ota_tie - 0.3}] [expr {$x_mirror + 1.4}] $x_vdd 0.4
-    vias [expr {$xm + $inj_half + 0.1}] [expr {$inj_tie + 0.3}] 1 3
-    hwire m3 [expr {$inj_tie + 0.3}] [expr {$xm + $inj_half - 0.1}] $x_vdd 0.4
-    vias $x_vdd [expr {$inj_tie + 0.3}] 3 4
-    vias [expr {$r_x + $r_l - 0.525}] [expr {$r_y + $r_w - 0.525}] 1 3
-    hwire m3 [expr {$r_y + $r_w - 0.525}] [expr {$r_x + $r_l - 0.725}] $x_vdd 0.4
-    vias $x_vdd [expr {$r_y + $r_w - 0.525}] 3 4
-    vias $x_rb3 [expr {$y_rb3 + $rb_end}] 1 4
-    hwire m4 [expr {$y_rb3 + $rb_end}] [expr {$x_rb3 - 0.2}] $x_vdd 0.4
-
+    # vss on Metal5 from M2's tie into the lower capacitor's bottom plate, which the OTA's ties reach
+    # straight up. The upper plate joins it on Metal4 under out. vdd on a Metal3 spine at the right
+    # edge, fed by Metal3 lines from the injector's tie, the mirror's tie and the replica's ring.
     set y_vss 2.6
-    vias [expr {$xm + 21.1}] $y_vss 1 4
-    hwire m4 $y_vss [expr {$xm + 20.9}] $right 0.8
-    vias [expr {$x_pair + 1.4}] [expr {$ota_tie - 0.3}] 1 4
-    vwire m4 [expr {$x_pair + 1.4}] $y_vss [expr {$ota_tie - 0.1}] 0.4
+    set x_vdd [expr {$right - 1.5}]
+    set x_join [expr {$right - 3.0}]
+    vias [expr {$xm + 21.1}] $y_vss 1 5
+    hwire m5 $y_vss [expr {$xm + 20.9}] [expr {$cc_left + 1.0}] 0.8
+    foreach x [list $x_tail [expr {$x_g2 + 1.0}]] {
+        vias $x [expr {$ota_tie - 0.3}] 1 5
+    }
+    vias $x_join [expr {$out_high - 3.0}] 4 5
+    vias $x_join [expr {$out_high + 3.0}] 4 5
+    vwire m4 $x_join [expr {$out_high - 3.2}] [expr {$out_high + 3.2}] 0.4
+    set y_vss_pin [expr {$y_cc1 - $cc_half + 1.0}]
+    vias [expr {$right - 4.0}] $y_vss_pin 4 5 0.8
+
+    vwire m3 $x_vdd $ota_low [expr {$inj_tie + 0.5}] 0.4
+    vias [expr {$xm + $inj_half + 0.1}] [expr {$inj_tie + 0.3}] 1 3
+    hwire m3 [expr {$inj_tie + 0.3}] [expr {$xm + $inj_half - 0.1}] [expr {$x_vdd + 0.2}] 0.4
+    vias [expr {$x_mirror + $mirror_half + 0.2}] [expr {$ota_tie - 0.3}] 1 3
+    hwire m3 [expr {$ota_tie - 0.3}] [expr {$x_mirror + $mirror_half}] [expr {$x_vdd + 0.2}] 0.4
+    vias [expr {$r_x + $r_l - 0.525}] [expr {$r_y + $r_w - 0.525}] 1 3
+    hwire m3 [expr {$r_y + $r_w - 0.525}] [expr {$r_x + $r_l - 0.725}] [expr {$x_vdd + 0.2}] 0.4
+    vias $x_rb3 [expr {$y_rb3 + $rb_end}] 1 4
+    hwire m4 [expr {$y_rb3 + $rb_end}] [expr {$x_rb3 - 0.2}] [expr {$x_vdd + 0.2}] 0.4
+    vwire m4 $x_vdd [expr {$inj_tie + 0.3}] [expr {$y_rb3 + $rb_end + 0.2}] 0.4
+    vias $x_vdd [expr {$inj_tie + 0.3}] 3 4
 
     # PINS
     pin a m3 0 [expr {$y_a - 0.25}] 0.5 [expr {$y_a + 0.25}]
     pin y m6 [expr {$xm - 1.0}] [expr {$top - 1.0}] [expr {$xm + 1.0}] $top
     pin g3 m5 [expr {$x_rb3 - 0.4}] [expr {$y_rb3 - $rb_end - 0.4}] [expr {$x_rb3 + 0.4}] [expr {$y_rb3 - $rb_end + 0.4}]
-    pin out m5 [expr {$right - 0.5}] [expr {$out_high - 0.5}] $right [expr {$out_high + 0.5}]
+    pin out m7 [expr {$right - 2.0}] [expr {$out_high - 1.0}] $right [expr {$out_high + 1.0}]
     pin vb2 m2 [expr {$xm + $m2_half + 0.75}] 0 [expr {$xm + $m2_half + 1.05}] 0.3
     pin vbc m3 [expr {$x_vbc - 0.2}] 0 [expr {$x_vbc + 0.2}] 0.4
-    pin vbn m2 [expr {$x_vbn - 0.15}] 0 [expr {$x_vbn + 0.15}] 0.3
-    pin vbinj m5 [expr {$right - 0.4}] [expr {$y_vbinj - 0.2}] $right [expr {$y_vbinj + 0.2}]
-    pin vdd m4 [expr {$x_vdd - 0.5}] [expr {$y_rb3 + $rb_end - 0.5}] [expr {$x_vdd + 0.5}] [expr {$y_rb3 + $rb_end}]
-    pin vss m4 [expr {$right - 0.5}] [expr {$y_vss - 0.4}] $right [expr {$y_vss + 0.4}]
+    pin vbn m2 [expr {$x_vbn - 0.15}] $ota_low [expr {$x_vbn + 0.15}] [expr {$ota_low + 0.3}]
+    pin vbinj m4 [expr {$x_vbinj_pin - 0.2}] $ota_low [expr {$x_vbinj_pin + 0.2}] [expr {$ota_low + 0.4}]
+    pin vdd m3 [expr {$x_vdd - 0.2}] $ota_low [expr {$x_vdd + 0.2}] [expr {$ota_low + 0.4}]
+    pin vss m4 [expr {$right - 4.4}] [expr {$y_vss_pin - 0.4}] [expr {$right - 3.6}] [expr {$y_vss_pin + 0.4}]
 
     global replica_place
     set replica_place [list [expr {$xm + $m2_half + 1.0 + $pitch + 0.15}] $ym]
@@ -1320,20 +1411,20 @@ proc cancelling_stage {} {
 }
 
 # CORE
-# The five blocks placed by their origins, the divider upside down so that y leaves it at the top
-# and a at the bottom. Routes run in the gaps: on the left the matching stage's pins, along the
-# bottom the supply rails and the trim pins, between the bias generator and the blocks above it
-# the bias lines, and y over the divider's top.
+# The five blocks placed by their origins. The divider stands right of Cin, its x bar a short
+# TopMetal1 jump from Cin's top plates, and the cancelling stage right of the divider with M2's
+# gate at the height of the divider's a tab. The matching amplifier lies above the divider, its
+# supplies and vbp running down a channel between Cin and the divider. The bias lines run in a
+# channel above the bias generator, each on its own metal.
 proc rajah_hush {} {
     global replica_place isolboxes cancelling_isolboxes pin_places
     bias_generator 0
 
     set origin(matching_stage) {0 0}
-    set origin(suppression_divider) {152 200}
-    set origin(cancelling_stage) {262 104}
+    set origin(suppression_divider) {146 98.11}
+    set origin(cancelling_stage) {236 116}
     set origin(bias_generator_core) {150 25}
     set origin(trim_dac) {300 28}
-    set flipped(suppression_divider) 1
 
     # pin places in the core
     foreach {cell names} {
@@ -1344,10 +1435,9 @@ proc rajah_hush {} {
         trim_dac {trim3 trim2 trim1 trim0 vpd iout vdd vss}
     } {
         lassign $origin($cell) x0 y0
-        set sign [expr {[info exists flipped($cell)] ? -1 : 1}]
         foreach name $names {
             lassign $pin_places($cell,$name) x y
-            set at($cell,$name) [list [expr {$x0 + $x}] [expr {$y0 + $sign * $y}]]
+            set at($cell,$name) [list [expr {$x0 + $x}] [expr {$y0 + $y}]]
         }
     }
 
@@ -1355,68 +1445,71 @@ proc rajah_hush {} {
     box values 0 0 0 0
     foreach cell [array names origin] {
         lassign $origin($cell) x0 y0
-        set orient [expr {[info exists flipped($cell)] ? "v" : "0"}]
-        getcell $cell $orient child 0 0 parent $x0 $y0
+        getcell $cell 0 child 0 0 parent $x0 $y0
     }
-    lassign [lindex [array get origin cancelling_stage] 1] xc yc
+    lassign $origin(cancelling_stage) xc yc
     m2_replica [expr {$xc + [lindex $replica_place 0]}] [expr {$yc + [lindex $replica_place 1]}]
 
+    # x: TopMetal1 jumps from Cin's top plates to the divider's bar
+    lassign $at(suppression_divider,x) xd yd
+    lassign $at(matching_stage,x) xm ym
+    foreach dy {0.0 25.0} {
+        hwire m6 [expr {$yd + $dy}] [expr {$xm - 1.0}] [expr {$xd + 1.0}] 3.0
+    }
+    set x_label [list [expr {($xm + $xd) / 2.0}] $yd]
+
+    # a: the divider's tab straight on to M2's gate strap, down to Metal3 at the stage's edge
+    lassign $at(suppression_divider,a) xa ya
+    lassign $at(cancelling_stage,a) xe ye
+    set x_drop [expr {$xe + 2.5}]
+    hwire m6 $ya [expr {$xa - 0.5}] [expr {$x_drop + 1.0}] 2.0
+    vias $x_drop $ya 3 6
+    vwire m3 $x_drop [expr {min($ya, $ye) - 0.25}] [expr {max($ya, $ye) + 0.25}] 0.5
+    hwire m3 $ye [expr {$xe - 0.1}] [expr {$x_drop + 0.25}] 0.5
+    set a_label [list [expr {($xa + $x_drop) / 2.0}] $ya]
+
+    # y: from the amplifier down to the divider's Cf1 line, and over the cancelling stage's top
+    # to C3's plate
+    lassign $at(matching_stage,y) xy yy
+    lassign $at(suppression_divider,y) xf yf
+    lassign $at(cancelling_stage,y) xt yt
+    set y_line [expr {$yt + 2.4}]
+    hwire m4 $yy [expr {$xy - 0.4}] [expr {$xf + 0.5}] 1.0
+    vwire m4 $xf [expr {$yf - 0.5}] $y_line 1.0
+    hwire m4 $y_line [expr {$xf - 0.5}] [expr {$xt + 1.0}] 1.0
+    vias $xt $y_line 4 6 1.0
+    vwire m6 $xt [expr {$yt - 0.5}] [expr {$y_line + 0.5}] 2.0
+    set y_label [list [expr {($xf + $xt) / 2.0}] $y_line]
+
     # LEFT CHANNEL
-    set x_vss 145.0
-    set x_vbp 147.5
-    set x_vdd 148.5
+    # Between Cin and the divider: vss on Metal2, vdd and vbp on Metal3
+    set x_vss 144.3
+    set x_vdd 145.1
+    set x_vbp 145.9
     set x_iref 149.3
     set vss_rail 10.0
     set vdd_rail 16.0
-    lassign $at(matching_stage,x) x y
-    hwire m4 $y [expr {$x - 0.25}] [lindex $at(suppression_divider,x) 0] 0.8
-    set x_label [list [expr {$x + 2.0}] $y]
 
     lassign $at(matching_stage,vss) x y
-    hwire m3 $y [expr {$x - 0.25}] [expr {$x_vss + 0.2}] 0.4
-    vias $x_vss $y 3 4
-    vwire m4 $x_vss [expr {$vss_rail - 2.0}] $y 0.4
+    via2 [expr {$x + 0.2}] $y
+    hwire m2 $y [expr {$x_vss - 0.2}] [expr {$x + 0.35}] 0.4
+    vwire m2 $x_vss [expr {$vss_rail - 1.0}] [expr {$y + 0.2}] 0.4
+    vias $x_vss [expr {$vss_rail - 0.8}] 2 4
 
     lassign $at(matching_stage,vdd) x y
-    hwire m3 $y [expr {$x - 0.25}] [expr {$x_vdd + 0.2}] 0.4
-    vias $x_vdd $y 3 5
-    vwire m5 $x_vdd [expr {$vdd_rail - 2.0}] $y 0.8
+    hwire m3 $y [expr {$x_vdd - 0.2}] [expr {$x + 0.2}] 0.4
+    vwire m3 $x_vdd [expr {$vdd_rail - 0.8}] [expr {$y + 0.2}] 0.4
+    vias $x_vdd [expr {$vdd_rail - 0.8}] 3 5
 
     lassign $at(matching_stage,vbp) x y
     lassign $at(bias_generator_core,vbp) xb yb
-    hwire m3 $y [expr {$x - 0.25}] [expr {$x_vbp + 0.2}] 0.4
-    vwire m3 $x_vbp $yb $y 0.4
+    hwire m3 $y [expr {$x_vbp - 0.2}] [expr {$x + 0.2}] 0.4
+    vwire m3 $x_vbp $yb [expr {$y + 0.2}] 0.4
     hwire m3 $yb [expr {$x_vbp - 0.2}] [expr {$xb + 0.2}] 0.4
 
-    # y over the divider to C3's top plate
-    set y_line 210.0
-    lassign $at(matching_stage,y) x y
-    set x_up [expr {$x + 2.2}]
-    hwire m4 $y [expr {$x - 0.25}] [expr {$x_up + 0.5}] 1.0
-    vwire m4 $x_up $y $y_line 1.0
-    lassign $at(suppression_divider,y) xd yd
-    lassign $at(cancelling_stage,y) xy yy
-    hwire m4 $y_line [expr {$x_up - 0.5}] [expr {$xy + 1.0}] 1.0
-    vwire m4 $xd $yd $y_line 1.0
-    vias $xy $y_line 4 6 1.0
-    vwire m6 $xy [expr {$yy - 0.5}] [expr {$y_line + 0.5}] 2.0
-    set y_label [list [expr {($x_up + $xd) / 2.0}] $y_line]
-
-    # a: from the divider's lower edge down to Metal3, along under the divider to the cancelling stage
-    set a_line 103.0
-    lassign $at(suppression_divider,a) xa ya
-    lassign $at(cancelling_stage,a) xe ye
-    vwire m6 $xa [expr {$a_line - 1.0}] [expr {$ya + 0.5}] 2.0
-    vias $xa $a_line 3 6
-    set x_turn [expr {$xe - 4.0}]
-    hwire m3 $a_line [expr {$xa - 0.2}] [expr {$x_turn + 0.25}] 0.5
-    vwire m3 $x_turn [expr {$a_line - 0.25}] [expr {$ye + 0.25}] 0.5
-    hwire m3 $ye [expr {$x_turn - 0.25}] [expr {$xe + 0.25}] 0.5
-    set a_label [list [expr {($xa + $x_turn) / 2.0}] $a_line]
-
     # BIAS LINES
-    # iref on Metal2 at 97 (also down to its pin), vbinj on Metal5 at 98, vbc on Metal3 at 100,
-    # vb2 on Metal4 at 101
+    # iref on Metal2 at 97 (also down to its pin), vbinj on Metal4 at 98 rising on Metal3, vbc on
+    # Metal3 at 100, vb2 on Metal4 at 101
     lassign $at(bias_generator_core,iref) x y
     lassign $at(cancelling_stage,vbn) xn yn
     set t_iref 97.0
@@ -1428,12 +1521,11 @@ proc rajah_hush {} {
     lassign $at(bias_generator_core,vbinj) x y
     lassign $at(cancelling_stage,vbinj) xv yv
     set t_vbinj 98.0
-    set x_vbinj [expr {$xv + 1.7}]
     vwire m4 $x [expr {$y - 0.2}] $t_vbinj 0.4
-    vias $x $t_vbinj 4 5
-    hwire m5 $t_vbinj [expr {$x - 0.2}] [expr {$x_vbinj + 0.2}] 0.4
-    vwire m5 $x_vbinj $t_vbinj [expr {$yv + 0.2}] 0.4
-    hwire m5 $yv [expr {$xv - 0.2}] [expr {$x_vbinj + 0.2}] 0.4
+    hwire m4 $t_vbinj [expr {$x - 0.2}] [expr {$xv + 0.2}] 0.4
+    vias $xv $t_vbinj 3 4
+    vwire m3 $xv $t_vbinj [expr {$yv + 0.2}] 0.4
+    vias $xv [expr {$yv + 0.2}] 3 4
 
     lassign $at(bias_generator_core,vbc) x y
     lassign $at(cancelling_stage,vbc) xv yv
@@ -1468,7 +1560,7 @@ proc rajah_hush {} {
 
     # SUPPLY RAILS
     # vss on Metal4 and vdd on Metal5 along the lower edge; blocks drop onto them
-    set x_right 346.0
+    lassign $at(cancelling_stage,out) x_right y_out
     hwire m4 $vss_rail [expr {$x_vss - 0.2}] $x_right 4.0
     hwire m5 $vdd_rail [expr {$x_vdd - 0.4}] $x_right 4.0
 
@@ -1487,24 +1579,16 @@ proc rajah_hush {} {
     vwire m4 [expr {$xd + 30.0}] $vss_rail [expr {$yd + 0.25}] 0.4
 
     lassign $at(cancelling_stage,vss) x y
-    set x_spine [expr {$x + 3.0}]
-    hwire m4 $y [expr {$x - 0.25}] [expr {$x_spine + 0.2}] 0.8
-    vwire m4 $x_spine $vss_rail $y 0.4
+    vwire m4 $x $vss_rail $y 0.8
     lassign $at(cancelling_stage,vdd) x y
-    set x_spine [expr {$x + 5.5}]
-    hwire m4 $y [expr {$x - 0.5}] [expr {$x_spine + 0.2}] 0.4
-    vwire m4 $x_spine $vdd_rail $y 0.4
-    vias $x_spine $vdd_rail 4 5
+    vwire m3 $x [expr {$vdd_rail - 0.8}] $y 0.4
+    vias $x [expr {$vdd_rail - 0.8}] 3 5
 
     # TRIM PINS
     foreach bit {3 2 1 0} {
         lassign $at(trim_dac,trim$bit) x y
         vwire m3 $x 0 $y 0.3
     }
-
-    # rf_out on Metal5 to the right edge
-    lassign $at(cancelling_stage,out) x y
-    hwire m5 $y [expr {$x - 0.25}] $x_right 1.0
 
     # ONE CELL, THE CORE'S LABELS ONLY
     select top cell
@@ -1514,8 +1598,7 @@ proc rajah_hush {} {
     erase labels
     lassign $at(matching_stage,rf_in) x y
     pin rf_in m5 0.4 [expr {$y - 1.0}] 2.4 [expr {$y + 1.0}]
-    lassign $at(cancelling_stage,out) x y
-    pin rf_out m5 [expr {$x_right - 1.0}] [expr {$y - 0.5}] $x_right [expr {$y + 0.5}]
+    pin rf_out m7 [expr {$x_right - 2.0}] [expr {$y_out - 1.0}] $x_right [expr {$y_out + 1.0}]
     foreach bit {3 2 1 0} {
         lassign $at(trim_dac,trim$bit) x y
         pin trim$bit m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
@@ -1523,7 +1606,7 @@ proc rajah_hush {} {
     pin iref m2 [expr {$x_iref - 0.15}] 0 [expr {$x_iref + 0.15}] 0.3
     pin vdd m5 [expr {$x_right - 1.0}] [expr {$vdd_rail - 2.0}] $x_right [expr {$vdd_rail + 2.0}]
     pin vss m4 [expr {$x_right - 1.0}] [expr {$vss_rail - 2.0}] $x_right [expr {$vss_rail + 2.0}]
-    foreach {name layer place} [list x m4 $x_label y m4 $y_label a m3 $a_label g3 m5 $at(cancelling_stage,g3)] {
+    foreach {name layer place} [list x m6 $x_label y m4 $y_label a m6 $a_label g3 m5 $at(cancelling_stage,g3)] {
         lassign $place x y
         box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         label $name c $layer
