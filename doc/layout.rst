@@ -18,22 +18,24 @@ Core
 
 .. image:: rajah_hush.png
 
-The core is 345.6 um by 215.6 um (74,511 um2). Cin's five units and the matching amplifier fill the left. The
-suppression divider stands in the middle, drawn upside down so that y leaves it at the top and a at the bottom,
-and the cancelling stage is on the right. The bias generator and the trim DAC lie along the bottom, over the
-supply rails (vss on Metal4, vdd on Metal5). M2's replica is drawn by the core beside M2, in M2's row and
-orientation, so the core uses the bias generator without it (cell bias_generator_core).
+The core is 360.1 um by 215.6 um (77,646 um2). Cin's six units fill the left. The suppression divider
+stands right of Cin, with the matching amplifier above it, and the cancelling stage stands right of the
+divider with the servo's two capacitors at the right edge. The bias generator and the trim DAC lie along the
+bottom, over the supply rails (vss on Metal4, vdd on Metal5). M2's replica is drawn by the core beside M2, in
+M2's row and orientation, so the core uses the bias generator without it (cell bias_generator_core).
 
-Node a leaves the divider's lower edge on TopMetal1 and runs on Metal3 under the divider to M2's gate bar.
-Node y runs from the matching stage over the divider's upper edge to C3's top plate, so a and y meet only
-inside the divider. x goes straight across the gap from the matching stage to the divider's Metal4 bus. The bias
-lines run in a channel above the bias generator, each on its own metal.
+Node x jumps on TopMetal1 from Cin's top plates to the divider's x bar, a gap of 7 um, and the matching
+stage's own TopMetal1 line takes x to Mi's gate and Rf's head. Node a leaves the divider on TopMetal1 at the
+height of M2's gate strap and drops to Metal3 at the cancelling stage's edge, 8 um further on. Node y runs on
+Metal4 from the amplifier down to the divider's Cf1 line and over the cancelling stage to C3's top plate, so a
+and y meet only inside the divider. The amplifier's vss, vdd and vbp run down a channel between Cin and the
+divider, and the bias lines run in a channel above the bias generator, each on its own metal.
 
 ====== ========= ================================================
 Pin    Layer     Place
 ====== ========= ================================================
 rf_in  Metal5    left edge, on Cin's bottom plates
-rf_out Metal5    right edge, from the cancelling stage's out bus
+rf_out TopMetal2 right edge, from the cancelling stage's out bus
 trim3  Metal3    lower edge, under the DAC (trim2 to trim0 beside)
 iref   Metal2    lower edge, left of the bias generator
 vdd    Metal5    right end of the vdd rail
@@ -45,24 +47,38 @@ The inner nets that the benches probe, x, y, a and g3, are labelled in the core'
 Matching stage
 --------------
 
-Cin's units sit in a grid of two columns with their bottom plates (rf_in) joined on Metal5 and their top plates
-(x) on TopMetal1. The grid's top right place holds Mi, Rf and Mp. Mi's sources drop to a P+ tie below it, its
-drains rise to a Metal2 bus for y, and its gate bar is x. Rf lies beside Mi with its guard ring on the same tie.
-Mp stands above in its well, under an N+ tie on vdd, with its gate bar vbp below it.
+Cin's units sit in a grid of two columns and three rows with their bottom plates (rf_in) joined on Metal5 and
+their top plates (x) on TopMetal1. Mi, Rf and Mp stand right of the grid near its top. Mi's sources drop to a
+P+ tie below it, its drains rise to a Metal2 bus for y, and its gate bar is x. Rf lies beside Mi with its guard
+ring on the same tie. Mp stands above in its well, under an N+ tie on vdd, with its gate bar vbp below it. A
+TopMetal1 line from the grid ends over Mi's gate bar and Rf's head, clear of the y bus below it. Mi and Mp are
+contacted over half of each finger's width, as M2 is (see Cancelling stage).
 
 Cancelling stage
 ----------------
 
 rb2 lies along the bottom and its guard ring is M2's substrate tie. M2 has its gate bar (a) below it, strapped
 on Metal3. M2c sits over the middle of M2 with each of its sources straight above a drain of M2, joined on
-Metal1, and the rest of d2 on a Metal2 bus. The injector's well comes next, then M3 in its isolbox with its
-sources and the box's P+ tie on out, and at the top C3 with rb3 beside it. g3 (M3's gate bar, rb3's lower end and
-C3's bottom plate) is on Metal5. The OTA stands in a column on the right: the tail pair, xn3, the input pair as one
-two-finger device (xa1 left, xa2 right) and the mirror likewise, each pair sharing its middle strip, with M3's
-replica in its own isolbox above them.
+Metal1, and the rest of d2 on a Metal2 bus. The injector's well comes next, with xinjr as one more finger left
+of the injector, then M3 in its isolbox with its sources and the box's P+ tie on out, and at the top C3 with
+rb3 beside it. g3 (M3's gate bar, rb3's lower end and C3's bottom plate) is on Metal5.
 
-M3's 24 fingers of 2.5 um need an isolbox of 16.04 um by 7.59 um, and the one-finger replica one of 5.40 um by
-6.54 um, where the leaf gives 6 um by 8 um and 4 um by 4 um. The extracted netlist carries the drawn sizes.
+The servo's capacitors xcc_1 and xcc_2 stand one above the other at the right, with their bottom plates on vss
+and their top plates (ota) joined on a TopMetal1 bar at their left. out leaves the injector's drain bus on
+TopMetal2 over the 6 um gap between them. The OTA lies under the lower capacitor on the lower metals: the tail,
+xn3, the input pair as one two-finger device (xa1 left, xa2 right), xg2 and the mirror likewise, with M3's
+replica in its own isolbox above xn3. rs lies between the injector and the pair, its left end on out and its
+right end on xa2's gate. The OTA's ties reach the lower capacitor's bottom plate straight up.
+
+M2, M2c, the injector, xinjr, M3 and the replicas of M2, M2c and M3 are contacted over part of each finger's
+width (``diffcov``), half for M2 and M2's replica and 30 % for the devices on out and their replicas. The
+drain and source strips then run side by side on Metal1 over that part only, which cuts the coupling between
+them. The lost contacts add a few ohm to each finger of the silicided diffusion, which the extraction does not
+hold.
+
+M3's 23 fingers of 2.5 um need an isolbox of 15.53 um by 7.59 um and the one-finger replica one of 5.40 um by
+6.54 um. The leaf gives 16.04 um by 7.59 um for M3's box, drawn for 24 fingers. The extracted netlist carries
+the drawn sizes.
 
 Bias generator
 --------------
@@ -112,15 +128,22 @@ Suppression divider
 -------------------
 
 The unit is a cap_cmim of 8.9 um by 8.9 um on an 11 um pitch. The procedure takes the counts of Cf1 and Cf2
-units from two variables at its top (2 and 40 today), picks the smallest grid that holds both groups point
-symmetric about its centre, puts Cf1 nearest the centre and any spare places at the corners as dummies, and
-rings the grid with dummies. Today's grid is 6 rows of 7 with Cf1 in the middle column.
+units from two variables at its top (1 and 30 today), picks the smallest grid that holds both groups point
+symmetric about its centre, and puts Cf1 nearest the centre and any spare places at the corners. Today's
+grid is 5 rows of 7 with Cf1 in the middle and four spare corners.
 
-All top plates are node a, joined on TopMetal1 along every row. Neighbouring bottom plates on the same node
-are joined on Metal5. Cf2's plates leave for x on Metal4 at the left, and Cf1's leave for y on a 1 um Metal4
-line that runs under the Cf2 plates below them. Each dummy has both plates on a, its bottom plate tied up
-through TopVia1 on a tab outside the ring. The pins are x (Metal4, left), y (Metal4, lower edge) and a
-(TopMetal1, upper edge).
+All top plates of Cf1 and Cf2 are node a, joined on TopMetal1 along every row and down the second column from
+the right. Neighbouring bottom plates on the same node are joined on Metal5, and Cf2's plates meet x on a
+Metal5 bus along the left edge, with a TopMetal1 bar above it for the pin. Cf1's plate leaves for y on a thin
+Metal2 line under the Cf2 plates above it, far enough from them that little of y's swing reaches x. The spare
+corners are dummies with both plates on x, the top plate tied to the bottom one through TopVia1 on a tab
+outside the array, so that a sees none of their plates. The pins are x (TopMetal1, left), y (Metal4, upper
+edge) and a (TopMetal1, right edge, second row).
+
+The array has no outer ring of dummies. The kit's rules ask for none around a MIM array (they bound only the
+total MIM area, MIM.gR), and Cf1, whose unit alone sets the ratio's small side, already has Cf2 units on
+every side. A ring on a costs a its bottom plates' load on the substrate, and a ring on x adds the same load
+to the input.
 
 ``signoff extract`` gives these wiring capacitances, which the schematic does not hold. The substrate is
 not tied inside the block.
@@ -128,10 +151,10 @@ not tied inside the block.
 =============== =====
 Between         fF
 =============== =====
-a and substrate 70
-a and x         78
-x and substrate 49
-x and y         7
+x and substrate 44
+a and x         40
+a and substrate 11
+x and y         3
 =============== =====
 
 Results
@@ -145,12 +168,12 @@ LVS from ``make core``. The rule figures come from ``make layout``.
 ===================== ========== ===================== ============== ========= =======================
 Cell                  Area, um2  LVS                   Kit's DRC      LU.b, um  Least wide-metal space
 ===================== ========== ===================== ============== ========= =======================
-matching_stage        30,903     8 devices, 6 pins     no violation   5.6       none within reach
-suppression_divider   9,818      42 devices, 3 pins    no violation   no N+     0.90 um (Metal5)
-cancelling_stage      5,538      15 devices, 10 pins   no violation   13.2      0.25 um (Metal1)
+matching_stage        39,605     9 devices, 6 pins     no violation   5.6       none within reach
+suppression_divider   4,993      31 devices, 3 pins    no violation   no N+     0.90 um (Metal5)
+cancelling_stage      15,493     19 devices, 10 pins   no violation   13.2      none within reach
 trim_dac              769        31 devices, 8 pins    no violation   1.1       0.38 um (Metal1)
 bias_generator        10,273     23 devices, 8 pins    no violation   12.7      0.80 um (Metal5)
-rajah_hush            74,511     119 devices, 9 pins   no violation   13.2      0.25 um (Metal1)
+rajah_hush            77,646     113 devices, 9 pins   no violation   13.2      0.38 um (Metal1)
 ===================== ========== ===================== ============== ========= =======================
 
 LU.b is the farthest that any N+ area outside a well lies from a substrate tie. No layout breaks LU.b or the
@@ -172,27 +195,48 @@ each listed size against the nBuLay shapes in the GDS). The result, build/lvs/ra
 the configuration's extracted netlist.
 
 ``python3 scripts/net_caps.py build/lvs/rajah_hush_extracted.spice rajah_hush`` gives the wiring capacitance
-below (capacitance only, without the devices' own). The estimate is the wire load that spice/rajah_hush.spice
-carries for the schematic.
+below (capacitance only, without the devices' own). The earlier core is the drawing of the circuit's previous
+sizes (five Cin plates, two Cf1 and 40 Cf2 units in a ring of dummies on a, a on Metal3 under the divider,
+rf_out on Metal5). The estimate is the wire load that spice/rajah_hush.spice carries for the schematic.
 
-======== ========= ============== ===================================================
-Net      Total, fF Estimate, fF   Largest parts, fF
-======== ========= ============== ===================================================
-rf_in    245.8     160            vss 202.4, x 41.4
-x        215.9     35             vss 86.4, a 77.6, rf_in 41.4, y 9.3
-a        186.4     15             vss 96.5, x 77.6, d2 5.7, y 3.9
-y        86.3      20             vss 53.8, vdd 12.4, x 9.3, vbp 4.1
-rf_out   90.6      30             vdd 42.8, d2 24.3, vbinj 9.7, vss 5.7
-g3       21.6      12             vss 12.5, rf_out 3.7, vdd 2.6, y 2.5
-======== ========= ============== ===================================================
+======== =========== ========= ============= =========================================================
+Net      Earlier, fF Now, fF   Estimate, fF  Largest parts now, fF
+======== =========== ========= ============= =========================================================
+rf_in    245.8       297.4     192           vss 240.4, x 53.9
+x        215.9       176.9     35            vss 76.9, rf_in 53.9, a 39.5, y 4.4
+a        186.4       73.8      15            x 39.5, vss 29.3, d2 3.3, y 1.0
+y        86.3        51.0      20            vss 32.4, vdd 7.9, x 4.4, g3 2.6, vbp 2.4
+rf_out   90.6        42.0      30            vdd 14.5, d2 9.8, vss 7.1, g3 3.2, vbinj 3.2, ota 2.5
+g3       21.6        20.3      12            vss 12.4, rf_out 3.2, y 2.6, vdd 1.8
+======== =========== ========= ============= =========================================================
 
-Node a couples 3.9 fF to y and nothing to g3. Of the 3.9 fF, 3.8 fF lies inside the divider, where Cf1's y lines
-pass under the array, and C3's plates and the core's routes add less than 0.1 fF. Most of a's load to vss and to x
-comes from the divider's dummy ring and its top-plate straps. rf_out also carries the isolbox junction, which the
-extracted netlist holds as the kit's isolbox model.
+rf_in grew with the sixth Cin plate, and nearly all of it is Cin's bottom plates over the substrate. Of x's
+load to vss, 44 fF are the divider's bottom plates and 26 fF the fringe of Cin's top plates at the grid's outer
+edge. Widening Cin's Metal5 beyond its top plates moved that fringe onto rf_in at a greater cost there, so the
+plates are as the kit draws them. a's coupling to x lies in parallel with Cf2 and adds about 1 % to it. a's
+load to vss is M2's gate (18 fF) and the fringe of the array's outer top plates with the a tab (11 fF). rf_out
+also carries the isolbox junction, which the extracted netlist holds as the kit's isolbox model.
 
-On the extracted core, S21's worst code over the band is 7.73 dB at tt (7.04 slow, 8.46 fast, 8.03 slow_cold and
-7.02 slow_lowr), against 9.58 dB at tt on the same schematic without wire loads.
+Removing each node's wiring capacitance from the extracted netlist in turn shows what it costs S21's worst code
+at tt: x and rf_in together 0.49 dB (and 2.2 dB of S11), rf_out 0.26 dB, y 0.13 dB, a 0.08 dB and d2 0.07 dB.
+The 4.4 fF between x and y alone cost 0.06 dB, since Mi's gain multiplies them.
+
+``signoff sim signoff/rajah_hush_core.toml sparam`` gives, at the worst trim code over 0.3 to 2.5 GHz, the
+figures below. The schematic figures come from the same bench in signoff/rajah_hush.toml, with its estimated
+wire loads.
+
+=========== ================ ================ =============== ===============
+Corner      S21 extracted,   S21 schematic,   S11 extracted,  S11 schematic,
+            dB               dB               dB              dB
+=========== ================ ================ =============== ===============
+tt          9.51             10.15            -6.60           -7.37
+slow        8.95                              -6.21
+fast        10.06                             -7.09
+slow_cold   10.13                             -6.63
+slow_lowr   8.82             9.50             -6.56           -7.38
+=========== ================ ================ =============== ===============
+
+The earlier core gave 7.73 dB at tt (7.02 dB at slow_lowr) on the previous sizes.
 
 Configuration
 -------------
