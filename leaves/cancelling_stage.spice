@@ -11,7 +11,7 @@ xc3 y g3 cap_cmim w=31.6u l=31.6u m=1
 xrb3 vdd g3 vss rppd w=0.5u l=40u m=1 b=0
 * M3, 23 fingers, bulk on out, gm3 6 mS
 xm3 vdd g3 out out sg13_lv_nmos w=57.5u l=0.13u ng=23 m=1
-xiso3 out vdd vss isolbox w=16.04u l=7.59u
+xiso3 out vdd vss isolbox w=15.53u l=7.59u
 * M3 replica, one finger, I3 / 23
 xm3r vdd vdd r3 r3 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 xiso3r r3 vdd vss isolbox w=5.4u l=6.54u

@@ -11,7 +11,7 @@ C {sg13g2_pr/rppd.sym} 1048 260 0 0 {name=rb2 w=0.5u l=40u model=rppd body=vss s
 C {sg13g2_pr/cap_cmim.sym} 724 260 0 0 {name=c3 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1244 0 0 0 {name=rb3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=57.5u ng=23 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=7.59u w=16.04u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=7.59u w=15.53u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m3r l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/isolbox.sym} 300 520 0 0 {name=iso3r model=isolbox l=6.54u w=5.4u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=n3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
