@@ -35,12 +35,15 @@ foreach code 0 15
   * STEP: the jump of rf_out, the level it returns to, and how far it swings past it
   meas tran before avg v(rf_out) from=29u to=30u
   meas tran peak max v(rf_out) from=30u to=32u
+  meas tran peak_at max_at v(rf_out) from=30u to=32u
   meas tran after avg v(rf_out) from=38u to=40u
-  meas tran dip min v(rf_out) from=30u to=40u
+  * The swing past the settled level is sought only after the peak, where the loop has taken over
+  meas tran dip min v(rf_out) from=$&peak_at to=40u
   let jump_mv = (peak - before) * 1e3
   let undershoot_pct = 100 * (after - dip) / (peak - before)
+  let residual_pct = 100 * (after - before) / (peak - before)
   echo "code = $code"
-  print wake_us jump_mv undershoot_pct
+  print wake_us jump_mv undershoot_pct residual_pct
   if undershoot_pct > worst_undershoot
     let worst_undershoot = undershoot_pct
   end
