@@ -331,3 +331,60 @@ who had no part in it, on scratch copies, at the five corners and the fast, hot,
      - benches/servo.sp steps 50 uA into rf_out and wakes the macro from power-down at codes 0 and 15. Rows
        servo_stable (swing past the level at most 20 %) and servo_wake (at most 10 us).
      - rows servo_stable, servo_wake
+
+Second review of the servo
+--------------------------
+
+The final servo (second stage into the injector's reference diode, its power-down switch and the sense
+resistor) was reviewed again by a reviewer who had no part in it, on scratch copies, with a loop-gain deck that
+breaks the loop at the pair's gate by double injection. It found the loop stable at every corner and code
+(phase margin 78 to 89 degrees, gain margin at least 27.6 dB, unity-gain frequency 0.4 to 2 MHz, DC loop gain
+21 to 38 dB), the servo's noise at 0.3 to 0.6 % of the output noise at 1 GHz, and wake-up, power-down and a
+supply collapse sound. It marked TR4 and TR6 closed, TR5 closed on the schematic and TR7 partly closed, and
+TR1, TR2 and TR3 open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - TS1
+     - At ff, 1.26 V and 85 C (outside the locked corners and the crossings) the OTA's output cannot go low
+       enough at code 0. Its output device is 153 mV out of saturation, the loop is open, I3 falls to 123 uA
+       and NF at 1 GHz reaches 5.9 dB. At fast (-40 C) the same device is 32 mV out at code 0.
+     - serious
+     - Open. The fix named is to feed the code's I2 step forward into the injector's diode (a copy of the DAC),
+       so that the second stage carries a current that does not depend on the code, and to lift the OTA's
+       output with a source resistor on the second stage. A trial with an ideal feed-forward source gave I3's
+       spread of 1 to 5 % and a span of 1.57 to 1.59. Not built.
+     - row headroom (pending); pending row servo_range
+   * - TS2
+     - The OTA's gain (26 to 41) is the whole cause of I3's drift with the code, which costs trim_span at slow
+       and fast (1.498 and 1.475, against 1.63 and 1.61 with I3 held).
+     - moderate
+     - Open, with the same fix as TS1.
+     - rows i3_flat, trim_span (pending)
+   * - TS3
+     - servo_stable measured the static error of the loop, not a swing past the settled level.
+     - moderate
+     - Fixed. The servo bench now seeks the swing after the peak and prints the static residue beside it
+       (1.4 to 8.4 %).
+     - row servo_stable
+   * - TS4
+     - The one-finger M3 replica dominates I3's mismatch: sigma 9.0 % over 20 samples at tt, 6.6 % of gm3,
+       about 3.5 codes of null per sigma.
+     - moderate
+     - Open. The fix named is a replica of eight one-finger instances interleaved with M3 (0.16 mW more).
+       NF at the picked code stays within 0.06 dB of the best code in all 20 samples, because NF falls with
+       the code.
+     - row trim_excess_mismatch
+   * - TS5
+     - The headroom records named only the second stage at slow, code 15.
+     - minor
+     - The pending reason names every device below zero. The second stage's -154 mV at slow, code 15 moves I3
+       by less than the OTA's finite gain already does, and the null by under 0.01 code.
+     - row headroom
