@@ -66,9 +66,15 @@ rb3 beside it. g3 (M3's gate bar, rb3's lower end and C3's bottom plate) is on M
 The servo's capacitors xcc_1 and xcc_2 stand one above the other at the right, with their bottom plates on vss
 and their top plates (ota) joined on a TopMetal1 bar at their left. out leaves the injector's drain bus on
 TopMetal2 over the 6 um gap between them. The OTA lies under the lower capacitor on the lower metals: the tail,
-xn3, the input pair as one two-finger device (xa1 left, xa2 right), xg2 and the mirror likewise, with M3's
-replica in its own isolbox above xn3. rs lies between the injector and the pair, its left end on out and its
-right end on xa2's gate. The OTA's ties reach the lower capacitor's bottom plate straight up.
+xn3, the input pair as one two-finger device (xa1 left, xa2 right), xg2 with its power-down switch xsw, and the
+mirror as one two-finger device, with M3's replica in its own isolbox above xn3. rs lies between the injector
+and the pair, its left end on out and its right end on xa2's gate. The OTA's ties reach the lower capacitor's
+bottom plate straight up.
+
+xsw stands right of xg2 on the same P+ tie, its two outer strips on vss and its middle strip (g2s) joined to
+xg2's source on Metal2 under xg2's drain stack. Its gate bar takes vbc on a Metal3 line that branches from the
+stage's vbc line below its pin and runs right under the lower capacitor, 0.54 um clear of the ota line. The
+switch and its wiring add 0.13 fF between vbc and g2s and leave the wiring of rf_out, x, a, y and g3 as it was.
 
 M2, M2c, the injector, xinjr, M3 and the replicas of M2, M2c and M3 are contacted over part of each finger's
 width (``diffcov``), half for M2 and M2's replica and 30 % for the devices on out and their replicas. The
@@ -77,8 +83,7 @@ them. The lost contacts add a few ohm to each finger of the silicided diffusion,
 hold.
 
 M3's 23 fingers of 2.5 um need an isolbox of 15.53 um by 7.59 um and the one-finger replica one of 5.40 um by
-6.54 um. The leaf gives 16.04 um by 7.59 um for M3's box, drawn for 24 fingers. The extracted netlist carries
-the drawn sizes.
+6.54 um. The leaf and the extracted netlist carry these drawn sizes.
 
 Bias generator
 --------------
@@ -170,10 +175,10 @@ Cell                  Area, um2  LVS                   Kit's DRC      LU.b, um  
 ===================== ========== ===================== ============== ========= =======================
 matching_stage        39,605     9 devices, 6 pins     no violation   5.6       none within reach
 suppression_divider   4,993      31 devices, 3 pins    no violation   no N+     0.90 um (Metal5)
-cancelling_stage      15,493     19 devices, 10 pins   no violation   13.2      none within reach
+cancelling_stage      15,493     20 devices, 10 pins   no violation   13.2      none within reach
 trim_dac              769        31 devices, 8 pins    no violation   1.1       0.38 um (Metal1)
 bias_generator        10,273     23 devices, 8 pins    no violation   12.7      0.80 um (Metal5)
-rajah_hush            77,646     113 devices, 9 pins   no violation   13.2      0.38 um (Metal1)
+rajah_hush            77,646     114 devices, 9 pins   no violation   13.2      0.38 um (Metal1)
 ===================== ========== ===================== ============== ========= =======================
 
 LU.b is the farthest that any N+ area outside a well lies from a substrate tie. No layout breaks LU.b or the
@@ -221,19 +226,19 @@ Removing each node's wiring capacitance from the extracted netlist in turn shows
 at tt: x and rf_in together 0.49 dB (and 2.2 dB of S11), rf_out 0.26 dB, y 0.13 dB, a 0.08 dB and d2 0.07 dB.
 The 4.4 fF between x and y alone cost 0.06 dB, since Mi's gain multiplies them.
 
-``signoff sim signoff/rajah_hush_core.toml sparam`` gives, at the worst trim code over 0.3 to 2.5 GHz, the
-figures below. The schematic figures come from the same bench in signoff/rajah_hush.toml, with its estimated
-wire loads.
+The sparam bench of ``signoff run signoff/rajah_hush_core.toml`` gives, at the worst trim code over 0.3 to
+2.5 GHz, the figures below. The schematic figures come from ``signoff sim signoff/rajah_hush.toml sparam`` at
+the same corners, with its estimated wire loads.
 
 =========== ================ ================ =============== ===============
 Corner      S21 extracted,   S21 schematic,   S11 extracted,  S11 schematic,
             dB               dB               dB              dB
 =========== ================ ================ =============== ===============
-tt          9.51             10.15            -6.60           -7.37
-slow        8.95                              -6.21
-fast        10.06                             -7.09
-slow_cold   10.13                             -6.63
-slow_lowr   8.82             9.50             -6.56           -7.38
+tt          9.53             10.18            -6.60           -7.37
+slow        8.97                              -6.20
+fast        10.10                             -7.09
+slow_cold   10.14                             -6.63
+slow_lowr   8.84             9.54             -6.55           -7.38
 =========== ================ ================ =============== ===============
 
 The earlier core gave 7.73 dB at tt (7.02 dB at slow_lowr) on the previous sizes.

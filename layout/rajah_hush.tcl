@@ -1033,6 +1033,8 @@ proc cancelling_stage {} {
     set n3_l 1.0
     set g2_w 3.0
     set g2_l 1.0
+    set switch_w 10.0
+    set switch_fingers 2
     set rb_w 0.5
     set rb_l 40.0
     set c3_side 31.6
@@ -1216,36 +1218,40 @@ proc cancelling_stage {} {
 
     # OTA
     # One row of devices with their gates above, under the lower capacitor: the tail, the replica's
-    # sink xn3, the input pair as one device of two fingers (xa1 left, xa2 right), the mirror
-    # likewise (xal1 left), and the second stage xg2
+    # sink xn3, the input pair as one device of two fingers (xa1 left, xa2 right), the second stage
+    # xg2 with its power-down switch xsw, and the mirror as one device (xal1 left)
     set bottom -8.0
     set x_tail [expr {$cc_left + 4.0}]
     set x_n3 [expr {$x_tail + 5.5}]
     set x_pair [expr {$x_n3 + 6.5}]
     set x_g2 [expr {$x_pair + 7.0}]
-    set x_mirror [expr {$x_g2 + 8.0}]
+    set x_switch [expr {$x_g2 + 2.4}]
+    set x_mirror [expr {$x_switch + 8.0}]
 
     set y_tail [expr {$bottom + $tail_w / 2.0}]
     set y_n3 [expr {$bottom + $n3_w / 2.0}]
     set y_pair [expr {$bottom + $pair_w / 2.0}]
     set y_mirror [expr {$bottom + $mirror_w / 2.0}]
     set y_g2 [expr {$bottom + $g2_w / 2.0}]
+    set switch_finger [expr {$switch_w / $switch_fingers}]
+    set y_switch [expr {$bottom + $switch_finger / 2.0}]
     set pair_pitch [expr {$pair_l + 0.38}]
     fet xat sg13_lv_nmos $tail_w $tail_l 1 $x_tail $y_tail n
     fet xn3 sg13_lv_nmos $n3_w $n3_l 1 $x_n3 $y_n3 n
     fet xa sg13_lv_nmos $pair_w $pair_l 2 $x_pair $y_pair n
     fet xal sg13_lv_pmos $mirror_w $mirror_l 2 $x_mirror $y_mirror n
     fet xg2 sg13_lv_nmos $g2_w $g2_l 1 $x_g2 $y_g2 n
+    fet xsw sg13_lv_nmos $switch_finger $l $switch_fingers $x_switch $y_switch n
 
     # ties: P+ under the NMOS, N+ under the mirror in its well
     set ota_tie [expr {$bottom - 0.6}]
-    tie psd psc [expr {$x_tail - 3.0}] [expr {$ota_tie - 0.6}] [expr {$x_g2 + 1.5}] $ota_tie
+    tie psd psc [expr {$x_tail - 3.0}] [expr {$ota_tie - 0.6}] [expr {$x_switch + 1.5}] $ota_tie
     set mirror_half [expr {2 * $pair_pitch / 2.0 + 0.15}]
     tie nsd nsc [expr {$x_mirror - $mirror_half - 0.4}] [expr {$ota_tie - 0.6}] [expr {$x_mirror + $mirror_half + 0.4}] $ota_tie
     rect nwell [expr {$x_mirror - $mirror_half - 1.0}] [expr {$ota_tie - 1.2}] [expr {$x_mirror + $mirror_half + 1.0}] [expr {$bottom + $mirror_w + 1.2}]
     strips_to $x_tail $tail_l 1 0 $tail_w $y_tail [expr {$ota_tie - 0.3}]
     strips_to $x_n3 $n3_l 1 1 $n3_w $y_n3 [expr {$ota_tie - 0.3}]
-    strips_to $x_g2 $g2_l 1 0 $g2_w $y_g2 [expr {$ota_tie - 0.3}]
+    strips_to $x_switch $l $switch_fingers 0 $switch_finger $y_switch [expr {$ota_tie - 0.3}]
     strips_to $x_mirror $mirror_l 2 1 $mirror_w $y_mirror [expr {$ota_tie - 0.3}]
 
     # vbn: the tail's and xn3's gates, to a pin on the lower edge
@@ -1291,6 +1297,22 @@ proc cancelling_stage {} {
     set y_ota_stack [expr {$ota_track}]
     hwire m3 $ota_track [expr {$x_ota_bar - 0.2}] [expr {$x_ota_pair + 0.15}] 0.3
     vias $x_ota_bar $y_ota_stack 3 6
+
+    # g2s: xg2's source to the switch's middle strip on Metal2, under the vbinj stack
+    set g2s_track [expr {$bottom + 0.7}]
+    set x_g2_source [strip $x_g2 $g2_l 1 0]
+    via1 $x_g2_source $g2s_track
+    via1 $x_switch $g2s_track
+    hwire m2 $g2s_track [expr {$x_g2_source - 0.15}] [expr {$x_switch + 0.15}] 0.3
+
+    # vbc: the switch's gate bar on Metal3 left to the vbc line
+    gate_bar $x_switch $y_switch $switch_finger $l $switch_fingers n 0.4
+    set switch_gate [expr {$bottom + $switch_finger + 0.34}]
+    via1 $x_switch $switch_gate
+    via2 $x_switch $switch_gate
+    hwire m2 $switch_gate [expr {$x_switch - 0.3}] [expr {$x_switch + 0.3}] 0.3
+    hwire m3 $switch_gate [expr {$x_vbc - 0.2}] [expr {$x_switch + 0.15}] 0.3
+    vwire m3 $x_vbc [expr {$switch_gate - 0.15}] 0 0.4
 
     # xa1's gate is r3, xa2's is sense, each on its own Metal1 pad above the pair
     set pair_gate [expr {$bottom + $pair_w + 0.14}]
