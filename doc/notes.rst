@@ -181,13 +181,13 @@ seed 6). The last pass chose six Cin plates, Mp of 48 units, 30 Cf2 units, M2c o
 With the drawn isolbox sizes and the servo's final second stage, the schematic run of ``signoff run
 signoff/rajah_hush.toml`` gives:
 
-- S21 10.16, 9.68, 10.62, 10.80 and 9.52 dB, S11 -7.37, -6.95, -7.85, -7.37 and -7.38 dB;
+- S21 10.18, 9.70, 10.64, 10.82 and 9.54 dB, S11 -7.37, -6.95, -7.85, -7.37 and -7.38 dB;
 - NF at the picked code 3.49, 3.80, 3.09, 2.67 and 4.04 dB, with the excess over the best code at most 0.03 dB;
 - the null (in-circuit prediction) at codes 13.2, 21.5, 9.0, 25.0 and 14.3, least Mi share at 13.4 at tt
   (cancel_typical 0.14 codes);
 - 9.33 mW at code 15 at tt, IIP3 at least -4.9 dBm, K at least 4.0.
 
-S21 at slow and slow_lowr, S11 at slow and NF at slow_lowr are still missed, by 0.32 to 0.48 dB, 0.05 dB and
+S21 at slow and slow_lowr, S11 at slow and NF at slow_lowr are still missed, by 0.30 to 0.46 dB, 0.05 dB and
 0.04 dB. These are the third recorded attempt of the redesign, after passes 1 and 2.
 
 The bound is power. At the null gm2 = k3 Avc* gm3 with k3 Avc* near 8.7, and M2 at gm/Id 13.5 then carries
@@ -252,3 +252,44 @@ the three crossings as well as the five corners. No bench failed to run. Against
 Each miss is one that the five corners already show (s21_band, nf_trimmed, cancel_in_range, headroom,
 trim_span, nf_band), so no new row was added. fast_hot_low sets the worst NF and S21 of all eight cases, so it
 is listed on signoff/pending under the key crossings.
+
+From schematic to extracted core
+--------------------------------
+
+The core drawn at the final sizes (layout/rajah_hush.tcl, ``make core``) was simulated on its extraction
+(capacitance only, with the two isolboxes added) by ``signoff run signoff/rajah_hush_core.toml``, against the
+schematic with its estimated wire loads in ``signoff run signoff/rajah_hush.toml`` on the same commit.
+
+.. list-table:: Penalty of the drawn core, worst code
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - slow_lowr, schematic
+     - slow_lowr, extracted
+   * - S21 at the band edge (dB)
+     - 10.18
+     - 9.53
+     - 9.54
+     - 8.84
+   * - S11 over the band (dB)
+     - -7.37
+     - -6.60
+     - -7.38
+     - -6.55
+   * - NF at 1 GHz at the picked code (dB)
+     - 3.49
+     - 3.56
+     - 4.04
+     - 4.14
+
+The schematic's wire loads were estimates of 35 fF at x, 20 fF at y, 15 fF at a, 30 fF at rf_out and 192 fF at
+rf_in. The extraction gives 177 fF at x, 51 fF at y, 74 fF at a, 42 fF at rf_out (besides the isolbox's
+junction, which both views carry), 297 fF at rf_in and 20 fF at g3 (doc/layout.rst). The first drawing gave
+216 fF at x and 186 fF at a, and S21 of 7.7 dB at tt, because the divider's ring of dummy units and a Metal3
+route under the divider sat on a. Dropping the ring (the kit bounds only the total MIM area), a TopMetal1 route
+of a and a short TopMetal1 jump from Cin to the divider brought S21 at tt to 9.53 dB. The rest of the penalty
+sits in the input node: Cin's bottom plates and the divider's plates over the substrate cost 0.5 dB of S21 and
+2.2 dB of S11 at tt in a run with each node's capacitance removed in turn, and closing it needs a change to the
+circuit (a smaller Cin, or Cin's bottom plate shielded), not to the routing.

@@ -6,6 +6,7 @@ from markers import replace_between
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build/signoff/rajah_hush/spec/values.csv"
+CORE_VALUES = ROOT / "build/signoff/rajah_hush_core/spec/values.csv"
 TRIM = ROOT / "build/signoff/rajah_hush/spec/trim/tt/command.log"
 README = ROOT / "README.md"
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
@@ -28,13 +29,19 @@ ROWS = [("s21_band", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min), ("s11_band", "S11
         ("servo_wake", "I3 servo, settling after power-down, us", "<= 10", max)]
 
 
-def read():
-    if not VALUES.is_file():
-        raise SystemExit(f"{VALUES} is missing: run 'make check' first")
+EXTRACTED_ROWS = [("s21_extracted", "S21, 0.3 to 2.5 GHz, dB", ">= 10", min),
+                  ("s11_extracted", "S11, 0.3 to 2.5 GHz, dB", "<= -7", max),
+                  ("nf_trimmed_extracted", "NF at 1 GHz, picked code, dB", "<= 4.0", max),
+                  ("stability_extracted", "Rollett K, 10 MHz to 20 GHz", ">= 1", min)]
+
+
+def read(values=VALUES, view="schematic"):
+    if not values.is_file():
+        raise SystemExit(f"{values} is missing: run 'make check' first")
     found = {}
-    for row in csv.DictReader(VALUES.open()):
-        if row["netlist"] != "schematic":
-            raise SystemExit(f"{row['row']} at {row['where']} is not from the schematic")
+    for row in csv.DictReader(values.open()):
+        if row["netlist"] != view:
+            raise SystemExit(f"{row['row']} at {row['where']} is not from the {view}")
         found.setdefault(row["row"], {}).setdefault(row["where"], []).append(float(row["value"]))
     return found
 
@@ -59,6 +66,15 @@ def table(found):
     trim = dict(re.findall(rf"(?m)^({'|'.join(names)}) = (\S+)$", TRIM.read_text()))
     if len(trim) != len(names):
         raise SystemExit(f"{TRIM} lacks one of {', '.join(names)}")
+    lines += ["", "Extracted core, from `signoff run signoff/rajah_hush_core.toml` (own rows that mirror the specification's, on the drawn core's "
+              "extraction with its isolboxes).", "", "| Figure | Bound | " + " | ".join(CORNERS) + " |",
+              "|---" * (len(CORNERS) + 2) + "|"]
+    drawn = read(CORE_VALUES, "layout")
+    for name, label, bound, worst in EXTRACTED_ROWS:
+        if name not in drawn:
+            raise SystemExit(f"the core's run has no row {name}")
+        cells = [f"{worst(drawn[name][corner]):.4g}" if corner in drawn[name] else "" for corner in CORNERS]
+        lines.append(f"| {label} ({name}) | {bound} | " + " | ".join(cells) + " |")
     lines += ["", f"NF at 1 GHz at tt is {float(trim['nf_best_db']):.2f} dB at its best code ({trim['best_code']}). "
               f"The trim procedure picks code {trim['picked_code']}, and Mi's share of the output noise is least at "
               f"code {float(trim['least_share_code']):.1f} (trim bench, same run)."]

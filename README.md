@@ -37,24 +37,33 @@ Schematic view, from `signoff run signoff/rajah_hush.toml` (written by `make res
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.16 | 9.675 | 10.62 | 10.8 | 9.515 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.37 | -6.952 | -7.845 | -7.367 | -7.383 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.18 | 9.698 | 10.64 | 10.82 | 9.537 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.369 | -6.952 | -7.844 | -7.366 | -7.382 |
 | NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.487 | 3.798 | 3.092 | 2.672 | 4.04 |
 | NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0.02969 | 0.02136 | 0 | 0 | 0 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -4.629 | -4.933 | -4.331 | -3.899 | -4.236 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -4.631 | -4.933 | -4.331 | -3.879 | -4.232 |
 | Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.064 | 4.224 | 4.008 | 4.256 | 4.262 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.139 |  |  |  |  |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.1388 |  |  |  |  |
 | least Mi share of output noise, % (cancel_corners) | <= 10 | 0.02768 | 0.09302 | 0.1001 | 0.156 | 0.03262 |
 | supply power at code 15, mW (power_max_code) | <= 10 | 9.328 |  |  |  |  |
 | NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.34 | 4.842 | 3.716 | 3.559 | 4.92 |
 | least saturation margin, mV (headroom) | >= 0 | 23.92 | -154 | -32.33 | -52.69 | -154 |
 | gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.528 | 1.498 | 1.475 | 1.515 | 1.498 |
 | spread of I3 over the codes, % (i3_flat) | <= 20 | 9.684 | 11.88 | 11.78 | 6.264 | 11.88 |
-| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 1.777 | -6.507 | 6.042 | -10.01 | 0.7308 |
-| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.287 | 3.296 | 8.419 | 1.619 | 3.295 |
-| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 1.333 | 1.645 | 1.243 | 1.03 | 1.556 |
+| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 1.777 | -6.507 | 6.042 | -10.01 | 0.7306 |
+| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 0 | 0.001551 | 0 | 0 | 0 |
+| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 1.333 | 1.645 | 1.243 | 1.031 | 1.556 |
 
 In the 20 mismatch samples at tt, NF at the picked code lies at most 0.0612 dB above the best code (trim_excess_mismatch, at most 0.3).
+
+Extracted core, from `signoff run signoff/rajah_hush_core.toml` (own rows that mirror the specification's, on the drawn core's extraction with its isolboxes).
+
+| Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
+|---|---|---|---|---|---|---|
+| S21, 0.3 to 2.5 GHz, dB (s21_extracted) | >= 10 | 9.529 | 8.966 | 10.1 | 10.14 | 8.838 |
+| S11, 0.3 to 2.5 GHz, dB (s11_extracted) | <= -7 | -6.603 | -6.203 | -7.094 | -6.626 | -6.554 |
+| NF at 1 GHz, picked code, dB (nf_trimmed_extracted) | <= 4.0 | 3.556 | 3.883 | 3.149 | 2.746 | 4.135 |
+| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.072 | 4.221 | 4.037 | 4.286 | 4.262 |
 
 NF at 1 GHz at tt is 3.46 dB at its best code (15). The trim procedure picks code 13, and Mi's share of the output noise is least at code 13.4 (trim bench, same run).
 
