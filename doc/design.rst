@@ -29,9 +29,10 @@ carries 19 uA from the iref mirror, so its source r3 sits at vdd less M3's Vgs a
 compares r3 with rf_out, seen through 21 kohm so that the pair's gate stays off the output node, and drives an
 NMOS second stage that sinks the current of the injector's reference diode (one finger of the 39-finger
 injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.41 to 0.45 mA over the codes
-(9 % spread). The 10 pF on the OTA's output is the dominant pole. The servo bench's 50 uA step into rf_out
-swings back past its level by at most 8 % at any corner and code, and rf_out settles within 0.7 to 3.3 us after
-iref returns from power-down. A switch gated by vbc opens the second stage in power-down, and with iref at 0 the
+(10 % spread at tt). The 10 pF on the OTA's output is the dominant pole. After a 50 uA step into rf_out
+(servo bench) rf_out comes back without swinging past its settled level at any corner and code, with a static
+residue of 1.2 to 8.4 % of the first jump, and rf_out settles within 0.9 to 1.7 us after iref returns from
+power-down. A switch gated by vbc opens the second stage in power-down, and with iref at 0 the
 supply current is 0.1 to 0.2 uA (power bench).
 
 I3 is then no longer the difference of two large currents. The first circuit took the injector's reference as a

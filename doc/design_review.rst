@@ -180,7 +180,7 @@ calculation (RP1 to RP7). Figures in the fix column are from the schematic run o
      - serious
      - The cascode bias is a diode over an NMOS in triode, which follows M2's saturation voltage, and M3 sits in
        an isolbox. M2 and M2c keep at least 24 mV at every corner and both end codes. NF at the picked code is
-       3.50 dB at tt and 4.05 dB at slow_lowr, just over the limit.
+       3.49 dB at tt and 4.04 dB at slow_lowr, just over the limit.
      - rows nf_trimmed (pending at slow_lowr), headroom
    * - FC5
      - NF was least at the top code, away from the null.
@@ -372,7 +372,7 @@ TR1, TR2 and TR3 open.
      - servo_stable measured the static error of the loop, not a swing past the settled level.
      - moderate
      - Fixed. The servo bench now seeks the swing after the peak and prints the static residue beside it
-       (1.4 to 8.4 %).
+       (1.2 to 8.4 %).
      - row servo_stable
    * - TS4
      - The one-finger M3 replica dominates I3's mismatch: sigma 9.0 % over 20 samples at tt, 6.6 % of gm3,
