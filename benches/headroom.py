@@ -3,30 +3,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hush import bench, netlist  # noqa: E402
+from hush import bench  # noqa: E402
 
 CODES = (0, 15)
 
 
-def stack(devices):
-    """The devices whose saturation the amplifier needs, found by their terminals."""
-    found = {
-        "mi": netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y"),
-        "mp": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbp", d="xdut.y"),
-        "m2": netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
-        "m3": netlist.find(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
-        "injector": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
-        "stage": netlist.find(devices, "sg13_lv_nmos", g="xdut.xcancel.ota", d="xdut.vbinj"),
-    }
-    found["m2c"] = netlist.find(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
-    found["ota"] = netlist.find(devices, "sg13_lv_nmos", d="xdut.xcancel.ota", g="xdut.xcancel.sense")
-    found["tail"] = netlist.find(devices, "sg13_lv_nmos", d=found["ota"].nodes[2], s="0")
-    return found
-
-
 def main():
     setting = bench.Setting()
-    found = stack(setting.devices())
+    found = bench.amplifier_devices(setting.devices())
     lines = []
     for code in CODES:
         lines += [f"alterparam code = {code}", "reset", "op", f'echo "@@margins {code}"']

@@ -14,14 +14,8 @@ TERMINAL_CAPS = {"g": ("cgg", "cgsol", "cgdol"), "d": ("cdd", "cgdol", "cjd"), "
 def main():
     setting = bench.Setting()
     devices = setting.devices()
-    found = {
-        "mi": netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y"),
-        "mp": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbp", d="xdut.y"),
-        "m2": netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
-        "m3": netlist.find(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
-        "injector": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
-    }
-    found["m2c"] = netlist.find(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
+    stack = bench.amplifier_devices(devices)
+    found = {name: stack[name] for name in ("mi", "mp", "m2", "m3", "injector", "m2c")}
 
     # OPERATING POINT
     lines = [f"alterparam code = {CODE}", "reset", "op"]
