@@ -1,10 +1,4 @@
-"""Local random search over the sizes of the hand-written leaves, around the design point of doc/design.rst.
-
-Each trial rewrites the sizes of named devices in a copy of leaves/, runs the sparam, power, headroom and cancel
-benches at the five corners through `signoff sim`, and scores the worst normalised margin over the goals below.
-The search is reproducible: a fixed seed and a fixed number of trials. With --apply the best point is written
-back into leaves/.
-"""
+"""Sizing search around the design point of doc/design.rst, with a fixed seed and a fixed number of trials."""
 import argparse
 import csv
 import math
