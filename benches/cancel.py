@@ -31,9 +31,9 @@ def main():
     devices = setting.devices()
 
     # DEVICES BY THEIR TERMINALS
-    mi = netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y")
-    m2 = netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0")
-    m3 = netlist.find(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out")
+    mi = netlist.find_group(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y")
+    m2 = netlist.find_group(devices, "sg13_lv_nmos", g="xdut.a", s="0")
+    m3 = netlist.find_group(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out")
     rf = netlist.find(devices, "rppd", n1="xdut.x", n2="xdut.y")
     cf1 = [one for one in devices if one.model == "cap_cmim" and {*one.nodes} == {"xdut.a", "xdut.y"}]
     cf2 = [one for one in devices if one.model == "cap_cmim" and {*one.nodes} == {"xdut.a", "xdut.x"}]
@@ -44,8 +44,9 @@ def main():
              for net in ("xdut.a", "xdut.g3")}
 
     # OPERATING POINT AND NOISE AT EVERY CODE
-    mos = [(device, parameter) for device in (m2, m3) for parameter in ("gm", "ids", "cgg", "cgsol", "cgdol", "cgd")]
-    probes = [bench.mos_probe(*pair) for pair in mos] + [bench.cap_probe(one) for one in cf1 + cf2 + c3]
+    probes = [name for group in (m2, m3) for parameter in ("gm", "ids", "cgg", "cgsol", "cgdol", "cgd")
+              for name in bench.group_probes(group, parameter)]
+    probes += [bench.cap_probe(one) for one in cf1 + cf2 + c3]
     probes.append(f"@n.{rf.path}.nr1[r_dc]")
     hold = [f"  alter {name} = {HOLD_FARADS:g}" for name in ("ctest_a", "ctest_g3", "cshort")]
     body = "\n".join(
@@ -73,7 +74,7 @@ def main():
     rows = []
     for code, text in sorted(bench.blocks(printed).items()):
         found = bench.values(text)
-        get = lambda device, parameter: bench.probe(found, bench.mos_probe(device, parameter))  # noqa: E731
+        get = lambda group, parameter: bench.group_sum(found, group, parameter)  # noqa: E731
         caps = lambda group: sum(bench.probe(found, bench.cap_probe(one)) for one in group)  # noqa: E731
 
         # Cgd2 sees the cascode node, whose gain from a is near -1, so it counts twice
@@ -83,7 +84,7 @@ def main():
         k3 = cancellation.k3(caps(c3), cg3)
         avc = cancellation.avc(RS, bench.probe(found, f"@n.{rf.path}.nr1[r_dc]"), caps(cf1), caps(cf2), ca)
         vectors = noise.parse(text)
-        share = noise.share_pct(vectors, mi.path)
+        share = noise.share_pct(vectors, [device.path for device in mi.devices])
         nf = noise.noise_figure_db(vectors["onoise_spectrum"], noise.source_vector(vectors, "rsource"))
         terms = {name: complex_figure(found, name) for name in TERMS}
         rows.append(dict(code=code, ratio=get(m2, "gm") / get(m3, "gm"), target=k3 * avc, ca=ca, k3=k3, avc=avc,

@@ -14,7 +14,8 @@ def main():
     lines = []
     for code in CODES:
         lines += [f"alterparam code = {code}", "reset", "op", f'echo "@@margins {code}"']
-        lines += [f"print {bench.mos_probe(device, parameter)}" for device in found.values() for parameter in ("vds", "vdss")]
+        lines += [f"print {name}" for group in found.values() for parameter in ("vds", "vdss")
+                  for name in bench.group_probes(group, parameter)]
     printed = setting.run("headroom", setting.deck("rajah-hush saturation margins at codes 0 and 15", "\n".join(lines)))
 
     margins = []
@@ -22,9 +23,8 @@ def main():
         if int(text.split()[0]) != code:
             raise SystemExit(f"margins printed out of order at code {code}")
         values = bench.values(text)
-        for name, device in found.items():
-            margin = 1e3 * (bench.probe(values, bench.mos_probe(device, "vds")) -
-                            bench.probe(values, bench.mos_probe(device, "vdss")))
+        for name, group in found.items():
+            margin = 1e3 * (bench.group_voltage(values, group, "vds") - bench.group_voltage(values, group, "vdss"))
             bench.emit(f"margin_{name}_code{code}_mv", margin)
             margins.append(margin)
     if len(margins) != len(CODES) * len(found):

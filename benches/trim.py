@@ -39,8 +39,8 @@ def output_factor(found, ratio):
 def main():
     setting = bench.Setting()
     devices = setting.devices()
-    mi = netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y")
-    m2 = netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0")
+    mi = netlist.find_group(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y")
+    m2 = netlist.find_group(devices, "sg13_lv_nmos", g="xdut.a", s="0")
 
     # TESTER FIGURES, DESIGN TERMS AND NOISE AT EVERY CODE
     # Each noise analysis starts from an empty plot list: after the two AC runs its spectrum is no longer
@@ -49,7 +49,7 @@ def main():
         "  op",
         "  let supply_ma = -i(vdd) * 1e3",
         "  print supply_ma",
-        f"  print {bench.mos_probe(m2, 'ids')}",
+        *[f"  print {name}" for name in bench.group_probes(m2, "ids")],
         "  ac lin 1 1g 1g",
         "  let gain_db = db(2 * v(rf_out))",
         "  let s_ac = v(xdut.a) / v(xdut.x)",
@@ -109,9 +109,9 @@ def main():
             raise SystemExit(f"code {code}: {error}") from None
         rows[code] = dict(supply=get("supply_ma"), gain=get("gain_db"), band=get("band_nf_max"),
                           nf=noise.noise_figure_db(spot["onoise_spectrum"], noise.source_vector(spot, "rsource")),
-                          share=noise.share_pct(spot, mi.path), s=get("mag(s_ac)"), a=get("mag(a_ac)"),
+                          share=noise.share_pct(spot, [device.path for device in mi.devices]), s=get("mag(s_ac)"), a=get("mag(a_ac)"),
                           k3=get("mag(k3_ac)"), k3_null=get("mag(k3_null)"), avc=get("mag(avc_ac)"),
-                          i2=get(bench.mos_probe(m2, "ids")), ratio=abs(ratio), af=output_factor(found, ratio),
+                          i2=bench.group_sum(found, m2, "ids"), ratio=abs(ratio), af=output_factor(found, ratio),
                           divider=divider)
     column = lambda name: {code: rows[code][name] for code in bench.CODES}  # noqa: E731
 

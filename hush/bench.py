@@ -36,9 +36,12 @@ class Setting:
         # dtemp, not temp, holds the source resistor at 290 K whatever the corner
         return f"rsource source rf_in 50 dtemp={NOISE_KELVIN - 273.15 - self.temp:.4f}"
 
+    def netlist_text(self):
+        return expand_includes(self.netlist)
+
     def core_drawn(self):
         """True where signoff hands the extracted core itself, which then replaces spice/rajah_hush.spice."""
-        return re.search(r"(?im)^\.subckt\s+rajah_hush\s", self.netlist.read_text()) is not None
+        return re.search(r"(?im)^\.subckt\s+rajah_hush\s", self.netlist_text()) is not None
 
     def deck(self, title, control, *elements):
         core = [] if self.core_drawn() else [f'.include "{CORE}"']
@@ -60,25 +63,43 @@ class Setting:
         return done.stdout
 
     def devices(self):
-        text = self.netlist.read_text()
+        text = self.netlist_text()
         if not self.core_drawn():
             text += "\n" + CORE.read_text()
         return netlist.flatten(text, INSTANCE)
 
 
+def expand_includes(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name, as ngspice reads them."""
+    if depth > 8:
+        raise SystemExit(f"{path}: .include nested deeper than 8 files")
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*\.include\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))\s*", line, re.IGNORECASE)
+        if match:
+            named = Path(next(group for group in match.groups() if group))
+            lines.append(expand_includes(named if named.is_absolute() else path.parent / named, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def amplifier_devices(devices):
-    """The devices whose saturation the amplifier needs, found by their terminals."""
+    """The devices whose saturation the amplifier needs, each a group of parallel fingers found by its terminals."""
     found = {
-        "mi": netlist.find(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y"),
-        "mp": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbp", d="xdut.y"),
-        "m2": netlist.find(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
-        "m3": netlist.find(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
-        "injector": netlist.find(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
-        "stage": netlist.find(devices, "sg13_lv_nmos", g="xdut.xcancel.ota", d="xdut.vbinj"),
+        "mi": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.x", d="xdut.y"),
+        "mp": netlist.find_group(devices, "sg13_lv_pmos", g="xdut.vbp", d="xdut.y"),
+        "m2": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
+        "m3": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
+        "injector": netlist.find_group(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
+        "stage": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.xcancel.ota", d="xdut.vbinj"),
     }
-    found["m2c"] = netlist.find(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
-    found["ota"] = netlist.find(devices, "sg13_lv_nmos", d="xdut.xcancel.ota", g="xdut.xcancel.sense")
-    found["tail"] = netlist.find(devices, "sg13_lv_nmos", d=found["ota"].nodes[2], s="0")
+    found["m2c"] = netlist.find_group(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
+    found["ota"] = netlist.find_group(devices, "sg13_lv_nmos", d="xdut.xcancel.ota", g="xdut.xcancel.sense")
+    found["tail"] = netlist.find_group(devices, "sg13_lv_nmos", d=found["ota"].nodes[2], s="0")
     return found
 
 
@@ -117,6 +138,37 @@ def probe(found, name):
 
 def mos_probe(device, parameter):
     return f"@n.{device.path}.n{device.model}[{parameter}]"
+
+
+def group_probes(group, parameter):
+    return [mos_probe(device, parameter) for device in group.devices]
+
+
+def group_sum(found, group, parameter):
+    """A current, conductance or capacitance of a group of fingers: the sum over the fingers."""
+    return sum(probe(found, name) for name in group_probes(group, parameter))
+
+
+def group_voltage(found, group, parameter, tolerance=1e-3):
+    """A voltage of a group of fingers (vds, vdss), which must agree over the fingers within the tolerance."""
+    levels = [probe(found, name) for name in group_probes(group, parameter)]
+    if max(levels) - min(levels) > tolerance:
+        raise SystemExit(f"{parameter} of the {len(levels)} fingers {group.devices[0].path} ... spreads from "
+                         f"{min(levels):.6g} to {max(levels):.6g} V")
+    return levels[0]
+
+
+def conducting_sides(device, level):
+    """(drain, gate, source) nets of a MOS finger as it conducts, from level(net) in volts.
+
+    The kit's models report the drain's capacitances and vds on the side that acts as drain, and an
+    extraction names either side the drain.
+    """
+    drain, gate, source = device.nodes[:3]
+    lift = level(drain) - level(source)
+    if device.model.endswith("nmos") and lift < 0 or device.model.endswith("pmos") and lift > 0:
+        drain, source = source, drain
+    return drain, gate, source
 
 
 def cap_probe(device):

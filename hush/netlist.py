@@ -193,28 +193,84 @@ def _key(net):
     return re.sub(r"[./_]", ".", _ground(str(net).lower()))
 
 
+class Group(NamedTuple):
+    model: str
+    nodes: tuple
+    devices: tuple
+
+
+def _positions(model, device, terminals):
+    positions = {f"n{index + 1}": index for index in range(len(device.nodes))}
+    positions.update({name: index for index, name in enumerate(TERMINALS.get(model, ()))})
+    for terminal in terminals:
+        if terminal not in positions:
+            raise ValueError(f"{model} has no terminal {terminal!r} (known: {', '.join(positions)})")
+    return positions
+
+
+def _matches(nodes, positions, terminals):
+    return all(_key(nodes[positions[terminal]]) == _key(net) for terminal, net in terminals.items())
+
+
+def _wanted(model, terminals):
+    return f"{model} with " + (", ".join(f"{terminal}={net}" for terminal, net in terminals.items()) or "any terminals")
+
+
 def find(devices, model, **terminals):
     if not devices:
         raise ValueError("device list is empty")
     model = str(model).lower()
-    matches = []
+    matches = [device for device in devices if device.model == model and
+               _matches(device.nodes, _positions(model, device, terminals), terminals)]
+    if not matches:
+        raise ValueError(f"no {_wanted(model, terminals)}")
+    if len(matches) > 1:
+        raise ValueError(f"{len(matches)} devices {_wanted(model, terminals)}: {', '.join(d.path for d in matches)}")
+    return matches[0]
+
+
+def _orientations(model, nodes):
+    names = TERMINALS.get(model, ())
+    if "d" not in names or "s" not in names:
+        return [nodes]
+    drain, source = names.index("d"), names.index("s")
+    swapped = list(nodes)
+    swapped[drain], swapped[source] = nodes[source], nodes[drain]
+    return [nodes, tuple(swapped)]
+
+
+def find_group(devices, model, **terminals):
+    """Every parallel device of one model on the same nets, such as the fingers of an extracted transistor.
+
+    Layout extraction names either diffusion of a finger as its drain, so a MOS finger also matches with
+    drain and source exchanged; the group's nodes read as the pattern does. The kit's models report the
+    operating point in the direction of conduction, whichever terminal is named the drain.
+    """
+    if not devices:
+        raise ValueError("device list is empty")
+    model = str(model).lower()
+    nodes, fingers, others = None, [], []
     for device in devices:
         if device.model != model:
             continue
-        names = TERMINALS.get(model, ())
-        positions = {f"n{index + 1}": index for index in range(len(device.nodes))}
-        positions.update({name: index for index, name in enumerate(names)})
-        for terminal in terminals:
-            if terminal not in positions:
-                raise ValueError(f"{model} has no terminal {terminal!r} (known: {', '.join(positions)})")
-        if all(_key(device.nodes[positions[terminal]]) == _key(net) for terminal, net in terminals.items()):
-            matches.append(device)
-    wanted = ", ".join(f"{terminal}={net}" for terminal, net in terminals.items())
-    if not matches:
-        raise ValueError(f"no {model} with {wanted or 'any terminals'}")
-    if len(matches) > 1:
-        raise ValueError(f"{len(matches)} devices {model} with {wanted}: {', '.join(d.path for d in matches)}")
-    return matches[0]
+        positions = _positions(model, device, terminals)
+        oriented = next((order for order in _orientations(model, device.nodes)
+                         if _matches(order, positions, terminals)), None)
+        if oriented is None:
+            continue
+        keys = {tuple(_key(net) for net in order) for order in _orientations(model, oriented)}
+        if nodes is None:
+            nodes = oriented
+        if tuple(_key(net) for net in nodes) in keys:
+            fingers.append(device)
+        else:
+            others.append(device)
+    if not fingers:
+        raise ValueError(f"no {_wanted(model, terminals)}")
+    if others:
+        raise ValueError(f"{_wanted(model, terminals)} matches devices on other nets: "
+                         f"{fingers[0].path} on {' '.join(nodes)}, {others[0].path} on {' '.join(others[0].nodes)}")
+    return Group(model, nodes, tuple(fingers))
 
 
 # VALUES

@@ -57,12 +57,18 @@ def device_power(vectors, path):
     return sum(vectors[f"onoise_{name[0]}.{path}.{name}"] ** 2 for name in totals)
 
 
-def share_pct(vectors, path):
+def share_pct(vectors, paths):
+    """Share of the output noise power of one device, or of the fingers of one device given as a list."""
     _check(vectors)
     total = vectors.get("onoise_spectrum")
     if total is None or total <= 0:
         raise ValueError("onoise_spectrum is missing or zero")
-    return 100.0 * device_power(vectors, path) / total ** 2
+    paths = [paths] if isinstance(paths, str) else list(paths)
+    if not paths:
+        raise ValueError("no device paths for the noise share")
+    if len({str(path).lower() for path in paths}) != len(paths):
+        raise ValueError(f"a device is listed twice in {paths}")
+    return 100.0 * sum(device_power(vectors, path) for path in paths) / total ** 2
 
 
 def noise_figure_db(total_density, source_density):

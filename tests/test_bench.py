@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from hush import bench
+from hush import bench, netlist
 
 
 def printout(codes):
@@ -126,3 +126,61 @@ def test_extracted_core_replaces_the_hand_written_one(monkeypatch, tmp_path):
     assert setting.core_drawn()
     assert str(bench.CORE) not in setting.deck("t", "op")
     assert [device.path for device in setting.devices()] == ["xdut.c1"]
+
+
+# GROUPS OF FINGERS
+
+def finger(path, model="sg13_lv_nmos", nodes=("d", "g", "s", "0")):
+    return netlist.Device(path, model, nodes, {})
+
+
+PAIR = netlist.Group("sg13_lv_nmos", ("d", "g", "s", "0"), (finger("xdut.x1"), finger("xdut.x2")))
+
+
+def printed(parameter, first, second):
+    return {f"@n.xdut.x1.nsg13_lv_nmos[{parameter}]": first, f"@n.xdut.x2.nsg13_lv_nmos[{parameter}]": second}
+
+
+def test_group_sums_currents_and_capacitances():
+    assert bench.group_probes(PAIR, "gm") == ["@n.xdut.x1.nsg13_lv_nmos[gm]", "@n.xdut.x2.nsg13_lv_nmos[gm]"]
+    assert bench.group_sum(printed("gm", 3e-3, 1e-3), PAIR, "gm") == pytest.approx(4e-3)
+    assert bench.group_sum(printed("cgg", 2e-15, 5e-15), PAIR, "cgg") == pytest.approx(7e-15)
+    with pytest.raises(SystemExit, match="x2"):
+        bench.group_sum({"@n.xdut.x1.nsg13_lv_nmos[gm]": 3e-3}, PAIR, "gm")
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.4005), (0.4005, 0.4)])
+def test_group_voltage_takes_one_finger(first, second):
+    assert bench.group_voltage(printed("vds", first, second), PAIR, "vds") == pytest.approx(first)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.2), (0.2, 0.4)])
+def test_group_voltage_refuses_fingers_that_disagree(first, second):
+    with pytest.raises(SystemExit, match="spreads from 0.2 to 0.4"):
+        bench.group_voltage(printed("vdss", first, second), PAIR, "vdss")
+
+
+@pytest.mark.parametrize("model, nodes, expected", [
+    ("sg13_lv_nmos", ("y", "x", "0", "0"), ("y", "x", "0")),
+    ("sg13_lv_nmos", ("0", "x", "y", "0"), ("y", "x", "0")),
+    ("sg13_lv_pmos", ("y", "vbp", "vdd", "vdd"), ("y", "vbp", "vdd")),
+    ("sg13_lv_pmos", ("vdd", "vbp", "y", "vdd"), ("y", "vbp", "vdd")),
+    ("sg13_lv_nmos", ("y", "x", "y", "0"), ("y", "x", "y")),
+])
+def test_conducting_sides(model, nodes, expected):
+    levels = {"0": 0.0, "y": 0.6, "x": 0.55, "vbp": 0.5, "vdd": 1.2}
+    assert bench.conducting_sides(finger("xdut.x1", model, nodes), levels.__getitem__) == expected
+
+
+def test_includes_are_read_through(tmp_path):
+    (tmp_path / "core.spice").write_text(".subckt rajah_hush a\nc1 a 0 1p\n.ends\n")
+    (tmp_path / "cells.spice").write_text(f'* cells\n.include "{tmp_path / "core.spice"}"\n.include core.spice\n')
+    text = bench.expand_includes(tmp_path / "cells.spice")
+    assert text.count(".subckt rajah_hush a") == 2
+    assert ".include" not in text
+    (tmp_path / "cells.spice").write_text(".include missing.spice\n")
+    with pytest.raises(SystemExit, match="missing"):
+        bench.expand_includes(tmp_path / "cells.spice")
+    (tmp_path / "loop.spice").write_text(".include loop.spice\n")
+    with pytest.raises(SystemExit, match="deeper"):
+        bench.expand_includes(tmp_path / "loop.spice")

@@ -86,6 +86,59 @@ def test_extracted_matches_schematic(schematic, extracted):
     assert by_path(extracted)["xdut.c1"].nodes == ("xdut.xmatch_n1", "0")
 
 
+# PARALLEL FINGERS
+
+@pytest.fixture(scope="module")
+def fingers():
+    return netlist.flatten((CASES / "netlist_rajah_hush_fingers.spice").read_text(), TOP)
+
+
+def test_group_gathers_fingers_named_either_way(fingers):
+    m2 = netlist.find_group(fingers, "sg13_lv_nmos", g="xdut.a", s="0")
+    assert [device.path for device in m2.devices] == ["xdut.x0", "xdut.x1", "xdut.x2"]
+    assert m2.nodes == ("xdut.xcancel_d2", "xdut.a", "0", "0")
+    m2c = netlist.find_group(fingers, "sg13_lv_nmos", s=m2.nodes[0], d="rf_out")
+    assert [device.path for device in m2c.devices] == ["xdut.x3", "xdut.x4"]
+    assert m2c.nodes == ("rf_out", "xdut.vbc", "xdut.xcancel_d2", "0")
+    mi = netlist.find_group(fingers, "sg13_lv_nmos", g="xdut.x", d="xdut.y")
+    assert [device.path for device in mi.devices] == ["xdut.x5", "xdut.x6"]
+    assert mi.nodes[0] == "xdut.y"
+
+
+def test_group_of_one_schematic_device(schematic):
+    m3 = netlist.find_group(schematic, "sg13_lv_pmos", s="vdd", d="rf_out")
+    assert [device.path for device in m3.devices] == ["xdut.xm3"]
+    assert m3.nodes == ("rf_out", "xdut.net3", "vdd", "vdd")
+    single = netlist.find_group(schematic, "sg13_lv_nmos", d="xdut.net3", g="trim2")
+    assert [device.path for device in single.devices] == ["xdut.xtrim.xs2"]
+
+
+def test_group_keeps_two_terminal_devices_in_order(fingers):
+    divider = netlist.find_group(fingers, "cap_cmim", n1="xdut.a", n2="xdut.x")
+    assert [device.path for device in divider.devices] == ["xdut.x9"]
+    assert netlist.find_group(fingers, "rppd", n1="xdut.x").nodes == ("xdut.x", "xdut.y", "xdut.xmatch_rf")
+
+
+def test_group_refuses_devices_on_other_nets(fingers, schematic):
+    with pytest.raises(ValueError, match="other nets: xdut.x3 .* xdut.x8"):
+        netlist.find_group(fingers, "sg13_lv_nmos", g="xdut.vbc")
+    with pytest.raises(ValueError, match="other nets"):
+        netlist.find_group(schematic, "sg13_lv_nmos", d="xdut.net3")
+    with pytest.raises(ValueError, match="other nets"):
+        netlist.find_group(fingers, "cap_cmim")
+
+
+def test_group_refuses_garbled_queries(fingers):
+    with pytest.raises(ValueError, match="no sg13_lv_nmos"):
+        netlist.find_group(fingers, "sg13_lv_nmos", g="xdut.y")
+    with pytest.raises(ValueError, match="no terminal"):
+        netlist.find_group(fingers, "sg13_lv_nmos", gate="xdut.a")
+    with pytest.raises(ValueError, match="empty"):
+        netlist.find_group([], "sg13_lv_nmos", g="xdut.a")
+    with pytest.raises(ValueError, match="no sg13_hv_nmos"):
+        netlist.find_group(fingers, "sg13_hv_nmos", g="xdut.a")
+
+
 # NAMES AS NGSPICE PRINTS THEM
 
 def test_paths_have_noise_vectors():

@@ -85,6 +85,23 @@ def test_shares_add_to_total(vectors):
     assert shares[1] == pytest.approx(100 * (2.349707 / 3.414210) ** 2, rel=1e-9)
 
 
+def test_share_of_fingers_adds_their_powers(vectors):
+    pair = ["xdut.xstage.xmi", "xdut.xstage.rb"]
+    expected = 100 * (2.349707e-09 ** 2 + 1.251935e-09 ** 2) / 3.414210e-09 ** 2
+    assert noise.share_pct(vectors, pair) == pytest.approx(expected, rel=1e-6)
+    assert noise.share_pct(vectors, pair[::-1]) == pytest.approx(expected, rel=1e-6)
+    assert noise.share_pct(vectors, ["xdut.xstage.xmi"]) == noise.share_pct(vectors, "xdut.xstage.xmi")
+
+
+def test_share_of_fingers_refuses_bad_lists(vectors):
+    with pytest.raises(ValueError, match="no device paths"):
+        noise.share_pct(vectors, [])
+    with pytest.raises(ValueError, match="twice"):
+        noise.share_pct(vectors, ["xdut.xstage.xmi", "XDUT.XSTAGE.XMI"])
+    with pytest.raises(ValueError, match="no noise vector"):
+        noise.share_pct(vectors, ["xdut.xstage.xmi", "xdut.xstage.xm9"])
+
+
 def test_share_needs_total():
     with pytest.raises(ValueError, match="onoise_spectrum"):
         noise.share_pct({"onoise_rs": 1e-9}, "rs")
