@@ -293,3 +293,16 @@ of a and a short TopMetal1 jump from Cin to the divider brought S21 at tt to 9.5
 sits in the input node: Cin's bottom plates and the divider's plates over the substrate cost 0.5 dB of S21 and
 2.2 dB of S11 at tt in a run with each node's capacitance removed in turn, and closing it needs a change to the
 circuit (a smaller Cin, or Cin's bottom plate shielded), not to the routing.
+
+The models configuration on the extracted core
+----------------------------------------------
+
+The command benches now sum the fingers that the extraction gives as separate devices (hush.netlist.find_group),
+and a copy of this tree ran ``signoff run`` with signoff/rajah_hush.toml listing the core and the extracted
+netlist (``netlist = "build/lvs/rajah_hush_extracted.spice"``, with the isolboxes). On the extracted core
+cancel_typical was 0.24 codes, cancel_corners at most 0.15 %, trim_excess at most 0.016 dB (0.046 dB over 20
+mismatch samples), IIP3 at worst -4.44 dBm, K at least 4.04 and power 9.33 mW, and nf_band reached 4.57 dB at
+tt. The servo deck (a 40 us transient at codes 0 and 15) had not finished after 30 minutes at slow and fast, so
+the run could not judge servo_stable and servo_wake there. The models configuration therefore stays on the
+schematic until the servo's run is shortened, and the core's own configuration carries the extracted S21, S11,
+K and NF rows.
