@@ -223,6 +223,21 @@ code 0 could not be turned down far enough, the injector took all of M2's curren
 3 um by 3 um pair runs at a higher Vgs and puts the tail at 0.15 to 0.42 V over the corners, and a 3 um second
 stage then stays in range from code 0 at fast to code 15 at slow (0.52 to 0.88 V).
 
+Supply current in power-down
+----------------------------
+
+With the second stage in place the power bench drew 88 to 305 uA with iref at 0, against 0.03 uA before. The
+OTA's output has no driver when its tail is off, its 10 pF held the second stage's gate up, and the second
+stage drew the injector's reference diode's current from vdd. A switch gated by vbc now sits in the second
+stage's source. vbc falls to 0 with iref, so power-down is back at 0.09 to 0.16 uA over the corners.
+
+Servo row that measured the wrong thing
+---------------------------------------
+
+The first servo bench took the swing past the settled level from the start of the step, so it read the loop's
+static residue (1.2 to 8.4 %) as a swing. The second review of the servo showed this against the loop gain of
+a scratch deck. The bench now looks for the swing only after the peak, and prints the residue on its own.
+
 Levers that did not help
 ------------------------
 
