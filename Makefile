@@ -81,7 +81,7 @@ test: netlists
 
 # Every bench at the typical corner with all its figures, and the missed rows at the end;
 # it fails only where a bench could not run
-tt: netlists
+tt: netlists core
 	@python3 scripts/typical.py $(BENCHES)
 
 # What CI runs: netlists, tests, the core's layout and extraction, then the whole sign-off of
@@ -90,7 +90,7 @@ check: test core
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Regenerated documents: the design point in doc/design.rst, the results table in README.md
-design-point: netlists
+design-point: netlists core
 	signoff sim signoff/rajah_hush.toml oppoint --corner tt
 	python3 scripts/design_table.py
 
@@ -99,10 +99,10 @@ results:
 
 # The trim procedure's design constants in hush/trim.py, from the trim bench at tt. signoff sim exits 1 on
 # any missed row, so its status is ignored here and the script refuses a printout without its terms.
-trim-constants: netlists
+trim-constants: netlists core
 	-signoff sim signoff/rajah_hush.toml trim --corner tt --samples 0 -j 2 --out build/trim-constants
 	python3 scripts/trim_constants.py
 
 # The specification's crossings, outside CI; the results are recorded in doc/notes.rst
-crossings: netlists
+crossings: netlists core
 	signoff run crossings/rajah_hush.toml

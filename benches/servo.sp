@@ -1,7 +1,7 @@
 * rajah-hush I3 servo: start-up from power-down and the step response of its loop, trim codes 0 and 15
 .include ../spice/rajah_hush.spice
 
-.param code=0 wake=2u kick=30u
+.param code=0 wake=1u kick=10u
 vdd vdd 0 {vdd}
 * iref held at 0 (power-down) until wake, then 50 uA with a 10 ns edge
 iiref vdd iref pwl(0 0 {wake} 0 {wake+10n} {iref})
@@ -23,22 +23,22 @@ let worst_wake = 0
 foreach code 0 15
   alterparam code = $code
   reset
-  tran 1n 40u 0 5n
+  tran 1n 20u 0 10n
 
   * START-UP: rf_out within 5 mV of its settled level after iref returns
-  meas tran settled avg v(rf_out) from=28u to=30u
+  meas tran settled avg v(rf_out) from=8u to=10u
   let band = 5m
   let error = abs(v(rf_out) - settled)
-  meas tran woke when error=band fall=last from=2u to=30u
-  let wake_us = (woke - 2u) * 1e6
+  meas tran woke when error=band fall=last from=1u to=10u
+  let wake_us = (woke - 1u) * 1e6
 
   * STEP: the jump of rf_out, the level it returns to, and how far it swings past it
-  meas tran before avg v(rf_out) from=29u to=30u
-  meas tran peak max v(rf_out) from=30u to=32u
-  meas tran peak_at max_at v(rf_out) from=30u to=32u
-  meas tran after avg v(rf_out) from=38u to=40u
+  meas tran before avg v(rf_out) from=9u to=10u
+  meas tran peak max v(rf_out) from=10u to=12u
+  meas tran peak_at max_at v(rf_out) from=10u to=12u
+  meas tran after avg v(rf_out) from=18u to=20u
   * The swing past the settled level is sought only after the peak, where the loop has taken over
-  meas tran dip min v(rf_out) from=$&peak_at to=40u
+  meas tran dip min v(rf_out) from=$&peak_at to=20u
   let jump_mv = (peak - before) * 1e3
   let undershoot_pct = 100 * (after - dip) / (peak - before)
   let residual_pct = 100 * (after - before) / (peak - before)
