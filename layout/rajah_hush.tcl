@@ -220,8 +220,8 @@ proc trim_dac {} {
     set y_pmos 5.5
     set y_gate 7.0
     set line_base [expr {$y_gate + 4.6}]
-    set line_slot {vss 0 iout 1 p0 2 p1 3 p2 4 p3 5}
-    set x_vss 36.45
+    set line_slot {ioff 0 iout 1 p0 2 p1 3 p2 4 p3 5}
+    set x_ioff 36.45
     set x_vpd 1.55
 
     # WELL AND TIES
@@ -347,12 +347,11 @@ proc trim_dac {} {
     }
 
     # SWITCHES AND INVERTERS
-    hwire m2 [expr {$line_base + 0.5 * [dict get $line_slot vss]}] \
-        [expr {[lindex $x_bit 0] - 1.0}] [expr {$x_vss + 0.15}]
+    set ioff_line [expr {$line_base + 0.5 * [dict get $line_slot ioff]}]
+    hwire m2 $ioff_line [expr {[lindex $x_bit 0] - 1.0}] [expr {$x_ioff + 0.15}]
+    via2 $x_ioff $ioff_line
     hwire m2 [expr {$line_base + 0.5 * [dict get $line_slot iout]}] \
         [expr {[lindex $x_bit 0] + 0.6}] 38.2
-    vwire m2 $x_vss 2.7 [expr {$line_base + 0.15}]
-    via1 $x_vss 2.85
 
     for {set bit 0} {$bit < 4} {incr bit} {
         set x [lindex $x_bit $bit]
@@ -362,13 +361,12 @@ proc trim_dac {} {
         set y_switch [expr {$y_gate + $w / 2.0 + 0.205}]
         set strip_bottom [expr {$y_gate + 0.37}]
 
-        # off switch dumps to vss, on switch steers to iout; both flipped, gate contacts at y_gate
+        # off switch steers to ioff, on switch to iout; both flipped, gate contacts at y_gate
         mos xoff$bit sg13_lv_pmos $w 0.13 $x_off $y_switch v
         mos xon$bit sg13_lv_pmos $w 0.13 $x_on $y_switch v
         set p_line [expr {$line_base + 0.5 * [dict get $line_slot p$bit]}]
-        set vss_line [expr {$line_base + 0.5 * [dict get $line_slot vss]}]
         set iout_line [expr {$line_base + 0.5 * [dict get $line_slot iout]}]
-        foreach {strip_x line} [list [expr {$x_off - 0.255}] $vss_line [expr {$x_off + 0.255}] $p_line \
+        foreach {strip_x line} [list [expr {$x_off - 0.255}] $ioff_line [expr {$x_off + 0.255}] $p_line \
                 [expr {$x_on - 0.255}] $p_line [expr {$x_on + 0.255}] $iout_line] {
             vwire m1 $strip_x $strip_bottom [expr {$line + 0.15}] 0.26
             via1 $strip_x $line
@@ -407,6 +405,7 @@ proc trim_dac {} {
     pin vss m1 23.9 0 24.4 0.5
     pin vpd m1 [expr {$x_vpd - 0.15}] 10.0 [expr {$x_vpd + 0.15}] 10.3
     pin iout m2 37.9 [expr {$line_base + 0.37}] 38.2 [expr {$line_base + 0.63}]
+    pin ioff m3 [expr {$x_ioff - 0.2}] [expr {$ioff_line - 0.2}] [expr {$x_ioff + 0.2}] [expr {$ioff_line + 0.2}]
 
     finish trim_dac
 }
@@ -1031,8 +1030,8 @@ proc cancelling_stage {} {
     set tail_l 4.0
     set n3_w 1.5
     set n3_l 1.0
-    set g2_w 3.0
-    set g2_l 1.0
+    set g2_w 1.3
+    set g2_l 0.13
     set switch_w 10.0
     set switch_fingers 2
     set rb_w 0.5
@@ -1288,8 +1287,9 @@ proc cancelling_stage {} {
     set x_ota_mirror [strip $x_mirror $mirror_l 2 2]
     via1 $x_ota_pair $ota_track
     via1 $x_ota_mirror $ota_track
-    gate_bar $x_g2 $y_g2 $g2_w $g2_l 1 n 0.4
-    set g2_gate [expr {$bottom + $g2_w + 0.34}]
+    # xg2's gate bar rises over the dm track, so that ota crosses it on Metal1
+    set g2_gate [expr {$bottom + 3.34}]
+    gate_bar $x_g2 $y_g2 $g2_w $g2_l 1 n [expr {$g2_gate + 0.2 - ($bottom + $g2_w + 0.14)}]
     via1 $x_g2 $g2_gate
     hwire m2 $ota_track [expr {$x_ota_pair - 0.15}] [expr {$x_ota_mirror + 0.15}] 0.3
     vwire m2 $x_g2 [expr {$g2_gate - 0.15}] [expr {$ota_track + 0.15}] 0.3
@@ -1299,7 +1299,7 @@ proc cancelling_stage {} {
     vias $x_ota_bar $y_ota_stack 3 6
 
     # g2s: xg2's source to the switch's middle strip on Metal2, under the vbinj stack
-    set g2s_track [expr {$bottom + 0.7}]
+    set g2s_track [expr {$bottom + 0.3}]
     set x_g2_source [strip $x_g2 $g2_l 1 0]
     via1 $x_g2_source $g2s_track
     via1 $x_switch $g2s_track
@@ -1379,9 +1379,10 @@ proc cancelling_stage {} {
     set x_vbinj_pin [expr {$x_g2_drain + 1.5}]
     hwire m4 $vbinj_track [expr {$x_vbinj - 0.2}] [expr {$x_vbinj_pin + 0.2}] 0.4
     vwire m4 $x_vbinj_pin $ota_low [expr {$vbinj_track + 0.2}] 0.4
-    vias $x_g2_drain [expr {$bottom + 1.5}] 1 3
-    hwire m3 [expr {$bottom + 1.5}] [expr {$x_g2_drain - 0.2}] [expr {$x_vbinj_pin + 0.2}] 0.4
-    vias $x_vbinj_pin [expr {$bottom + 1.5}] 3 4
+    set g2_drain [expr {$bottom + 1.0}]
+    vias $x_g2_drain $g2_drain 1 3
+    hwire m3 $g2_drain [expr {$x_g2_drain - 0.2}] [expr {$x_vbinj_pin + 0.2}] 0.4
+    vias $x_vbinj_pin $g2_drain 3 4
 
     # SUPPLIES
     # vss on Metal5 from M2's tie into the lower capacitor's bottom plate, which the OTA's ties reach
@@ -1454,7 +1455,7 @@ proc rajah_hush {} {
         suppression_divider {x y a}
         cancelling_stage {a y out vb2 vbc vbn vbinj vdd vss g3}
         bias_generator_core {iref vbp vb2 vbinj vbc vpd vdd vss}
-        trim_dac {trim3 trim2 trim1 trim0 vpd iout vdd vss}
+        trim_dac {trim3 trim2 trim1 trim0 vpd iout ioff vdd vss}
     } {
         lassign $origin($cell) x0 y0
         foreach name $names {
@@ -1548,6 +1549,12 @@ proc rajah_hush {} {
     vias $xv $t_vbinj 3 4
     vwire m3 $xv $t_vbinj [expr {$yv + 0.2}] 0.4
     vias $xv [expr {$yv + 0.2}] 3 4
+
+    # ioff: the DAC's off current up on Metal4 and along the vbinj line into the injector's diode
+    lassign $at(trim_dac,ioff) xo yo
+    vias $xo $yo 3 4
+    vwire m4 $xo $yo [expr {$t_vbinj + 0.2}] 0.4
+    hwire m4 $t_vbinj [expr {$xv - 0.2}] [expr {$xo + 0.2}] 0.4
 
     lassign $at(bias_generator_core,vbc) x y
     lassign $at(cancelling_stage,vbc) xv yv

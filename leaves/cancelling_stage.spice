@@ -27,8 +27,8 @@ xrs out sense vss rppd w=0.5u l=40u m=1 b=0
 * dominant pole of the servo
 xcc_1 ota vss cap_cmim w=58u l=58u m=1
 xcc_2 ota vss cap_cmim w=58u l=58u m=1
-* second stage into the injector's diode
-xg2 vbinj ota g2s vss sg13_lv_nmos w=3u l=1u ng=1 m=1
+* second stage into the injector's diode, short for a low Vdsat
+xg2 vbinj ota g2s vss sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
 * opens the second stage when iref and so vbc fall to 0
 xsw g2s vbc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xinjr vbinj vbinj vdd vdd sg13_lv_pmos w=6.6u l=0.3u ng=1 m=1

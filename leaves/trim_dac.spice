@@ -1,4 +1,4 @@
-.subckt trim_dac trim3 trim2 trim1 trim0 vpd iout vdd vss
+.subckt trim_dac trim3 trim2 trim1 trim0 vpd iout ioff vdd vss
 * minimum inverters, static pins
 xinv0p trimb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xinv0n trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -24,13 +24,13 @@ xu3_5 p3 vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
 xu3_6 p3 vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
 xu3_7 p3 vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
 xu3_8 p3 vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
-* steering, an off bit dumps to vss
+* steering, an off bit feeds ioff
 xon0 iout trimb0 p0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xoff0 vss trim0 p0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xoff0 ioff trim0 p0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xon1 iout trimb1 p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xoff1 vss trim1 p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xoff1 ioff trim1 p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xon2 iout trimb2 p2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xoff2 vss trim2 p2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xoff2 ioff trim2 p2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xon3 iout trimb3 p3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xoff3 vss trim3 p3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xoff3 ioff trim3 p3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 .ends

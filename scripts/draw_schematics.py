@@ -62,7 +62,7 @@ PINS = {  # (left, right, top, bottom) with directions
     'suppression_divider': ({'x': 'inout', 'y': 'inout'}, {'a': 'inout'}),
     'cancelling_stage': ({'a': 'in', 'y': 'in', 'vb2': 'in', 'vbc': 'in', 'vbn': 'in'},
                          {'g3': 'inout', 'out': 'out', 'vbinj': 'out'}),
-    'trim_dac': ({'trim3': 'in', 'trim2': 'in', 'trim1': 'in', 'trim0': 'in', 'vpd': 'in'}, {'iout': 'out'}),
+    'trim_dac': ({'trim3': 'in', 'trim2': 'in', 'trim1': 'in', 'trim0': 'in', 'vpd': 'in'}, {'iout': 'out', 'ioff': 'out'}),
     'bias_generator': ({'iref': 'in', 'vbinj': 'inout'}, {'vbp': 'out', 'vb2': 'out', 'vbc': 'out', 'vpd': 'out'}),
 }
 

@@ -9,7 +9,7 @@ xcancel a y g3 rf_out vb2 vbinj vbc iref vdd vss cancelling_stage
 
 * BIAS AND TRIM
 xbias iref vbp vb2 vbinj vbc vpd vdd vss bias_generator
-xdac trim3 trim2 trim1 trim0 vpd vb2 vdd vss trim_dac
+xdac trim3 trim2 trim1 trim0 vpd vb2 vbinj vdd vss trim_dac
 
 * ESTIMATED WIRE LOADS (drop once the core is drawn and extracted)
 * cap_cmim models no bottom plate, so each plate's share to the substrate

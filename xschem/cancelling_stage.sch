@@ -23,9 +23,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=al2 l=3u w=16u ng=1 m=1 model=
 C {sg13g2_pr/rppd.sym} 60 780 0 0 {name=rs w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 456 780 0 0 {name=cc_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 596 780 0 0 {name=cc_2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 796 780 0 0 {name=g2 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 780 0 0 {name=sw l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 780 0 0 {name=injr l=0.3u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 796 780 0 0 {name=g2 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1364 780 0 0 {name=sw l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1564 780 0 0 {name=injr l=0.3u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 984 0 0 0 {name=inj l=0.3u w=257.4u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=vbc}
 N 120 0 128 0 {lab=vss}
@@ -154,20 +154,20 @@ N 816 750 816 710 {lab=vbinj}
 C {devices/lab_pin.sym} 816 710 0 1 {name=l55 sig_type=std_logic lab=vbinj}
 N 816 810 816 830 {lab=g2s}
 C {devices/lab_pin.sym} 816 830 0 1 {name=l56 sig_type=std_logic lab=g2s}
-T {second stage into the injector's diode} 716 665 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1160 780 0 0 {name=l57 sig_type=std_logic lab=vbc}
-N 1200 780 1200 810 {lab=vss}
-N 1200 750 1200 730 {lab=g2s}
-C {devices/lab_pin.sym} 1200 730 0 1 {name=l58 sig_type=std_logic lab=g2s}
-N 1200 810 1200 830 {lab=vss}
-C {devices/lab_pin.sym} 1200 830 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1360 780 0 0 {name=l60 sig_type=std_logic lab=vbinj}
-N 1400 780 1400 750 {lab=vdd}
-N 1400 750 1400 730 {lab=vdd}
-C {devices/lab_pin.sym} 1400 730 0 1 {name=l61 sig_type=std_logic lab=vdd}
-N 1400 810 1400 830 {lab=vbinj}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l62 sig_type=std_logic lab=vbinj}
-T {opens the second stage when iref and so vbc fall to 0} 1100 665 0 0 0.3 0.3 {}
+T {second stage into the injector's diode, short for a low Vdsat} 716 665 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1344 780 0 0 {name=l57 sig_type=std_logic lab=vbc}
+N 1384 780 1384 810 {lab=vss}
+N 1384 750 1384 730 {lab=g2s}
+C {devices/lab_pin.sym} 1384 730 0 1 {name=l58 sig_type=std_logic lab=g2s}
+N 1384 810 1384 830 {lab=vss}
+C {devices/lab_pin.sym} 1384 830 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1544 780 0 0 {name=l60 sig_type=std_logic lab=vbinj}
+N 1584 780 1584 750 {lab=vdd}
+N 1584 750 1584 730 {lab=vdd}
+C {devices/lab_pin.sym} 1584 730 0 1 {name=l61 sig_type=std_logic lab=vdd}
+N 1584 810 1584 830 {lab=vbinj}
+C {devices/lab_pin.sym} 1584 830 0 1 {name=l62 sig_type=std_logic lab=vbinj}
+T {opens the second stage when iref and so vbc fall to 0} 1284 665 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=a}
 C {devices/ipin.sym} -300 -90 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=g3}

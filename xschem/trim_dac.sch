@@ -190,8 +190,8 @@ N 328 780 328 740 {lab=vdd}
 C {devices/lab_pin.sym} 328 740 0 1 {name=l75 sig_type=std_logic lab=vdd}
 N 320 750 320 710 {lab=p0}
 C {devices/lab_pin.sym} 320 710 0 1 {name=l76 sig_type=std_logic lab=p0}
-N 320 810 320 830 {lab=vss}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l77 sig_type=std_logic lab=vss}
+N 320 810 320 830 {lab=ioff}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l77 sig_type=std_logic lab=ioff}
 C {devices/lab_pin.sym} 480 780 0 0 {name=l78 sig_type=std_logic lab=trimb1}
 N 520 780 528 780 {lab=vdd}
 N 528 780 528 740 {lab=vdd}
@@ -206,8 +206,8 @@ N 728 780 728 740 {lab=vdd}
 C {devices/lab_pin.sym} 728 740 0 1 {name=l83 sig_type=std_logic lab=vdd}
 N 720 750 720 710 {lab=p1}
 C {devices/lab_pin.sym} 720 710 0 1 {name=l84 sig_type=std_logic lab=p1}
-N 720 810 720 830 {lab=vss}
-C {devices/lab_pin.sym} 720 830 0 1 {name=l85 sig_type=std_logic lab=vss}
+N 720 810 720 830 {lab=ioff}
+C {devices/lab_pin.sym} 720 830 0 1 {name=l85 sig_type=std_logic lab=ioff}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l86 sig_type=std_logic lab=trimb2}
 N 920 780 928 780 {lab=vdd}
 N 928 780 928 740 {lab=vdd}
@@ -222,8 +222,8 @@ N 1128 780 1128 740 {lab=vdd}
 C {devices/lab_pin.sym} 1128 740 0 1 {name=l91 sig_type=std_logic lab=vdd}
 N 1120 750 1120 710 {lab=p2}
 C {devices/lab_pin.sym} 1120 710 0 1 {name=l92 sig_type=std_logic lab=p2}
-N 1120 810 1120 830 {lab=vss}
-C {devices/lab_pin.sym} 1120 830 0 1 {name=l93 sig_type=std_logic lab=vss}
+N 1120 810 1120 830 {lab=ioff}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l93 sig_type=std_logic lab=ioff}
 C {devices/lab_pin.sym} 1280 780 0 0 {name=l94 sig_type=std_logic lab=trimb3}
 N 1320 780 1328 780 {lab=vdd}
 N 1328 780 1328 740 {lab=vdd}
@@ -238,15 +238,16 @@ N 1528 780 1528 740 {lab=vdd}
 C {devices/lab_pin.sym} 1528 740 0 1 {name=l99 sig_type=std_logic lab=vdd}
 N 1520 750 1520 710 {lab=p3}
 C {devices/lab_pin.sym} 1520 710 0 1 {name=l100 sig_type=std_logic lab=p3}
-N 1520 810 1520 830 {lab=vss}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {steering, an off bit dumps to vss} 20 665 0 0 0.3 0.3 {}
+N 1520 810 1520 830 {lab=ioff}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l101 sig_type=std_logic lab=ioff}
+T {steering, an off bit feeds ioff} 20 665 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=trim3}
 C {devices/ipin.sym} -300 -90 0 0 {name=p2 lab=trim2}
 C {devices/ipin.sym} -300 -50 0 0 {name=p3 lab=trim1}
 C {devices/ipin.sym} -300 -10 0 0 {name=p4 lab=trim0}
 C {devices/ipin.sym} -300 30 0 0 {name=p5 lab=vpd}
 C {devices/opin.sym} -300 70 0 0 {name=p6 lab=iout}
-C {devices/iopin.sym} -300 110 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vss}
+C {devices/opin.sym} -300 110 0 0 {name=p7 lab=ioff}
+C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 190 0 0 {name=p9 lab=vss}
 T {typed out by scripts/draw_schematics.py from leaves/trim_dac.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

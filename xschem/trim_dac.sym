@@ -18,6 +18,7 @@ L 4 -100 0 -80 0 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 80 -80 80 {}
 L 4 80 -80 100 -80 {}
+L 4 80 -40 100 -40 {}
 L 4 0 -120 0 -100 {}
 L 4 0 100 0 120 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=trim3 dir=in}
@@ -26,6 +27,7 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=trim1 dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=trim0 dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=vpd dir=in}
 B 5 97.5 -82.5 102.5 -77.5 {name=iout dir=out}
+B 5 97.5 -42.5 102.5 -37.5 {name=ioff dir=out}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 T {trim3} -75 -86 0 0 0.2 0.2 {}
@@ -34,6 +36,7 @@ T {trim1} -75 -6 0 0 0.2 0.2 {}
 T {trim0} -75 34 0 0 0.2 0.2 {}
 T {vpd} -75 74 0 0 0.2 0.2 {}
 T {iout} 75 -86 0 1 0.2 0.2 {}
+T {ioff} 75 -46 0 1 0.2 0.2 {}
 T {vdd} 5 -98 0 0 0.2 0.2 {}
 T {vss} 5 86 0 0 0.2 0.2 {}
 T {@symname} -80 -140 0 0 0.3 0.3 {}
