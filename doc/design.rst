@@ -11,8 +11,8 @@ two signal paths add.
 Bias and trim
 -------------
 
-Figures in this section are from the schematic at tt in ``signoff run signoff/rajah_hush.toml`` (cancel, power
-and servo benches) unless another run is named.
+Figures in this section are from the schematic at tt, in ``signoff sim signoff/rajah_hush.toml BENCH --corner
+tt`` of the cancel, power, servo and oppoint benches, unless another run is named.
 
 The macro sinks 50 uA at iref into a diode of four 1 um by 1 um units. One NMOS copy feeds the PMOS reference
 (vbp), which sets Mp (48 units, 2.3 mA), the code-0 part of M2's reference (about 60 uA) and the 25 uA of the
@@ -27,19 +27,44 @@ no resistor enters it, so slow and slow_lowr give the same margins.
 M3's current is set directly. A one-finger replica of M3 (1/23, gate and drain on vdd, in its own isolbox)
 carries 19 uA from the iref mirror, so its source r3 sits at vdd less M3's Vgs at I3. A five-transistor OTA
 compares r3 with rf_out, seen through 21 kohm so that the pair's gate stays off the output node, and drives an
-NMOS second stage that sinks the current of the injector's reference diode (one finger of the 39-finger
-injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.41 to 0.45 mA over the codes
-(10 % spread at tt). The 10 pF on the OTA's output is the dominant pole. After a 50 uA step into rf_out
-(servo bench) rf_out comes back without swinging past its settled level at any corner and code, with a static
-residue of 1.2 to 8.4 % of the first jump, and rf_out settles within 0.9 to 1.7 us after iref returns from
-power-down. A switch gated by vbc opens the second stage in power-down, and with iref at 0 the
-supply current is 0.1 to 0.2 uA (power bench).
+NMOS second stage xg2 that sinks the current of the injector's reference diode xinjr (one finger of the
+39-finger injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.46 to 0.47 mA over
+the codes (1.1 % spread at tt). The 10 pF on the OTA's output is the dominant pole. After a 50 uA step into
+rf_out (servo bench) rf_out comes back without swinging past its settled level at any corner and code, with a
+static residue of 1.0 to 1.6 % of the first jump, and rf_out settles within 0.7 to 1.2 us after iref returns
+from power-down. A switch gated by vbc opens the second stage in power-down, and with iref at 0 the supply
+current is 0.12 uA (power bench).
 
 I3 is then no longer the difference of two large currents. The first circuit took the injector's reference as a
 copy of M2's replica less a fixed current, so a 4 % error of a 10 um replica moved I3 by about 20 %.
 
-The DAC has 15 PMOS units (1, 2, 4 and 8 per bit, 1 um by 2 um). A bit that is off steers its units to vss,
-so the units stay biased and the supply current still steps by one M2 step a code.
+The DAC has 15 PMOS units (1, 2, 4 and 8 per bit, 1 um by 2 um). A bit that is on steers its units into vb2,
+and a bit that is off steers them into vbinj (the DAC's port ioff). The units stay biased either way, and the
+supply current still steps by one M2 step a code, since the off current only replaces part of the diode's
+current that xg2 sinks.
+
+The off current feeds the code's step forward into the injector. With N the code, I_u the DAC's unit
+(4.0 uA), I_b the code-0 part of M2's reference (59.8 uA) and the injector 39 times xinjr:
+
+- I2 = 42 (I_b + N I_u), 2.51 mA at code 0 and 5.04 mA at code 15.
+- The off units give I_off = (15 - N) I_u into vbinj, 60.3 uA at code 0 and none at code 15.
+- xinjr carries what xg2 sinks less I_off, and the injector 39 times that, so I2 - I3 = 39 (I_g2 - I_off).
+- Then I_g2 = (42 I_b - I3)/39 + 15 I_u + (3/39) N I_u. With I3 at 0.46 mA this is 52.6 + 60.3 = 113 uA at
+  code 0, and it rises by only 0.3 uA a code. The operating point gives 113.9, 117.8 and 121.6 uA at codes 0,
+  8 and 15, where xg2 carried the diode's whole current before, 53.6 to 121.6 uA.
+
+The servo now makes up only the difference of the two ratios, 3/42 of each step, so its finite gain costs
+little and I3 stays within 1.1 % over the codes at tt (0.7 to 1.3 % over the corners, cancel bench). The OTA's
+output sits at Vgs of xg2 over the switch, 0.81 to 0.84 V at tt over the codes.
+
+The OTA's output must stay above its tail node (r3 less the pair's Vgs, 0.46 V at fast) by xa2's Vdsat, about
+0.1 V, while at slow, code 15 the injector takes its largest Vsg and leaves xg2's drain at 0.35 V. xg2 is
+therefore 1.3 um by 0.13 um. At that length the channel is velocity saturated, so Vgs stays high while Vdsat
+stays near 0.3 V (0.31 V at slow, code 15, 28 mV inside saturation). The OTA's output then reads 0.78 to 0.80 V
+at fast, 222 mV above the limit of xa2 (headroom bench). In operating-point runs of scratch copies, a 6 um by
+1 um second stage was 17 mV out of saturation at slow, code 15 while xa2 was 34 mV out at fast, so a wider
+device of the old length could not meet both. The tail device is 17 mV out of saturation at slow and 53 mV at
+slow_cold at every code, as before, since its drain follows r3 and the pair and not the code.
 
 Design point
 ------------
@@ -86,23 +111,23 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
    * - M2c
      - 3.86
      - 39.3
-     - 2.85
+     - 2.87
      - 10.2
-     - 209
+     - 205
      - same current as M2
    * - M3
-     - 0.43
-     - 6.0
-     - 0.40
-     - 13.9
-     - 363
+     - 0.46
+     - 6.3
+     - 0.41
+     - 13.6
+     - 366
      - gm 8.5 mS at 1.2 mA
    * - injector
-     - 3.42
+     - 3.39
      - 19.9
-     - 0.71
-     - 5.8
-     - 228
+     - 0.69
+     - 5.9
+     - 234
      - I2 - I3
 
 .. list-table:: Capacitance at the named nodes, tt, code 8
@@ -151,9 +176,10 @@ of the same schematic run. Node names follow the plan.
   k3 A = 5.0, which at the same gm3 raises their share of the output noise by up to (10.8/5.0)^2 = 4.7 times.
   The price of the large s is the capacitance at x (above).
 - Null. Avc* = (Rs + Rf)(Cf1 + Cf2 + Ca)/(Rs (Cf1 + Cf2) + Rf Cf1) = 530 x 4.23 / (50 x 3.72 + 480 x 0.12) =
-  9.2, and 9.17 in the circuit from a test current at y. With k3 = 0.95 the target k3 Avc* is 8.73 at code 8.
-  gm2/gm3 in the circuit (gm2_eff 47.2 mS and gm3_eff 6.01 mS into a shorted rf_out) rises from 6.02 at code 0
-  to 9.13 at code 15, and crosses the target at code 13.0. Mi's share of the output noise is least at code 13.1.
+  9.2, and 9.15 in the circuit from a test current at y. With k3 = 0.95 the target k3 Avc* is 8.71 at code 8.
+  gm2/gm3 in the circuit (gm2_eff 47.2 mS and gm3_eff 6.33 mS into a shorted rf_out) rises from 6.10 at code 0
+  to 9.91 at code 15, and crosses the target at code 14.5. Mi's share of the output noise is least at code 15,
+  the end of the range.
   Cf1 is one unit: Rf Cf1 = 58 fF kohm is small against Rs (Cf1 + Cf2) = 186, so Avc* follows Rf by
   d ln Avc*/d ln Rf = Rf/(Rs + Rf) - Rf Cf1/(Rs (Cf1 + Cf2) + Rf Cf1) = 0.91 - 0.24 = 0.67, and slow_lowr's 10 %
   lower Rf lowers the target by about 6 %, or 2.5 codes.
@@ -209,11 +235,13 @@ under a test current at y, where rf_out stays still as it does at the null. The 
 Ca) comes from v(x), v(y) and v(a) in those two runs, where v(a) = p v(y) + q v(x) holds in both. It is 0.0430
 at tt, and q - A p returns s to within rounding. gamma is the gain level that the procedure's own fit finds in
 the tt record, over A. n is the exponent of the in-circuit gm2/gm3 against I2 from codes 0 and 15, and kappa
-a least-squares line, against I2, through the linear gain over 1 + rho gm2/gm3. af itself falls by 7.4 % from
-code 0 to code 15 at tt (kappa 0.029 /mA alone), and the gain over 1 + rho gm2/gm3 gives kappa = 0.032 /mA.
+a least-squares line, against I2, through the linear gain over 1 + rho gm2/gm3. af itself falls by 9.4 % from
+code 0 to code 15 at tt (kappa 0.037 /mA alone), and the gain over 1 + rho gm2/gm3 gives kappa = 0.041 /mA.
+Both n and kappa are larger than before the trim step was fed forward, because I3 no longer rises with the
+code and gm3 no longer makes up part of the fall.
 
-The terms move over process as follows (trim bench, ``signoff run signoff/rajah_hush.toml``, schematic, final
-sizes). The trim bench prints each one at every corner.
+The terms move over process as follows (``signoff sim signoff/rajah_hush.toml trim --corner CORNER --samples 0``
+at each corner, schematic, with the trim step fed forward). The trim bench prints each one at every corner.
 
 .. list-table:: Design terms of the procedure over the corners, change against tt
    :header-rows: 1
@@ -225,15 +253,15 @@ sizes). The trim bench prints each one at every corner.
      - slow_cold
      - slow_lowr
    * - gamma
-     - 0.698
-     - +4.3 %
-     - -8.3 %
-     - +6.6 %
-     - +2.6 %
+     - 0.722
+     - +4.1 %
+     - -4.7 %
+     - +5.8 %
+     - +2.5 %
    * - A
      - 5.22
      - -5.4 %
-     - +7.5 %
+     - +7.4 %
      - +11.7 %
      - -13.7 %
    * - s
@@ -247,19 +275,19 @@ sizes). The trim bench prints each one at every corner.
      - +10.3 %
      - -12.2 %
      - -10.4 %
-     - +21.7 %
+     - +21.8 %
    * - Cf1/(Cf1 + Cf2 + Ca)
-     - 0.0295
-     - +1.8 %
-     - -2.3 %
+     - 0.0296
+     - +1.7 %
+     - -2.1 %
      - +0.5 %
-     - +1.8 %
+     - +1.7 %
    * - kappa (1/mA)
-     - 0.0327
-     - -10.7 %
-     - +4.8 %
-     - +2.7 %
-     - -11.9 %
+     - 0.0413
+     - -1.5 %
+     - +3.1 %
+     - -7.2 %
+     - -2.4 %
    * - I2(0) (mA)
      - 2.51
      - -5.8 %
@@ -273,11 +301,11 @@ sizes). The trim bench prints each one at every corner.
      - -7.1 %
      - -5.4 %
    * - n
-     - 0.595
-     - -4.7 %
-     - -10.8 %
-     - -9.4 %
-     - -4.7 %
+     - 0.683
+     - -1.4 %
+     - -6.0 %
+     - -13.2 %
+     - -1.4 %
 
 The trim bench on the schematic, with the constants from its tt run, gives the following (same run).
 
@@ -292,49 +320,51 @@ The trim bench on the schematic, with the constants from its tt run, gives the f
      - Excess over the best code (dB)
      - A read from Gy
    * - tt
-     - 13 (12.8)
-     - 13.4
-     - -0.4
-     - 3.49
-     - 0.03
-     - 5.22
-   * - slow
-     - 14 (13.9)
+     - 14 (14.1)
      - 15.0
      - -1.0
-     - 3.80
-     - 0.02
-     - 5.41
-   * - fast
-     - 15 (18.1)
-     - 9.3
-     - 5.8
-     - 3.09
-     - 0.00
-     - 5.61
-   * - slow_cold
-     - 15 (18.6)
+     - 3.44
+     - 0.01
+     - 5.22
+   * - slow
+     - 15 (15.1)
      - 15.0
      - 0.0
-     - 2.67
+     - 3.78
      - 0.00
-     - 6.98
+     - 5.38
+   * - fast
+     - 15 (18.4)
+     - 11.7
+     - 3.3
+     - 3.02
+     - 0.00
+     - 5.51
+   * - slow_cold
+     - 15 (19.3)
+     - 15.0
+     - 0.0
+     - 2.63
+     - 0.00
+     - 6.86
    * - slow_lowr
-     - 15 (15.4)
-     - 14.5
-     - 0.5
+     - 15 (16.4)
+     - 15.0
+     - 0.0
      - 4.04
      - 0.00
-     - 4.87
+     - 4.84
 
-The null sits near the top of the range at tt and leaves it at slow and slow_cold, so the procedure's pick and the
-least Mi share meet at code 15 there. At fast the pick lands 5.8 codes above the least share, because A reads
-high where n is 11 % below its typical value, but NF falls with code at every corner, so the excess over the best
-code stays under 0.03 dB. At slow_lowr NF at the best code is itself 4.04 dB, over the specification's 4.0 dB.
+The null sits at the top of the range at tt and slow_lowr and leaves it at slow and slow_cold, so the
+procedure's pick and the least Mi share meet at code 15 at the three slow corners, and at tt the pick lies one
+code below. At fast the pick lands 3.3 codes above the least share, because A reads high where n is 6 % below
+its typical value, but NF is least at code 14 or 15 at every corner, so the excess over the best code stays
+at 0.01 dB or less. At slow_lowr NF at the best code is itself 4.04 dB, over the specification's 4.0 dB.
 
-In the 20 mismatch samples at tt the procedure picks codes 11 to 15 (mean 12.8), 2.0 codes below to 6.0 codes
-above the least Mi share (standard deviation 2.1), and 9 samples land within one code of it, 16 within two. NF
-at the picked code runs from 3.30 to 3.78 dB and its excess over the best code from 0 to 0.06 dB.
+In the 20 mismatch samples at tt (``signoff sim signoff/rajah_hush.toml trim --corner tt``) the procedure picks
+codes 12 to 15 (mean 14.0), 2.0 codes below to 5.3 codes above the least Mi share (standard deviation 1.7), and
+14 samples land within one code of it, 17 within two. NF at the picked code runs from 3.25 to 3.73 dB and its
+excess over the best code from 0 to 0.03 dB.
 
 On an earlier set of sizes (before the last pass of the search), where the null sat near code 4, reading A from
 the gain level brought slow and slow_lowr from 6.6 and 4.0 codes off the least share to within 2 codes, and the

@@ -357,17 +357,23 @@ TR1, TR2 and TR3 open.
        enough at code 0. Its output device is 153 mV out of saturation, the loop is open, I3 falls to 123 uA
        and NF at 1 GHz reaches 5.9 dB. At fast (-40 C) the same device is 32 mV out at code 0.
      - serious
-     - Open. The fix named is to feed the code's I2 step forward into the injector's diode (a copy of the DAC),
-       so that the second stage carries a current that does not depend on the code, and to lift the OTA's
-       output with a source resistor on the second stage. A trial with an ideal feed-forward source gave I3's
-       spread of 1 to 5 % and a span of 1.57 to 1.59. Not built.
-     - row headroom (pending); pending row servo_range
+     - Built on the schematic and in the drawn core. The DAC's off units run into vbinj (port ioff) instead of
+       vss, so the second stage carries 114 to 122 uA over the codes at tt instead of 54 to 122 uA, and xg2 is
+       1.3 um by 0.13 um, whose Vdsat stays near 0.3 V at a high Vgs. No source resistor was needed. Headroom
+       bench: the OTA's output device keeps 222 mV at fast, code 0, and xg2 keeps 28 mV at slow and slow_lowr,
+       code 15. At ff, 1.26 V, 85 C (headroom and cancel benches on a scratch configuration with that corner)
+       the loop stays closed: I3 is 0.415 to 0.423 mA over the codes, the least margin is 12 mV (the OTA's
+       output device at code 0) and NF at 1 GHz is 4.36 to 4.66 dB. The OTA's tail stays out of saturation at
+       slow and slow_lowr (-17 mV) and slow_cold (-53 mV) at every code, which the feed-forward does not move.
+     - row headroom (pending)
    * - TS2
      - The OTA's gain (26 to 41) is the whole cause of I3's drift with the code, which costs trim_span at slow
        and fast (1.498 and 1.475, against 1.63 and 1.61 with I3 held).
      - moderate
-     - Open, with the same fix as TS1.
-     - rows i3_flat, trim_span (pending)
+     - Built with TS1's feed-forward. I3 spreads 1.1 % over the codes at tt and 0.7 to 1.3 % over the five
+       corners, and the span is 1.625, 1.614, 1.595, 1.575 and 1.614 at tt, slow, fast, slow_cold and slow_lowr
+       (cancel bench).
+     - rows i3_flat, trim_span
    * - TS3
      - servo_stable measured the static error of the loop, not a swing past the settled level.
      - moderate

@@ -29,7 +29,8 @@ stage's own TopMetal1 line takes x to Mi's gate and Rf's head. Node a leaves the
 height of M2's gate strap and drops to Metal3 at the cancelling stage's edge, 8 um further on. Node y runs on
 Metal4 from the amplifier down to the divider's Cf1 line and over the cancelling stage to C3's top plate, so a
 and y meet only inside the divider. The amplifier's vss, vdd and vbp run down a channel between Cin and the
-divider, and the bias lines run in a channel above the bias generator, each on its own metal.
+divider, and the bias lines run in a channel above the bias generator, each on its own metal. The DAC's ioff
+rises on Metal4 from its right end and joins the vbinj line there.
 
 ====== ========= ================================================
 Pin    Layer     Place
@@ -72,9 +73,11 @@ and the pair, its left end on out and its right end on xa2's gate. The OTA's tie
 bottom plate straight up.
 
 xsw stands right of xg2 on the same P+ tie, its two outer strips on vss and its middle strip (g2s) joined to
-xg2's source on Metal2 under xg2's drain stack. Its gate bar takes vbc on a Metal3 line that branches from the
-stage's vbc line below its pin and runs right under the lower capacitor, 0.54 um clear of the ota line. The
-switch and its wiring add 0.13 fF between vbc and g2s and leave the wiring of rf_out, x, a, y and g3 as it was.
+xg2's source on Metal2 under xg2's drain stack. xg2's gate bar rises 2 um above the device, so that ota comes
+down on Metal2 to it without crossing the dm track. The switch's gate bar takes vbc on a Metal3 line that
+branches from the stage's vbc line below its pin and runs right under the lower capacitor, 0.54 um clear of the
+ota line. The switch and its wiring add 0.13 fF between vbc and g2s and leave the wiring of rf_out, x, a, y and
+g3 as it was.
 
 M2, M2c, the injector, xinjr, M3 and the replicas of M2, M2c and M3 are contacted over part of each finger's
 width (``diffcov``), half for M2 and M2's replica and 30 % for the devices on out and their replicas. The
@@ -111,10 +114,11 @@ Row    Col 1  Col 2  Col 3  Col 4
 ====== ====== ====== ====== ======
 
 Each dummy has its gate, source and drain on vdd. Rows face each other in pairs across a channel of Metal2
-tracks, one row's drains reaching up to them and the other's down, so that a column's two drains never
-cross. The four drain nets leave the array on Metal1 verticals for the steering switches. Each bit's
-inverter sits below its switch pair. The PMOS share one NWell inside a closed ring of N+ ties on vdd, and the
-inverters' NMOS lie in a closed ring of P+ ties on vss. Signals cross the rings on Metal2 and Metal3.
+tracks, one row's drains reaching up to them and the other's down, so that a column's two drains never cross.
+The four drain nets leave the array on Metal1 verticals for the steering switches, whose off side shares one
+Metal2 line (ioff) and whose on side another (iout). Each bit's inverter sits below its switch pair. The PMOS
+share one NWell inside a closed ring of N+ ties on vdd, and the inverters' NMOS lie in a closed ring of P+ ties
+on vss. Signals cross the rings on Metal2 and Metal3.
 
 ====== ========= ===================================
 Pin    Layer     Place
@@ -125,6 +129,7 @@ trim1  Metal3    lower edge, under bit 1's inverter
 trim0  Metal3    lower edge, under bit 0's inverter
 vpd    Metal1    bus left of the array
 iout   Metal2    right edge
+ioff   Metal3    right end of the off switches' line
 vdd    Metal1    N+ tie ring
 vss    Metal1    P+ tie ring
 ====== ========= ===================================
