@@ -479,7 +479,8 @@ cancel_typical is 0.46 codes at tt (the least share lies at code 15, the predict
 20 mismatch samples at tt put NF at the picked code at most 0.029 dB above the best code, and the power bench
 gives 9.33 mW at code 15 and 0.12 uA in power-down at tt, as before. S21 rose by 0.08 to 0.17 dB at
 every corner and NF at the picked code fell by 0.02 to 0.07 dB except at slow_lowr, where it is 4.044 dB
-against 4.040 dB. I3 sits about 7 % above its level before (0.465 against 0.435 mA at code 8, tt), because
+against 4.040 dB. The stability and iip3 benches give K of at least 4.06 and IIP3 of -4.48, -4.94, -4.06, -3.61
+and -4.25 dBm at tt, slow, fast, slow_cold and slow_lowr, within 0.3 dB of before. I3 sits about 7 % above its level before (0.465 against 0.435 mA at code 8, tt), because
 the OTA's output now rests higher (0.825 V against 0.688 V at code 8, tt) and the OTA's offset follows it. Over
 the second stages above, I3 at tt, code 0 ran from 0.41 mA with the output at 0.58 V to 0.47 mA with it at
 0.87 V. The higher I3 moved the typical null from code 13.2 to 14.5.
