@@ -65,6 +65,14 @@ core: layout build/lvs/rajah_hush.spice build/lvs/rajah_hush_magic.spice
 	python3 scripts/isolbox.py build/extracted/rajah_hush.spice build/layout/rajah_hush.isolbox \
 		build/layout/rajah_hush.gds rajah_hush build/lvs/rajah_hush_extracted.spice
 
+# The core's abstract, written by Magic from the GDS that make layout leaves. Magic can exit 0
+# without writing it, so the file is checked afterwards.
+.PHONY: lef
+lef: layout
+	@rm -f build/lef/rajah_hush.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	@grep -q '^MACRO rajah_hush$$' build/lef/rajah_hush.lef || { echo "build/lef/rajah_hush.lef: no MACRO rajah_hush" >&2; exit 1; }
+
 # doc/trim_dac.png and doc/rajah_hush.png, committed
 layout-image: layout
 	for cell in trim_dac rajah_hush; do \
@@ -86,7 +94,7 @@ tt: netlists core
 
 # What CI runs: netlists, tests, the core's layout and extraction, then the whole sign-off of
 # each configuration
-check: test core
+check: test core lef
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Regenerated documents: the design point in doc/design.rst, the results table in README.md
