@@ -73,6 +73,35 @@ lef: layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 	@grep -q '^MACRO rajah_hush$$' build/lef/rajah_hush.lef || { echo "build/lef/rajah_hush.lef: no MACRO rajah_hush" >&2; exit 1; }
 
+# VIEWS
+# Touchstone files of the extracted core at every corner, at the code that the trim procedure picks at tt.
+# signoff sim exits 1 when the tester's row is missed, so its status is ignored and views.py refuses a log
+# without the picked code.
+VIEW_CORNERS := tt,slow,fast,slow_cold,slow_lowr
+
+.PHONY: touchstone views
+touchstone: netlists core
+	-signoff sim signoff/rajah_hush_core.toml tester --corner tt --out build/touchstone/tester
+	code=$$(python3 scripts/views.py code) && \
+		signoff sim signoff/rajah_hush.toml touchstone --corner $(VIEW_CORNERS) --at code=$$code -j 2 \
+		--out build/touchstone/runs
+
+# The schematics, netlists, extracted netlist, LEF and Touchstone files in build/views, with index.txt
+views: netlists core lef touchstone
+	python3 scripts/views.py gather
+
+# PLOTS
+# The datasheet's plots in doc/, from runs on the extracted core in build/plots. As in make touchstone,
+# the tester's status is ignored where a row is missed, and plots.py refuses a run without its figures.
+.PHONY: plots plot-runs
+plot-runs: netlists core
+	-signoff sim signoff/rajah_hush_core.toml tester --corner $(VIEW_CORNERS) -j 2 --out build/plots/tester
+	signoff sim signoff/rajah_hush.toml stability --corner $(VIEW_CORNERS) -j 2 --out build/plots/stability
+	signoff sim signoff/rajah_hush.toml curves --corner tt,slow_lowr,fast -j 2 --out build/plots/curves
+
+plots: plot-runs
+	python3 scripts/plots.py
+
 # doc/trim_dac.png and doc/rajah_hush.png, committed
 layout-image: layout
 	for cell in trim_dac rajah_hush; do \

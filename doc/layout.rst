@@ -251,3 +251,26 @@ sparam bench. The locked limits set kind "models", so the configuration cannot i
 configuration that includes no locked limits file as one whose limits are its own. It carries the locked file's
 five corners. Its planted fault, tests/faults/divider_open.patch, leaves one Cf2 unit's bottom plate without its
 straps, and ``make core`` fails on it in Magic's match.
+
+Abstract
+--------
+
+``make lef`` reads build/layout/rajah_hush.gds into Magic and writes build/lef/rajah_hush.lef with
+``layout/lef.tcl``. The probe labels x, y, a and g3 come back from the GDS as ports, so the script removes them
+and stops unless the nine ports of the core remain. The abstract is written hidden: each metal is covered by
+obstructions except at the pins, and the integrator sees no inner wiring. It is a CLASS BLOCK of 360.14 um by
+215.6 um, and signoff's lef check in ``signoff run signoff/rajah_hush_core.toml`` passes on it (size, nine pins
+on their own nets' metal, no metal outside a PIN or OBS).
+
+====== ========= ========= =========
+Pin    Direction Use       Layer
+====== ========= ========= =========
+rf_in  input     analog    Metal5
+rf_out output    analog    TopMetal2
+trim3  input     signal    Metal3
+iref   input     analog    Metal2
+vdd    inout     power     Metal5
+vss    inout     ground    Metal4
+====== ========= ========= =========
+
+trim2 to trim0 are as trim3. The rf_in pin spans Cin's bottom plates on Metal5, which are rf_in itself.

@@ -8,7 +8,8 @@ REFERENCE_HZ = 1e9
 FILE_NAME = re.compile(r"stability_code(\d+)\.s2p")
 
 
-def figures(network):
+def curves(network):
+    """Rollett K, mu and |delta| at each frequency of a two-port referred to 50 ohm."""
     if not isinstance(network, skrf.Network) or network.nports != 2:
         raise ValueError("expected a two-port skrf Network")
     s = network.s
@@ -25,16 +26,22 @@ def figures(network):
     if np.any(loop == 0):
         raise ValueError("S12*S21 vanishes, so K and mu are undefined")
     mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + loop)
+    return np.asarray(network.stability, dtype=float), mu, np.abs(delta)
+
+
+def figures(network):
+    k, mu, delta = curves(network)
+    s21 = network.s[:, 1, 0]
     nearest = np.argmin(np.abs(network.f - REFERENCE_HZ))
     return {
-        "k_min": float(np.min(network.stability)),
+        "k_min": float(np.min(k)),
         "mu_min": float(np.min(mu)),
-        "delta_max": float(np.max(np.abs(delta))),
+        "delta_max": float(np.max(delta)),
         "s21_50ohm_db": float(20 * np.log10(np.abs(s21[nearest]))),
     }
 
 
-def _load(path):
+def load(path):
     try:
         return skrf.Network(path)
     except FileNotFoundError:
@@ -58,7 +65,7 @@ def main(argv=None):
             code = int(match.group(1))
             if code in results:
                 raise ValueError(f"code {code} given twice")
-            results[code] = figures(_load(path))
+            results[code] = figures(load(path))
         except (OSError, ValueError) as error:
             print(f"{path}: {error}", file=sys.stderr)
             return 1

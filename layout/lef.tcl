@@ -48,7 +48,7 @@ if {[catch {
     }
 
     # ABSTRACT
-    # Hidden: each metal is one obstruction with the pins cut out, so the abstract shows no inner wiring
+    # Hidden: each metal is covered by obstructions except at the pins, so the abstract shows no inner wiring
     lef write $out_dir/$cell.lef -hide
 } error]} {
     puts stderr "lef failed: $error"

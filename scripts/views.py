@@ -1,0 +1,110 @@
+import argparse
+import re
+import shutil
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hush import datasheet, stability  # noqa: E402
+
+CELLS = ["matching_stage", "suppression_divider", "cancelling_stage", "trim_dac", "bias_generator"]
+CORNERS = ["tt", "slow", "fast", "slow_cold", "slow_lowr"]
+TESTER_LOG = ROOT / "build/touchstone/tester/spec/tester/tt/command.log"
+TOUCHSTONE_RUNS = ROOT / "build/touchstone/runs/spec/touchstone"
+VIEWS = ROOT / "build/views"
+START_HZ, STOP_HZ = 10e6, 20e9
+
+
+def picked_code(log=TESTER_LOG):
+    return datasheet.picked_code(datasheet.printed(log))
+
+
+def need(path, pattern=None):
+    if not path.is_file():
+        raise ValueError(f"{path.relative_to(ROOT)} is missing")
+    if pattern and not re.search(pattern, path.read_text(errors="replace"), re.MULTILINE):
+        raise ValueError(f"{path.relative_to(ROOT)} lacks {pattern!r}")
+    return path
+
+
+def touchstone_runs(code):
+    """{corner: Touchstone file} of the touchstone bench's runs at one code."""
+    found = {}
+    for corner in CORNERS:
+        folders = list(TOUCHSTONE_RUNS.glob(f"{corner}_code_{code}*"))
+        folders = [folder for folder in folders if re.fullmatch(rf"{corner}_code_{code}(\.0)?", folder.name)]
+        if len(folders) != 1:
+            raise ValueError(f"no single run of the touchstone bench at {corner} and code {code} "
+                             f"under {TOUCHSTONE_RUNS.relative_to(ROOT)}")
+        found[corner] = folders[0] / "rajah_hush.s2p"
+    return found
+
+
+def copy(source, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, folder / source.name)
+    return (folder / source.name).relative_to(VIEWS)
+
+
+def gather():
+    code = picked_code()
+    runs = touchstone_runs(code)
+    networks = {corner: datasheet.touchstone(path, START_HZ, STOP_HZ) for corner, path in runs.items()}
+
+    # FILES
+    if VIEWS.exists():
+        shutil.rmtree(VIEWS)
+    rows = []
+    for cell in CELLS:
+        for suffix, what in (("sch", "schematic"), ("sym", "symbol")):
+            rows.append((copy(need(ROOT / f"xschem/{cell}.{suffix}"), VIEWS / "xschem"), f"xschem {what} of {cell}"))
+        netlist = need(ROOT / f"build/xschem/{cell}.spice", rf"^\.subckt {cell} ")
+        rows.append((copy(netlist, VIEWS / "spice"), f"netlist of {cell}, from its schematic (make netlists)"))
+    core = need(ROOT / "build/lvs/rajah_hush.spice", r"(?i)^\.subckt rajah_hush ")
+    rows.append((copy(core, VIEWS / "spice"), "netlist of the core over its leaves, without wire loads"))
+    extracted = need(ROOT / "build/lvs/rajah_hush_extracted.spice", r"(?i)^\.subckt rajah_hush ")
+    rows.append((copy(extracted, VIEWS / "spice"), "extracted core with its isolboxes, capacitance only (make core)"))
+    lef = need(ROOT / "build/lef/rajah_hush.lef", r"^MACRO rajah_hush$")
+    rows.append((copy(lef, VIEWS / "lef"), "abstract of the core, written by Magic from its GDS (make lef)"))
+    for corner, path in runs.items():
+        target = VIEWS / "touchstone" / f"rajah_hush_{corner}_code{code}.s2p"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, target)
+        network = networks[corner]
+        s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
+        rows.append((target.relative_to(VIEWS), f"S-parameters at {corner}, code {code}; S21 at 1 GHz "
+                     f"{datasheet.at(network.f, s21_db, 1e9, 1e-3):.2f} dB on 50 ohm, K at least "
+                     f"{stability.figures(network)['k_min']:.2f}"))
+
+    # INDEX
+    width = max(len(str(path)) for path, _ in rows)
+    note = (f"The Touchstone files are S-parameters of the extracted core from {START_HZ / 1e6:g} MHz to "
+             f"{STOP_HZ / 1e9:g} GHz, at code {code}, which the trim procedure picks at tt (tester bench). "
+             "Port 1 is rf_in and port 2 is rf_out, each on 50 ohm behind a 1 nF DC block. rf_in has 1 Mohm "
+             "to ground, rf_out carries the 300 fF mixer input, and the trim pins are driven through 1 kohm.")
+    lines = ["rajah-hush views, gathered by make views", "", *[f"{str(path):<{width}}  {what}" for path, what in rows],
+             "", *textwrap.wrap(note, 100), ""]
+    (VIEWS / "index.txt").write_text("\n".join(lines))
+    print(f"wrote {len(rows)} views and index.txt into {VIEWS.relative_to(ROOT)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Collect the integrator's views into build/views.")
+    parser.add_argument("step", choices=["code", "gather"], help="print the code picked at tt, or collect the views")
+    args = parser.parse_args(argv)
+    try:
+        if args.step == "code":
+            print(picked_code())
+        else:
+            gather()
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"views: {error}") from None
+
+
+if __name__ == "__main__":
+    main()

@@ -90,6 +90,22 @@ Write the core's schematic and extracted netlists into build/lvs, after the layo
 
     make core
 
+Write the core's LEF abstract from its GDS with Magic into build/lef:
+
+    make lef
+
+Gather the integrator's views into build/views, with an index: the leaf schematics and their netlists, the
+core's netlist and its extraction, the LEF abstract, and Touchstone files of the extracted core at every
+corner from 10 MHz to 20 GHz, at the code that the trim procedure picks at tt:
+
+    make views
+
+Draw the datasheet's plots into doc/ from runs of the extracted core in build/plots (S21, S11 and NF against
+frequency, NF against the trim code at 1 GHz, K and mu at the worst code). The runs need no more than the
+check does, and the drawing needs matplotlib:
+
+    make plots
+
 Run the whole check, as CI does (netlists, tests, the core's layout and extraction, then `signoff run` on
 each configuration):
 
@@ -108,11 +124,11 @@ installs the Python packages).
 | leaves | the five leaf cells as hand-written SPICE, one block a file, with a label above each device group |
 | xschem | the leaf cells' schematics and symbols, typed out from leaves/ by `make schematics` |
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
-| benches | ngspice decks (sparam, stability, iip3, power, servo) and the command benches (cancel, trim, oppoint) |
-| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the benches' runner |
+| benches | ngspice decks (sparam, stability, iip3, power, servo, touchstone) and the command benches (cancel, trim, oppoint, tester, curves) |
+| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the benches' runner, the readers of the runs behind the views and plots |
 | signoff | the configurations (the models and the drawn core), the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
-| scripts | the schematic writer, the sizing search, the writers of the README's and doc/design.rst's tables and of the trim constants, the layout's rule measurement and netlist helpers |
+| scripts | the schematic writer, the sizing search, the writers of the README's and doc/design.rst's tables and of the trim constants, the layout's rule measurement and netlist helpers, the views' collector and the plots |
 | crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
-| layout | the Magic Tcl script that draws the core (`make layout`), and the configuration of Magic's match for `make core` |
+| layout | the Magic Tcl scripts that draw the core (`make layout`) and write its LEF abstract (`make lef`), and the configuration of Magic's match for `make core` |
 | doc | design notes, the design review and the design point |
