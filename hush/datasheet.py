@@ -108,6 +108,8 @@ def noise_figure_curve(total, source):
 def touchstone(path, start_hz, stop_hz):
     """A two-port Touchstone file on 50 ohm that spans start_hz to stop_hz within half a point of a decade grid."""
     network = stability.load(path)
+
+    # two ports, finite, on 50 ohm
     stability.curves(network)
     low, high = network.f[0], network.f[-1]
     if not (math.isclose(low, start_hz, rel_tol=1e-3) and stop_hz / 1.06 <= high <= stop_hz * 1.001):
