@@ -75,13 +75,13 @@ lef: layout
 
 # VIEWS
 # Touchstone files of the extracted core at every corner, at the code that the trim procedure picks at tt.
-# signoff sim exits 1 when the tester's row is missed, so its status is ignored and views.py refuses a log
+# signoff sim exits 1 when a row of the trim bench is missed, so its status is ignored and views.py refuses a log
 # without the picked code.
 VIEW_CORNERS := tt,slow,fast,slow_cold,slow_lowr
 
 .PHONY: touchstone views
 touchstone: netlists core
-	-signoff sim signoff/rajah_hush_core.toml tester --corner tt --out build/touchstone/tester
+	-signoff sim signoff/rajah_hush.toml trim --corner tt --samples 0 --out build/touchstone/trim
 	code=$$(python3 scripts/views.py code) && \
 		signoff sim signoff/rajah_hush.toml touchstone --corner $(VIEW_CORNERS) --at code=$$code -j 2 \
 		--out build/touchstone/runs
@@ -92,10 +92,10 @@ views: netlists core lef touchstone
 
 # PLOTS
 # The datasheet's plots in doc/, from runs on the extracted core in build/plots. As in make touchstone,
-# the tester's status is ignored where a row is missed, and plots.py refuses a run without its figures.
+# the trim bench's status is ignored where a row is missed, and plots.py refuses a run without its figures.
 .PHONY: plots plot-runs
 plot-runs: netlists core
-	-signoff sim signoff/rajah_hush_core.toml tester --corner $(VIEW_CORNERS) -j 2 --out build/plots/tester
+	-signoff sim signoff/rajah_hush.toml trim --corner $(VIEW_CORNERS) --samples 0 -j 2 --out build/plots/trim
 	signoff sim signoff/rajah_hush.toml stability --corner $(VIEW_CORNERS) -j 2 --out build/plots/stability
 	signoff sim signoff/rajah_hush.toml curves --corner tt,slow_lowr,fast -j 2 --out build/plots/curves
 

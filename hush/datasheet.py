@@ -40,7 +40,7 @@ def value(found, name):
 
 
 def picked_code(found):
-    """The code that the trim procedure picked, as the tester bench prints it."""
+    """The code that the trim procedure picked, as the trim bench prints it."""
     code = value(found, "picked_code")
     if code != int(code) or int(code) not in CODES:
         raise ValueError(f"picked_code = {code:g} is not a trim code")

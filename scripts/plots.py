@@ -1,5 +1,6 @@
 # Generates the datasheet's plots in doc/ from the extracted core's runs under build/plots (make plots).
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -18,18 +19,18 @@ BAND_GHZ = (0.3, 2.5)
 SPOT_HZ = 1e9
 LAYOUT = DOC / "rajah_hush.png"
 
-TESTER_RUN = "signoff sim signoff/rajah_hush_core.toml tester"
+TRIM_RUN = "signoff sim signoff/rajah_hush.toml trim"
 STABILITY_RUN = "signoff sim signoff/rajah_hush.toml stability"
 CURVES_RUN = "signoff sim signoff/rajah_hush.toml curves"
 
-# The curves bench and the tester take NF in the same way from the same extracted netlist, so at 1 GHz they
+# The curves bench and the trim bench take NF in the same way from the same extracted netlist, so at 1 GHz they
 # must agree closely; a larger gap means that the two runs saw different netlists
 AGREEMENT_DB = 0.01
 
 
 # RUNS
-def tester(corner):
-    found = datasheet.printed(RUNS / f"tester/spec/tester/{corner}/command.log")
+def trim(corner):
+    found = datasheet.printed(RUNS / f"trim/spec/trim/{corner}/command.log")
     return {"picked": datasheet.picked_code(found), "nf": datasheet.by_code(found, "nf_code{}_db")}
 
 
@@ -52,19 +53,19 @@ def worst_stability(corner):
 
 
 def read():
-    testers = {corner: tester(corner) for corner in CORNERS}
+    trims = {corner: trim(corner) for corner in CORNERS}
     shown = {}
     for corner in CURVE_CORNERS:
-        picked = testers[corner]["picked"]
+        picked = trims[corner]["picked"]
         shown[corner] = {code: curves(corner, code) for code in dict.fromkeys([picked, 0, 15])}
         at_spot = datasheet.at(shown[corner][picked]["noise_frequency"], shown[corner][picked]["nf_db"], SPOT_HZ)
-        if abs(at_spot - testers[corner]["nf"][picked]) > AGREEMENT_DB:
+        if abs(at_spot - trims[corner]["nf"][picked]) > AGREEMENT_DB:
             raise ValueError(f"NF at 1 GHz at {corner}, code {picked}: {at_spot:.3f} dB in the curves run and "
-                             f"{testers[corner]['nf'][picked]:.3f} dB in the tester run")
+                             f"{trims[corner]['nf'][picked]:.3f} dB in the trim run")
     stabilities = {corner: worst_stability(corner) for corner in CORNERS}
     if not LAYOUT.is_file():
         raise ValueError(f"{LAYOUT.relative_to(ROOT)} is missing: run make layout-image")
-    return testers, shown, stabilities
+    return trims, shown, stabilities
 
 
 # DRAWING
@@ -75,7 +76,8 @@ COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green", "slow_co
 def figure(pyplot, title, caption, rows=1):
     drawing, axes = pyplot.subplots(rows, 1, figsize=(7.2, 2.5 + 1.7 * rows), dpi=100, sharex=True, squeeze=False)
     drawing.suptitle(title, fontsize=11)
-    drawing.text(0.01, 0.01, f"{caption}; extracted core (make plots)", fontsize=7, color="0.35")
+    text = textwrap.fill(f"{caption}; extracted core (make plots)", 140)
+    drawing.text(0.01, 0.01, text, fontsize=7, color="0.35")
     return drawing, axes[:, 0]
 
 
@@ -91,16 +93,16 @@ def frequency_axis(axis, frequency, log=False):
 
 def save(drawing, name):
     path = DOC / name
-    drawing.tight_layout(rect=(0, 0.03, 1, 0.95))
+    drawing.tight_layout(rect=(0, 0.05, 1, 0.95))
     drawing.savefig(path, metadata={"Software": "scripts/plots.py (make plots)"})
     return path
 
 
-def s_parameter_plot(pyplot, testers, shown, key, label, bound, name):
-    caption = f"{CURVES_RUN} at {', '.join(CURVE_CORNERS)}; trimmed code from {TESTER_RUN}"
+def s_parameter_plot(pyplot, trims, shown, key, label, bound, name):
+    caption = f"{CURVES_RUN} at {', '.join(CURVE_CORNERS)}; trimmed code from {TRIM_RUN}"
     drawing, (axis,) = figure(pyplot, f"{label} against frequency, trimmed code and codes 0 and 15", caption)
     for corner in CURVE_CORNERS:
-        picked = testers[corner]["picked"]
+        picked = trims[corner]["picked"]
         for code, style in {0: "--", 15: ":", picked: "-"}.items():
             curve = shown[corner][code]
             kind = f"trimmed ({code})" if code == picked else f"code {code}"
@@ -114,27 +116,27 @@ def s_parameter_plot(pyplot, testers, shown, key, label, bound, name):
     return save(drawing, name)
 
 
-def noise_frequency_plot(pyplot, testers, shown):
-    caption = f"{CURVES_RUN} at {', '.join(CURVE_CORNERS)}; trimmed code from {TESTER_RUN}"
+def noise_frequency_plot(pyplot, trims, shown):
+    caption = f"{CURVES_RUN} at {', '.join(CURVE_CORNERS)}; trimmed code from {TRIM_RUN}"
     drawing, (axis,) = figure(pyplot, "NF against frequency at the trimmed code", caption)
     for corner in CURVE_CORNERS:
-        picked = testers[corner]["picked"]
+        picked = trims[corner]["picked"]
         curve = shown[corner][picked]
         axis.plot(curve["noise_frequency"] / 1e9, curve["nf_db"], color=COLOURS[corner], linewidth=1.2,
                   label=f"{corner}, code {picked}")
     axis.axhline(4.0, color="black", linewidth=0.8)
-    frequency_axis(axis, shown[CURVE_CORNERS[0]][testers[CURVE_CORNERS[0]]["picked"]]["noise_frequency"])
+    frequency_axis(axis, shown[CURVE_CORNERS[0]][trims[CURVE_CORNERS[0]]["picked"]]["noise_frequency"])
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
     axis.legend(fontsize=7, loc="best")
     return save(drawing, "plot_nf_frequency.png")
 
 
-def noise_code_plot(pyplot, testers):
-    drawing, (axis,) = figure(pyplot, "NF at 1 GHz against the trim code", f"{TESTER_RUN} at {', '.join(CORNERS)}")
+def noise_code_plot(pyplot, trims):
+    drawing, (axis,) = figure(pyplot, "NF at 1 GHz against the trim code", f"{TRIM_RUN} at {', '.join(CORNERS)}")
     for corner in CORNERS:
-        nf = testers[corner]["nf"]
-        picked = testers[corner]["picked"]
+        nf = trims[corner]["nf"]
+        picked = trims[corner]["picked"]
         axis.plot(list(CODES), [nf[code] for code in CODES], "-o", color=COLOURS[corner], markersize=3,
                   linewidth=1.2, label=f"{corner}, picks {picked}")
         axis.plot([picked], [nf[picked]], "s", color=COLOURS[corner], markersize=8, fillstyle="none")
@@ -167,7 +169,7 @@ def stability_plot(pyplot, stabilities):
 
 def main():
     try:
-        testers, shown, stabilities = read()
+        trims, shown, stabilities = read()
     except (OSError, ValueError) as error:
         raise SystemExit(f"plots: {error}") from None
     try:
@@ -179,10 +181,10 @@ def main():
     from matplotlib import pyplot
 
     written = [
-        s_parameter_plot(pyplot, testers, shown, "s21_db", "S21", 10, "plot_s21.png"),
-        s_parameter_plot(pyplot, testers, shown, "s11_db", "S11", -7, "plot_s11.png"),
-        noise_frequency_plot(pyplot, testers, shown),
-        noise_code_plot(pyplot, testers),
+        s_parameter_plot(pyplot, trims, shown, "s21_db", "S21", 10, "plot_s21.png"),
+        s_parameter_plot(pyplot, trims, shown, "s11_db", "S11", -7, "plot_s11.png"),
+        noise_frequency_plot(pyplot, trims, shown),
+        noise_code_plot(pyplot, trims),
         stability_plot(pyplot, stabilities),
         LAYOUT,
     ]

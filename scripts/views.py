@@ -14,7 +14,7 @@ from hush import datasheet, stability  # noqa: E402
 
 CELLS = ["matching_stage", "suppression_divider", "cancelling_stage", "trim_dac", "bias_generator"]
 CORNERS = ["tt", "slow", "fast", "slow_cold", "slow_lowr"]
-TESTER_LOG = ROOT / "build/touchstone/tester/spec/tester/tt/command.log"
+TESTER_LOG = ROOT / "build/touchstone/trim/spec/trim/tt/command.log"
 TOUCHSTONE_RUNS = ROOT / "build/touchstone/runs/spec/touchstone"
 VIEWS = ROOT / "build/views"
 START_HZ, STOP_HZ = 10e6, 20e9
@@ -84,7 +84,7 @@ def gather():
     # INDEX
     width = max(len(str(path)) for path, _ in rows)
     note = (f"The Touchstone files are S-parameters of the extracted core from {START_HZ / 1e6:g} MHz to "
-             f"{STOP_HZ / 1e9:g} GHz, at code {code}, which the trim procedure picks at tt (tester bench). "
+             f"{STOP_HZ / 1e9:g} GHz, at code {code}, which the trim procedure picks at tt (trim bench). "
              "Port 1 is rf_in and port 2 is rf_out, each on 50 ohm behind a 1 nF DC block. rf_in has 1 Mohm "
              "to ground, rf_out carries the 300 fF mixer input, and the trim pins are driven through 1 kohm.")
     lines = ["rajah-hush views, gathered by make views", "", *[f"{str(path):<{width}}  {what}" for path, what in rows],

@@ -56,25 +56,25 @@ def test_worst_stability_refuses_a_missing_code(tmp_path, monkeypatch):
         plots.worst_stability("tt")
 
 
-def write_tester_log(folder, corner, picked, nf):
-    place = folder / f"tester/spec/tester/{corner}"
+def write_trim_log(folder, corner, picked, nf):
+    place = folder / f"trim/spec/trim/{corner}"
     place.mkdir(parents=True)
     lines = [f"nf_code{code}_db = {value}" for code, value in nf.items()] + [f"picked_code = {picked}"]
     (place / "command.log").write_text("\n".join(lines) + "\n")
 
 
-def test_tester_reads_picked_code_and_nf(tmp_path, monkeypatch):
+def test_trim_reads_picked_code_and_nf(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "RUNS", tmp_path)
-    write_tester_log(tmp_path, "tt", 14, {code: 4.0 - 0.03 * code for code in range(16)})
-    found = plots.tester("tt")
+    write_trim_log(tmp_path, "tt", 14, {code: 4.0 - 0.03 * code for code in range(16)})
+    found = plots.trim("tt")
     assert found["picked"] == 14
     assert found["nf"][14] == pytest.approx(3.58)
 
 
-def test_tester_refuses_a_missing_code_or_run(tmp_path, monkeypatch):
+def test_trim_refuses_a_missing_code_or_run(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "RUNS", tmp_path)
-    write_tester_log(tmp_path, "tt", 14, {code: 4.0 for code in range(15)})
+    write_trim_log(tmp_path, "tt", 14, {code: 4.0 for code in range(15)})
     with pytest.raises(ValueError, match="nf_code15_db"):
-        plots.tester("tt")
+        plots.trim("tt")
     with pytest.raises(ValueError, match="missing"):
-        plots.tester("fast")
+        plots.trim("fast")
