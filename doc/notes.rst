@@ -312,15 +312,23 @@ circuit (a smaller Cin, or Cin's bottom plate shielded), not to the routing.
 The models configuration on the extracted core
 ----------------------------------------------
 
-The command benches now sum the fingers that the extraction gives as separate devices (hush.netlist.find_group),
-and a copy of this tree ran ``signoff run`` with signoff/rajah_hush.toml listing the core and the extracted
-netlist (``netlist = "build/lvs/rajah_hush_extracted.spice"``, with the isolboxes). On the extracted core
-cancel_typical was 0.24 codes, cancel_corners at most 0.15 %, trim_excess at most 0.016 dB (0.046 dB over 20
-mismatch samples), IIP3 at worst -4.44 dBm, K at least 4.04 and power 9.33 mW, and nf_band reached 4.57 dB at
-tt. The servo deck (a 40 us transient at codes 0 and 15) had not finished after 30 minutes at slow and fast, so
-the run could not judge servo_stable and servo_wake there. The models configuration therefore stays on the
-schematic until the servo's run is shortened, and the core's own configuration carries the extracted S21, S11,
-K and NF rows.
+The command benches sum the fingers that the extraction gives as separate devices (hush.netlist.find_group).
+A first run of ``signoff run`` with signoff/rajah_hush.toml listing the core and its extraction met
+cancel_typical (0.24 codes), cancel_corners, trim_excess, IIP3, K and power, but the servo deck (a 40 us
+transient at codes 0 and 15, at most 5 ns a step) had not finished after 30 minutes at slow and fast.
+
+The servo deck now wakes the macro at 1 us, steps rf_out at 10 us and ends at 20 us, with at most 10 ns a
+step. The loop settles within 1.7 us of either event at every corner, so the windows still hold the settled
+levels. On the extracted core it takes about 2 minutes a corner, and wake-up reads 1.34, 1.66 and 1.26 us at
+tt, slow and fast (``signoff sim signoff/rajah_hush.toml servo --corner C``), against 1.33, 1.65 and 1.24 us
+on the schematic with the long deck.
+
+signoff/rajah_hush.toml now lists the core alone, with its layout, ``parasitics = "c"`` and, as the extracted
+netlist, Magic's extraction with its two isolboxes (signoff's own extraction stops at the isolbox and asks
+for the project's netlist). Every bench therefore runs on the extracted core, and the core's own
+configuration keeps DRC, LVS, the LEF and the stability row. The planted exchange of Cf1 and Cf2 is now made
+in a copy of the extracted netlist (tests/faults/swap_divider_core.py), since a patch of the leaves no longer
+reaches what the benches simulate. It fails cancel_corners at every corner.
 
 Trim step fed forward into the injector
 ---------------------------------------
