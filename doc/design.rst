@@ -50,10 +50,12 @@ The off current feeds the code's step forward into the injector. With N the code
 - The off units give I_off = (15 - N) I_u into vbinj, 60.3 uA at code 0 and none at code 15.
 - xinjr carries what xg2 sinks less I_off, and the injector 39 times that, so I2 - I3 = 39 (I_g2 - I_off).
 - Then I_g2 = (42 I_b - I3)/39 + 15 I_u + (3/39) N I_u. With I3 at 0.46 mA this is 52.6 + 60.3 = 113 uA at
-  code 0, and it rises by only 0.3 uA a code. The operating point gives 113.9, 117.8 and 121.6 uA at codes 0,
-  8 and 15, where xg2 carried the diode's whole current before, 53.6 to 121.6 uA.
+  code 0, and it rises by 0.3 uA a code at an exact ratio of 39. The operating point gives 113.9, 117.8 and
+  121.6 uA at codes 0, 8 and 15 (0.5 uA a code), where xg2 carried the diode's whole current before, 53.6 to
+  121.6 uA. The injector's drain sits about 0.1 V lower than its diode's, so its ratio is 38.3 at code 0 and
+  37.6 at code 15 rather than 39.
 
-The servo now makes up only the difference of the two ratios, 3/42 of each step, so its finite gain costs
+The servo now makes up only the difference of the two ratios, about 4/42 of each step, so its finite gain costs
 little and I3 stays within 1.1 % over the codes at tt (0.7 to 1.3 % over the corners, cancel bench). The OTA's
 output sits at Vgs of xg2 over the switch, 0.81 to 0.84 V at tt over the codes.
 

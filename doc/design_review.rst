@@ -394,3 +394,53 @@ TR1, TR2 and TR3 open.
      - The pending reason names every device below zero. The second stage's -154 mV at slow, code 15 moves I3
        by less than the OTA's finite gain already does, and the null by under 0.01 code.
      - row headroom
+
+Review of the fed-forward trim step
+-----------------------------------
+
+The DAC's off current into the injector's diode (TS1, TS2) is a change of topology, and it was reviewed by a
+reviewer who had no part in it, on a scratch copy, with operating-point, noise and transient decks of its
+own on the schematic and the 20 fixed-seed mismatch draws. It found no serious fault. The DAC's units keep 55
+mV or more at slow with the bit on and 71 mV with it off, the on and off unit currents differ by 0.7 %, I2
+steps by 156 to 184 uA a code, and the supply's step is 1.026 to 1.029 of I2's at every corner, so the trim
+procedure's reading holds. The injector's share of the output noise at 1 GHz and tt is 20.3 % at code 0
+against 22.0 % before, and the DAC's units add 0.14 %. Wake-up, a supply collapse and I3 over the codes (at
+most 1.9 % at ff, 1.26 V, 85 C) passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - TF1
+     - The power bench read power-down from a 6 us transient started at zero, before the OTA's 10 pF had
+       charged through leakage. At slow, code 15 it read 0.16 uA against 1.03 uA at DC. At ff, 1.14 V, 85 C
+       (a crossing) the leak through the power-down switch and xg2 into the injector's diode, mirrored 39
+       times, gives 13.8 uA. The old circuit gave 13.9 uA there.
+     - moderate
+     - The bench now takes power-down from the operating point at codes 0 and 15 (0.38 uA at tt, 1.03 uA at
+       slow). The leak at the hot fast crossing is not closed; the fix named is to hold vbinj at vdd in
+       power-down, or a longer or stacked switch.
+     - row power_down; pending row crossings
+   * - TF2
+     - Under mismatch at slow, code 15, xg2 leaves saturation in 3 of 20 samples (-21 to -10 mV, 28 mV
+       nominal), and at ff, 1.26 V, 85 C, code 0 the OTA's output device in 3 of 20 (down to -18 mV). The
+       loop stays closed in every sample, with I3 spreading at most 3.1 % over the codes.
+     - minor
+     - None for function. Margins of about 60 mV at 3 sigma would need both devices resized.
+     - row headroom
+   * - TF3
+     - The README's results table still showed the circuit before the change.
+     - minor
+     - Rewritten by ``make results`` from the run of this tree.
+     - README
+   * - TF4
+     - doc/design.rst gave xg2's rise as 0.3 uA a code, against 0.5 uA at the operating point, because the
+       injector's ratio is 37.6 to 38.3 at its lower drain voltage.
+     - minor
+     - Reworded with both figures.
+     - doc/design.rst
