@@ -75,7 +75,7 @@ layout-image: layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam stability iip3 power headroom servo cancel trim
 
-.PHONY: test tt check design-point results crossings trim-constants
+.PHONY: test tt check design-point results crossings trim-constants model-sweeps trim-yield
 test: netlists
 	python3 -m pytest -q tests
 
@@ -106,3 +106,20 @@ trim-constants: netlists core
 # The specification's crossings, outside CI; the results are recorded in doc/notes.rst
 crossings: netlists core
 	signoff run crossings/rajah_hush.toml
+
+# MODEL
+# NF of the Verilog-A model against code and frequency at every corner, and the trim procedure on 1000 model
+# dies spread as the 20 mismatch samples of the trim bench show; outside CI, results in doc/notes.rst.
+# signoff sim exits 1 on any missed row, so its status is ignored and the scripts refuse missing runs.
+MODEL_CORNERS := tt slow fast slow_cold slow_lowr
+
+model-sweeps: netlists core
+	-for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/rajah_hush.toml model --corner $$corner --out build/model-$$corner; done
+	python3 scripts/model_sweeps.py $(foreach corner,$(MODEL_CORNERS),build/model-$(corner)/spec/model/$(corner)/model.json)
+
+trim-yield: netlists core
+	-signoff sim signoff/rajah_hush.toml model --corner tt --out build/model-tt
+	-signoff sim signoff/rajah_hush.toml trim --corner tt --samples 20 -j 2 --out build/trim-mismatch
+	python3 scripts/trim_yield.py build/model-tt/spec/model/tt/model.json build/trim-mismatch/spec/trim --dies 1000 --seed 7
+
