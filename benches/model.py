@@ -136,8 +136,9 @@ def model_run(setting, fitted):
     body = "\n".join([f"  {BAND}", "  let s21 = 2 * v(rf_out)", "  wrdata model_$&code v(rf_in) s21",
                       "  destroy all", "  noise v(rf_out) vsource lin 1 1g 1g 1", "  setplot noise1",
                       "  print onoise_spectrum onoise_rsource", "  destroy all"])
-    lines = ["* rajah-hush model over the trim codes", ".param code=0", model.model_card(fitted),
-             "vsource source 0 dc 0 ac 1", setting.source_line(), "nhush rf_in rf_out hush",
+    # The deck runs at the corner's temperature, since the source's dtemp is taken from it
+    lines = ["* rajah-hush model over the trim codes", f".temp {setting.temp:g}", ".param code=0",
+             model.model_card(fitted), "vsource source 0 dc 0 ac 1", setting.source_line(), "nhush rf_in rf_out hush",
              f"cmixer rf_out 0 {model.CMIXER:g}", ".control", f"pre_osdi {osdi}", "set num_threads=1",
              bench.code_loop(body), ".endc", ".end"]
     printed = setting.run("model", "\n".join(lines) + "\n")

@@ -18,8 +18,8 @@ NOISE_KELVIN = 290.0
 
 # Order of the Verilog-A model's parameters, as the model card lists them
 PARAMETERS = ("i2_0", "step0", "step1", "step2", "step3", "cpad", "cin", "cx", "rf", "cfb", "gmi", "rl", "cy",
-              "cf1", "cf2", "ca_0", "ca_slope", "rbias", "gm2_0", "n", "tau2", "k3", "kout", "gm3_0", "gm3_slope", "go_0",
-              "go_slope", "co", "target", "noise_mi", "noise_mi_floor", "noise_rf_0", "noise_rf_slope",
+              "cf1", "cf2", "ca_0", "ca_slope", "rbias", "gm2_0", "n", "tau2", "k3", "kout", "gm3_0", "gm3_slope",
+              "go_0", "go_slope", "co", "target", "noise_mi", "noise_mi_floor", "noise_rf_0", "noise_rf_slope",
               "noise_m2_0", "noise_m2_slope", "noise_inj_0", "noise_inj_slope", "noise_m3_0", "noise_m3_slope")
 RBIAS = 100e3
 
