@@ -69,7 +69,7 @@ NF at 1 GHz at tt is 3.46 dB at its best code (15). The trim procedure picks cod
 
 <!-- results end -->
 
-Rows that are missed, and the parts not built yet (the Verilog-A model), are
+Rows that are missed, and the parts not built yet (the datasheet), are
 listed with their reasons in signoff/pending, which CI prints.
 
 ## Use
@@ -90,6 +90,12 @@ Write the core's schematic and extracted netlists into build/lvs, after the layo
 
     make core
 
+Sweep NF of the Verilog-A model against code and frequency at every corner, and run the trim procedure on
+1000 model dies spread as the 20 mismatch samples show (outside CI, results in doc/notes.rst):
+
+    make model-sweeps
+    make trim-yield
+
 Run the whole check, as CI does (netlists, tests, the core's layout and extraction, then `signoff run` on
 each configuration):
 
@@ -97,7 +103,7 @@ each configuration):
 
 The check needs `signoff`, the project's sign-off command, which is installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list. It also needs xschem, Magic and ngspice 45 with the IHP SG13G2 kit under
+failed is on the pending list. It also needs xschem, Magic, OpenVAF and ngspice 45 with the IHP SG13G2 kit under
 `$PDK_ROOT`, which must be set, and Python 3 with numpy, scikit-rf, pytest and the klayout module (`.ci/run`
 installs the Python packages).
 
@@ -108,11 +114,12 @@ installs the Python packages).
 | leaves | the five leaf cells as hand-written SPICE, one block a file, with a label above each device group |
 | xschem | the leaf cells' schematics and symbols, typed out from leaves/ by `make schematics` |
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
-| benches | ngspice decks (sparam, stability, iip3, power, servo) and the command benches (cancel, trim, oppoint) |
-| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the benches' runner |
+| benches | ngspice decks (sparam, stability, iip3, power, servo) and the command benches (cancel, trim, oppoint, model) |
+| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the model's fit, the benches' runner |
+| model | the Verilog-A model of gain and noise against the trim code, which the model bench compiles with OpenVAF |
 | signoff | the configurations (the models and the drawn core), the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
-| scripts | the schematic writer, the sizing search, the writers of the README's and doc/design.rst's tables and of the trim constants, the layout's rule measurement and netlist helpers |
+| scripts | the schematic writer, the sizing search, the writers of the README's and doc/design.rst's tables and of the trim constants, the layout's rule measurement and netlist helpers, the model's sweeps and trim yield |
 | crossings | the configuration of the specification's crossings, run by `make crossings` outside CI |
 | layout | the Magic Tcl script that draws the core (`make layout`), and the configuration of Magic's match for `make core` |
 | doc | design notes, the design review and the design point |
