@@ -16,6 +16,7 @@ POINTS = 12
 
 def sweep(parameters, folder):
     """NF (dB) at every code over POINTS frequencies from 0.3 to 2.5 GHz, from the compiled model in ngspice."""
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = folder / "rajah_hush.osdi"
     try:
