@@ -343,3 +343,144 @@ standard deviation of the pick under mismatch from 4.9 to 1.5 codes, against a f
 In tests/test_trim.py, with the null at code 7.3, I2(0) 20 % off moves the unclamped code by 3.5 to 3.7 codes, n
 off by 0.1 by 3 to 4 codes, kappa off by 10 % by about 1 code, and gamma off by 2 % by 1 code. A gain level 15 %
 high with the slope unchanged reads as A 15 % high and moves the pick down by 1.9 codes.
+
+Model
+-----
+
+model/rajah_hush.va is a small-signal two-port between rf_in, rf_out and ground, compiled by OpenVAF and
+loaded by ngspice. The trim code is an integer parameter, and the other parameters come from block
+simulations of the extracted core at the run's corner (model bench). The model has no operating point of its
+own and no supply, so it serves gain, match and noise against the code, never linearity or power.
+
+- DAC. I2(code) = I2(0) + b0 step0 + b1 step1 + b2 step2 + b3 step3, with b3 to b0 the bits of the code. One
+  step a bit lets a missing or extra unit show in the model.
+- Matching stage. rf_in carries Cpad and reaches x through Cin. x carries Cx, Rf with Cfb beside it (Mi's Cgd)
+  joins x to y, and y carries gmi v(x), RL and Cy. This gives Zin = (Rf + RL)/(1 + gmi RL) at low frequency,
+  A = (gmi - 1/Rf)(Rf || RL), and the pole at y.
+- Divider. Cf2 joins x to a, Cf1 joins a to y, and Ca = Ca(0) + dCa/dI2 (I2 - I2(0)) loads a, so that
+  s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca). M2's gate capacitance grows with I2, and s falls from 0.672 at code 0
+  to 0.658 at code 15 at tt.
+- Cancelling stage. v(g3) = k3 v(y) + kout v(rf_out). M2 draws gm2 v(a)/(1 + j w tau2) from rf_out, with
+  gm2 = gm2(0) (I2/I2(0))^n, and M3 drives gm3 v(g3) into it. rf_out carries go + j w co besides the mixer's
+  300 fF, so af = gm3/go at low frequency and the output pole sits at go/(co + 300 fF). gm3 and go are
+  straight lines in I2.
+- Noise. Five white current sources feed rf_out, each fitted to the output noise of its devices at 1 GHz. Mi
+  with Mp gives noise_mi (gm2/gm3 - target)^2 + floor, with target = k3 Avc*, so that its residual grows with
+  the distance of the ratio from the null. Rf, M2 with M2c, the injector and M3 are straight lines in I2. The
+  injector term also carries the bias, the servo and every other device, as the rest of the total after the
+  source and the named terms. The source resistor of the testbench brings its own noise through the model.
+
+The fit (hush/model.py) is linear throughout.
+
+.. list-table:: Block simulations and the parameters they give
+   :header-rows: 1
+
+   * - Simulation of the core, 0.3 to 2.5 GHz in 0.1 GHz steps at every code
+     - Parameters
+   * - Operating point: I2 and gm of M2's fingers, Rf, Cf1 and Cf2
+     - I2(0) and the bit steps (least squares over the codes), rf, cf1, cf2, gm2_step_min
+   * - Node voltages under the 50 ohm source and under 1 A drawn from y
+     - cpad, cin, cx, cfb, gmi, rl, cy from Kirchhoff's law at rf_in, x and y in both runs
+   * - Node voltages under the source at 1 GHz
+     - Ca at each code from s and A, k3 and kout
+   * - Test voltage at a, then at g3, rf_out shorted
+     - gm2 and tau2 at each code, then gm2(0) and n; gm3; go and co from rf_out's admittance under the source
+   * - Test current at y at 1 GHz
+     - target = v(g3)/v(a) = k3 Avc*
+   * - .noise at 1 GHz with the breakdown by terminals
+     - the five noise terms, through the model's own impedance at rf_out
+
+The source run alone drives y nearly as -A v(x), so it cannot tell gmi from 1/RL. The test current at y
+separates them. Ca is read from s at 1 GHz rather than from Kirchhoff's law at a over the band, which misses s
+by 3 % and S21 by 0.5 dB (doc/notes.rst).
+
+.. list-table:: Parameters at tt, from ``signoff sim signoff/rajah_hush.toml model --corner tt`` (extracted core)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Parameter
+     - Value
+   * - I2(0)
+     - 2.513 mA
+     - steps of bits 0 to 3
+     - 0.169, 0.336, 0.673, 1.346 mA
+   * - Cpad
+     - 245 fF
+     - Cin
+     - 44.2 pF
+   * - Cx
+     - 198 fF
+     - Cfb
+     - 77 fF
+   * - Rf
+     - 467 ohm
+     - gmi
+     - 26.9 mS
+   * - RL
+     - 479 ohm
+     - Cy
+     - 211 fF
+   * - Cf1, Cf2
+     - 120 fF, 3.61 pF
+     - Ca(0), dCa/dI2
+     - 902 fF, 37 fF/mA
+   * - gm2(0)
+     - 35.2 mS
+     - n
+     - 0.691
+   * - tau2
+     - 16.0 ps
+     - k3, kout
+     - 0.958, 0.015
+   * - gm3(0), dgm3/dI2
+     - 5.81 mS, 0.162 mS/mA
+     - go(0), dgo/dI2
+     - 7.48 mS, 0.601 mS/mA
+   * - co
+     - 460 fF
+     - target (k3 Avc*)
+     - 8.75
+
+.. list-table:: Model against the extracted core, model bench at each corner
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 1 GHz, largest difference over the codes (dB)
+     - S11, 0.3 to 2.5 GHz (dB)
+     - NF at 1 GHz (dB)
+     - Least gm2 step over the mean step
+   * - tt
+     - 0.26
+     - 1.42
+     - 0.13
+     - 0.88
+   * - slow
+     - 0.28
+     - 1.37
+     - 0.14
+     - 0.88
+   * - fast
+     - 0.27
+     - 1.46
+     - 0.12
+     - 0.86
+   * - slow_cold
+     - 0.29
+     - 1.39
+     - 0.12
+     - 0.82
+   * - slow_lowr
+     - 0.26
+     - 1.42
+     - 0.14
+     - 0.88
+
+S21 at 1 GHz is the specification's figure for the model (model_s21, at most 0.5 dB). The model reads it 0.19 to
+0.29 dB high at every code and corner (0.20 to 0.26 dB at tt). Most of that comes from x, where the model's
+input impedance at 1 GHz is 56.4 - 31.5j ohm against the core's 52.8 - 29.3j at tt and code 8. The model's S11
+is worst at the top of the band, where its x is more capacitive than the core's. Its NF at 1 GHz reads 0.09 to
+0.15 dB low, because the output noise of each term is fitted in volts while the model's gain, and so the
+source's share, is high. The least step of gm2 comes from the core's operating point (dac_step, at least 0.5).
+With xu3_8 tied off (fault dac_unit) it is 0.002 at tt, since codes 7 and 8 then both switch seven units into
+M2's reference.

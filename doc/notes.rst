@@ -321,3 +321,186 @@ tt. The servo deck (a 40 us transient at codes 0 and 15) had not finished after 
 the run could not judge servo_stable and servo_wake there. The models configuration therefore stays on the
 schematic until the servo's run is shortened, and the core's own configuration carries the extracted S21, S11,
 K and NF rows.
+
+Verilog-A model of gain and noise
+=================================
+
+The model bench (benches/model.py) simulates the extracted core at the run's corner, fits the model
+(hush/model.py), compiles model/rajah_hush.va with OpenVAF into the run's folder, and runs it in ngspice at
+every code with the same 50 ohm source and 300 fF load. doc/design.rst gives the model's equations and the
+parameters at tt. Runs below are ``signoff sim signoff/rajah_hush.toml model --corner CORNER --out
+build/model-CORNER`` unless named.
+
+Ca from the band missed s
+-------------------------
+
+The first fit took the matching stage from Kirchhoff's law at rf_in, x and y in both runs (the source and the
+test current at y), with the drawn Rf, Cf1 and Cf2, and one Ca from Kirchhoff's law at a over the band. S21 at
+1 GHz came out 0.30 dB high at code 0 and 0.47 dB high at code 15 at tt. s in the core falls from 0.672 at code
+0 to 0.658 at code 15, because M2's gate capacitance grows with I2, while the model held 0.686, and the model's
+a led x by 6.0 degrees against 9.5 in the core. A Ca fitted at each code over the band, still from Kirchhoff's
+law at a, gave 0.51 dB. Reading Ca at each code from s and A at 1 GHz under the source,
+Ca = \|Cf2 + Cf1 v(y)/v(x)\| / \|v(a)/v(x)\| - Cf1 - Cf2, as a straight line in I2, brought the error to
+0.26 dB (replays of the saved tt run in a scratch folder).
+
+Fitting the matching stage from the source run alone gave the same S21 error (0.27 dB) but gmi of 19.8 mS and
+RL of 1.10 kohm, against 26.9 mS and 479 ohm with both runs and 26.6 mS and 532 ohm from the operating point
+(design point). Under the source y follows -A v(x), and the two conductances are not separable there. The fit
+uses both runs. A transcapacitance of Mi (j w Cm v(x) into y) and a conductance at x were tried as further
+unknowns. They moved the S21 error between 0.16 and 0.26 dB and the S11 error between 1.0 and 2.1 dB, and were
+not kept.
+
+NF of the model at the hot and cold corners
+-------------------------------------------
+
+The first corner runs gave nf_error_db of 0.54 dB at slow and 0.58 dB at fast, against 0.13 dB at tt. The model
+deck carries no header, so it ran at 27 C while the source resistor's dtemp was taken from the corner's
+temperature, which put the source at 232 K at slow. The deck now sets ``.temp`` to the corner's, and a replay of
+the slow run gave 0.14 dB.
+
+S11 at the top of the band
+--------------------------
+
+S11 of the model differs from the core's by 1.42 dB at most at tt, at code 0 and 2.5 GHz (-6.92 dB in the core,
+-5.51 dB in the model). At code 8 the core's input impedance is 66.1 - 22.5j ohm at 0.3 GHz, 52.8 - 29.3j at
+1 GHz and 28.5 - 32.8j at 2.5 GHz, and the model's 66.4 - 21.0j, 56.4 - 31.5j and 24.4 - 36.8j ohm. Kirchhoff's
+law at x leaves a residual of 3 to 10 % of Rf's current, growing with frequency, so x carries something that
+the network of the model does not hold. S11 is printed and gates nothing.
+
+Model bench at the five corners
+-------------------------------
+
+The bench ran at each corner after the fixes above, one corner at a time, from the tree of commit "Model bench:
+run the model deck at the corner's temperature". Every run compiled the model, and the compiled model agreed
+with the fit's own equations (hush/model.py) within 1e-8 dB of S21 at every code (mirror_error_db).
+
+.. list-table:: Model against the extracted core
+   :header-rows: 1
+
+   * - Corner
+     - s21_error_db (at most 0.5)
+     - s11_error_db
+     - nf_error_db
+     - gm2_step_min (at least 0.5)
+   * - tt
+     - 0.264
+     - 1.415
+     - 0.130
+     - 0.879
+   * - slow
+     - 0.277
+     - 1.371
+     - 0.145
+     - 0.876
+   * - fast
+     - 0.268
+     - 1.455
+     - 0.122
+     - 0.858
+   * - slow_cold
+     - 0.293
+     - 1.391
+     - 0.117
+     - 0.822
+   * - slow_lowr
+     - 0.263
+     - 1.424
+     - 0.142
+     - 0.876
+
+Planted fault dac_unit
+----------------------
+
+tests/faults/dac_unit.patch ties xu3_8's drain to vdd in leaves/trim_dac.spice and draws the same unit of the
+DAC's array (the last unit of the bottom row) with its drain strip on the source track, as the dummies are.
+On a scratch copy of the tree, ``git apply`` and ``make netlists core`` passed, with Magic's match, and the
+extraction held seven units on p3 and one with drain and source on vdd. The model bench on that copy gave
+gm2_step_min of 0.0020 at tt (gm2 50.70 mS at code 7 and 50.71 mS at code 8), and 0.0057, 0.0012, 0.0048 and
+0.0057 at slow, fast, slow_cold and slow_lowr (``--corner slow,fast,slow_cold,slow_lowr -j 1``), so dac_step
+fails at every corner. model_s21 stayed met there (0.26 to 0.29 dB), since the model takes its steps from the
+same core.
+
+NF of the model against code and frequency
+------------------------------------------
+
+The model bench ran at the five corners as above (the commands of ``make model-sweeps``), and then
+``python3 scripts/model_sweeps.py build/model-CORNER/spec/model/CORNER/model.json ...`` swept the compiled
+model at twelve frequencies from 0.3 to 2.5 GHz at every code.
+
+.. list-table:: NF of the model (dB) at codes 0 and 15
+   :header-rows: 1
+
+   * - Corner
+     - 0.3 GHz
+     - 1.1 GHz
+     - 2.5 GHz, code 0
+     - 2.5 GHz, code 15
+   * - tt
+     - 3.41 to 3.09
+     - 3.95 to 3.49
+     - 5.73
+     - 4.87
+   * - slow
+     - 3.69 to 3.30
+     - 4.41 to 3.84
+     - 6.50
+     - 5.49
+   * - fast
+     - 3.00 to 2.81
+     - 3.37 to 3.08
+     - 4.80
+     - 4.21
+   * - slow_cold
+     - 2.40 to 2.26
+     - 2.97 to 2.71
+     - 4.77
+     - 4.12
+   * - slow_lowr
+     - 4.09 to 3.66
+     - 4.66 to 4.08
+     - 6.51
+     - 5.55
+
+NF falls with code at every frequency and corner, as on the core. At the top of the band the model reads high.
+The trim bench at tt on the extracted core gives 5.24 dB at code 0 and 4.54 dB at code 15 as the worst over
+the band, against 5.73 and 4.87 dB from the model. The model's noise terms are white currents into rf_out, fitted
+at 1 GHz. In the core, Rf's and Mi's noise reaches rf_out through y and falls with the pole at y, as the source's
+does, which is the likely reason. The model's NF at the band edge reads 0.3 to 0.5 dB high at tt, and it serves
+trends against code, not the nf_band row.
+
+Trim yield on model dies
+------------------------
+
+``signoff sim signoff/rajah_hush.toml trim --corner tt --samples 20 -j 1 --out build/trim-mismatch`` (the
+command of ``make trim-yield`` with one core) ran the trim bench at tt and its 20 fixed-seed mismatch samples on
+the extracted core, and then ``python3 scripts/trim_yield.py build/model-tt/spec/model/tt/model.json
+build/trim-mismatch/spec/trim --dies 1000 --seed 7`` made the dies. Each sample moves the model from tt by what
+its trim terms show against the typical run: A sets gmi, A and s set Ca, gm2/gm3 at code 0 sets gm2(0), and n,
+k3, k3 Avc* and kappa set their own parameters, while I2 at code 0 and the sample's supply current at every code
+give the DAC's steps. The 1000 dies are the mean of the 20 sample models plus random mixtures of their deviations,
+so they keep the samples' correlations. On each die the trim procedure (hush/trim.py, with its typical
+constants) picks a code from the model's S21 at 1 GHz and the sample's supply currents, and the excess is the
+model's NF at that code over its NF at its best code.
+
+.. list-table:: Trim procedure on 1000 model dies, tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - dies within 0.3 dB of their best code
+     - 1000 (100 %)
+   * - dies the procedure refused
+     - 0
+   * - excess, mean and largest (dB)
+     - 0.058 and 0.147
+   * - excess, 99th percentile (dB)
+     - 0.136
+   * - picked codes
+     - 4 to 15
+   * - the 20 samples on the core, largest excess (dB)
+     - 0.046
+
+The model's typical die picks code 11 and is best at code 15, 0.065 dB apart, where the core at tt picks code
+14 (0.016 dB above its best code 15) and the samples pick codes 12 to 15. The model reads S21 0.21 dB high at code
+0 and 0.26 dB at code 15, so the gain that the procedure fits rises a little faster with code than on the core,
+which moves its pick down. NF is flat near the best code in both, so the excess stays small.
