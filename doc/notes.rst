@@ -363,9 +363,11 @@ S11 at the top of the band
 
 S11 of the model differs from the core's by 1.42 dB at most at tt, at code 0 and 2.5 GHz (-6.92 dB in the core,
 -5.51 dB in the model). At code 8 the core's input impedance is 66.1 - 22.5j ohm at 0.3 GHz, 52.8 - 29.3j at
-1 GHz and 28.5 - 32.8j at 2.5 GHz, and the model's 66.4 - 21.0j, 56.4 - 31.5j and 24.4 - 36.8j ohm. Kirchhoff's
-law at x leaves a residual of 3 to 10 % of Rf's current, growing with frequency, so x carries something that
-the network of the model does not hold. S11 is printed and gates nothing.
+1 GHz and 28.5 - 32.8j at 2.5 GHz, and the model's 66.4 - 21.0j, 56.4 - 31.5j and 24.4 - 36.8j ohm. With the fitted
+parameters, Kirchhoff's law at y leaves a residual of 1.5 % of Mi's current at 0.3 GHz, growing to 3.5 % under
+the source and 6.4 % under the test current at 2.3 GHz, against 1.4 % at most at x and 0.6 % at rf_in (code 8).
+y carries something that the network of the model does not hold, and x sees it through Rf and Cfb. S11 is
+printed and gates nothing.
 
 Model bench at the five corners
 -------------------------------

@@ -294,7 +294,7 @@ def fit(blocks, rf, cf1, cf2):
 
 
 # MODEL EQUATIONS
-# The same circuit as model/rajah_hush.va, solved by nodes: rf_in, x, y, a, c2 and rf_out, with the source's
+# The same circuit as model/rajah_hush.va, solved by its nodes rf_in, x, y, a, c2 and rf_out with the source's
 # 50 ohm and the 300 fF mixer
 
 def gains(model, code):

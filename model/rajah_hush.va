@@ -1,4 +1,4 @@
-// Small-signal model of rajah-hush: gain, match and output noise against the trim code.
+// Small-signal model of rajah-hush, its gain, match and output noise against the trim code.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -87,7 +87,7 @@ module rajah_hush(rf_in, rf_out);
         I(a) <+ V(a) / rbias + ca * ddt(V(a));
 
         // CANCELLING STAGE
-        // c2 is a at M2's drain current, one pole later; its branch carries no circuit current
+        // c2 follows a one pole later, on a branch of its own that carries no circuit current
         I(c2) <+ V(c2) - V(a) + tau2 * ddt(V(c2));
         I(rf_out) <+ gm2 * V(c2) - gm3 * (k3 * V(y) + kout * V(rf_out));
         I(rf_out) <+ go * V(rf_out) + co * ddt(V(rf_out));
