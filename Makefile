@@ -86,8 +86,14 @@ touchstone: netlists core
 		signoff sim signoff/rajah_hush.toml touchstone --corner $(VIEW_CORNERS) --at code=$$code -j 2 \
 		--out build/touchstone/runs
 
-# The schematics, netlists, extracted netlist, LEF and Touchstone files in build/views, with index.txt
-views: netlists core lef touchstone
+# The Verilog-A model compiled for ngspice or another OSDI simulator
+.PHONY: model
+model:
+	@mkdir -p build/model
+	openvaf model/rajah_hush.va -o build/model/rajah_hush.osdi
+
+# The schematics, netlists, extracted netlist, model, LEF and Touchstone files in build/views, with index.txt
+views: netlists core model lef touchstone
 	python3 scripts/views.py gather
 
 # PLOTS

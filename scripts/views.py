@@ -69,6 +69,10 @@ def gather():
     rows.append((copy(core, VIEWS / "spice"), "netlist of the core over its leaves, without wire loads"))
     extracted = need(ROOT / "build/lvs/rajah_hush_extracted.spice", r"(?i)^\.subckt rajah_hush ")
     rows.append((copy(extracted, VIEWS / "spice"), "extracted core with its isolboxes, capacitance only (make core)"))
+    source = need(ROOT / "model/rajah_hush.va", r"^module rajah_hush")
+    rows.append((copy(source, VIEWS / "model"), "Verilog-A model of gain and noise against the trim code"))
+    rows.append((copy(need(ROOT / "build/model/rajah_hush.osdi"), VIEWS / "model"),
+                 "the model compiled by OpenVAF (make model); its parameters come from the model bench"))
     lef = need(ROOT / "build/lef/rajah_hush.lef", r"^MACRO rajah_hush$")
     rows.append((copy(lef, VIEWS / "lef"), "abstract of the core, written by Magic from its GDS (make lef)"))
     for corner, path in runs.items():
