@@ -2,6 +2,8 @@
 .include ../spice/rajah_hush.spice
 
 .param code=15 ramp=1u
+* every node gets 1e12 ohm to ground, so that the operating point in power-down converges at -40 C
+.option rshunt=1e12
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iiref vdd iref {iref}
 vtrim3 trim3 0 dc {vdd*floor(code/8)} pwl(0 0 {ramp} {vdd*floor(code/8)})
