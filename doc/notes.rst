@@ -330,6 +330,46 @@ configuration keeps DRC, LVS, the LEF and the stability row. The planted exchang
 in a copy of the extracted netlist (tests/faults/swap_divider_core.py), since a patch of the leaves no longer
 reaches what the benches simulate. It fails cancel_corners at every corner.
 
+Smaller Cin plates on the extracted core
+----------------------------------------
+
+Cin's bottom plates put 240 fF on rf_in in the extraction, and a run with that capacitance halved and three of
+the six plates removed (an edited copy of the extraction and of the core's schematic, sparam bench) gave S11 of
+-7.09 dB at tt against -6.60 dB. The layout was then drawn with six 49.5 um plates (22 pF) against the right
+edges of their 72 um places, so that the amplifier and the x jump stay where they are, and with 6 um straps in
+place of the full-width joins between plates. The extraction gave 158 fF on rf_in, but x rose from 77 to 103
+fF to vss, and the run of the sparam and trim benches on that extraction (``signoff sim
+signoff/rajah_hush.toml sparam --corner C`` on a branch of this tree) gave the following, against the run of
+the whole configuration before the change.
+
+.. list-table:: Cin of six 49.5 um plates against six 70 um plates, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_lowr
+   * - S11, worst code, dB
+     - -6.72 (-6.60)
+     - -6.33 (-6.20)
+     - -7.09 (-7.09)
+     -
+   * - S21, worst code, dB
+     - 9.66 (9.63)
+     - 9.09 (9.05)
+     - 10.25 (10.25)
+     -
+   * - NF at 1 GHz, picked code, dB
+     -
+     -
+     -
+     - 4.17 (4.14)
+
+The change gains about 0.12 dB of S11 and 0.04 dB of S21 and costs 0.03 dB of NF at slow_lowr, where NF is
+also missed, so it was not kept. The rest of x's capacitance is Mi's gate and the divider, which the circuit
+sets.
+
 Trim step fed forward into the injector
 ---------------------------------------
 
