@@ -5,7 +5,9 @@ a hard macro on IHP SG13G2 with sg13_lv devices at 1.2 V. It covers 0.3 to 2.5 G
 a 300 fF mixer input. The matching stage's noise is cancelled by capacitive signal-suppression feed-forward,
 and a 4-bit current DAC set by pins trims the cancelling stage so that the cancellation holds over process.
 M3's current is held by a servo against a replica of M3, and the cascode bias follows M2's saturation voltage.
-The circuit is sized on the schematic at the five corners, and the core is drawn in Magic Tcl.
+The circuit is sized on the schematic at the five corners, the core is drawn in Magic Tcl, and every bench
+runs on its extraction. A Verilog-A model of gain, match and noise against the trim code is fitted from
+block simulations of the extracted core, and doc/datasheet.rst is the datasheet.
 
 ```
                  +------------------------ Rf -------------------------+
@@ -69,8 +71,7 @@ NF at 1 GHz at tt is 3.46 dB at its best code (15). The trim procedure picks cod
 
 <!-- results end -->
 
-Rows that are missed, and the parts not built yet (the datasheet), are
-listed with their reasons in signoff/pending, which CI prints.
+Rows that are missed are listed with their reasons in signoff/pending, which CI prints.
 
 ## Use
 
@@ -106,8 +107,12 @@ check does, and the drawing needs matplotlib:
 
     make plots
 
-Sweep NF of the Verilog-A model against code and frequency at every corner, and run the trim procedure on
-1000 model dies spread as the 20 mismatch samples show (outside CI, results in doc/notes.rst):
+Compile the Verilog-A model into build/model (its parameters at each corner come from the model bench):
+
+    make model
+
+Sweep NF of the model against code and frequency at every corner, and run the trim procedure on 1000 model
+dies spread as the 20 mismatch samples show (outside CI, results in doc/notes.rst):
 
     make model-sweeps
     make trim-yield
