@@ -86,11 +86,13 @@ touchstone: netlists core
 		signoff sim signoff/rajah_hush.toml touchstone --corner $(VIEW_CORNERS) --at code=$$code -j 2 \
 		--out build/touchstone/runs
 
-# The Verilog-A model compiled for ngspice or another OSDI simulator
+# The Verilog-A model compiled for ngspice or another OSDI simulator, and its parameters at each corner
+# from the model bench (a model card, hush.model, in each corner's folder under build/model/runs)
 .PHONY: model
-model:
+model: netlists core
 	@mkdir -p build/model
 	openvaf model/rajah_hush.va -o build/model/rajah_hush.osdi
+	-signoff sim signoff/rajah_hush.toml model --corner $(VIEW_CORNERS) -j 2 --out build/model/runs
 
 # The schematics, netlists, extracted netlist, model, LEF and Touchstone files in build/views, with index.txt
 views: netlists core model lef touchstone

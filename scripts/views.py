@@ -72,7 +72,13 @@ def gather():
     source = need(ROOT / "model/rajah_hush.va", r"^module rajah_hush")
     rows.append((copy(source, VIEWS / "model"), "Verilog-A model of gain and noise against the trim code"))
     rows.append((copy(need(ROOT / "build/model/rajah_hush.osdi"), VIEWS / "model"),
-                 "the model compiled by OpenVAF (make model); its parameters come from the model bench"))
+                 "the model compiled by OpenVAF (make model)"))
+    for corner in CORNERS:
+        card = need(ROOT / f"build/model/runs/spec/model/{corner}/hush.model", r"^\.model hush rajah_hush ")
+        target = VIEWS / "model" / f"rajah_hush_{corner}.model"
+        shutil.copyfile(card, target)
+        rows.append((target.relative_to(VIEWS), f"the model's parameters at {corner}, fitted by the model bench "
+                     "on the extracted core; the instance sets code"))
     lef = need(ROOT / "build/lef/rajah_hush.lef", r"^MACRO rajah_hush$")
     rows.append((copy(lef, VIEWS / "lef"), "abstract of the core, written by Magic from its GDS (make lef)"))
     for corner, path in runs.items():
