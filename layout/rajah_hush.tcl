@@ -1026,8 +1026,8 @@ proc cancelling_stage {} {
     set pair_l 3.0
     set mirror_w 16.0
     set mirror_l 3.0
-    set tail_w 1.0
-    set tail_l 4.0
+    set tail_w 0.3
+    set tail_l 0.3
     set n3_w 1.5
     set n3_l 1.0
     set g2_w 1.3
@@ -1255,7 +1255,7 @@ proc cancelling_stage {} {
 
     # vbn: the tail's and xn3's gates, to a pin on the lower edge
     set n3_gate [expr {$bottom + $n3_w + 0.14}]
-    gate_bar $x_tail $y_tail $tail_w $tail_l 1 n 0.9
+    gate_bar $x_tail $y_tail $tail_w $tail_l 1 n [expr {$n3_w + 0.4 - $tail_w}]
     gate_bar $x_n3 $y_n3 $n3_w $n3_l 1 n 0.4
     rect m1 [expr {$x_tail - 1.98}] $n3_gate [expr {$x_n3 + 0.48}] [expr {$n3_gate + 0.4}]
     set x_vbn [expr {$x_tail - 2.6}]
@@ -1265,9 +1265,14 @@ proc cancelling_stage {} {
     vwire m2 $x_vbn $ota_low [expr {$n3_gate + 0.35}] 0.3
 
     # tail: the tail's drain to the pair's shared source on Metal2
-    set tail_track [expr {$bottom + 0.5}]
+    # The tail is narrower than a via's Metal1 pad, and its gate bar rises beside the drain strip,
+    # so the drain takes its via on a Metal1 tab below the diffusion.
+    set tail_track [expr {$bottom + 0.3}]
     set x_tail_drain [strip $x_tail $tail_l 1 1]
-    via1 $x_tail_drain $tail_track
+    set y_tail_via [expr {$bottom - 0.15}]
+    rect m1 [expr {$x_tail_drain - 0.13}] [expr {$y_tail_via - 0.2}] [expr {$x_tail_drain + 0.13}] [expr {$bottom + $tail_w / 2.0}]
+    via1 $x_tail_drain $y_tail_via
+    vwire m2 $x_tail_drain [expr {$y_tail_via - 0.15}] [expr {$tail_track + 0.15}] 0.3
     via1 $x_pair $tail_track
     hwire m2 $tail_track [expr {$x_tail_drain - 0.15}] [expr {$x_pair + 0.15}] 0.3
 
@@ -1351,8 +1356,8 @@ proc cancelling_stage {} {
     vwire m2 $x_r3 [expr {$r3_track - 0.15}] [expr {$y_m3r + 0.15}] 0.3
     hwire m2 $r3_track [expr {$x_n3_drain - 0.15}] [expr {$x_r3_gate + 0.15}] 0.3
     via1 $x_r3_gate $r3_track
-    via1 $x_n3_drain [expr {$bottom + 1.1}]
-    vwire m2 $x_n3_drain [expr {$bottom + 0.95}] [expr {$r3_track + 0.15}] 0.3
+    via1 $x_n3_drain [expr {$bottom + $n3_w - 0.3}]
+    vwire m2 $x_n3_drain [expr {$bottom + $n3_w - 0.45}] [expr {$r3_track + 0.15}] 0.3
 
     # RS
     # rs lies between the injector and the pair, its left end on out and its right end on sense

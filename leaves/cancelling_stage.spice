@@ -15,9 +15,10 @@ xiso3 out vdd vss isolbox w=15.53u l=7.59u
 * M3 replica, one finger, I3 / 23
 xm3r vdd vdd r3 r3 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 xiso3r r3 vdd vss isolbox w=5.4u l=6.54u
+* replica sink, I3 / 23
 xn3 r3 vbn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 m=1
-* I3 servo, out against the replica
-xat tail vbn vss vss sg13_lv_nmos w=1u l=4u ng=1 m=1
+* I3 servo, out against the replica, short tail for a low Vdsat
+xat tail vbn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1
 xa1 dm r3 tail vss sg13_lv_nmos w=6u l=3u ng=1 m=1
 xa2 ota sense tail vss sg13_lv_nmos w=6u l=3u ng=1 m=1
 xal1 dm dm vdd vdd sg13_lv_pmos w=16u l=3u ng=1 m=1

@@ -43,10 +43,10 @@ def parse(path):
 LAYOUT = {
     'matching_stage': [[(0, None, 1), (3, None, 1)], [(1, None, 1), (2, None, 1)]],
     'suppression_divider': [[(0, None, 1)], [(1, None, 1)]],
-    'cancelling_stage': [[(1, None, 1), (5, None, 1), (12, None, 1), (4, None, 1)],
+    'cancelling_stage': [[(1, None, 1), (5, None, 1), (13, None, 1), (4, None, 1)],
                          [(0, None, 1), (3, None, 1), (2, None, 1)],
-                         [(6, None, 1), (7, None, 1)],
-                         [(8, None, 1), (9, None, 1), (10, None, 1), (11, None, 1)]],
+                         [(6, None, 1), (7, None, 1), (8, None, 1)],
+                         [(9, None, 1), (10, None, 1), (11, None, 1), (12, None, 1)]],
     'trim_dac': [[(0, None, 1)],
                  [(1, ['u0_1', 'u1_1', 'u1_2', 'u2_1', 'u2_2', 'u2_3', 'u2_4'], 1)],
                  [(1, ['u3_%d' % i for i in range(1, 9)], 0)],

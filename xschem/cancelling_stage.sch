@@ -14,12 +14,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=57.5u ng=23 m=1 mode
 C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=7.59u w=15.53u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m3r l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/isolbox.sym} 300 520 0 0 {name=iso3r model=isolbox l=6.54u w=5.4u spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=n3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 520 0 0 {name=at l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=a1 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 520 0 0 {name=a2 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 520 0 0 {name=al1 l=3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=al2 l=3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 520 0 0 {name=n3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=at l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 520 0 0 {name=a1 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=a2 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 520 0 0 {name=al1 l=3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 520 0 0 {name=al2 l=3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 60 780 0 0 {name=rs w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 456 780 0 0 {name=cc_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 596 780 0 0 {name=cc_2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
@@ -90,48 +90,49 @@ N 300 520 330 520 {lab=vdd}
 C {devices/lab_pin.sym} 330 520 0 1 {name=l27 sig_type=std_logic lab=vdd}
 N 300 580 300 600 {lab=vss}
 C {devices/lab_pin.sym} 300 600 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 520 0 0 {name=l29 sig_type=std_logic lab=vbn}
-N 480 520 480 550 {lab=vss}
-N 480 490 480 470 {lab=r3}
-C {devices/lab_pin.sym} 480 470 0 1 {name=l30 sig_type=std_logic lab=r3}
-N 480 550 480 570 {lab=vss}
-C {devices/lab_pin.sym} 480 570 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {M3 replica, one finger, I3 / 23} 20 405 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 740 520 0 0 {name=l32 sig_type=std_logic lab=vbn}
-N 780 520 780 550 {lab=vss}
-N 780 490 780 470 {lab=tail}
-C {devices/lab_pin.sym} 780 470 0 1 {name=l33 sig_type=std_logic lab=tail}
-N 780 550 780 570 {lab=vss}
-C {devices/lab_pin.sym} 780 570 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 940 520 0 0 {name=l35 sig_type=std_logic lab=r3}
-N 980 520 988 520 {lab=vss}
-N 988 520 988 480 {lab=vss}
-C {devices/lab_pin.sym} 988 480 0 1 {name=l36 sig_type=std_logic lab=vss}
-N 980 490 980 450 {lab=dm}
-C {devices/lab_pin.sym} 980 450 0 1 {name=l37 sig_type=std_logic lab=dm}
-N 980 550 980 570 {lab=tail}
-C {devices/lab_pin.sym} 980 570 0 1 {name=l38 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1140 520 0 0 {name=l39 sig_type=std_logic lab=sense}
-N 1180 520 1188 520 {lab=vss}
-N 1188 520 1188 480 {lab=vss}
-C {devices/lab_pin.sym} 1188 480 0 1 {name=l40 sig_type=std_logic lab=vss}
-N 1180 490 1180 450 {lab=ota}
-C {devices/lab_pin.sym} 1180 450 0 1 {name=l41 sig_type=std_logic lab=ota}
-N 1180 550 1180 570 {lab=tail}
-C {devices/lab_pin.sym} 1180 570 0 1 {name=l42 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1340 520 0 0 {name=l43 sig_type=std_logic lab=dm}
-N 1380 520 1380 490 {lab=vdd}
-N 1380 490 1380 470 {lab=vdd}
-C {devices/lab_pin.sym} 1380 470 0 1 {name=l44 sig_type=std_logic lab=vdd}
-N 1380 550 1380 570 {lab=dm}
-C {devices/lab_pin.sym} 1380 570 0 1 {name=l45 sig_type=std_logic lab=dm}
-C {devices/lab_pin.sym} 1540 520 0 0 {name=l46 sig_type=std_logic lab=dm}
-N 1580 520 1580 490 {lab=vdd}
-N 1580 490 1580 470 {lab=vdd}
-C {devices/lab_pin.sym} 1580 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
-N 1580 550 1580 570 {lab=ota}
-C {devices/lab_pin.sym} 1580 570 0 1 {name=l48 sig_type=std_logic lab=ota}
-T {I3 servo, out against the replica} 680 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 540 520 0 0 {name=l29 sig_type=std_logic lab=vbn}
+N 580 520 580 550 {lab=vss}
+N 580 490 580 470 {lab=r3}
+C {devices/lab_pin.sym} 580 470 0 1 {name=l30 sig_type=std_logic lab=r3}
+N 580 550 580 570 {lab=vss}
+C {devices/lab_pin.sym} 580 570 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {replica sink, I3 / 23} 480 405 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 840 520 0 0 {name=l32 sig_type=std_logic lab=vbn}
+N 880 520 880 550 {lab=vss}
+N 880 490 880 470 {lab=tail}
+C {devices/lab_pin.sym} 880 470 0 1 {name=l33 sig_type=std_logic lab=tail}
+N 880 550 880 570 {lab=vss}
+C {devices/lab_pin.sym} 880 570 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 520 0 0 {name=l35 sig_type=std_logic lab=r3}
+N 1080 520 1088 520 {lab=vss}
+N 1088 520 1088 480 {lab=vss}
+C {devices/lab_pin.sym} 1088 480 0 1 {name=l36 sig_type=std_logic lab=vss}
+N 1080 490 1080 450 {lab=dm}
+C {devices/lab_pin.sym} 1080 450 0 1 {name=l37 sig_type=std_logic lab=dm}
+N 1080 550 1080 570 {lab=tail}
+C {devices/lab_pin.sym} 1080 570 0 1 {name=l38 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1240 520 0 0 {name=l39 sig_type=std_logic lab=sense}
+N 1280 520 1288 520 {lab=vss}
+N 1288 520 1288 480 {lab=vss}
+C {devices/lab_pin.sym} 1288 480 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 1280 490 1280 450 {lab=ota}
+C {devices/lab_pin.sym} 1280 450 0 1 {name=l41 sig_type=std_logic lab=ota}
+N 1280 550 1280 570 {lab=tail}
+C {devices/lab_pin.sym} 1280 570 0 1 {name=l42 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1440 520 0 0 {name=l43 sig_type=std_logic lab=dm}
+N 1480 520 1480 490 {lab=vdd}
+N 1480 490 1480 470 {lab=vdd}
+C {devices/lab_pin.sym} 1480 470 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 1480 550 1480 570 {lab=dm}
+C {devices/lab_pin.sym} 1480 570 0 1 {name=l45 sig_type=std_logic lab=dm}
+C {devices/lab_pin.sym} 1640 520 0 0 {name=l46 sig_type=std_logic lab=dm}
+N 1680 520 1680 490 {lab=vdd}
+N 1680 490 1680 470 {lab=vdd}
+C {devices/lab_pin.sym} 1680 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
+N 1680 550 1680 570 {lab=ota}
+C {devices/lab_pin.sym} 1680 570 0 1 {name=l48 sig_type=std_logic lab=ota}
+T {I3 servo, out against the replica, short tail for a low Vdsat} 780 405 0 0 0.3 0.3 {}
 N 60 750 60 730 {lab=out}
 C {devices/lab_pin.sym} 60 730 0 1 {name=l49 sig_type=std_logic lab=out}
 N 60 810 60 830 {lab=sense}
