@@ -65,8 +65,10 @@ therefore 1.3 um by 0.13 um. At that length the channel is velocity saturated, s
 stays near 0.3 V (0.31 V at slow, code 15, 28 mV inside saturation). The OTA's output then reads 0.78 to 0.80 V
 at fast, 222 mV above the limit of xa2 (headroom bench). In operating-point runs of scratch copies, a 6 um by
 1 um second stage was 17 mV out of saturation at slow, code 15 while xa2 was 34 mV out at fast, so a wider
-device of the old length could not meet both. The tail device is 17 mV out of saturation at slow and 53 mV at
-slow_cold at every code, as before, since its drain follows r3 and the pair and not the code.
+device of the old length could not meet both. The tail's drain follows r3 and the pair, not the code, and a
+1 um by 4 um tail was 17 mV out of saturation at slow and 53 mV at slow_cold. The tail is therefore 0.3 um by
+0.3 um: on the iref mirror's gate its higher threshold leaves a Vdsat of 0.16 V at slow_cold against 0.24 V,
+and it keeps 28 mV at slow and 24 mV at slow_cold on the extracted core (headroom bench).
 
 Design point
 ------------

@@ -544,6 +544,50 @@ is 0.24 V at slow_cold, so the feed-forward does not reach it. In the same scrat
 lifted the tail to 8 mV at slow_cold and 63 mV at slow, but put the OTA's output device 33 mV out at ff,
 1.26 V, 85 C, code 0 (I3 0.41 mA), and a 0.5 um by 2 um tail gained 25 mV at slow_cold. Neither is built.
 
+Short servo tail, and a lower I3 tried
+--------------------------------------
+
+The tail is now 0.3 um by 0.3 um. It shares the iref mirror's gate, so its own threshold sets its Vdsat, and
+below about 0.5 um the threshold is higher: Vdsat at slow_cold falls from 0.24 to 0.16 V. Its current rises to
+5.5 uA at tt (3.0 uA at slow_cold, 8.3 uA at ff, 1.26 V, 85 C), which lowers the tail node where the OTA's
+output device has least room. On the extracted core the headroom bench gives 28.2 mV at slow and 24.1 mV at
+slow_cold (``signoff sim signoff/rajah_hush.toml headroom --corner C``), and the cancel bench at tt puts the
+predicted code 0.05 codes from the least Mi share. Magic's match and the kit's DRC pass on the redrawn tail.
+
+The same pass tried to centre the null by lowering I3 with a narrower replica sink xn3, which raises gm2/gm3
+at every code. It moved the null as planned, but cost S21 and NF at every corner (runs of the core over its
+leaves, ``signoff sim ... --schematic``, so without wire loads):
+
+.. list-table:: I3 against the null's place, S21 and NF
+   :header-rows: 1
+
+   * - xn3
+     - I3 at tt, code 8
+     - Predicted code (tt, slow, fast, slow_cold, slow_lowr)
+     - S21, worst code, dB (same order)
+     - NF at the picked code, dB (same order)
+   * - 1.5 um (kept)
+     - 0.465 mA
+     - 14.3, 19.4, 11.3, 26.0, 14.2
+     - 10.91, 10.44, 11.39, 11.54, 10.24
+     - 3.38, 3.72, 2.98, 2.58, 3.99
+   * - 1.2 um
+     - 0.370 mA
+     - 7.8, 11.6, 5.3, 13.8, 7.7
+     - 10.68, 10.23, 11.15, 11.31, 10.04
+     - 3.68, 4.00, 3.26, 2.82, 4.27
+   * - 1.12 um
+     - 0.345 mA
+     - 6.2, 9.7, 3.8, 11.1, 6.1
+     - 10.61, 10.16, 11.07, 11.24, 9.98
+     - 3.77, 4.08, 3.35, 2.90, 4.36
+
+On the extracted core the 1.12 um point met cancel_in_range at every corner (margins of 3.4 to 6.8 codes) but
+put NF at the picked code at 3.97 dB at tt, 4.33 dB at slow and 4.58 dB at slow_lowr. NF is least at codes 13
+to 15 at every corner, because it falls with I2 faster than the residue of Mi's noise grows, so a null placed
+mid-range trades the specification's NF for an own row. xn3 therefore stays at 1.5 um, and the null at slow
+and slow_cold lies above code 15 (cancel_in_range on the pending list).
+
 Verilog-A model of gain and noise
 =================================
 
