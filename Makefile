@@ -136,7 +136,7 @@ check: test core lef
 
 # Regenerated documents: the design point in doc/design.rst, the results table in README.md
 design-point: netlists core
-	signoff sim signoff/rajah_hush.toml oppoint --corner tt
+	signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic
 	python3 scripts/design_table.py
 
 results:

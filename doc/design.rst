@@ -73,13 +73,14 @@ and it keeps 28 mV at slow and 24 mV at slow_cold on the extracted core (headroo
 Design point
 ------------
 
-The tables below are written by ``make design-point`` from the oppoint bench at tt and code 8, on the
-schematic with its estimated wire loads. The node capacitance adds each MOS terminal's capacitance from the
-operating point, the wire loads and, at rf_out, the 300 fF mixer. The divider, C3 and Cin are left out.
+The tables below are written by ``make design-point`` from the oppoint bench at tt and code 8, on the core
+over its leaves' schematics without wire loads. The node capacitance adds each MOS terminal's capacitance from
+the operating point and, at rf_out, the 300 fF mixer. The divider, C3 and Cin are left out, and the extraction
+adds 177 fF at x, 51 fF at y, 74 fF at a, 20 fF at g3 and 42 fF at rf_out of wiring (doc/layout.rst).
 
 .. design point begins
 
-Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view.
+Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic``, the core over its leaves' schematics without wire loads.
 
 .. list-table:: Devices at tt, code 8
    :header-rows: 1
@@ -117,18 +118,18 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
      - 39.3
      - 2.87
      - 10.2
-     - 205
+     - 204
      - same current as M2
    * - M3
-     - 0.46
-     - 6.3
+     - 0.47
+     - 6.4
      - 0.41
      - 13.6
      - 366
      - gm 8.5 mS at 1.2 mA
    * - injector
      - 3.39
-     - 19.9
+     - 19.8
      - 0.69
      - 5.9
      - 234
@@ -141,19 +142,19 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view
      - C (fF)
      - Target of the plan
    * - x
-     - 214
+     - 179
      - set by the S11 row
    * - y
-     - 191
+     - 171
      - none given
    * - a (Ca)
-     - 512
+     - 497
      - at most 600 fF
    * - g3 (Cg3)
-     - 78
+     - 66
      - none given
    * - rf_out
-     - 640
+     - 610
      - at most 480 fF with the mixer
 
 .. design point ends
@@ -168,8 +169,8 @@ of the same schematic run. Node names follow the plan.
   26.6 mS, Zin = (Rf + RL)/(1 + gmi RL) = 67 ohm at low frequency, against 72 - 30j ohm at 0.3 GHz in the sparam
   deck. The gain A = (gmi - 1/Rf)(Rf || RL) is 6.2 at DC and 5.2 at 1 GHz in the circuit (trim bench term),
   where the pole at y has begun.
-- Capacitance at x. Mi's gate and the wires give 214 fF. The divider draws Cf2 (1 - s) = 3.6 pF x 0.33 =
-  1.2 pF more, so x carries about 1.4 pF, 45 ohm at 2.5 GHz. This sets S11 at the top of the band (-7.4 dB at
+- Capacitance at x. Mi's gate gives 179 fF and the drawn wiring 177 fF more. The divider draws
+  Cf2 (1 - s) = 3.6 pF x 0.33 = 1.2 pF more, so x carries about 1.5 pF, 42 ohm at 2.5 GHz. This sets S11 at the top of the band (-7.4 dB at
   tt), and it is why Cf2 came down from 40 units to 30 and Cin went up to six plates, which lowers the real part
   at the bottom of the band.
 - Signal at a. s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) = (3.6 - 5.2 x 0.12)/(0.12 + 3.6 + 0.51) = 0.70 pF/pF, against
@@ -187,8 +188,8 @@ of the same schematic run. Node names follow the plan.
   Cf1 is one unit: Rf Cf1 = 58 fF kohm is small against Rs (Cf1 + Cf2) = 186, so Avc* follows Rf by
   d ln Avc*/d ln Rf = Rf/(Rs + Rf) - Rf Cf1/(Rs (Cf1 + Cf2) + Rf Cf1) = 0.91 - 0.24 = 0.67, and slow_lowr's 10 %
   lower Rf lowers the target by about 6 %, or 2.5 codes.
-- Output pole. rf_out carries 640 fF with the mixer, and the conductance there is gm3 + gds of M2c, M3 and the
-  injector, about 7 mS, so its pole sits near 1.7 GHz. The pole at y (191 fF of devices and wires plus Cf1 and
+- Output pole. rf_out carries 610 fF with the mixer and 42 fF of wiring, and the conductance there is
+  gm3 + gds of M2c, M3 and the injector, about 7 mS, so its pole sits near 1.7 GHz. The pole at y (171 fF of devices, 51 fF of wiring, Cf1 and
   C3 in series with Cg3) sits near 2 GHz. Both eat the 16.2 dB at 1 GHz down to 10.1 dB at 2.5 GHz (code 0).
 - Noise at 1 GHz, tt, code 8 (cancel bench breakdown). The source gives about 38 % of the output noise, the
   injector 27 %, M2 24 %, M3 4 %, Rf 3.5 % and Mi 0.3 %. M2's and the injector's current noise reach rf_out

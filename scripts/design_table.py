@@ -27,7 +27,8 @@ def read(path):
 
 def table(values):
     get = lambda name: values[name] if name in values else sys.exit(f"the printout has no {name}")  # noqa: E731
-    lines = [BEGIN, "", "Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt``, schematic view.", "",
+    lines = [BEGIN, "", "Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic``, the core over its "
+             "leaves' schematics without wire loads.", "",
              ".. list-table:: Devices at tt, code 8", "   :header-rows: 1", "",
              "   * - Device", "     - Id (mA)", "     - gm (mS)", "     - gds (mS)", "     - gm/Id (1/V)",
              "     - Vds - Vdsat (mV)", "     - Target of the plan"]
