@@ -118,7 +118,7 @@ layout-image: layout
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam stability iip3 power headroom servo cancel trim
+BENCHES := sparam stability iip3 power headroom servo cancel trim model
 
 .PHONY: test tt check design-point results crossings trim-constants model-sweeps trim-yield
 test: netlists
