@@ -2,8 +2,6 @@
 .include ../spice/rajah_hush.spice
 
 .param code=0 wake=1u kick=10u
-* every node gets 1e12 ohm to ground, so that the operating point in power-down converges at -40 C
-.option rshunt=1e12
 vdd vdd 0 {vdd}
 * iref held at 0 (power-down) until wake, then 50 uA with a 10 ns edge
 iiref vdd iref pwl(0 0 {wake} 0 {wake+10n} {iref})
