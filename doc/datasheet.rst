@@ -1,0 +1,215 @@
+rajah-hush datasheet
+====================
+
+rajah-hush is an inductorless low-noise amplifier for 0.3 to 2.5 GHz, a hard macro on IHP SG13G2 with
+sg13_lv devices at 1.2 V. It takes a 50 ohm source and drives a mixer input of 300 fF. The matching stage is a
+shunt-feedback common-source NMOS (Mi). A capacitive divider taps a node that carries Mi's noise and only a
+fraction of the signal, and a cancelling stage (M2 common-source with a cascode, summed with the M3 source
+follower at the output) cancels that noise while the two signal paths add. A 4-bit current DAC, set by pins,
+trims M2's current so that the cancellation holds over process.
+
+Every figure in this sheet comes from simulation. The view (extracted core, schematic or model) and the run
+are named with each table and plot. The extracted core is Magic's capacitance-only extraction of the drawn
+core with the two isolation boxes that Magic does not extract.
+
+Block diagram
+-------------
+
+::
+
+                 +------------------------ Rf -------------------------+
+                 |                                                     |
+   rf_in --||--+-- x --||-- a --||------------------------------------ y --||-- g3
+          Cin  |      Cf2   |   Cf1                                    |   C3   |
+               |            |                                          |        |
+             [Mi]         [M2]--[M2c]                                [Mp]     [M3]
+                                  |                                             |
+                                  +------------ rf_out -------------------------+
+                                                  |
+                                             [injector] <-- I3 servo
+   trim3..trim0 --> [trim DAC] --> M2's bias          iref --> [bias generator]
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - RF input, 50 ohm, DC-blocked inside by Cin
+   * - rf_out
+     - output
+     - to the mixer input (300 fF); DC level vdd less M3's Vgs, so AC-couple if the mixer needs its own bias
+   * - trim3 to trim0
+     - input
+     - trim code, 1.2 V CMOS, static, trim3 is the MSB
+   * - iref
+     - input
+     - 50 uA sunk by the macro from a bench reference; 0 powers the macro down
+   * - vdd, vss
+     - supply
+     - 1.2 V and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.14 to 1.26 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - iref
+     - 50 uA, sunk
+   * - Source
+     - 50 ohm
+   * - Load
+     - 300 fF (mixer input)
+   * - Trim code
+     - 0 to 15, set once per die by the procedure below
+
+The five corners of the runs are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C, slow passives), fast (ff, 1.26 V,
+-40 C, fast passives), slow_cold (ss, 1.14 V, -40 C, slow passives) and slow_lowr (ss, 1.14 V, 85 C, low
+resistors, slow capacitors). NF is taken with the source at 290 K at every corner.
+
+Electrical characteristics
+--------------------------
+
+.. electrical characteristics begin
+.. electrical characteristics end
+
+The rows of the specification are binding at every corner on the extracted core, except power at code 15
+(typical corner) and cancel_typical (typical corner), whose conditions the specification sets. The rows below
+the model row are the project's own. Where the worst value misses its limit, the row is on the pending list
+(Known limits, below).
+
+Noise figure at 1 GHz at the best code is given with the trim bench's table of NF against the code in
+plot_nf_code.png. Power-down current is the supply current with iref at 0, taken from the operating point at
+codes 0 and 15.
+
+Trim
+----
+
+The DAC has 15 PMOS units of about 4 uA (1, 2, 4 and 8 per bit), which add to the reference of M2's 1/42
+replica. I2 runs from 2.51 mA at code 0 to 5.04 mA at code 15 at tt, 0.169 mA a code, and gm2/gm3 rises by
+the trim_span figure above from code 0 to code 15. A bit that is off feeds its units into the injector's
+reference, so the injector follows each step and M3's current stays within about 1 % over the codes. The
+pins are static CMOS inputs with their own inverters inside the macro, and the code is held for the life of
+the die.
+
+The trim procedure uses only what a tester has. For each die:
+
+#. Apply vdd, iref of 50 uA, a 50 ohm source at rf_in and the mixer load at rf_out.
+#. For each code from 0 to 15, set the pins, wait at least 10 us for the I3 servo (it settles within 2 us),
+   and record the supply current and the small-signal gain at 1 GHz into the mixer load.
+#. Pass the 16 records (code, gain in dB, supply current in mA) to ``hush.trim.pick``. It infers I2's steps
+   from the supply current, fits the gain against gm2/gm3 with the cancelling path's term computed from the
+   gain level, and returns the code whose gm2/gm3 lies nearest the cancellation condition.
+#. Store that code in the chip's trim register that drives trim3 to trim0.
+
+The procedure refuses a record that is missing a code, carries a non-finite value, or whose supply current
+does not rise with the code. On the 20 mismatch samples its code gives NF within the trim_excess_mismatch
+figure above of the best code, and on 1000 model dies spread as those samples show, every die lies within
+0.3 dB of its best code (doc/notes.rst, Trim yield on model dies).
+
+Power-down
+----------
+
+With iref at 0 every mirror turns off, the switch in the servo's second stage opens, and the supply current
+falls to the power_down figure above. After iref returns, rf_out settles within the servo_wake figure.
+
+Physical
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Size (LEF CLASS BLOCK)
+     - 360.14 um by 215.6 um, 0.0776 mm2
+   * - Pins
+     - rf_in on Metal5, rf_out on TopMetal2, trim3 to trim0 on Metal3, iref on Metal2, vdd on Metal5, vss on
+       Metal4
+   * - Devices
+     - sg13_lv NMOS and PMOS, cap_cmim, rppd; M3 and its replica in the kit's isolbox
+
+.. image:: rajah_hush.png
+   :width: 600
+
+The layout (doc/layout.rst) is drawn by layout/rajah_hush.tcl and written to GDS by ``make layout``.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (scripts/plots.py) from runs of the extracted core. Each plot names its
+run.
+
+.. image:: plot_s21.png
+.. image:: plot_s11.png
+.. image:: plot_nf_frequency.png
+.. image:: plot_nf_code.png
+.. image:: plot_stability.png
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Built by
+     - File
+   * - xschem schematics and symbols of the five leaf cells
+     - ``make schematics``
+     - xschem/*.sch, xschem/*.sym
+   * - SPICE netlists of the leaf cells
+     - ``make netlists``
+     - build/xschem/*.spice
+   * - Core netlist and its extraction
+     - ``make core``
+     - build/lvs/rajah_hush.spice, build/lvs/rajah_hush_extracted.spice
+   * - Compiled Verilog-A model and its parameters at each corner
+     - ``make model``
+     - build/model/rajah_hush.osdi, build/model/runs/spec/model/CORNER/hush.model
+   * - Touchstone files of the extracted core, five corners, at the code picked at tt
+     - ``make touchstone``
+     - build/touchstone/runs/spec/touchstone/CORNER_code_N/rajah_hush.s2p
+   * - LEF abstract
+     - ``make lef``
+     - build/lef/rajah_hush.lef
+   * - All of the above with an index
+     - ``make views``
+     - build/views/
+
+The model (model/rajah_hush.va, doc/design.rst, Model) is a two-port of gain, match and noise against the trim
+code, with parameters fitted at each corner by the model bench. It carries no operating point, so it serves
+neither linearity nor power.
+
+Known limits
+------------
+
+The rows below miss their limits in the table above and stay on the project's pending list
+(signoff/pending), each with its reason and the record of the attempts in doc/notes.rst.
+
+- S21 at 2.5 GHz (at least 10 dB) and S11 at 2.5 GHz (at most -7 dB) miss at the slow corners on the
+  extracted core. The poles at rf_out (about 650 fF against 7 mS) and at y, and about 1.5 pF at x (Mi's gate,
+  the divider's Cf2 (1 - s) and the drawn wiring), set the band edge. Raising gm3 or I2 moves the null out of
+  the trim range or takes the power at code 15 past 10 mW. Smaller Cin plates gained 0.1 dB of S11 at a cost
+  in NF and were not kept.
+- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr only, where the gain is least and M2's and the
+  injector's noise, about half the output noise, is divided by it.
+- The own rows nf_band (NF over the band at the picked code) and cancel_in_range (the unclamped predicted code
+  inside 0 to 15) miss. The null lies above code 15 at slow and slow_cold, where NF is still least at code 15,
+  so the procedure's code stays within 0.3 dB of the best. Centring the null by a lower I3 cost 0.3 dB of S21
+  and 0.3 to 0.4 dB of NF and was not kept.
+- Power-down current is met at the five corners. At the crossing ff, 1.14 V, 85 C a leak through the servo's
+  second stage, mirrored into the injector, reaches about 14 uA.
+- signoff's LVS does not accept the isolbox instances, so the core's match is Magic's, run by ``make core``.
