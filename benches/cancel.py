@@ -7,16 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hush import bench, cancellation, netlist, noise  # noqa: E402
 
 RS = 50.0
-# A test current where Mi's channel noise enters: y to ground
-PROBE = "iprobe xdut.y 0 dc 0 ac 0"
-
-# Test voltages at a and g3, and an AC short at rf_out, each through a capacitor so that the operating point
-# stays that of the normal circuit. The capacitors sit at 1e-21 F in the other runs and are raised to 1 mF
-# only for the transconductance runs, where they also hold the undriven one of a and g3 at AC ground.
-TEST_ELEMENTS = ["vtest_a test_a 0 dc 0 ac 0", "ctest_a test_a xdut.a 1e-21",
-                 "vtest_g3 test_g3 0 dc 0 ac 0", "ctest_g3 test_g3 xdut.g3 1e-21",
-                 "vshort short 0 dc 0 ac 0", "cshort rf_out short 1e-21"]
-HOLD_FARADS = 1e-3
 TERMS = ("suppression", "avc_ac", "k3_ac", "gm2_eff", "gm3_eff")
 SCALES = (("avc_ac", 1, ""), ("k3_ac", 1, ""), ("gm2_eff", 1e3, "_ms"), ("gm3_eff", 1e3, "_ms"))
 S_CODE = 8
@@ -48,7 +38,7 @@ def main():
               for name in bench.group_probes(group, parameter)]
     probes += [bench.cap_probe(one) for one in cf1 + cf2 + c3]
     probes.append(f"@n.{rf.path}.nr1[r_dc]")
-    hold = [f"  alter {name} = {HOLD_FARADS:g}" for name in ("ctest_a", "ctest_g3", "cshort")]
+    hold = bench.HOLD
     body = "\n".join(
         ["  op"] + [f"  print {probe}" for probe in probes] +
         ["  noise v(rf_out) vsource lin 1 1g 1g 1", "  setplot noise1", "  print all",
@@ -67,8 +57,8 @@ def main():
          "  print mag(gm2_eff) ph(gm2_eff)", "  alter @vtest_a[acmag] = 0",
          "  alter @vtest_g3[acmag] = 1", "  ac lin 1 1g 1g", "  let gm3_eff = i(vshort) / v(xdut.g3)",
          "  print mag(gm3_eff) ph(gm3_eff)"])
-    deck = setting.deck("rajah-hush noise cancellation over the trim codes", bench.code_loop(body), PROBE,
-                        *TEST_ELEMENTS)
+    deck = setting.deck("rajah-hush noise cancellation over the trim codes", bench.code_loop(body), bench.PROBE,
+                        *bench.TEST_ELEMENTS)
     printed = setting.run("cancel", deck)
 
     rows = []

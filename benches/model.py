@@ -13,15 +13,6 @@ SOURCE = ROOT / "model" / "rajah_hush.va"
 OPENVAF = "openvaf"
 BAND = "ac lin 23 0.3g 2.5g"
 NODES = "v(rf_in) v(xdut.x) v(xdut.y) v(xdut.a) v(xdut.g3) v(rf_out)"
-# A test current where Mi's channel noise enters: y to ground
-PROBE = "iprobe xdut.y 0 dc 0 ac 0"
-
-# Test voltages at a and g3 and an AC short at rf_out, as in the cancel bench: the capacitors sit at 1e-21 F
-# and are raised to 1 mF only for the transconductance runs, which come last in each code
-TEST_ELEMENTS = ["vtest_a test_a 0 dc 0 ac 0", "ctest_a test_a xdut.a 1e-21",
-                 "vtest_g3 test_g3 0 dc 0 ac 0", "ctest_g3 test_g3 xdut.g3 1e-21",
-                 "vshort short 0 dc 0 ac 0", "cshort rf_out short 1e-21"]
-HOLD_FARADS = 1e-3
 
 
 def read_columns(path, count):
@@ -75,7 +66,7 @@ def core_devices(devices):
 def core_deck(setting, found):
     probes = bench.group_probes(found["m2"], "ids") + bench.group_probes(found["m2"], "gm")
     probes += [bench.cap_probe(one) for one in found["cf1"] + found["cf2"]] + [f"@n.{found['rf'].path}.nr1[r_dc]"]
-    hold = [f"  alter {name} = {HOLD_FARADS:g}" for name in ("ctest_a", "ctest_g3", "cshort")]
+    hold = bench.HOLD
     body = "\n".join(
         ["  op", "  let supply_ma = -i(vdd) * 1e3", "  print supply_ma"] + [f"  print {name}" for name in probes] +
 
@@ -93,7 +84,8 @@ def core_deck(setting, found):
          "  let gm2_eff = i(vshort) / v(xdut.a)", "  wrdata gm2_$&code gm2_eff", "  alter @vtest_a[acmag] = 0",
          "  alter @vtest_g3[acmag] = 1", f"  {BAND}", "  let gm3_eff = i(vshort) / v(xdut.g3)",
          "  wrdata gm3_$&code gm3_eff"])
-    return setting.deck("rajah-hush block simulations for the model", bench.code_loop(body), PROBE, *TEST_ELEMENTS)
+    return setting.deck("rajah-hush block simulations for the model", bench.code_loop(body), bench.PROBE,
+                        *bench.TEST_ELEMENTS)
 
 
 def read_core(folder, printed, found):

@@ -7,15 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hush import bench, figures, netlist, noise, trim  # noqa: E402
 
 BAND = "noise v(rf_out) vsource lin 12 0.3g 2.5g 1"
-# A test current where Mi's channel noise enters: y to ground
-PROBE = "iprobe xdut.y 0 dc 0 ac 0"
-
-# Test voltages at a and g3 and an AC short at rf_out, as in the cancel bench: the capacitors sit at 1e-21 F
-# and are raised to 1 mF only for the transconductance runs, which come last in each code
-TEST_ELEMENTS = ["vtest_a test_a 0 dc 0 ac 0", "ctest_a test_a xdut.a 1e-21",
-                 "vtest_g3 test_g3 0 dc 0 ac 0", "ctest_g3 test_g3 xdut.g3 1e-21",
-                 "vshort short 0 dc 0 ac 0", "cshort rf_out short 1e-21"]
-HOLD_FARADS = 1e-3
 
 
 def finite(found, name):
@@ -80,7 +71,7 @@ def main():
         "  let band_nf = 10 * log10(onoise_spectrum^2 / onoise_rsource^2)",
         "  let band_nf_max = vecmax(band_nf)",
         "  print band_nf_max",
-        *[f"  alter {name} = {HOLD_FARADS:g}" for name in ("ctest_a", "ctest_g3", "cshort")],
+        *bench.HOLD,
         "  alter @vsource[acmag] = 0",
         "  alter @vtest_a[acmag] = 1",
         "  ac lin 1 1g 1g",
@@ -93,7 +84,7 @@ def main():
         "  print real(gm3_eff) imag(gm3_eff)",
     ])
     printed = setting.run("trim", setting.deck("rajah-hush tester figures and NF over the trim codes",
-                                                bench.code_loop(body), PROBE, *TEST_ELEMENTS))
+                                                bench.code_loop(body), bench.PROBE, *bench.TEST_ELEMENTS))
 
     rows = {}
     for code, text in bench.blocks(printed).items():

@@ -11,6 +11,17 @@ CORE = ROOT / "spice" / "rajah_hush.spice"
 FIXTURE = ROOT / "benches" / "fixture.sp"
 INSTANCE = "xdut rf_in rf_out trim3 trim2 trim1 trim0 iref vdd 0 rajah_hush"
 CODES = range(16)
+
+# TEST ELEMENTS
+# A test current where Mi's channel noise enters: y to ground
+PROBE = "iprobe xdut.y 0 dc 0 ac 0"
+# Test voltages at a and g3, and an AC short at rf_out, each through a capacitor so that the operating point
+# stays that of the normal circuit. The capacitors sit at 1e-21 F in the other runs and are raised to 1 mF
+# only for the transconductance runs, where they also hold the undriven one of a and g3 at AC ground.
+TEST_ELEMENTS = ["vtest_a test_a 0 dc 0 ac 0", "ctest_a test_a xdut.a 1e-21",
+                 "vtest_g3 test_g3 0 dc 0 ac 0", "ctest_g3 test_g3 xdut.g3 1e-21",
+                 "vshort short 0 dc 0 ac 0", "cshort rf_out short 1e-21"]
+HOLD = [f"  alter {name} = 1e-3" for name in ("ctest_a", "ctest_g3", "cshort")]
 NOISE_KELVIN = 290.0
 FAILURES = re.compile(r"(?im)^(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*|"
                       r".*no such vector.*|.*not available or has zero length.*|.*\binvalid\b.*)$")
