@@ -83,6 +83,147 @@ Electrical characteristics
 --------------------------
 
 .. electrical characteristics begin
+
+Written by ``make results`` from ``signoff run signoff/rajah_hush.toml``. Each figure is the worst over the trim codes at a corner. Worst and best are taken over the five corners.
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Typical (tt)
+     - Best
+     - View
+   * - S21, 0.3 to 2.5 GHz, dB
+     - >= 10
+     - 8.922 (slow_lowr)
+     - 9.639
+     - 10.26 (fast)
+     - extracted
+   * - S11, 0.3 to 2.5 GHz, dB
+     - <= -7
+     - -6.203 (slow)
+     - -6.602
+     - -7.092 (fast)
+     - extracted
+   * - NF at 1 GHz, picked code, dB
+     - <= 4.0
+     - 4.127 (slow_lowr)
+     - 3.51
+     - 2.709 (slow_cold)
+     - extracted
+   * - NF at the picked code over the best code, dB
+     - <= 0.3
+     - 0.01159 (tt)
+     - 0.01159
+     - 0 (slow)
+     - extracted
+   * - IIP3, codes 0 and 15, dBm
+     - >= -10
+     - -4.435 (slow)
+     - -3.991
+     - -3.02 (slow_cold)
+     - extracted
+   * - Rollett K, 10 MHz to 20 GHz
+     - >= 1
+     - 4.101 (fast)
+     - 4.112
+     - 4.342 (slow_cold)
+     - extracted
+   * - predicted code against least Mi share, codes
+     - <= 1
+     - 
+     - 0.05042 (tt)
+     - 
+     - extracted
+   * - least Mi share of output noise, %
+     - <= 10
+     - 0.2323 (slow_cold)
+     - 0.03478
+     - 0.03478 (tt)
+     - extracted
+   * - supply power at code 15, mW
+     - <= 10
+     - 
+     - 9.328 (tt)
+     - 
+     - extracted
+   * - S21 at 1 GHz, model against the transistors, dB
+     - <= 0.5
+     - 0.2932 (slow_cold)
+     - 0.2652
+     - 0.2626 (slow_lowr)
+     - model against extracted
+   * - NF 0.3 to 2.5 GHz, picked code, dB
+     - <= 4.0
+     - 5.2 (slow_lowr)
+     - 4.528
+     - 3.755 (slow_cold)
+     - extracted
+   * - least saturation margin, mV
+     - >= 0
+     - 24.14 (slow_cold)
+     - 91.23
+     - 91.23 (tt)
+     - extracted
+   * - gm2/gm3 at code 15 over code 0
+     - >= 1.5
+     - 1.575 (slow_cold)
+     - 1.625
+     - 1.625 (tt)
+     - extracted
+   * - spread of I3 over the codes, %
+     - <= 20
+     - 1.309 (slow_lowr)
+     - 1.057
+     - 0.6901 (slow_cold)
+     - extracted
+   * - unclamped predicted code inside 0 to 15, codes
+     - >= 0
+     - -10.45 (slow_cold)
+     - 0.05042
+     - 3.298 (fast)
+     - extracted
+   * - least gm2 step over the mean step
+     - >= 0.5
+     - 0.8219 (slow_cold)
+     - 0.8787
+     - 0.8787 (tt)
+     - extracted
+   * - supply current with iref at 0, uA
+     - <= 5
+     - 1.047 (slow_lowr)
+     - 0.3987
+     - 0.01853 (slow_cold)
+     - extracted
+   * - I3 servo, swing past its level after a step, %
+     - <= 20
+     - 0.4325 (fast)
+     - 0.004446
+     - 0 (slow)
+     - extracted
+   * - I3 servo, settling after power-down, us
+     - <= 10
+     - 1.559 (slow_cold)
+     - 0.7438
+     - 0.6521 (fast)
+     - extracted
+   * - NF at 1 GHz, picked code, dB (stretch)
+     - <= 3.5
+     - 4.127 (slow_lowr)
+     - 3.51
+     - 2.709 (slow_cold)
+     - extracted
+   * - IIP3, codes 0 and 15, dBm (stretch)
+     - >= -6
+     - -4.435 (slow)
+     - -3.991
+     - -3.02 (slow_cold)
+     - extracted
+
+Over the 20 mismatch samples at tt, NF at the picked code lies at most 0.0315 dB above the best code.
+
 .. electrical characteristics end
 
 The rows of the specification are binding at every corner on the extracted core, except power at code 15

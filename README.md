@@ -35,39 +35,39 @@ block simulations of the extracted core, and doc/datasheet.rst is the datasheet.
 
 <!-- results begin -->
 
-Schematic view, from `signoff run signoff/rajah_hush.toml` (written by `make results`); the worst value over the trim codes at each corner.
+Extracted core, from `signoff run signoff/rajah_hush.toml` (written by `make results`); the worst value over the trim codes at each corner. The model row compares the Verilog-A model with the extracted core.
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.18 | 9.698 | 10.64 | 10.82 | 9.537 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.369 | -6.952 | -7.844 | -7.366 | -7.382 |
-| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.487 | 3.798 | 3.092 | 2.672 | 4.04 |
-| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0.02969 | 0.02136 | 0 | 0 | 0 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -4.631 | -4.933 | -4.331 | -3.879 | -4.232 |
-| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.064 | 4.224 | 4.008 | 4.256 | 4.262 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.1388 |  |  |  |  |
-| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.02768 | 0.09302 | 0.1001 | 0.156 | 0.03262 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 9.639 | 9.056 | 10.26 | 10.22 | 8.922 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.602 | -6.203 | -7.092 | -6.625 | -6.554 |
+| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.51 | 3.876 | 3.074 | 2.709 | 4.127 |
+| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0.01159 | 0 | 0 | 0.0001118 | 0 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -3.991 | -4.435 | -3.66 | -3.02 | -3.766 |
+| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.112 | 4.231 | 4.101 | 4.342 | 4.271 |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.05042 |  |  |  |  |
+| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.03478 | 0.1118 | 0.1032 | 0.2323 | 0.0501 |
 | supply power at code 15, mW (power_max_code) | <= 10 | 9.328 |  |  |  |  |
-| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.34 | 4.842 | 3.716 | 3.559 | 4.92 |
-| least saturation margin, mV (headroom) | >= 0 | 23.92 | -154 | -32.33 | -52.69 | -154 |
-| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.528 | 1.498 | 1.475 | 1.515 | 1.498 |
-| spread of I3 over the codes, % (i3_flat) | <= 20 | 9.684 | 11.88 | 11.78 | 6.264 | 11.88 |
-| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 1.777 | -6.507 | 6.042 | -10.01 | 0.7306 |
-| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 0 | 0.001551 | 0 | 0 | 0 |
-| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 1.333 | 1.645 | 1.243 | 1.031 | 1.556 |
+| S21 at 1 GHz, model against the transistors, dB (model_s21) | <= 0.5 | 0.2652 | 0.2767 | 0.27 | 0.2932 | 0.2626 |
+| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.528 | 5.105 | 3.849 | 3.755 | 5.2 |
+| least saturation margin, mV (headroom) | >= 0 | 91.23 | 28.18 | 49.53 | 24.14 | 28.18 |
+| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.625 | 1.614 | 1.595 | 1.575 | 1.614 |
+| spread of I3 over the codes, % (i3_flat) | <= 20 | 1.057 | 1.309 | 0.943 | 0.6901 | 1.309 |
+| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 0.05042 | -5.165 | 3.298 | -10.45 | -0.07737 |
+| least gm2 step over the mean step (dac_step) | >= 0.5 | 0.8787 | 0.8762 | 0.8578 | 0.8219 | 0.8762 |
+| supply current with iref at 0, uA (power_down) | <= 5 | 0.3987 | 1.047 | 0.08374 | 0.01853 | 1.047 |
+| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 0.004446 | 0 | 0.4325 | 0.001598 | 0 |
+| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 0.7438 | 0.9834 | 0.6521 | 1.559 | 0.9222 |
 
-In the 20 mismatch samples at tt, NF at the picked code lies at most 0.0612 dB above the best code (trim_excess_mismatch, at most 0.3).
+In the 20 mismatch samples at tt, NF at the picked code lies at most 0.0315 dB above the best code (trim_excess_mismatch, at most 0.3).
 
-Extracted core, from `signoff run signoff/rajah_hush_core.toml` (own rows that mirror the specification's, on the drawn core's extraction with its isolboxes).
+The core's own configuration, `signoff run signoff/rajah_hush_core.toml` (DRC, LVS, LEF and one row on the drawn core):
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_extracted) | >= 10 | 9.529 | 8.966 | 10.1 | 10.14 | 8.838 |
-| S11, 0.3 to 2.5 GHz, dB (s11_extracted) | <= -7 | -6.603 | -6.203 | -7.094 | -6.626 | -6.554 |
-| NF at 1 GHz, picked code, dB (nf_trimmed_extracted) | <= 4.0 | 3.556 | 3.883 | 3.149 | 2.746 | 4.135 |
-| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.072 | 4.221 | 4.037 | 4.286 | 4.262 |
+| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.112 | 4.231 | 4.101 | 4.342 | 4.271 |
 
-NF at 1 GHz at tt is 3.46 dB at its best code (15). The trim procedure picks code 13, and Mi's share of the output noise is least at code 13.4 (trim bench, same run).
+NF at 1 GHz at tt is 3.50 dB at its best code (15). The trim procedure picks code 14, and Mi's share of the output noise is least at code 15.0 (trim bench, same run).
 
 <!-- results end -->
 
