@@ -1,3 +1,10 @@
+# SETUP
+# The Python packages of requirements.txt, installed into the Python that runs make where they differ,
+# and the tools and kit that no registry serves, named with where to get them where they are missing
+.PHONY: setup
+setup:
+	@python3 scripts/setup.py
+
 CELLS := matching_stage suppression_divider cancelling_stage trim_dac bias_generator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -107,7 +114,7 @@ plot-runs: netlists core
 	signoff sim signoff/rajah_hush.toml stability --corner $(VIEW_CORNERS) -j 2 --out build/plots/stability
 	signoff sim signoff/rajah_hush.toml curves --corner tt,slow_lowr,fast -j 2 --out build/plots/curves
 
-plots: plot-runs
+plots: setup plot-runs
 	python3 scripts/plots.py
 
 # doc/trim_dac.png and doc/rajah_hush.png, committed
@@ -118,20 +125,25 @@ layout-image: layout
 
 # CHECKS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam stability iip3 power headroom servo cancel trim model
+# Longest first, since make tt runs them side by side
+BENCHES := servo iip3 trim model cancel power sparam stability headroom
 
-.PHONY: test tt check design-point results crossings trim-constants model-sweeps trim-yield
-test: netlists
+.PHONY: test tt mismatch check design-point results crossings trim-constants model-sweeps trim-yield
+test: setup netlists
 	python3 -m pytest -q tests
 
-# Every bench at the typical corner with all its figures, and the missed rows at the end;
-# it fails only where a bench could not run
-tt: netlists core
+# Every bench at the typical corner with all its figures, and the missed rows at the end, without the
+# mismatch samples; it fails only where a bench could not run
+tt: setup netlists core
 	@python3 scripts/typical.py $(BENCHES)
+
+# The trim bench's 20 mismatch samples at tt, which make check also runs
+mismatch: setup netlists core
+	@python3 scripts/typical.py --samples 20 trim
 
 # What CI runs: netlists, tests, the core's layout and extraction, then the whole sign-off of
 # each configuration
-check: test core lef
+check: setup test core lef
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Regenerated documents: the design point in doc/design.rst, the results table in README.md

@@ -1,7 +1,9 @@
+import os
 import re
 import subprocess
 import sys
 import textwrap
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,24 +56,36 @@ def figures(printed, bench):
     return [wrapped for line in lines for wrapped in textwrap.wrap(line, 110, subsequent_indent="    ")]
 
 
-def main(benches):
-    if not benches:
-        raise SystemExit("usage: python3 scripts/typical.py BENCH ...")
+def simulate(bench, samples):
+    """What signoff sim printed for the bench at the corner with this many mismatch samples, and its exit status."""
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples)],
+                          cwd=ROOT, capture_output=True, text=True)
+    return done.stdout + done.stderr, done.returncode
+
+
+def main(arguments):
+    samples = 0
+    if arguments[:1] == ["--samples"] and len(arguments) > 1 and arguments[1].isdigit():
+        samples, arguments = int(arguments[1]), arguments[2:]
+    benches = arguments
+    if not benches or any(bench.startswith("-") for bench in benches):
+        raise SystemExit("usage: python3 scripts/typical.py [--samples N] BENCH ...")
+
+    # Each bench runs one ngspice at a time, so the benches run side by side, one a core
+    workers = min(len(benches), len(os.sched_getaffinity(0)))
     missed, failed = {}, {}
-    for bench in benches:
-        print(f"# {bench.upper()} AT {CORNER.upper()}", flush=True)
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER], cwd=ROOT,
-                              capture_output=True, text=True)
-        printed = done.stdout + done.stderr
-        print(printed.rstrip())
-        every = figures(printed, bench)
-        if every:
-            print("every figure:")
-            print("\n".join(f"  {line}" for line in every))
-        print(flush=True)
-        missed[bench], reason = judge(printed, done.returncode)
-        if reason:
-            failed[bench] = reason
+    with ThreadPoolExecutor(workers) as pool:
+        for bench, (printed, status) in zip(benches, pool.map(simulate, benches, [samples] * len(benches))):
+            print(f"# {bench.upper()} AT {CORNER.upper()}")
+            print(printed.rstrip())
+            every = figures(printed, bench)
+            if every:
+                print("every figure:")
+                print("\n".join(f"  {line}" for line in every))
+            print(flush=True)
+            missed[bench], reason = judge(printed, status)
+            if reason:
+                failed[bench] = reason
 
     # SUMMARY
     rows = [f"{row} ({bench})" for bench, names in missed.items() for row in names]

@@ -48,3 +48,36 @@ def test_every_figure_from_the_logs(tmp_path, monkeypatch):
     monkeypatch.setattr(typical, "ROOT", tmp_path)
     lines = typical.figures("sparam tt: ...\nruns in build/run\n", "sparam")
     assert lines == ["code=0 s21_1g_db=15.23 s11_max_db=-6.87", "code=1 s21_1g_db=15.34"]
+
+
+@pytest.mark.parametrize("arguments", [[], ["--samples"], ["--samples", "many", "trim"], ["--samples", "20"],
+                                       ["trim", "--corner"]])
+def test_a_call_without_benches_or_with_a_garbled_count_fails(arguments):
+    with pytest.raises(SystemExit):
+        typical.main(arguments)
+
+
+def test_the_benches_run_with_the_count_of_samples_given(monkeypatch, capsys):
+    calls = []
+
+    def simulate(bench, samples):
+        calls.append((bench, samples))
+        return MET + FOOT, 0
+
+    monkeypatch.setattr(typical, "simulate", simulate)
+    monkeypatch.setattr(typical, "figures", lambda printed, bench: [])
+    assert typical.main(["sparam", "trim"]) == 0
+    assert typical.main(["--samples", "20", "trim"]) == 0
+    assert calls == [("sparam", 0), ("trim", 0), ("trim", 20)]
+    printed = capsys.readouterr().out
+    assert printed.index("# SPARAM AT TT") < printed.index("# TRIM AT TT")
+
+
+def test_signoff_is_asked_for_the_corner_and_the_samples(monkeypatch, tmp_path):
+    fake = tmp_path / "signoff"
+    fake.write_text('#!/bin/sh\necho "$@"\nexit 1\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{typical.os.environ['PATH']}")
+    printed, status = typical.simulate("trim", 20)
+    assert printed.split() == ["sim", typical.CONFIG, "trim", "--corner", "tt", "--samples", "20"]
+    assert status == 1
