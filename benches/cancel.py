@@ -112,12 +112,18 @@ def main():
     bench.emit("predicted_code_circuit", circuit)
     bench.emit("predicted_margin_codes", cancellation.predicted_margin(circuit))
 
-    # The share is near its floor over two or three codes, so the least is taken between codes
-    fitted = cancellation.least_code(codes, [row["share"] for row in rows])
+    bench.emit("mi_share_min_pct", cancellation.least_share(codes, [row["share"] for row in rows])[1])
+
+    # The share is near its floor over two or three codes, so the least is taken between codes. Where it
+    # has no vertex the code error is left unprinted, so that cancel_typical fails and the other rows stand.
+    try:
+        fitted = cancellation.least_code(codes, [row["share"] for row in rows])
+    except cancellation.NoVertex as error:
+        print(f"no least-share code: {error}", file=sys.stderr)
+        return
     bench.emit("least_share_code", fitted)
     bench.emit("code_error_formula", cancellation.code_error(fitted, formula))
     bench.emit("code_error", cancellation.code_error(fitted, circuit))
-    bench.emit("mi_share_min_pct", cancellation.least_share(codes, [row["share"] for row in rows])[1])
 
 
 if __name__ == "__main__":

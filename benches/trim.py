@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hush import bench, figures, netlist, noise, trim  # noqa: E402
+from hush import bench, cancellation, figures, netlist, noise, trim  # noqa: E402
 
 BAND = "noise v(rf_out) vsource lin 12 0.3g 2.5g 1"
 
@@ -119,8 +119,13 @@ def main():
     bench.emit("nf_best_db", rows[best]["nf"])
     bench.emit("gain_slope_db", rows[15]["gain"] - rows[0]["gain"])
     bench.emit("nf_band_worst_code_db", figures.band_worst(column("band")))
-    least = figures.least_share_code(column("share"))
-    bench.emit("least_share_code", least)
+    # No row reads the least-share code, so a share without a vertex leaves it unprinted and the rows stand
+    try:
+        least = figures.least_share_code(column("share"))
+        bench.emit("least_share_code", least)
+    except cancellation.NoVertex as error:
+        print(f"no least-share code: {error}", file=sys.stderr)
+        least = None
 
     # DESIGN TERMS, MEANS OVER THE CODES
     means = {name: sum(column(name).values()) / len(rows)
@@ -163,7 +168,8 @@ def main():
     bench.emit("fit_residual_db", result.residual_db)
     bench.emit("nf_trimmed_db", rows[result.code]["nf"])
     bench.emit("nf_excess_db", figures.excess_db(column("nf"), result.code))
-    bench.emit("pick_distance_codes", figures.pick_distance(result.code, column("share")))
+    if least is not None:
+        bench.emit("pick_distance_codes", figures.pick_distance(result.code, column("share")))
     bench.emit("nf_band_max_db", figures.band_at(column("band"), result.code))
 
 

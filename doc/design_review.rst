@@ -444,3 +444,30 @@ most 1.9 % at ff, 1.26 V, 85 C) passed.
      - minor
      - Reworded with both figures.
      - doc/design.rst
+
+Review of the extracted core
+----------------------------
+
+The drawn core was reviewed after its benches moved onto the extraction, from a clean clone's CI run, its logs
+and operating-point runs of the extracted core at the corners. The rows below are the findings on the benches
+and the views. Figures are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - EC5
+     - cancel_typical could pass on a clamp. At tt Mi's share still falls at code 15 (0.0401 % to 0.0348 %),
+       the least share was read as code 15 itself, and a null at code 17 would have read the same 0.05 codes.
+     - moderate
+     - The least share is the vertex of the parabola through the least code and its neighbours, or through
+       the three end codes, and may lie outside the range. A flat or straight end has no vertex, and the row
+       then has no value and fails. At tt the vertex is at code 15.04 and the error 0.094 codes.
+     - tests/test_cancellation.py (vertices at 17.2, 15.4, -0.3 and -2.6 in both orders, a square-law
+       share, flat, straight, non-finite and garbled shares); cancel bench at tt; row cancel_typical
+

@@ -772,3 +772,16 @@ The model's typical die picks code 11 and is best at code 15, 0.065 dB apart, wh
 14 (0.016 dB above its best code 15) and the samples pick codes 12 to 15. The model reads S21 0.21 dB high at code
 0 and 0.26 dB at code 15, so the gain that the procedure fits rises a little faster with code than on the core,
 which moves its pick down. NF is flat near the best code in both, so the excess stays small.
+
+Least share read at the end of the trim range
+---------------------------------------------
+
+On the extracted core at tt, Mi's share of the output noise still falls at code 15 (0.0401 % at code 14,
+0.0348 % at code 15), and the cancel bench read the least share at code 15 itself because the parabola was
+only fitted around an inner least code. A null at code 17 would then have read the same 0.05 codes of error,
+so cancel_typical could pass on the end of the range. The least share is now the vertex of the parabola through
+three consecutive codes, the least code and its neighbours or the three end codes, and the vertex may lie
+outside 0 to 15. Where those three codes are flat or fall in a straight line there is no vertex, and the cancel
+bench prints no code_error, so that cancel_typical fails. ``signoff sim signoff/rajah_hush.toml cancel --corner
+tt`` on the extracted core now puts the least share at code 15.04 against the predicted 14.95, and
+cancel_typical reads 0.094 codes.

@@ -5,6 +5,10 @@ import numpy as np
 DAC_CODES = 16
 
 
+class NoVertex(ValueError):
+    """The share over the codes is flat or falling where it is least, so no code of least share can be found."""
+
+
 def _real(name, value, minimum=None):
     try:
         number = float(value)
@@ -72,9 +76,9 @@ def predicted_code(codes, ratios, targets):
 
 
 def least_code(codes, shares):
-    """The code of least Mi share, to a fraction of a code: the vertex of the parabola through the least
-    integer code and its neighbours, or the end code where the least share sits at an end. Codes may come in
-    any order."""
+    """The code of least Mi share, to a fraction of a code, at the vertex of the parabola through three
+    consecutive codes: the least code and its neighbours, or the three end codes where the least share sits
+    at an end. The vertex may lie outside the codes given. Codes may come in any order."""
     try:
         codes = np.asarray(codes, dtype=float)
         shares = np.asarray(shares, dtype=float)
@@ -88,21 +92,20 @@ def least_code(codes, shares):
     codes, shares = codes[order], shares[order]
     if np.any(np.diff(codes) != 1):
         raise ValueError("codes must be consecutive integers, each once")
-    index = int(np.argmin(shares))
-    if index in (0, codes.size - 1):
-        return float(codes[index])
+
+    index = int(np.clip(np.argmin(shares), 1, codes.size - 2))
     below, here, above = shares[index - 1:index + 2]
     curvature = below - 2 * here + above
-    if curvature <= 0:
-        return float(codes[index])
+
+    # A flat or falling end has no vertex, and the end code would only be a clamp
+    if curvature <= 1e-9 * max(below, here, above):
+        raise NoVertex(f"the least share has no vertex near codes {codes[index - 1]:g} to {codes[index + 1]:g}")
     return float(codes[index] + 0.5 * (below - above) / curvature)
 
 
 def code_error(least_share_code, predicted):
     least = _real("least_share_code", least_share_code)
     predicted = _real("predicted", predicted)
-    if not 0 <= least <= DAC_CODES - 1:
-        raise ValueError(f"least-share code {least} is outside the DAC range")
     error = abs(least - predicted)
 
     # A null off the trim range is a range failure, so it costs a full DAC span

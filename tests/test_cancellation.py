@@ -90,45 +90,90 @@ def test_code_error():
     assert cancellation.code_error(15, 17.5) == pytest.approx(2.5 + 16)
     assert cancellation.code_error(0, -2.0) == pytest.approx(2.0 + 16)
     assert cancellation.code_error(15, 15.0) == 0.0
-    for args in ((7, math.nan), (None, 7.0), (16, 7.0), (-1, 7.0)):
-        with pytest.raises(ValueError):
-            cancellation.code_error(*args)
+
+
+def test_code_error_from_a_least_share_off_the_range():
+    assert cancellation.code_error(17.2, 14.95) == pytest.approx(2.25)
+    assert cancellation.code_error(-1.5, 0.5) == pytest.approx(2.0)
+    assert cancellation.code_error(17.2, 17.5) == pytest.approx(0.3 + 16)
+
+
+@pytest.mark.parametrize("args", [(7, math.nan), (None, 7.0), (math.inf, 7.0), ("x", 7.0), (7, None)])
+def test_code_error_rejects_bad_input(args):
+    with pytest.raises(ValueError):
+        cancellation.code_error(*args)
 
 
 # LEAST SHARE BETWEEN CODES
 
+def bowl(vertex, floor=0.03, scale=0.002):
+    return floor + scale * (CODES - vertex) ** 2
+
+
 def test_least_code_finds_a_parabola_vertex():
-    shares = 0.05 + 0.01 * (CODES - 7.3) ** 2
-    assert cancellation.least_code(CODES, shares) == pytest.approx(7.3, abs=1e-9)
+    assert cancellation.least_code(CODES, bowl(7.3)) == pytest.approx(7.3, abs=1e-9)
     # mirrored shares put the vertex at 15 - 7.3
-    assert cancellation.least_code(CODES, shares[::-1]) == pytest.approx(7.7, abs=1e-9)
+    assert cancellation.least_code(CODES, bowl(7.3)[::-1]) == pytest.approx(7.7, abs=1e-9)
 
 
-def test_least_code_keeps_an_end_code():
-    assert cancellation.least_code(CODES, 0.1 + 0.01 * CODES) == 0.0
-    assert cancellation.least_code(CODES, 0.1 - 0.001 * CODES) == 15.0
+@pytest.mark.parametrize("vertex", [17.2, 15.4, -2.6, -0.3])
+def test_least_code_beyond_an_end(vertex):
+    found = cancellation.least_code(CODES, bowl(vertex))
+    assert found == pytest.approx(vertex, abs=1e-9)
+    assert not 0 <= found <= 15
+
+
+def test_least_code_beyond_an_end_codes_reversed():
+    assert cancellation.least_code(CODES[::-1], bowl(17.2)[::-1]) == pytest.approx(17.2, abs=1e-9)
+    order = np.random.default_rng(5).permutation(16)
+    assert cancellation.least_code(CODES[order], bowl(-2.6)[order]) == pytest.approx(-2.6, abs=1e-9)
+
+
+def test_least_code_beyond_an_end_from_a_square_law_ratio():
+    # gm2 grows as the square root of a current that steps with the code, so the share is no parabola
+    ratio = lambda code: np.sqrt(1 + 0.1 * code)  # noqa: E731
+    shares = 0.03 + 2 * (ratio(CODES) - ratio(16.5)) ** 2
+    assert cancellation.least_code(CODES, shares) == pytest.approx(16.5, abs=0.25)
+
+
+def test_least_code_refuses_an_end_without_a_vertex():
+    for shares in (0.1 + 0.01 * CODES, 0.1 - 0.001 * CODES, 0.5 - 0.002 * CODES ** 1.5):
+        with pytest.raises(cancellation.NoVertex):
+            cancellation.least_code(CODES, shares)
+
+
+def test_least_code_refuses_flat_shares():
+    with pytest.raises(cancellation.NoVertex):
+        cancellation.least_code(CODES, np.full(16, 0.04))
 
 
 def test_least_code_between_two_equal_codes():
     shares = np.full(16, 1.0)
     shares[8] = shares[9] = 0.5
     assert cancellation.least_code(CODES, shares) == pytest.approx(8.5)
+    shares = np.full(16, 1.0)
+    shares[14] = shares[15] = 0.5
+    assert cancellation.least_code(CODES, shares) == pytest.approx(14.5)
 
 
 def test_least_code_takes_codes_in_any_order():
-    shares = 0.05 + 0.01 * (CODES - 7.3) ** 2
     order = np.random.default_rng(3).permutation(16)
-    assert cancellation.least_code(CODES[order], shares[order]) == pytest.approx(7.3, abs=1e-9)
-    assert cancellation.least_code(CODES[::-1], shares[::-1]) == pytest.approx(7.3, abs=1e-9)
+    assert cancellation.least_code(CODES[order], bowl(7.3)[order]) == pytest.approx(7.3, abs=1e-9)
+    assert cancellation.least_code(CODES[::-1], bowl(7.3)[::-1]) == pytest.approx(7.3, abs=1e-9)
 
 
 @pytest.mark.parametrize("codes, shares", [
     (CODES, np.append(np.ones(15), np.nan)),
+    (CODES, np.append(np.ones(15), np.inf)),
     (CODES, -np.ones(16)),
     (CODES[:2], np.ones(2)),
     (CODES, np.ones(15)),
     (np.append(CODES[:15], 3), np.ones(16)),
+    (CODES * 2, bowl(7.3)),
     (None, np.ones(16)),
+    (CODES, None),
+    (CODES, ["0.1x"] * 16),
+    (CODES, [[0.1, 0.2]] * 16),
 ])
 def test_least_code_rejects_bad_input(codes, shares):
     with pytest.raises(ValueError):

@@ -49,10 +49,15 @@ def test_pick_distance_both_orders():
     assert figures.pick_distance(9, mirrored) == pytest.approx(1.3)
 
 
-def test_pick_distance_at_an_end():
-    shares = {code: 1.0 - 0.05 * code for code in CODES}
-    assert figures.pick_distance(15, shares) == 0.0
-    assert figures.pick_distance(0, shares) == -15.0
+def test_pick_distance_to_a_least_share_off_the_range():
+    shares = {code: 0.03 + 0.002 * (code - 16.5) ** 2 for code in CODES}
+    assert figures.pick_distance(15, shares) == pytest.approx(-1.5)
+    assert figures.pick_distance(14, {code: shares[15 - code] for code in CODES}) == pytest.approx(15.5)
+
+
+def test_pick_distance_refuses_a_falling_end():
+    with pytest.raises(ValueError):
+        figures.pick_distance(15, {code: 1.0 - 0.05 * code for code in CODES})
 
 
 # BAND NF
