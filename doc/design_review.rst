@@ -328,7 +328,7 @@ who had no part in it, on scratch copies, at the five corners and the fast, hot,
    * - TR7
      - No bench showed the servo's stability or its start-up.
      - minor
-     - benches/servo.sp steps 50 uA into rf_out and wakes the macro from power-down at codes 0 and 15. Rows
+     - The servo bench steps 50 uA into rf_out and wakes the macro from power-down at codes 0 and 15. Rows
        servo_stable (swing past the level at most 20 %) and servo_wake (at most 10 us).
      - rows servo_stable, servo_wake
 
@@ -470,4 +470,15 @@ and the views. Figures are from the extracted core.
        then has no value and fails. At tt the vertex is at code 15.04 and the error 0.094 codes.
      - tests/test_cancellation.py (vertices at 17.2, 15.4, -0.3 and -2.6 in both orders, a square-law
        share, flat, straight, non-finite and garbled shares); cancel bench at tt; row cancel_typical
+   * - EC7
+     - servo_wake was timed from whatever state ngspice's transient fallback left, where the power-down
+       operating point of the servo deck failed.
+     - minor
+     - The servo bench finds the power-down point with a 1e12 ohm node shunt in a run of its own, and its
+       transient starts from that point held by ``.ic``, without the shunt. It fails on any fallback and
+       prints rf_out's drift before the wake (under 5 uV). At tt servo_wake is 0.742 us and servo_stable
+       0.0046 %, as before, and the bench takes 131 s instead of 379 s. At slow_cold servo_wake is 0.864 us,
+       against 1.559 us from the fallback.
+     - tests/test_servo.py (settling time, step figures, worst over the codes, the wave's reader); servo
+       bench at tt and slow_cold; rows servo_stable, servo_wake
 

@@ -785,3 +785,47 @@ outside 0 to 15. Where those three codes are flat or fall in a straight line the
 bench prints no code_error, so that cancel_typical fails. ``signoff sim signoff/rajah_hush.toml cancel --corner
 tt`` on the extracted core now puts the least share at code 15.04 against the predicted 14.95, and
 cancel_typical reads 0.094 codes.
+
+Servo wake-up from an unsettled state
+-------------------------------------
+
+The servo deck took its power-down state from the transient's own operating point with iref at 0. Where that
+operating point failed, ngspice fell back to a transient of its own, so servo_wake was timed from whatever
+state the fallback left. A node shunt of 1e12 ohm (as in the power bench) makes the point converge, but on the
+servo deck it slowed the transient twelvefold.
+
+The servo bench is now a command bench (benches/servo.py) with two steps. A first run with ``.option
+rshunt=1e12`` finds the power-down operating point at codes 0 and 15. The transient at each code, without the
+shunt, then holds every node at that point with ``.ic`` while it finds its own operating point, and releases
+them at the start. The bench fails on any transient fallback in either run, and prints how far rf_out moves
+before iref returns (under 5 uV at tt and slow_cold), which shows that the state was settled. Because the state
+no longer needs to settle, iref returns at 0.5 us, the level is taken from 4 to 5 us, the 50 uA step comes at
+5 us and the run ends at 8 us. The measurements moved from the deck into hush/servo.py.
+
+.. list-table:: Servo bench before and after, ``signoff sim signoff/rajah_hush.toml servo --corner C``
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - slow_cold, after
+   * - servo_wake, codes 0 and 15 (us)
+     - 0.573 and 0.744
+     - 0.569 and 0.742
+     - 0.731 and 0.864
+   * - servo_stable, codes 0 and 15 (%)
+     - 0.0044 and 0.0017
+     - 0.0046 and 0.0023
+     - 0.0001 and 0.0010
+   * - static residue, codes 0 and 15 (%)
+     - 1.149 and 1.280
+     - 1.149 and 1.282
+     - 0.924 and 1.026
+   * - bench time (s)
+     - 379
+     - 131
+     - 80
+
+At slow_cold the CI run gave servo_wake 1.559 us, against 0.864 us from the settled state. At tt, code 0 the
+transient cuts its step to about 0.1 ns after every 10 ns step once the loop has settled, so the time after the
+step sets most of the bench's time.

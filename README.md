@@ -135,8 +135,8 @@ installs the Python packages).
 | leaves | the five leaf cells as hand-written SPICE, one block a file, with a label above each device group |
 | xschem | the leaf cells' schematics and symbols, typed out from leaves/ by `make schematics` |
 | spice | the core rajah_hush above the leaves, with its estimated wire loads |
-| benches | ngspice decks (sparam, stability, iip3, power, servo, touchstone) and the command benches (cancel, trim, headroom, oppoint, model, curves) |
-| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the trim procedure, the model's fit, the benches' runner, the readers of the runs behind the views and plots |
+| benches | ngspice decks (sparam, stability, iip3, power, touchstone) and the command benches (cancel, trim, headroom, oppoint, model, curves, servo) |
+| hush | measurement code: IIP3, stability, noise breakdown, the cancellation predictor, the servo's settling, the trim procedure, the model's fit, the benches' runner, the readers of the runs behind the views and plots |
 | model | the Verilog-A model of gain and noise against the trim code, which the model bench compiles with OpenVAF |
 | signoff | the configurations (the models and the drawn core), the copy of the locked limits, and the pending list |
 | tests | pytest tests, their cases, and the planted faults |
