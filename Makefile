@@ -81,7 +81,7 @@ lef: layout
 	@grep -q '^MACRO rajah_hush$$' build/lef/rajah_hush.lef || { echo "build/lef/rajah_hush.lef: no MACRO rajah_hush" >&2; exit 1; }
 
 # VIEWS
-# Touchstone files of the extracted core at every corner, at the code that the trim procedure picks at tt.
+# Touchstone files of the macro alone at every corner, at the code that the trim procedure picks at tt.
 # signoff sim exits 1 when a row of the trim bench is missed, so its status is ignored and views.py refuses a log
 # without the picked code.
 VIEW_CORNERS := tt,slow,fast,slow_cold,slow_lowr

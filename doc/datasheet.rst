@@ -320,7 +320,7 @@ Views
    * - Compiled Verilog-A model and its parameters at each corner
      - ``make model``
      - build/model/rajah_hush.osdi, build/model/runs/spec/model/CORNER/hush.model
-   * - Touchstone files of the extracted core, five corners, at the code picked at tt
+   * - Touchstone files of the macro alone (extracted core), five corners, at the code picked at tt
      - ``make touchstone``
      - build/touchstone/runs/spec/touchstone/CORNER_code_N/rajah_hush.s2p
    * - LEF abstract
@@ -330,6 +330,12 @@ Views
      - ``make views``
      - build/views/
 
+The Touchstone files hold the macro alone, from 10 MHz to 20 GHz. The ports are 50 ohm on rf_in and
+rf_out themselves, with no DC block and without the 300 fF mixer input, which the integrator adds with the
+mixer's own model. The supply and trim pins are held by ideal DC sources and iref by an ideal current
+source, so they carry no RF. Port 2's source is set to rf_out's own DC level, so the port draws no DC current
+and the bias is that of the unloaded macro. The index written by ``make views`` says the same.
+
 The model (model/rajah_hush.va, doc/design.rst, Model) is a two-port of gain, match and noise against the trim
 code, with parameters fitted at each corner by the model bench. It carries no operating point, so it serves
 neither linearity nor power.
@@ -337,20 +343,38 @@ neither linearity nor power.
 Known limits
 ------------
 
-The rows below miss their limits in the table above and stay on the project's pending list
-(signoff/pending), each with its reason and the record of the attempts in doc/notes.rst.
+.. misses begin
 
-- S21 at 2.5 GHz (at least 10 dB) and S11 at 2.5 GHz (at most -7 dB) miss at the slow corners on the
-  extracted core. The poles at rf_out (about 650 fF against 7 mS) and at y, and about 1.5 pF at x (Mi's gate,
-  the divider's Cf2 (1 - s) and the drawn wiring), set the band edge. Raising gm3 or I2 moves the null out of
-  the trim range or takes the power at code 15 past 10 mW. Smaller Cin plates gained 0.1 dB of S11 at a cost
-  in NF and were not kept.
-- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr only, where the gain is least and M2's and the
-  injector's noise, about half the output noise, is divided by it.
-- The own rows nf_band (NF over the band at the picked code) and cancel_in_range (the unclamped predicted code
-  inside 0 to 15) miss. The null lies above code 15 at slow and slow_cold, where NF is still least at code 15,
-  so the procedure's code stays within 0.3 dB of the best. Centring the null by a lower I3 cost 0.3 dB of S21
-  and 0.3 to 0.4 dB of NF and was not kept.
+Written by ``make results`` from ``signoff run signoff/rajah_hush.toml`` and ``signoff run signoff/rajah_hush_core.toml``, the runs of the tables above. These rows miss their limits:
+
+- S21, 0.3 to 2.5 GHz, dB, limit >= 10 (s21_band): 9.639 at tt, 9.056 at slow, 8.922 at slow_lowr; met at fast, slow_cold.
+- S11, 0.3 to 2.5 GHz, dB, limit <= -7 (s11_band): -6.602 at tt, -6.203 at slow, -6.625 at slow_cold, -6.554 at slow_lowr; met at fast.
+- NF at 1 GHz, picked code, dB, limit <= 4.0 (nf_trimmed): 4.127 at slow_lowr; met at tt, slow, fast, slow_cold.
+- NF 0.3 to 2.5 GHz, picked code, dB, limit <= 4.0 (nf_band): 4.528 at tt, 5.105 at slow, 5.2 at slow_lowr; met at fast, slow_cold.
+- unclamped predicted code inside 0 to 15, codes, limit >= 0 (cancel_in_range): -5.165 at slow, -10.45 at slow_cold, -0.07737 at slow_lowr; met at tt, fast.
+
+Stretch rows, which gate nothing, miss as follows:
+
+- NF at 1 GHz, picked code, dB (stretch), limit <= 3.5 (nf_trimmed_stretch): 3.51 at tt, 3.876 at slow, 4.127 at slow_lowr; met at fast, slow_cold.
+
+.. misses end
+
+Each row in the list above stays on the project's pending list (signoff/pending) with its reason, and
+doc/notes.rst records the attempts. The causes are these:
+
+- S21 and S11 miss at the top of the band, at tt as well as at the slow corners. The poles at rf_out (about
+  650 fF against 7 mS) and at y, and about 1.5 pF at x (Mi's gate, the divider's Cf2 (1 - s) and the drawn
+  wiring), set the band edge. S21 is least at code 0 and S11 worst at code 15. Raising gm3 or I2 moves the
+  null out of the trim range or takes the power at code 15 past 10 mW. Smaller Cin plates gained 0.1 dB of
+  S11 at a cost in NF and were not kept.
+- NF at 1 GHz at the picked code misses at slow_lowr only, where the gain is least and M2's and the
+  injector's noise, about half the output noise, is divided by it. The stretch limit of 3.5 dB is missed at
+  tt, slow and slow_lowr for the same reason.
+- The own rows nf_band (NF over the band at the picked code) and cancel_in_range (the unclamped predicted
+  code inside 0 to 15) miss. NF over the band misses at 2.5 GHz, on the poles that cost S21. The null lies
+  above code 15 at slow, slow_cold and slow_lowr, where NF is still least at code 15, so the procedure's code
+  stays within 0.3 dB of the best. Centring the null by a lower I3 cost 0.3 dB of S21 and 0.3 to 0.4 dB of
+  NF and was not kept.
 - Power-down current is met at the five corners. At the crossing ff, 1.14 V, 85 C a leak through the servo's
   second stage, mirrored into the injector, reaches about 14 uA.
 - signoff's LVS does not accept the isolbox instances, so the core's match is Magic's, run by ``make core``.

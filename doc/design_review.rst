@@ -470,6 +470,17 @@ and the views. Figures are from the extracted core.
        then has no value and fails. At tt the vertex is at code 15.04 and the error 0.094 codes.
      - tests/test_cancellation.py (vertices at 17.2, 15.4, -0.3 and -2.6 in both orders, a square-law
        share, flat, straight, non-finite and garbled shares); cancel bench at tt; row cancel_typical
+   * - EC6
+     - The datasheet's known limits named only the slow corners, while tt misses S21 (9.64 dB) and S11
+       (-6.60 dB) and slow_cold misses S11 (-6.63 dB). The Touchstone files held the fixture (300 fF and
+       two 1 nF blocks), so an integrator who adds the mixer counts it twice.
+     - moderate
+     - ``make results`` writes the list of every missed row from the run that the datasheet's tables name,
+       with each corner's figure, stretch rows apart. The touchstone bench puts its ports on the pins, feeds
+       the other pins from ideal DC sources and holds rf_out at its own level through port 2's source, and
+       the views index and the datasheet say so.
+     - tests/test_results_table.py (bounds both ways, worst code in both orders, tt listed, stretch, core and
+       mismatch rows); tests/test_datasheet.py (port 2's DC current); touchstone bench at tt; make views
    * - EC7
      - servo_wake was timed from whatever state ngspice's transient fallback left, where the power-down
        operating point of the servo deck failed.

@@ -829,3 +829,19 @@ no longer needs to settle, iref returns at 0.5 us, the level is taken from 4 to 
 At slow_cold the CI run gave servo_wake 1.559 us, against 0.864 us from the settled state. At tt, code 0 the
 transient cuts its step to about 0.1 ns after every 10 ns step once the loop has settled, so the time after the
 step sets most of the bench's time.
+
+Touchstone files that carried the test fixture
+----------------------------------------------
+
+The touchstone bench included the benches' fixture, so its files held the 300 fF mixer input on rf_out, 1 nF
+DC blocks in series with both ports and 1 kohm on the trim pins. An integrator who adds the mixer would have
+counted its input twice. The bench now puts the ports on rf_in and rf_out themselves and feeds the supply,
+iref and the trim pins from ideal DC sources. A port is also a DC path, so port 2's source is set to rf_out's
+own level. Secant steps on that voltage, with an operating point at each, bring the port's DC current under
+10 nA (rf_out at 0.681 V at tt, code 14), and ``make views`` refuses a run whose port 2 carries more than
+100 nA.
+
+At tt and code 14 (``signoff sim signoff/rajah_hush.toml touchstone --corner tt --at code=14``), the new file
+with the 300 fF shunt and the two 1 nF blocks added in scikit-rf gives back the old file within 0.002 dB in
+all four S-parameters from 10 MHz to 20 GHz, so the level held at rf_out changes nothing else. On 50 ohm, S21 at 1 GHz is 8.07 dB for the macro alone against
+7.99 dB with the fixture, and 5.62 dB against 5.21 dB at 2.5 GHz.

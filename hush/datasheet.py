@@ -47,6 +47,15 @@ def picked_code(found):
     return int(code)
 
 
+def port_level(found, most_na=100.0):
+    """rf_out's DC level from a touchstone run, whose port 2 must carry at most most_na of DC current."""
+    level = value(found, "rf_out_level")
+    current = value(found, "port2_dc_na")
+    if abs(current) > most_na:
+        raise ValueError(f"port 2 carries {current:g} nA at DC, so rf_out was not held at its own level")
+    return level
+
+
 def by_code(found, pattern):
     """{code: figure} of the names that pattern gives for codes 0 to 15, such as 'nf_code{}_db'."""
     return figures.by_code(pattern, {code: value(found, pattern.format(code)) for code in CODES})

@@ -13,6 +13,7 @@ README = ROOT / "README.md"
 DATASHEET = ROOT / "doc/datasheet.rst"
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 SHEET_BEGIN, SHEET_END = ".. electrical characteristics begin", ".. electrical characteristics end"
+MISSES_BEGIN, MISSES_END = ".. misses begin", ".. misses end"
 RUN = "signoff run signoff/rajah_hush.toml"
 CORE_RUN = "signoff run signoff/rajah_hush_core.toml"
 CORNERS = ["tt", "slow", "fast", "slow_cold", "slow_lowr"]
@@ -133,11 +134,52 @@ def sheet_table(found):
     return "\n".join(lines)
 
 
+def meets(value, bound):
+    match = re.fullmatch(r"(<=|>=) (-?\d+(?:\.\d+)?)", bound)
+    if not match:
+        raise SystemExit(f"bound {bound!r} is neither '<= N' nor '>= N'")
+    limit = float(match.group(2))
+    return value <= limit if match.group(1) == "<=" else value >= limit
+
+
+def misses(found, rows):
+    """(label, name, bound, {corner: figure} that miss, corners that meet) of every row missed at a corner."""
+    missed = []
+    for name, label, bound, worst in rows:
+        by_corner = worst_by_corner(found, name, worst)
+        failing = {corner: value for corner, value in by_corner.items() if not meets(value, bound)}
+        if failing:
+            missed.append((label, name, bound, failing, [corner for corner in by_corner if corner not in failing]))
+    return missed
+
+
+def miss_line(label, name, bound, failing, passing):
+    figures = ", ".join(f"{value:.4g} at {corner}" for corner, value in failing.items())
+    met = f"met at {', '.join(passing)}" if passing else "met at no corner"
+    return f"- {label}, limit {bound} ({name}): {figures}; {met}."
+
+
+def misses_block(found, core):
+    entries = [miss_line(*miss) for miss in misses(found, ROWS) + misses(core, CORE_ROWS)]
+    worst_sample = mismatch(found)
+    if not meets(worst_sample, "<= 0.3"):
+        entries.append(f"- NF at the picked code over the best code in the {MISMATCH_SAMPLES} mismatch samples at "
+                       f"tt (trim_excess_mismatch, <= 0.3): {worst_sample:.4g}.")
+    lines = [MISSES_BEGIN, "", f"Written by ``make results`` from ``{RUN}`` and ``{CORE_RUN}``, the runs of the "
+             "tables above. These rows miss their limits:", "", *(entries or ["- none."])]
+    if stretch := misses(found, STRETCH):
+        lines += ["", "Stretch rows, which gate nothing, miss as follows:", ""]
+        lines += [miss_line(*miss) for miss in stretch]
+    return "\n".join(lines + ["", MISSES_END])
+
+
 def main():
     found = read()
-    replace_between(README, BEGIN, END, readme_table(found, read(CORE_VALUES)))
+    core = read(CORE_VALUES)
+    replace_between(README, BEGIN, END, readme_table(found, core))
     if DATASHEET.is_file():
         replace_between(DATASHEET, SHEET_BEGIN, SHEET_END, sheet_table(found))
+        replace_between(DATASHEET, MISSES_BEGIN, MISSES_END, misses_block(found, core))
 
 
 if __name__ == "__main__":

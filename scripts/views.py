@@ -33,7 +33,7 @@ def need(path, pattern=None):
 
 
 def touchstone_runs(code):
-    """{corner: Touchstone file} of the touchstone bench's runs at one code."""
+    """{corner: folder} of the touchstone bench's runs at one code."""
     found = {}
     for corner in CORNERS:
         folders = list(TOUCHSTONE_RUNS.glob(f"{corner}_code_{code}*"))
@@ -41,7 +41,7 @@ def touchstone_runs(code):
         if len(folders) != 1:
             raise ValueError(f"no single run of the touchstone bench at {corner} and code {code} "
                              f"under {TOUCHSTONE_RUNS.relative_to(ROOT)}")
-        found[corner] = folders[0] / "rajah_hush.s2p"
+        found[corner] = folders[0]
     return found
 
 
@@ -54,7 +54,9 @@ def copy(source, folder):
 def gather():
     code = picked_code()
     runs = touchstone_runs(code)
-    networks = {corner: datasheet.touchstone(path, START_HZ, STOP_HZ) for corner, path in runs.items()}
+    networks = {corner: datasheet.touchstone(folder / "rajah_hush.s2p", START_HZ, STOP_HZ)
+                for corner, folder in runs.items()}
+    levels = {corner: datasheet.port_level(datasheet.printed(folder / "run.log")) for corner, folder in runs.items()}
 
     # FILES
     if VIEWS.exists():
@@ -81,22 +83,25 @@ def gather():
                      "on the extracted core; the instance sets code"))
     lef = need(ROOT / "build/lef/rajah_hush.lef", r"^MACRO rajah_hush$")
     rows.append((copy(lef, VIEWS / "lef"), "abstract of the core, written by Magic from its GDS (make lef)"))
-    for corner, path in runs.items():
+    for corner, folder in runs.items():
         target = VIEWS / "touchstone" / f"rajah_hush_{corner}_code{code}.s2p"
         target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(path, target)
+        shutil.copyfile(folder / "rajah_hush.s2p", target)
         network = networks[corner]
         s21_db = 20 * np.log10(np.abs(network.s[:, 1, 0]))
-        rows.append((target.relative_to(VIEWS), f"S-parameters at {corner}, code {code}; S21 at 1 GHz "
-                     f"{datasheet.at(network.f, s21_db, 1e9, 1e-3):.2f} dB on 50 ohm, K at least "
-                     f"{stability.figures(network)['k_min']:.2f}"))
+        rows.append((target.relative_to(VIEWS), f"S-parameters of the macro alone at {corner}, code {code}; "
+                     f"S21 at 1 GHz {datasheet.at(network.f, s21_db, 1e9, 1e-3):.2f} dB on 50 ohm, K at least "
+                     f"{stability.figures(network)['k_min']:.2f}, rf_out at {levels[corner]:.3f} V"))
 
     # INDEX
     width = max(len(str(path)) for path, _ in rows)
-    note = (f"The Touchstone files are S-parameters of the extracted core from {START_HZ / 1e6:g} MHz to "
-             f"{STOP_HZ / 1e9:g} GHz, at code {code}, which the trim procedure picks at tt (trim bench). "
-             "Port 1 is rf_in and port 2 is rf_out, each on 50 ohm behind a 1 nF DC block. rf_in has 1 Mohm "
-             "to ground, rf_out carries the 300 fF mixer input, and the trim pins are driven through 1 kohm.")
+    note = (f"The Touchstone files are S-parameters of the macro alone, the extracted core, from "
+            f"{START_HZ / 1e6:g} MHz to {STOP_HZ / 1e9:g} GHz, at code {code}, which the trim procedure picks "
+            "at tt (trim bench). Port 1 is rf_in and port 2 is rf_out, each a 50 ohm port on the pin itself, "
+            "with no DC block and no load. The 300 fF mixer input is not in the files and must be added by the "
+            "integrator. The supply and trim pins are held by ideal DC sources (AC ground) and iref by an ideal "
+            "50 uA current source (open at RF). Port 2's source sits at rf_out's own DC level, found so that "
+            "the port carries no DC current, and rf_in is DC-blocked inside the macro.")
     lines = ["rajah-hush views, gathered by make views", "", *[f"{str(path):<{width}}  {what}" for path, what in rows],
              "", *textwrap.wrap(note, 100), ""]
     (VIEWS / "index.txt").write_text("\n".join(lines))

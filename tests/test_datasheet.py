@@ -67,6 +67,26 @@ def test_picked_code_missing():
         datasheet.picked_code({"best_code": 15.0})
 
 
+# RF_OUT'S LEVEL IN THE TOUCHSTONE RUN
+
+def test_port_level_from_a_run_log(tmp_path):
+    path = write(tmp_path / "run.log", log_lines("rf_out_level = 6.8057000000e-01", "port2_dc_na = 9.65e+00",
+                                                 "s21_50ohm_1g_db     =  8.068222e+00"))
+    assert datasheet.port_level(datasheet.printed(path)) == pytest.approx(0.68057)
+
+
+@pytest.mark.parametrize("current", [150.0, -150.0, 2e5])
+def test_port_level_refuses_a_port_carrying_current(current):
+    with pytest.raises(ValueError, match="not held"):
+        datasheet.port_level({"rf_out_level": 0.68, "port2_dc_na": current})
+
+
+@pytest.mark.parametrize("found", [{"rf_out_level": 0.68}, {"port2_dc_na": 1.0}, {}])
+def test_port_level_refuses_a_run_without_its_figures(found):
+    with pytest.raises(ValueError, match="printed no"):
+        datasheet.port_level(found)
+
+
 def test_by_code_and_a_missing_code():
     found = {f"nf_code{code}_db": 4.0 - code / 10 for code in range(16)}
     assert datasheet.by_code(found, "nf_code{}_db")[12] == pytest.approx(2.8)

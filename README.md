@@ -96,8 +96,9 @@ Write the core's LEF abstract from its GDS with Magic into build/lef:
     make lef
 
 Gather the integrator's views into build/views, with an index: the leaf schematics and their netlists, the
-core's netlist and its extraction, the LEF abstract, and Touchstone files of the extracted core at every
-corner from 10 MHz to 20 GHz, at the code that the trim procedure picks at tt:
+core's netlist and its extraction, the LEF abstract, and Touchstone files of the macro alone (the extracted
+core with its ports on rf_in and rf_out, without the mixer load or DC blocks) at every corner from 10 MHz to
+20 GHz, at the code that the trim procedure picks at tt:
 
     make views
 
