@@ -137,8 +137,9 @@ proc vias {x y lo hi {size 0.4}} {
 
 # The kit's isolbox drawn by its outer edge: an NWell ring 1.05 um wide with its N+ tie, over
 # nBuLay 0.4 um inside the edge. Magic extracts no device for it, so each one drawn is listed
-# with its size for the extracted netlist (scripts/isolbox.py).
-proc isolbox {name isosub x1 y1 x2 y2} {
+# with its size and the nets of its P-well and NWell for the extracted netlist (scripts/isolbox.py).
+# The caller wires the ring to nwell.
+proc isolbox {name isosub nwell x1 y1 x2 y2} {
     global isolboxes
     rect dnwell [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
     rect nwell $x1 $y1 $x2 [expr {$y1 + 1.05}]
@@ -146,7 +147,7 @@ proc isolbox {name isosub x1 y1 x2 y2} {
     rect nwell $x1 $y1 [expr {$x1 + 1.05}] $y2
     rect nwell [expr {$x2 - 1.05}] $y1 $x2 $y2
     ring nsd nsc [expr {$x1 + 0.24}] [expr {$y1 + 0.24}] [expr {$x2 - 0.24}] [expr {$y2 - 0.24}] 0.57
-    lappend isolboxes [list $name $isosub [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    lappend isolboxes [list $name $isosub $nwell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -173,13 +174,13 @@ proc finish {cell} {
     write_isolboxes $cell
 }
 
-# One line for each isolbox drawn in cell: name, isosub net, l and w in um
+# One line for each isolbox drawn in cell: name, isosub net, NWell net, l and w in um
 proc write_isolboxes {cell} {
     global out_dir isolboxes
     set file [open $out_dir/$cell.isolbox w]
     foreach box $isolboxes {
-        lassign $box name isosub l w
-        puts $file [format "%s %s %.3f %.3f" $name $isosub $l $w]
+        lassign $box name isosub nwell l w
+        puts $file [format "%s %s %s %.3f %.3f" $name $isosub $nwell $l $w]
     }
     close $file
     set isolboxes {}
@@ -1019,8 +1020,9 @@ proc cancelling_stage {} {
     set m3_w 57.5
     set m3_fingers 23
     set m3r_w 2.5
-    set inj_w 257.4
-    set inj_fingers 39
+    set inj_w 171.6
+    set inj_fingers 26
+    set injr_w 4.4
     set inj_l 0.3
     set pair_w 6.0
     set pair_l 3.0
@@ -1030,7 +1032,8 @@ proc cancelling_stage {} {
     set tail_l 0.3
     set n3_w 1.5
     set n3_l 1.0
-    set g2_w 1.3
+    set g2_w 4.0
+    set g2_fingers 2
     set g2_l 0.13
     set switch_w 10.0
     set switch_fingers 2
@@ -1111,7 +1114,8 @@ proc cancelling_stage {} {
     rect m2 [expr {$xc - $m2c_half}] [expr {$out_low - 0.6}] [expr {$xc + $m2c_half}] [expr {$out_low + 0.6}]
 
     # INJECTOR AND ITS DIODE
-    # xinjr is one more finger of the injector, left of it in the same well, its drain on the gate bar
+    # xinjr stands left of the injector in the same well, its bottom edge and gate bar in line with the
+    # injector's and its drain on the gate bar
     set inj_finger [expr {$inj_w / $inj_fingers}]
     set inj_pitch [expr {$inj_l + 0.38}]
     set inj_half [expr {$inj_fingers * $inj_pitch / 2.0 + 0.15}]
@@ -1120,20 +1124,21 @@ proc cancelling_stage {} {
     set inj_bottom [expr {$yi - $inj_finger / 2.0}]
     set inj_top [expr {$yi + $inj_finger / 2.0}]
     fet xinj sg13_lv_pmos $inj_finger $inj_l $inj_fingers $xm $yi s $out_coverage
-    fet xinjr sg13_lv_pmos $inj_finger $inj_l 1 $x_injr $yi s $out_coverage
+    set y_injr [expr {$inj_bottom + $injr_w / 2.0}]
+    fet xinjr sg13_lv_pmos $injr_w $inj_l 1 $x_injr $y_injr s $out_coverage
     gate_bar $xm $yi $inj_finger $inj_l $inj_fingers s 0.4
-    gate_bar $x_injr $yi $inj_finger $inj_l 1 s 0.4
+    gate_bar $x_injr $y_injr $injr_w $inj_l 1 s 0.4
     set y_vbinj [expr {$inj_bottom - 0.34}]
     set x_injr_drain [strip $x_injr $inj_l 1 1]
     hwire m1 $y_vbinj [expr {$x_injr - 0.13}] [expr {$xm - $inj_half + 0.5}] 0.4
-    rect m1 [expr {$x_injr_drain - 0.13}] [expr {$y_vbinj - 0.2}] [expr {$x_injr_drain + 0.13}] $yi
+    rect m1 [expr {$x_injr_drain - 0.13}] [expr {$y_vbinj - 0.2}] [expr {$x_injr_drain + 0.13}] $y_injr
     set inj_tie [expr {$inj_top + 0.6}]
     set well_left [expr {$x_injr - $inj_pitch / 2.0 - 0.15}]
     tie nsd nsc [expr {$well_left - 0.4}] $inj_tie [expr {$xm + $inj_half + 0.4}] [expr {$inj_tie + 0.6}]
     set inj_well_top [expr {$inj_tie + 1.2}]
     rect nwell [expr {$well_left - 1.0}] [expr {$inj_bottom - 0.88}] [expr {$xm + $inj_half + 1.0}] $inj_well_top
     strips_to $xm $inj_l $inj_fingers 0 $inj_finger $yi [expr {$inj_tie + 0.3}]
-    strips_to $x_injr $inj_l 1 0 $inj_finger $yi [expr {$inj_tie + 0.3}]
+    strips_to $x_injr $inj_l 1 0 $injr_w $y_injr [expr {$inj_tie + 0.3}]
     set out_high [expr {$yi - 0.4}]
     strip_vias $xm $inj_l $inj_fingers 1 [expr {$out_high - 0.4}] [expr {$out_high + 0.4}]
     rect m2 [expr {$xm - $inj_half}] [expr {$out_high - 0.6}] [expr {$xm + $inj_half}] [expr {$out_high + 0.6}]
@@ -1147,8 +1152,9 @@ proc cancelling_stage {} {
     set iso_l [expr {2 * $m3_half + 1.4 + 2.1}]
     set iso_w [expr {$m3_finger + 2.99 + 2.1}]
     set iso_x [expr {$xm - $iso_l / 2.0}]
-    set iso_y [expr {$inj_well_top + 1.0}]
-    isolbox xiso3 out $iso_x $iso_y [expr {$iso_x + $iso_l}] [expr {$iso_y + $iso_w}]
+    # The box's NWell is on out, so it keeps NW.b1's 1.8 um from the injector's well on vdd
+    set iso_y [expr {$inj_well_top + 1.8}]
+    isolbox xiso3 out out $iso_x $iso_y [expr {$iso_x + $iso_l}] [expr {$iso_y + $iso_w}]
     set inner [expr {$iso_y + 1.05}]
     set m3_tie [expr {$inner + 0.7}]
     tie psd psc [expr {$xm - $m3_half}] $m3_tie [expr {$xm + $m3_half}] [expr {$m3_tie + 0.5}]
@@ -1159,18 +1165,17 @@ proc cancelling_stage {} {
     strips_to $xm $l $m3_fingers 0 $m3_finger $y3 [expr {$m3_tie + 0.25}]
     set m3_drain [expr {$y3 + 0.15}]
     strip_vias $xm $l $m3_fingers 1 [expr {$m3_drain - 0.15}] [expr {$m3_drain + 0.15}]
-    set ring_right [expr {$iso_x + $iso_l - 0.525}]
-    rect m2 [expr {$xm - $m3_half}] [expr {$m3_drain - 0.35}] [expr {$ring_right + 0.2}] [expr {$m3_drain + 0.35}]
-    via1 $ring_right $m3_drain
 
-    # out from the isolbox's tie down across the ring to the injector's drain bus
+    # vdd: the drain bar over the ring on Metal2, down on Metal3 to the injector's tie
+    set x_m3_vdd [expr {$xm + $inj_half + 0.1}]
+    rect m2 [expr {$xm - $m3_half}] [expr {$m3_drain - 0.35}] [expr {$x_m3_vdd + 0.2}] [expr {$m3_drain + 0.35}]
+    vias $x_m3_vdd $m3_drain 2 3
+    vwire m3 $x_m3_vdd [expr {$inj_tie + 0.3}] [expr {$m3_drain + 0.2}] 0.4
+
+    # out from the isolbox's tie down across the ring, which it takes along, to the injector's drain bus
     vwire m2 [expr {$xm + 0.5}] [expr {$out_high - 0.6}] [expr {$m3_tie + 0.4}] 1.0
     rect via1 [expr {$xm + 0.1}] [expr {$m3_tie + 0.15}] [expr {$xm + 0.9}] [expr {$m3_tie + 0.35}]
-
-    # vdd: the isolbox ring joins the injector's tie on Metal1 at both sides
-    foreach x [list [expr {$iso_x + 0.525}] [expr {$iso_x + $iso_l - 0.525}]] {
-        rect m1 [expr {$x - 0.285}] [expr {$inj_tie + 0.3}] [expr {$x + 0.285}] [expr {$iso_y + 0.5}]
-    }
+    rect via1 [expr {$xm + 0.1}] [expr {$iso_y + 0.425}] [expr {$xm + 0.9}] [expr {$iso_y + 0.625}]
 
     # C3 AND RB3
     set c3_half [expr {$c3_side / 2.0}]
@@ -1231,7 +1236,8 @@ proc cancelling_stage {} {
     set y_n3 [expr {$bottom + $n3_w / 2.0}]
     set y_pair [expr {$bottom + $pair_w / 2.0}]
     set y_mirror [expr {$bottom + $mirror_w / 2.0}]
-    set y_g2 [expr {$bottom + $g2_w / 2.0}]
+    set g2_finger [expr {$g2_w / $g2_fingers}]
+    set y_g2 [expr {$bottom + $g2_finger / 2.0}]
     set switch_finger [expr {$switch_w / $switch_fingers}]
     set y_switch [expr {$bottom + $switch_finger / 2.0}]
     set pair_pitch [expr {$pair_l + 0.38}]
@@ -1239,7 +1245,7 @@ proc cancelling_stage {} {
     fet xn3 sg13_lv_nmos $n3_w $n3_l 1 $x_n3 $y_n3 n
     fet xa sg13_lv_nmos $pair_w $pair_l 2 $x_pair $y_pair n
     fet xal sg13_lv_pmos $mirror_w $mirror_l 2 $x_mirror $y_mirror n
-    fet xg2 sg13_lv_nmos $g2_w $g2_l 1 $x_g2 $y_g2 n
+    fet xg2 sg13_lv_nmos $g2_finger $g2_l $g2_fingers $x_g2 $y_g2 n
     fet xsw sg13_lv_nmos $switch_finger $l $switch_fingers $x_switch $y_switch n
 
     # ties: P+ under the NMOS, N+ under the mirror in its well
@@ -1294,7 +1300,7 @@ proc cancelling_stage {} {
     via1 $x_ota_mirror $ota_track
     # xg2's gate bar rises over the dm track, so that ota crosses it on Metal1
     set g2_gate [expr {$bottom + 3.34}]
-    gate_bar $x_g2 $y_g2 $g2_w $g2_l 1 n [expr {$g2_gate + 0.2 - ($bottom + $g2_w + 0.14)}]
+    gate_bar $x_g2 $y_g2 $g2_finger $g2_l $g2_fingers n [expr {$g2_gate + 0.2 - ($bottom + $g2_finger + 0.14)}]
     via1 $x_g2 $g2_gate
     hwire m2 $ota_track [expr {$x_ota_pair - 0.15}] [expr {$x_ota_mirror + 0.15}] 0.3
     vwire m2 $x_g2 [expr {$g2_gate - 0.15}] [expr {$ota_track + 0.15}] 0.3
@@ -1303,10 +1309,10 @@ proc cancelling_stage {} {
     hwire m3 $ota_track [expr {$x_ota_bar - 0.2}] [expr {$x_ota_pair + 0.15}] 0.3
     vias $x_ota_bar $y_ota_stack 3 6
 
-    # g2s: xg2's source to the switch's middle strip on Metal2, under the vbinj stack
+    # g2s: xg2's sources to the switch's middle strip on Metal2, under the vbinj stack
     set g2s_track [expr {$bottom + 0.3}]
-    set x_g2_source [strip $x_g2 $g2_l 1 0]
-    via1 $x_g2_source $g2s_track
+    set x_g2_source [strip $x_g2 $g2_l $g2_fingers 0]
+    strip_vias $x_g2 $g2_l $g2_fingers 0 [expr {$g2s_track - 0.1}] [expr {$g2s_track + 0.1}]
     via1 $x_switch $g2s_track
     hwire m2 $g2s_track [expr {$x_g2_source - 0.15}] [expr {$x_switch + 0.15}] 0.3
 
@@ -1332,7 +1338,7 @@ proc cancelling_stage {} {
     set r_y [expr {$pair_gate + 1.2}]
     set r_l 5.4
     set r_w [expr {$m3r_w + 1.94 + 2.1}]
-    isolbox xiso3r r3 $r_x $r_y [expr {$r_x + $r_l}] [expr {$r_y + $r_w}]
+    isolbox xiso3r r3 vdd $r_x $r_y [expr {$r_x + $r_l}] [expr {$r_y + $r_w}]
     set x_m3r [expr {$r_x + 1.05 + 0.7 + 0.405}]
     set y_m3r [expr {$r_y + 1.05 + 0.7 + $m3r_w / 2.0}]
     fet xm3r sg13_lv_nmos $m3r_w $l 1 $x_m3r $y_m3r n $out_coverage
@@ -1362,7 +1368,7 @@ proc cancelling_stage {} {
     # RS
     # rs lies between the injector and the pair, its left end on out and its right end on sense
     set y_rs [expr {$out_high + 2.9}]
-    set x_rs [expr {$xm + $inj_half + 4.0 + $rb_end}]
+    set x_rs [expr {$x_sense_gate + 4.2 - $rb_end}]
     device xrs rppd [list w $rb_w l $rb_l m 1 nx 1 bar 0 doports 0] $x_rs $y_rs 90
     vias [expr {$x_rs - $rb_end}] $y_rs 1 5
     hwire m5 $out_high [expr {$x_out - 0.4}] [expr {$x_rs - $rb_end + 0.4}] 0.8
@@ -1380,8 +1386,8 @@ proc cancelling_stage {} {
     vias $x_vbinj $y_vbinj 1 4
     set vbinj_track [expr {$y_vbinj - 4.5}]
     vwire m4 $x_vbinj $vbinj_track [expr {$y_vbinj + 0.2}] 0.4
-    set x_g2_drain [strip $x_g2 $g2_l 1 1]
-    set x_vbinj_pin [expr {$x_g2_drain + 1.5}]
+    set x_g2_drain [strip $x_g2 $g2_l $g2_fingers 1]
+    set x_vbinj_pin [expr {$x_g2 + 1.75}]
     hwire m4 $vbinj_track [expr {$x_vbinj - 0.2}] [expr {$x_vbinj_pin + 0.2}] 0.4
     vwire m4 $x_vbinj_pin $ota_low [expr {$vbinj_track + 0.2}] 0.4
     set g2_drain [expr {$bottom + 1.0}]
@@ -1649,9 +1655,16 @@ proc rajah_hush {} {
     # the cancelling stage's isolboxes, by their nets in the core
     set isolboxes {}
     foreach box $cancelling_isolboxes {
-        lassign $box name isosub l w
-        set net [expr {$isosub eq "out" ? "rf_out" : "xcancel_$isosub"}]
-        lappend isolboxes [list xcancel_$name $net $l $w]
+        lassign $box name isosub nwell l w
+        set nets {}
+        foreach net [list $isosub $nwell] {
+            switch -- $net {
+                out {lappend nets rf_out}
+                vdd {lappend nets vdd}
+                default {lappend nets xcancel_$net}
+            }
+        }
+        lappend isolboxes [list xcancel_$name {*}$nets $l $w]
     }
     global out_dir
     gds write $out_dir/rajah_hush.gds

@@ -9,9 +9,9 @@ xrb2 vb2 a vss rppd w=0.5u l=40u m=1 b=0
 xc3 y g3 cap_cmim w=31.6u l=31.6u m=1
 * 21 kohm holds g3 at vdd
 xrb3 vdd g3 vss rppd w=0.5u l=40u m=1 b=0
-* M3, 23 fingers, bulk on out, gm3 6 mS
+* M3, 23 fingers, gm3 6 mS, bulk and isolbox NWell on out to short the well junction
 xm3 vdd g3 out out sg13_lv_nmos w=57.5u l=0.13u ng=23 m=1
-xiso3 out vdd vss isolbox w=15.53u l=7.59u
+xiso3 out out vss isolbox w=15.53u l=7.59u
 * M3 replica, one finger, I3 / 23
 xm3r vdd vdd r3 r3 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
 xiso3r r3 vdd vss isolbox w=5.4u l=6.54u
@@ -28,11 +28,11 @@ xrs out sense vss rppd w=0.5u l=40u m=1 b=0
 * dominant pole of the servo
 xcc_1 ota vss cap_cmim w=58u l=58u m=1
 xcc_2 ota vss cap_cmim w=58u l=58u m=1
-* second stage into the injector's diode, short for a low Vdsat
-xg2 vbinj ota g2s vss sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
+* second stage into the injector's diode, short and wide for a low Vdsat
+xg2 vbinj ota g2s vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 * opens the second stage when iref and so vbc fall to 0
 xsw g2s vbc vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
-xinjr vbinj vbinj vdd vdd sg13_lv_pmos w=6.6u l=0.3u ng=1 m=1
-* injector, takes I2 less I3
-xinj out vbinj vdd vdd sg13_lv_pmos w=257.4u l=0.3u ng=39 m=1
+* injector at 39 times its diode, I2 less I3, 26 fingers for less capacitance on out
+xinjr vbinj vbinj vdd vdd sg13_lv_pmos w=4.4u l=0.3u ng=1 m=1
+xinj out vbinj vdd vdd sg13_lv_pmos w=171.6u l=0.3u ng=26 m=1
 .ends

@@ -15,22 +15,22 @@ SIZE_TOLERANCE_UM = 0.011
 
 
 def read_list(path):
-    """Lines of 'name isosub l w' as the layout script wrote them."""
+    """Lines of 'name isosub nwell l w' as the layout script wrote them."""
     boxes = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 4:
-            raise ValueError(f"{path}:{number}: expected 'name isosub l w', got {line!r}")
-        name, isosub, l, w = fields
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: expected 'name isosub nwell l w', got {line!r}")
+        name, isosub, nwell, l, w = fields
         try:
             size = (float(l), float(w))
         except ValueError:
             raise ValueError(f"{path}:{number}: l and w are not numbers: {line!r}")
         if not all(0 < value < 1000 for value in size):
             raise ValueError(f"{path}:{number}: l and w out of range: {line!r}")
-        boxes.append((name, isosub, size))
+        boxes.append((name, isosub, nwell, size))
     return boxes
 
 
@@ -57,7 +57,7 @@ def drawn_sizes(gds, cell_name):
 
 def check_drawn(boxes, sizes):
     left = list(sizes)
-    for name, _, size in boxes:
+    for name, _, _, size in boxes:
         match = next((drawn for drawn in left
                       if all(abs(a - b) <= SIZE_TOLERANCE_UM for a, b in zip(drawn, size))), None)
         if match is None:
@@ -67,7 +67,7 @@ def check_drawn(boxes, sizes):
         raise ValueError(f"{len(left)} nBuLay shapes in the layout are not listed as isolboxes")
 
 
-def add_isolboxes(netlist, cell_name, boxes, nwell="vdd", bulk="vss"):
+def add_isolboxes(netlist, cell_name, boxes, bulk="vss"):
     lines = netlist.splitlines()
     starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell_name)}\s", line, re.I)]
     if len(starts) != 1:
@@ -80,12 +80,12 @@ def add_isolboxes(netlist, cell_name, boxes, nwell="vdd", bulk="vss"):
     for line in lines[start + 1:end]:
         if line[:1].upper() in "XCRMD":
             nets.update(line.split()[1:])
-    for name, isosub, _ in boxes:
+    for name, isosub, nwell, _ in boxes:
         for net in (isosub, nwell, bulk):
             if net not in nets:
                 raise ValueError(f"{name}: net {net} is not in the extracted netlist")
     added = [f"X{name} {isosub} {nwell} {bulk} isolbox l={size[0]:.3f}u w={size[1]:.3f}u"
-             for name, isosub, size in boxes]
+             for name, isosub, nwell, size in boxes]
     return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 

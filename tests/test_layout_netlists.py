@@ -91,19 +91,28 @@ def nbulay_gds(path, boxes):
 
 
 def test_isolbox_instances_added_before_ends():
-    boxes = [("xiso3", "out", (16.04, 7.59)), ("xiso3r", "r3", (5.4, 6.54))]
+    boxes = [("xiso3", "out", "out", (16.04, 7.59)), ("xiso3r", "r3", "vdd", (5.4, 6.54))]
     text = isolbox.add_isolboxes(EXTRACTED, "cell", boxes)
     lines = text.splitlines()
-    assert lines[-3] == "Xxiso3 out vdd vss isolbox l=16.040u w=7.590u"
+    assert lines[-3] == "Xxiso3 out out vss isolbox l=16.040u w=7.590u"
     assert lines[-2] == "Xxiso3r r3 vdd vss isolbox l=5.400u w=6.540u"
     assert lines[-1] == ".ends"
 
 
 def test_isolbox_refuses_an_unknown_net_or_cell():
     with pytest.raises(ValueError, match="net rf_out"):
-        isolbox.add_isolboxes(EXTRACTED, "cell", [("xiso3", "rf_out", (8.0, 6.0))])
+        isolbox.add_isolboxes(EXTRACTED, "cell", [("xiso3", "rf_out", "vdd", (8.0, 6.0))])
+    with pytest.raises(ValueError, match="net vdd_iso"):
+        isolbox.add_isolboxes(EXTRACTED, "cell", [("xiso3", "out", "vdd_iso", (8.0, 6.0))])
     with pytest.raises(ValueError, match="0 .subckt other"):
         isolbox.add_isolboxes(EXTRACTED, "other", [])
+
+
+def test_isolbox_list_read_with_each_box_nwell(tmp_path):
+    listing = tmp_path / "cell.isolbox"
+    listing.write_text("xiso3 out out 16.040 7.590\n\nxiso3r r3 vdd 5.400 6.540\n")
+    assert isolbox.read_list(listing) == [("xiso3", "out", "out", (16.04, 7.59)),
+                                          ("xiso3r", "r3", "vdd", (5.4, 6.54))]
 
 
 def test_isolbox_sizes_read_from_the_drawn_nbulay(tmp_path):
@@ -112,7 +121,7 @@ def test_isolbox_sizes_read_from_the_drawn_nbulay(tmp_path):
     sizes = sorted(isolbox.drawn_sizes(gds, "cell"))
     assert sizes[0] == pytest.approx((5.4, 6.54), abs=0.002)
     assert sizes[1] == pytest.approx((16.04, 7.59), abs=0.002)
-    isolbox.check_drawn([("a", "out", (16.04, 7.59)), ("b", "r3", (5.4, 6.54))], sizes)
+    isolbox.check_drawn([("a", "out", "out", (16.04, 7.59)), ("b", "r3", "vdd", (5.4, 6.54))], sizes)
 
 
 def test_isolbox_refuses_a_listed_size_that_is_not_drawn_and_an_unlisted_one(tmp_path):
@@ -120,9 +129,9 @@ def test_isolbox_refuses_a_listed_size_that_is_not_drawn_and_an_unlisted_one(tmp
     nbulay_gds(gds, [(0, 0, 16.04, 7.59), (30, 0, 5.4, 6.54)])
     sizes = isolbox.drawn_sizes(gds, "cell")
     with pytest.raises(ValueError, match="no nBuLay of 7.590 by 16.040"):
-        isolbox.check_drawn([("a", "out", (7.59, 16.04)), ("b", "r3", (5.4, 6.54))], sizes)
+        isolbox.check_drawn([("a", "out", "out", (7.59, 16.04)), ("b", "r3", "vdd", (5.4, 6.54))], sizes)
     with pytest.raises(ValueError, match="not listed"):
-        isolbox.check_drawn([("a", "out", (16.04, 7.59))], sizes)
+        isolbox.check_drawn([("a", "out", "out", (16.04, 7.59))], sizes)
 
 
 def test_isolbox_list_garbled_or_missing(tmp_path):
@@ -130,10 +139,18 @@ def test_isolbox_list_garbled_or_missing(tmp_path):
     listing.write_text("xiso3 out 16.040\n")
     with pytest.raises(ValueError, match="expected"):
         isolbox.read_list(listing)
-    listing.write_text("xiso3 out nan 7.59\n")
+
+    # the list of the old format, without the NWell's net
+    listing.write_text("xiso3 out 16.040 7.590\n")
+    with pytest.raises(ValueError, match="expected 'name isosub nwell l w'"):
+        isolbox.read_list(listing)
+    listing.write_text("xiso3 out out 16.040 7.590 vss\n")
+    with pytest.raises(ValueError, match="expected"):
+        isolbox.read_list(listing)
+    listing.write_text("xiso3 out out nan 7.59\n")
     with pytest.raises(ValueError, match="out of range"):
         isolbox.read_list(listing)
-    listing.write_text("xiso3 out wide 7.59\n")
+    listing.write_text("xiso3 out out wide 7.59\n")
     with pytest.raises(ValueError, match="not numbers"):
         isolbox.read_list(listing)
     netlist = tmp_path / "cell.spice"
