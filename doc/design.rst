@@ -27,8 +27,8 @@ no resistor enters it, so slow and slow_lowr give the same margins.
 M3's current is set directly. A one-finger replica of M3 (1/23, gate and drain on vdd, in its own isolbox)
 carries 19 uA from the iref mirror, so its source r3 sits at vdd less M3's Vgs at I3. A five-transistor OTA
 compares r3 with rf_out, seen through 21 kohm so that the pair's gate stays off the output node, and drives an
-NMOS second stage xg2 that sinks the current of the injector's reference diode xinjr (one finger of the
-39-finger injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.46 to 0.47 mA over
+NMOS second stage xg2 that sinks the current of the injector's reference diode xinjr (1/39 of the
+26-finger injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.46 to 0.47 mA over
 the codes (1.1 % spread at tt). The 10 pF on the OTA's output is the dominant pole. After a 50 uA step into
 rf_out (servo bench) rf_out comes back without swinging past its settled level at any corner and code, with a
 static residue of 1.0 to 1.6 % of the first jump, and rf_out settles within 0.7 to 1.2 us after iref returns
@@ -60,15 +60,17 @@ little and I3 stays within 1.1 % over the codes at tt (0.7 to 1.3 % over the cor
 output sits at Vgs of xg2 over the switch, 0.81 to 0.84 V at tt over the codes.
 
 The OTA's output must stay above its tail node (r3 less the pair's Vgs, 0.46 V at fast) by xa2's Vdsat, about
-0.1 V, while at slow, code 15 the injector takes its largest Vsg and leaves xg2's drain at 0.35 V. xg2 is
-therefore 1.3 um by 0.13 um. At that length the channel is velocity saturated, so Vgs stays high while Vdsat
-stays near 0.3 V (0.31 V at slow, code 15, 28 mV inside saturation). The OTA's output then reads 0.78 to 0.80 V
-at fast, 222 mV above the limit of xa2 (headroom bench). In operating-point runs of scratch copies, a 6 um by
-1 um second stage was 17 mV out of saturation at slow, code 15 while xa2 was 34 mV out at fast, so a wider
-device of the old length could not meet both. The tail's drain follows r3 and the pair, not the code, and a
-1 um by 4 um tail was 17 mV out of saturation at slow and 53 mV at slow_cold. The tail is therefore 0.3 um by
-0.3 um: on the iref mirror's gate its higher threshold leaves a Vdsat of 0.16 V at slow_cold against 0.24 V,
-and it keeps 28 mV at slow and 24 mV at slow_cold on the extracted core (headroom bench).
+0.1 V, while at slow, code 15 the injector takes its largest Vsg and leaves xg2 the least Vds. xg2 is therefore
+short (0.13 um), where the channel is velocity saturated, so Vgs stays high while Vdsat stays low. The 26-finger
+injector runs at a higher Vsg than the 39-finger one before it, and xg2 went from 1.3 um to two fingers of 2 um
+to lower its Vdsat in step. At slow, code 15 it has 0.241 V across it against a Vdsat of 0.227 V (14.3 mV inside
+saturation), and xa2 keeps 75 mV at fast, code 0 (headroom bench on the extracted core, ``signoff sim
+signoff/rajah_hush.toml headroom --corner tt,slow,fast,slow_cold,slow_lowr -j 2``). In operating-point runs of
+scratch copies, a 6 um by 1 um second stage was 17 mV out of saturation at slow, code 15 while xa2 was 34 mV out
+at fast, so a wider device of the old length could not meet both. The tail's drain follows r3 and the pair, not
+the code, and a 1 um by 4 um tail was 17 mV out of saturation at slow and 53 mV at slow_cold. The tail is
+therefore 0.3 um by 0.3 um: on the iref mirror's gate its higher threshold leaves a Vdsat of 0.16 V at slow_cold
+against 0.24 V, and it keeps 53 mV at slow and 43 mV at slow_cold on the extracted core (headroom bench).
 
 Design point
 ------------
@@ -188,14 +190,105 @@ of the same schematic run. Node names follow the plan.
   Cf1 is one unit: Rf Cf1 = 58 fF kohm is small against Rs (Cf1 + Cf2) = 186, so Avc* follows Rf by
   d ln Avc*/d ln Rf = Rf/(Rs + Rf) - Rf Cf1/(Rs (Cf1 + Cf2) + Rf Cf1) = 0.91 - 0.24 = 0.67, and slow_lowr's 10 %
   lower Rf lowers the target by about 6 %, or 2.5 codes.
-- Output pole. rf_out carries 610 fF with the mixer and 42 fF of wiring, and the conductance there is
-  gm3 + gds of M2c, M3 and the injector, about 7 mS, so its pole sits near 1.7 GHz. The pole at y (171 fF of devices, 51 fF of wiring, Cf1 and
-  C3 in series with Cg3) sits near 2 GHz. Both eat the 16.2 dB at 1 GHz down to 10.1 dB at 2.5 GHz (code 0).
+- Output pole. rf_out carries about 0.66 pF with the mixer against about 8 mS at 2.5 GHz on the extracted core
+  (next section), so its pole sits near 2 GHz. The pole at y (171 fF of devices, 51 fF of wiring, Cf1 and C3 in
+  series with Cg3) sits near 2 GHz as well.
 - Noise at 1 GHz, tt, code 8 (cancel bench breakdown). The source gives about 38 % of the output noise, the
   injector 27 %, M2 24 %, M3 4 %, Rf 3.5 % and Mi 0.3 %. M2's and the injector's current noise reach rf_out
   directly and are divided by the whole gain, so both fall as 1/(gm3 (k3 A + s r))^2 with r = gm2/gm3.
 - Power. At code 15 the supply current at tt is 7.8 mA: Mi 2.3 mA, I2 5.0 mA and 0.4 mA of bias, replicas and
   the servo, 9.33 mW (power bench).
+
+Capacitance at rf_out and d2
+----------------------------
+
+The figures below are from the extracted core at tt. The capacitances come from the operating point of each
+device on the node (the kit model's terminal, overlap and junction capacitances, on the side that conducts as
+drain or source), the isolbox from its model at rf_out's level (0.686 V), and the wiring from the extraction.
+They were printed by copies of the oppoint and sparam benches' decks (``signoff sim signoff/rajah_hush.toml
+oppoint --corner tt`` and ``sparam --corner tt``) changed by hand to codes 0 and 15, and these copies are not
+part of the project.
+
+.. list-table:: Capacitance on rf_out at tt (fF)
+   :header-rows: 1
+
+   * - Part
+     - Code 0
+     - Code 15
+   * - mixer load
+     - 300
+     - 300
+   * - injector drain (61 of it overlap to vbinj, 28 junction)
+     - 93
+     - 104
+   * - M2c drain (88 of it overlap to vbc, 32 junction)
+     - 121
+     - 121
+   * - isolbox, NWell to substrate
+     - 27
+     - 27
+   * - M3's drain junction to its P-well
+     - 11
+     - 11
+   * - wiring to vdd, vss and bias lines
+     - 26
+     - 26
+   * - M3's gate-source and wiring, to g3
+     - 39
+     - 39
+   * - wiring to d2
+     - 10
+     - 10
+   * - sum of the parts
+     - 627
+     - 638
+   * - from a test current at rf_out, 2.5 GHz
+     - 658
+     - 686
+
+M3's source junction sits on its own bulk and loads nothing. The 31 and 48 fF that the list misses are the
+transcapacitances of M3 and of the cascode, which the terminal capacitances do not hold.
+
+.. list-table:: Capacitance on d2 at tt (fF)
+   :header-rows: 1
+
+   * - Part
+     - Code 0
+     - Code 15
+   * - M2 drain, junction and intrinsic
+     - 83
+     - 86
+   * - M2's gate-drain overlap, to a
+     - 205
+     - 206
+   * - M2c source (90 of it overlap to vbc, 37 junction)
+     - 152
+     - 156
+   * - wiring (40 to vss, 10 to rf_out, 3 to a)
+     - 53
+     - 53
+   * - sum
+     - 492
+     - 501
+
+At the band edge the output node is a single pole driven by the two paths. With I_sc the current that the
+macro drives into a shorted rf_out per volt of source EMF, and G_out and C_out the admittance that a test
+current sees at rf_out, both at 2.5 GHz:
+
+  S21 = 2 \|I_sc\| / \|G_out + j w C_out\|
+
+- Code 0: I_sc = 21.7 mA, G_out = 8.14 mS, C_out = 658 fF (w C_out = 10.3 mS), so S21 = 2 x 21.7 / 13.2 =
+  3.29, or 10.35 dB, against 10.33 dB in the sparam run.
+- Code 15: I_sc = 29.6 mA, G_out = 9.76 mS, C_out = 686 fF (10.8 mS), so S21 = 2 x 29.6 / 14.5 = 4.07, or
+  12.18 dB, against 12.19 dB.
+- With the sum of the parts (627 and 638 fF) in place of C_out the equation reads 10.60 and 12.51 dB, 0.27 and
+  0.32 dB high, which is the capacitance that the list misses.
+- G_out is more than gm3 + gds3 + gds of the injector (6.8 and 7.7 mS at the operating point), because at
+  2.5 GHz d2 follows rf_out by 0.13 and the cascode returns part of the current.
+- At code 0, 100 fF less on rf_out gives \|8.14 + j 8.8\| = 12.0 mS in place of 13.2, or +0.8 dB. S21 at code 0
+  is 9.64 dB at slow_lowr, so 10 dB there needs about 45 fF less at the same slope.
+- I_sc rises with the code through gm2 (38.4 mS at code 0, 62.9 mS at code 15), which is why code 0 sets the
+  band edge.
 
 Sizing notes
 ------------
@@ -208,7 +301,11 @@ of devices. ``make schematics`` types out the xschem schematic and symbol of eac
   0.3 GHz.
 - Cf1 is one unit (120 fF), which takes load off y, and Cf2 is 30 units (3.6 pF).
 - M3 is 57.5 um wide at 0.43 mA, so that it runs at gm/Id 14 and its Vgs leaves rf_out high enough for M2 and
-  M2c at 1.14 V. It sits in an isolbox with its bulk on rf_out, drawn 16.04 um by 7.59 um.
+  M2c at 1.14 V. It sits in an isolbox with its bulk on rf_out, drawn 15.53 um by 7.59 um. The box's NWell is on
+  rf_out as well, which shorts the P-well junction and leaves rf_out only the NWell's junction to the substrate
+  (27 fF at tt, against 72 fF for the P-well junction with the NWell on vdd).
+- The injector has 26 fingers of 6.6 um at 0.3 um and its diode xinjr is 4.4 um, the same ratio of 39. Its
+  drain puts 93 to 104 fF on rf_out, where 39 fingers put 145 fF.
 - M2c is 180 um, narrower than M2, to take capacitance off rf_out.
 - The sizes of Mi, Mp, Rf, Cin, the divider, M2c, M3, the injector, I3, C3, the code-0 reference, the DAC step and
   the triode device were tuned around this point by scripts/tune.py, a local random search with a fixed seed and

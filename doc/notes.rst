@@ -772,3 +772,104 @@ The model's typical die picks code 11 and is best at code 15, 0.065 dB apart, wh
 14 (0.016 dB above its best code 15) and the samples pick codes 12 to 15. The model reads S21 0.21 dB high at code
 0 and 0.26 dB at code 15, so the gain that the procedure fits rises a little faster with code than on the core,
 which moves its pick down. NF is flat near the best code in both, so the excess stays small.
+
+Capacitance on rf_out
+=====================
+
+S21 at 2.5 GHz is least at code 0 at every corner, and on the first extracted core it missed the
+specification's 10 dB at tt (9.64 dB), slow (9.06) and slow_lowr (8.92). rf_out then carried about 430 fF of
+the macro's own besides the 300 fF mixer load, most of it the injector's drain (145 fF at code 15, 93 fF of it
+overlap to vbinj), M2c's drain (123 fF) and the junction of M3's isolbox (72 fF). A negative capacitor on a
+scratch copy of the extraction showed about +0.77 dB of S21 for every 100 fF taken off rf_out.
+
+Figures below are from the extracted core (``make netlists core``, then ``signoff sim
+signoff/rajah_hush.toml BENCH --corner CORNERS --out build/runs/NAME``, with ``--samples 0`` for the trim
+bench). Levers marked as scratch were run on hand-edited copies of the extraction and the core's schematic,
+with a copy of the configuration that names them, and are not in the project.
+
+Fewer injector fingers and the isolbox's NWell on rf_out
+--------------------------------------------------------
+
+The injector went from 39 fingers of 6.6 um to 26 at the same length (0.3 um). It now carries I2 - I3 at a
+higher overdrive, with its diode xinjr at 4.4 um to keep the ratio of 39. The higher Vsg lowers vbinj and so
+xg2's Vds, and xg2 went from one finger of 1.3 um to two of 2 um to lower its Vdsat. The NWell of M3's isolbox
+is now on rf_out instead of vdd, which shorts the P-well junction and leaves only the NWell's junction to the
+substrate on rf_out. The layout keeps the box's ring 1.8 um from the injector's well (NW.b1) and takes M3's
+drain bar to vdd on Metal3, since the ring no longer carries vdd. The kit's DRC deck (run_drc.py with
+``--no_density``, one thread) found no violation on the drawn cancelling stage and core.
+
+.. list-table:: Extracted core before and after
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt
+     - After, tt
+     - Before, slow_lowr
+     - After, slow_lowr
+   * - S21 at 2.5 GHz, code 0 (dB)
+     - 9.64
+     - 10.33
+     - 8.92
+     - 9.64
+   * - S21 at 2.5 GHz, code 15 (dB)
+     - not run
+     - 12.19
+     - 11.03
+     - 11.63
+   * - S11, worst over the band and codes (dB)
+     - -6.60
+     - -6.57
+     - -6.55
+     - -6.54
+   * - NF at 1 GHz, picked code (dB)
+     - 3.51
+     - 3.43
+     - 4.13
+     - 4.06
+   * - picked code
+     - 14
+     - 15
+     - 15
+     - 15
+   * - least saturation margin (mV)
+     - 91.2
+     - 91.5
+     - 28.2
+     - 14.3
+
+Runs: ``sparam --corner tt,slow_lowr -j 2 --out build/runs/final_sparam``, ``trim --corner tt,slow_lowr
+--samples 0 -j 2 --out build/runs/final_trim``, ``headroom --corner tt,slow,fast,slow_cold,slow_lowr -j 2
+--out build/runs/final_headroom``, ``power --corner tt`` and ``stability --corner tt``. The "before" column is
+the results table of the README. The least margin is xg2's at slow and slow_lowr, code 15 (14.3 mV), and the
+other corners give 91.5 mV at tt (M2), 49.7 mV at fast (M2) and 24.3 mV at slow_cold (M2), all at code 15.
+Supply power at code 15 is 9.34 mW at tt, and the least Rollett K over the codes is 4.02 at tt.
+
+rf_out now carries 93 to 104 fF of the injector's drain and 27 fF of the isolbox at tt (the whole list is in
+the Design document, section Capacitance at rf_out and d2), about 86 fF less than before at code 15. The 0.69
+and 0.72 dB gained at code 0 agree with the slope of the negative-capacitor runs. NF at the picked code fell
+by 0.07 to 0.08 dB, since the gain rose more than the injector's noise. S11 is 0.03 dB worse at tt. S21 still
+misses at slow_lowr by 0.36 dB, which is about 45 fF more at rf_out, and NF at slow_lowr by 0.06 dB.
+
+At the other corners (``sparam --corner slow,slow_cold -j 2 --out build/runs/final_sparam_slow`` and ``sparam
+--corner fast --out build/runs/final_sparam_fast``) S21 at code 0 is 9.77 dB at slow (9.06 before), 10.89 dB at
+slow_cold (10.22) and 10.93 dB at fast (10.26), and the worst S11 is -6.19, -6.62 and -7.05 dB (-6.20, -6.63
+and -7.09 before). S21 thus misses at slow and slow_lowr only, by 0.23 and 0.36 dB.
+
+Levers tried and not kept
+-------------------------
+
+Each was run on a scratch copy of the extraction and schematic of the tree above.
+
+- M3 and its replica with their bulk on vss and no isolbox. S21 at code 0 fell to 10.28 dB at tt and 9.56 dB
+  at slow_lowr, and S11 to -6.55 and -6.52 dB. With the isolbox's NWell on rf_out the box costs 27 fF, less
+  than what M3's body effect then takes from the follower.
+- M2c at 24 of its 36 fingers (120 um), with vbc unchanged. S21 at code 0 rose to 10.64 dB at tt and 9.93 dB at
+  slow_lowr (+0.31 and +0.29 dB), but S11 fell to -6.44 and -6.39 dB, and M2 went 7.7 mV into triode at
+  slow_cold, code 15 (M2c's higher Vgs pulls d2 down). The lever needs vbc raised with it, which is the bias
+  generator's replica of M2c, and it costs S11.
+- The injector and its diode at 0.2 um with the widths scaled by 2/3 (the same W/L). S21 at code 0 rose to
+  10.52 dB at tt and 9.84 dB at slow_lowr (+0.19 and +0.21 dB), S11 fell by 0.05 dB at tt and 0.04 dB at
+  slow_lowr, NF at the picked code rose to 3.48 and 4.11 dB (+0.05 dB at both), and xg2 went 7.7 mV into
+  triode at slow, code 15.
+
+None of the three closes S21 at slow_lowr alone, and the two that gain S21 cost NF or S11, which miss as well.
