@@ -855,6 +855,10 @@ At the other corners (``sparam --corner slow,slow_cold -j 2 --out build/runs/fin
 slow_cold (10.22) and 10.93 dB at fast (10.26), and the worst S11 is -6.19, -6.62 and -7.05 dB (-6.20, -6.63
 and -7.09 before). S21 thus misses at slow and slow_lowr only, by 0.23 and 0.36 dB.
 
+The trim bench's 20 mismatch samples at tt (``signoff sim signoff/rajah_hush.toml trim --corner tt -j 2 --out
+build/runs/final_trim_mismatch``) all pick code 15, which is also each one's best code, with NF from 3.20 to
+3.70 dB. Their supply power at code 15 is 9.29 mW on average (standard deviation 0.21 mW) and 9.67 mW at most.
+
 Levers tried and not kept
 -------------------------
 
