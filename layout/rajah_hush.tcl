@@ -624,8 +624,9 @@ proc suppression_divider {} {
 # a TopMetal1 line from the grid to Mi's gate and Rf's head. vss, vbp and vdd leave on Metal3 to the
 # left, y on Metal4 downwards.
 proc matching_stage {} {
-    set cin_units 6
+    set cin_units 4
     set cin_side 70.0
+    set cin_places 3
     set mi_w 150.0
     set mi_fingers 30
     set mi_l 0.13
@@ -640,11 +641,12 @@ proc matching_stage {} {
     box values 0 0 0 0
 
     # CIN
+    # The units take the upper rows of a grid of cin_places rows, which keeps the amplifier's place
     set pitch [expr {$cin_side + 2.0}]
-    set rows [expr {($cin_units + 1) / 2}]
+    set rows $cin_places
     set half [expr {$cin_side / 2.0}]
     set places {}
-    for {set row 0} {$row < $rows} {incr row} {
+    for {set row [expr {$rows - ($cin_units + 1) / 2}]} {$row < $rows} {incr row} {
         for {set col 0} {$col < 2} {incr col} {
             if {[llength $places] < $cin_units} {
                 lappend places [list $col $row]
