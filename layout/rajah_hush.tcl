@@ -410,210 +410,92 @@ proc trim_dac {} {
     finish trim_dac
 }
 
-# COMMON CENTROID
-# Places two groups and spare dummies point-symmetrically on the smallest grid that allows it,
-# group 1 nearest the centre and the spares at the corners. Returns rows, columns and the
-# kind (1, 2 or D) of each place, bottom row first.
-proc centroid_grid {count1 count2} {
-    set total [expr {$count1 + $count2}]
-    set best {}
-    for {set cols 1} {$cols <= $total} {incr cols} {
-        set least [expr {($total + $cols - 1) / $cols}]
-        foreach rows [list $least [expr {$least + 1}]] {
-            set spare [expr {$rows * $cols - $total}]
-            set centre [expr {($rows % 2) && ($cols % 2)}]
-            if {$count1 % 2 + $count2 % 2 + $spare % 2 != $centre} continue
-            if {$cols > 2 * $rows || $rows > 2 * $cols} continue
-            set score [expr {$rows * $cols * 1000 + 2 * abs($rows - $cols) + ($rows > $cols)}]
-            if {$best eq {} || $score < [lindex $best 0]} {
-                set best [list $score $rows $cols]
-            }
-        }
-    }
-    if {$best eq {}} {
-        error "no common-centroid grid for $count1 and $count2 units"
-    }
-    lassign $best score rows cols
-    set area [expr {$rows * $cols}]
-    set spare [expr {$area - $total}]
-
-    # places in symmetric slots, nearest the centre first
-    set places {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set col 0} {$col < $cols} {incr col} {
-            set distance [expr {(2 * $row - $rows + 1) ** 2 + (2 * $col - $cols + 1) ** 2}]
-            lappend places [list $distance $row $col]
-        }
-    }
-    set slots {}
-    array set taken {}
-    foreach place [lsort -integer -index 0 $places] {
-        lassign $place distance row col
-        if {[info exists taken($row,$col)]} continue
-        set mirror [list [expr {$rows - 1 - $row}] [expr {$cols - 1 - $col}]]
-        set taken($row,$col) 1
-        set taken([join $mirror ,]) 1
-        if {$mirror eq [list $row $col]} {
-            lappend slots [list [list $row $col]]
-        } else {
-            lappend slots [list [list $row $col] $mirror]
-        }
-    }
-
-    foreach slot $slots {set kind([lindex $slot 0]) 2}
-    set left1 $count1
-    foreach slot $slots {
-        if {[llength $slot] <= $left1 && ([llength $slot] == 2 || $count1 % 2)} {
-            foreach place $slot {set kind($place) 1}
-            incr left1 -[llength $slot]
-        }
-    }
-    set left_spare $spare
-    foreach slot [lreverse $slots] {
-        if {$kind([lindex $slot 0]) == 1} continue
-        if {[llength $slot] <= $left_spare && ([llength $slot] == 2 || $spare % 2)} {
-            foreach place $slot {set kind($place) D}
-            incr left_spare -[llength $slot]
-        }
-    }
-    foreach slot $slots {
-        foreach place $slot {
-            if {![info exists kind($place)]} {set kind($place) $kind([lindex $slot 0])}
-        }
-    }
-    if {$left1 || $left_spare} {
-        error "no common-centroid grid for $count1 and $count2 units"
-    }
-    set grid {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set line {}
-        for {set col 0} {$col < $cols} {incr col} {lappend line $kind([list $row $col])}
-        lappend grid $line
-    }
-    return [list $rows $cols $grid]
-}
-
 # SUPPRESSION DIVIDER
-# Top plates (TopMetal1) are all node a, strapped along the rows and joined in the second column
-# from the right. Bottom plates (Metal5) of Cf2 and of the spare corner units join each other and a
-# Metal5 bus on the left, where x comes in on TopMetal1. Cf1's plate leaves for y upwards.
-# a leaves at the right edge on TopMetal1, in the second row from the bottom.
+# Bottom plates (Metal5) are all node a, joined to their neighbours, so that their load on the
+# substrate sits on a and not on x. Cf2's top plates (TopMetal1) are x, strapped along the rows
+# into a bar on the left. Cf1 takes the top right corner with its top plate on y, which leaves
+# upwards. The other corners and the place left of Cf1 stay empty. a leaves at the right edge on
+# a Metal5 strap up to TopMetal1, in the second row from the bottom.
 proc suppression_divider {} {
-    set cf1_units 1
     set cf2_units 30
+    set rows 5
+    set cols 7
 
     set pitch 11.0
-    set reach 5.92
     load suppression_divider_drawn -silent
     box values 0 0 0 0
 
-    lassign [centroid_grid $cf1_units $cf2_units] rows cols grid
     set origin 12.0
+    set last_row [expr {$rows - 1}]
+    set last_col [expr {$cols - 1}]
+    set spare [list [list 0 0] [list 0 $last_col] [list $last_row 0] [list $last_row [expr {$last_col - 1}]]]
+    set count 0
     for {set row 0} {$row < $rows} {incr row} {
         set y($row) [expr {$origin + $row * $pitch}]
         for {set col 0} {$col < $cols} {incr col} {
             set x($col) [expr {$origin + $col * $pitch}]
-            set kind [lindex $grid $row $col]
-            set kinds($row,$col) $kind
-            set bottom($row,$col) [expr {$kind eq "1" ? "y" : "x"}]
+            if {[lsearch $spare [list $row $col]] >= 0} {
+                set kinds($row,$col) none
+            } elseif {$row == $last_row && $col == $last_col} {
+                set kinds($row,$col) 1
+            } else {
+                set kinds($row,$col) 2
+                incr count
+            }
         }
     }
-    set last_row [expr {$rows - 1}]
-    set last_col [expr {$cols - 1}]
-    set a_row 1
-    set join_col [expr {$cols - 2}]
-    for {set row 0} {$row < $rows} {incr row} {
-        if {$kinds($row,0) eq "1" || $kinds($row,$last_col) eq "1"} {
-            error "a Cf1 unit at the array's edge would meet the x bus or the a tab"
-        }
-        if {$kinds($row,$join_col) eq "D"} {
-            error "a spare unit in the joining column would short a to x"
-        }
-    }
-    if {$kinds($a_row,$last_col) eq "D"} {
-        error "a spare unit at the a tab"
+    if {$count != $cf2_units} {
+        error "the grid holds $count Cf2 units, not $cf2_units"
     }
 
     # UNITS
-    # Spare places are dummies with both plates on x, so that a sees only its own units
     for {set row 0} {$row < $rows} {incr row} {
         for {set col 0} {$col < $cols} {incr col} {
+            if {$kinds($row,$col) eq "none"} continue
             device xc_${row}_$col cap_cmim {w 8.9 l 8.9 nx 1 ny 1 doports 0} $x($col) $y($row)
         }
     }
 
-    # top plates: a strap along every row over its a units, joined in one column
-    for {set row 0} {$row < $rows} {incr row} {
-        set first 0
-        set final $last_col
-        while {$kinds($row,$first) eq "D"} {incr first}
-        while {$kinds($row,$final) eq "D"} {incr final -1}
-        hwire m6 $y($row) $x($first) $x($final) 2.0
-    }
-    vwire m6 $x($join_col) $y(0) $y($last_row) 2.0
-
-    # bottom plates: neighbours on the same node joined by Metal5 straps
+    # bottom plates: every pair of neighbours joined on Metal5
     for {set row 0} {$row < $rows} {incr row} {
         for {set col 0} {$col < $cols} {incr col} {
-            if {$col < $last_col && $bottom($row,$col) eq $bottom($row,[expr {$col + 1}])} {
+            if {$kinds($row,$col) eq "none"} continue
+            if {$col < $last_col && $kinds($row,[expr {$col + 1}]) ne "none"} {
                 hwire m5 $y($row) $x($col) $x([expr {$col + 1}]) 3.0
             }
-            if {$row < $last_row && $bottom($row,$col) eq $bottom([expr {$row + 1}],$col)} {
+            if {$row < $last_row && $kinds([expr {$row + 1}],$col) ne "none"} {
                 vwire m5 $x($col) $y($row) $y([expr {$row + 1}]) 3.0
             }
         }
     }
 
-    # dummy ties: Metal5 tab outwards, TopVia1, TopMetal1 back to the top plate
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set col 0} {$col < $cols} {incr col} {
-            if {$kinds($row,$col) ne "D"} continue
-            set dy [expr {$row < $rows / 2.0 ? -1 : 1}]
-            set via_y [expr {$y($row) + $dy * $reach}]
-            rect m5 [expr {$x($col) - 0.31}] [expr {min($y($row), $via_y) - 0.31}] \
-                [expr {$x($col) + 0.31}] [expr {max($y($row), $via_y) + 0.31}]
-            rect m6 [expr {$x($col) - 1.0}] [expr {min($y($row), $via_y + 0.82 * $dy) - 1.0}] \
-                [expr {$x($col) + 1.0}] [expr {max($y($row), $via_y + 0.82 * $dy) + 1.0}]
-            rect via5 [expr {$x($col) - 0.31}] [expr {$via_y - 0.31}] [expr {$x($col) + 0.31}] [expr {$via_y + 0.31}]
-        }
-    }
-
-    # x: a Metal5 bus along the left column's plates, TopVia1 up to a TopMetal1 bar beside it
-    set plate_edge [expr {$x(0) - 5.05}]
-    set x_bar [expr {$plate_edge - 2.9}]
+    # x: a TopMetal1 strap along every row over its Cf2 units, into a bar left of the array
+    set x_bar [expr {$x(0) - 7.95}]
     set bus_low [expr {$y(0) - 5.05}]
     set bus_high [expr {$y($last_row) + 5.05}]
-    rect m5 [expr {$x_bar - 1.0}] $bus_low [expr {$plate_edge + 0.5}] $bus_high
-    rect m6 [expr {$x_bar - 1.0}] $bus_low [expr {$x_bar + 1.0}] $bus_high
+    vwire m6 $x_bar $bus_low $bus_high 2.0
     for {set row 0} {$row < $rows} {incr row} {
-        rect via5 [expr {$x_bar - 0.31}] [expr {$y($row) - 0.31}] [expr {$x_bar + 0.31}] [expr {$y($row) + 0.31}]
+        set final $last_col
+        while {$kinds($row,$final) ne "2"} {incr final -1}
+        hwire m6 $y($row) [expr {$x_bar - 1.0}] $x($final) 2.0
     }
 
-    # y: Cf1's plate down to a thin Metal2 line under the units above it, up to Metal4 at the upper
-    # edge. Metal2 keeps the line far from Cf2's bottom plates, whose coupling to y Mi multiplies.
-    set top_edge [expr {$y($last_row) + $reach + 2.5}]
-    set y_cols {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set col 0} {$col < $cols} {incr col} {
-            if {$kinds($row,$col) ne "1"} continue
-            lappend y_cols $x($col)
-            vias $x($col) $y($row) 2 5
-            vwire m2 $x($col) [expr {$y($row) - 0.2}] [expr {$top_edge - 0.5}] 0.3
-            vias $x($col) [expr {$top_edge - 0.7}] 2 4
-        }
-    }
-    if {[llength $y_cols] != 1} {
-        error "the y line is drawn for one Cf1 column"
-    }
+    # y: Cf1's top plate up on TopMetal1 past the array, down to Metal4 at the upper edge
+    set top_edge [expr {$y($last_row) + 8.42}]
+    set y_col $x($last_col)
+    vwire m6 $y_col $y($last_row) [expr {$top_edge - 0.2}] 2.0
+    vias $y_col [expr {$top_edge - 0.7}] 4 6
 
-    # a: the strap of row a_row out past the right edge
-    set right_edge [expr {$x($last_col) + 5.05 + 3.0}]
-    hwire m6 $y($a_row) $x($last_col) $right_edge 2.0
+    # a: the bottom plates' strap of row a_row out past the right edge, up to TopMetal1
+    set a_row 1
+    set right_edge [expr {$x($last_col) + 9.05}]
+    hwire m5 $y($a_row) $x($last_col) $right_edge 3.0
+    vias [expr {$right_edge - 1.0}] $y($a_row) 5 6
 
     # PINS
     pin x m6 [expr {$x_bar - 1.0}] [expr {$y(0) - 1.0}] [expr {$x_bar + 1.0}] [expr {$y(0) + 1.0}]
-    pin y m4 [expr {[lindex $y_cols 0] - 0.5}] [expr {$top_edge - 1.0}] [expr {[lindex $y_cols 0] + 0.5}] $top_edge
-    pin a m6 [expr {$right_edge - 1.0}] [expr {$y($a_row) - 1.0}] $right_edge [expr {$y($a_row) + 1.0}]
+    pin y m4 [expr {$y_col - 0.5}] [expr {$top_edge - 1.0}] [expr {$y_col + 0.5}] $top_edge
+    pin a m6 [expr {$right_edge - 2.0}] [expr {$y($a_row) - 1.0}] $right_edge [expr {$y($a_row) + 1.0}]
 
     finish suppression_divider
 }
