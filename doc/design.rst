@@ -76,7 +76,7 @@ Design point
 The tables below are written by ``make design-point`` from the oppoint bench at tt and code 8, on the core
 over its leaves' schematics without wire loads. The node capacitance adds each MOS terminal's capacitance from
 the operating point and, at rf_out, the 300 fF mixer. The divider, C3 and Cin are left out, and the extraction
-adds 177 fF at x, 51 fF at y, 74 fF at a, 20 fF at g3 and 42 fF at rf_out of wiring (doc/layout.rst).
+adds 116 fF at x, 47 fF at y, 92 fF at a, 20 fF at g3 and 42 fF at rf_out of wiring (doc/layout.rst).
 
 .. design point begins
 
@@ -169,10 +169,9 @@ of the same schematic run. Node names follow the plan.
   26.6 mS, Zin = (Rf + RL)/(1 + gmi RL) = 67 ohm at low frequency, against 72 - 30j ohm at 0.3 GHz in the sparam
   deck. The gain A = (gmi - 1/Rf)(Rf || RL) is 6.2 at DC and 5.2 at 1 GHz in the circuit (trim bench term),
   where the pole at y has begun.
-- Capacitance at x. Mi's gate gives 179 fF and the drawn wiring 177 fF more. The divider draws
-  Cf2 (1 - s) = 3.6 pF x 0.33 = 1.2 pF more, so x carries about 1.5 pF, 42 ohm at 2.5 GHz. This sets S11 at the top of the band (-7.4 dB at
-  tt), and it is why Cf2 came down from 40 units to 30 and Cin went up to six plates, which lowers the real part
-  at the bottom of the band.
+- Capacitance at x. x carries Mi's gate, Mi's Cgd under the gain, Cf2 under 1 - s and its own wiring, and
+  Cin joins it to rf_in, which carries Cin's bottom plates. The large s that keeps NF down is what loads x.
+  The budget at the band edge is given device by device below (Input at the band edge).
 - Signal at a. s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) = (3.6 - 5.2 x 0.12)/(0.12 + 3.6 + 0.51) = 0.70 pF/pF, against
   0.667 measured at 1 GHz. s stays high on purpose. At the null the gain is af (k3 A + s gm2/gm3) vx, and
   s gm2/gm3 = 0.667 x 8.7 = 5.8 is larger than k3 A = 5.0, so the cancelling path carries more than half of the
@@ -197,6 +196,114 @@ of the same schematic run. Node names follow the plan.
 - Power. At code 15 the supply current at tt is 7.8 mA: Mi 2.3 mA, I2 5.0 mA and 0.4 mA of bias, replicas and
   the servo, 9.33 mW (power bench).
 
+Input at the band edge
+----------------------
+
+S11 is worst at 2.5 GHz and code 15 at every corner. The figures below are from the extracted core at tt,
+``signoff sim signoff/rajah_hush.toml budget --corner tt``, which takes each device's capacitance from the
+operating point at codes 0 and 15, the wiring from the extracted netlist, and A = vy/vx and s = va/vx from an AC
+run at 2.5 GHz under the 50 ohm source. Mi's and Mp's capacitances do not move with the code.
+
+.. list-table:: Capacitance at x, rf_in and y, tt, codes 0 and 15
+   :header-rows: 1
+
+   * - Node
+     - Part
+     - C (fF)
+   * - x
+     - Mi's gate to source and bulk (intrinsic and overlap)
+     - 108.2
+   * - x
+     - Mi's gate to drain (overlap 72.1, intrinsic 0.2, x-y wiring 2.0)
+     - 74.3
+   * - x
+     - Cf2 to a, with 33.6 fF of x-a wiring
+     - 3641
+   * - x
+     - wiring to vss and the quiet nets
+     - 46.9
+   * - x
+     - Cin to rf_in, with 33.7 fF of wiring
+     - 29,480
+   * - rf_in
+     - Cin's bottom plates and wiring to the substrate
+     - 165.2
+   * - y
+     - Mi's drain
+     - 100.0
+   * - y
+     - Mp's drain
+     - 75.8
+   * - y
+     - Cf1 to a
+     - 120.2
+   * - y
+     - C3 to g3
+     - 1503
+   * - y
+     - wiring, besides x and a
+     - 43.7
+
+With Cgs and Cgd the two rows of Mi's gate, Cw the wiring and Cpad the load on rf_in, the admittance at x and at
+rf_in is
+
+- Yx = jw Cgs + jw Cw + (1 - A)(1/Rf + jw Cgd) + jw Cf2 (1 - s)
+- Yin = jw Cpad + 1/(1/(jw Cin) + 1/Yx), and S11 = (1 - 50 Yin)/(1 + 50 Yin).
+
+Rf is the kit's rppd with its heads, 466.6 ohm at tt. The bench prints each term.
+
+.. list-table:: Terms of the input admittance at 2.5 GHz, tt, G + jB in mS
+   :header-rows: 1
+
+   * - Term
+     - Code 0
+     - Code 15
+   * - A
+     - 3.39 at 116.8 deg
+     - 3.44 at 118.2 deg
+   * - s
+     - 0.770 at 8.6 deg
+     - 0.754 at 8.7 deg
+   * - Mi's gate, jw Cgs
+     - j1.70
+     - j1.70
+   * - wiring, jw Cw
+     - j0.74
+     - j0.74
+   * - Miller, jw Cgd (1 - A)
+     - 3.54 + j2.95
+     - 3.54 + j3.07
+   * - Rf, (1 - A)/Rf
+     - 5.42 - j6.49
+     - 5.63 - j6.49
+   * - divider, jw Cf2 (1 - s)
+     - 6.57 + j13.64
+     - 6.56 + j14.56
+   * - Yin from the equation
+     - 14.71 + j15.28
+     - 14.82 + j16.27
+   * - Yin of the run
+     - 14.72 + j15.28
+     - 14.83 + j16.27
+   * - S11, equation and run (dB)
+     - -7.40 and -7.41
+     - -7.05 and -7.05
+
+The equation agrees with the run within 0.01 dB. Three things set it:
+
+- The pole at y. At low frequency A is -6.2 and Rf alone gives (1 + 6.2)/Rf = 15 mS at x. At 2.5 GHz the pole
+  at y has brought A down to 3.4 and turned it 63 degrees past the inversion, so 1 - A = 2.53 - j3.03. Rf's
+  conductance falls to 5.4 mS, and the Miller and divider terms make up most of the input's real part of
+  14.7 mS. The lagging part makes Rf look like an inductance of -6.5 mS, which cancels 410 fF.
+- Mi's Miller term. The same lift makes Cgd look like 2.5 Cgd (185 fF) and adds 3.5 mS of conductance.
+- The divider seen through Cf2. With s = 0.770 at 8.6 degrees, 1 - s = 0.239 - j0.115, so Cf2 draws 13.6 mS
+  (870 fF) and 6.6 mS of conductance. This is nearly all of x's net susceptance. At code 15 M2's gate is larger,
+  s falls to 0.754 and the divider draws 0.93 mS (59 fF) more, which is why code 15 is the worst code.
+
+At slow (``--corner slow``) B is the same within 0.01 mS, but Mi's gm is lower, A falls to 3.10 and G falls to
+13.7 mS, so S11 is -6.62 dB at code 15 (equation and run). The miss at slow lies in the real part as much as
+in the capacitance. At slow_lowr S11 is -7.01 dB at code 15.
+
 Sizing notes
 ------------
 
@@ -206,7 +313,11 @@ of devices. ``make schematics`` types out the xschem schematic and symbol of eac
 
 - Mi is 0.13 um long, 150 um wide, at 2.3 mA. Its gm of 26.6 mS brings the real part of Zin down to 72 ohm at
   0.3 GHz.
-- Cf1 is one unit (120 fF), which takes load off y, and Cf2 is 30 units (3.6 pF).
+- Cf1 is one unit (120 fF), which takes load off y, and Cf2 is 30 units (3.6 pF). Every unit has its bottom
+  plate on a, so that the plates' load on the substrate sits on a, where it costs about 70 % of what it costs
+  on x.
+- Cin is four plates of 7.4 pF (29.5 pF). Its bottom plates on rf_in carry 163 fF to the substrate, and six
+  plates carried 240 fF.
 - M3 is 57.5 um wide at 0.43 mA, so that it runs at gm/Id 14 and its Vgs leaves rf_out high enough for M2 and
   M2c at 1.14 V. It sits in an isolbox with its bulk on rf_out, drawn 16.04 um by 7.59 um.
 - M2c is 180 um, narrower than M2, to take capacitance off rf_out.

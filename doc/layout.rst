@@ -18,7 +18,7 @@ Core
 
 .. image:: rajah_hush.png
 
-The core is 360.1 um by 215.6 um (77,646 um2). Cin's six units fill the left. The suppression divider
+The core is 360.1 um by 215.6 um (77,646 um2). Cin's four units fill the upper left. The suppression divider
 stands right of Cin, with the matching amplifier above it, and the cancelling stage stands right of the
 divider with the servo's two capacitors at the right edge. The bias generator and the trim DAC lie along the
 bottom, over the supply rails (vss on Metal4, vdd on Metal5). M2's replica is drawn by the core beside M2, in
@@ -48,8 +48,8 @@ The inner nets that the benches probe, x, y, a and g3, are labelled in the core'
 Matching stage
 --------------
 
-Cin's units sit in a grid of two columns and three rows with their bottom plates (rf_in) joined on Metal5 and
-their top plates (x) on TopMetal1. Mi, Rf and Mp stand right of the grid near its top. Mi's sources drop to a
+Cin's four units take the upper two rows of a grid of two columns and three rows, so that the amplifier keeps
+its place. Their bottom plates (rf_in) are joined on Metal5 and their top plates (x) on TopMetal1. Mi, Rf and Mp stand right of the grid near its top. Mi's sources drop to a
 P+ tie below it, its drains rise to a Metal2 bus for y, and its gate bar is x. Rf lies beside Mi with its guard
 ring on the same tie. Mp stands above in its well, under an N+ tie on vdd, with its gate bar vbp below it. A
 TopMetal1 line from the grid ends over Mi's gate bar and Rf's head, clear of the y bus below it. Mi and Mp are
@@ -137,40 +137,30 @@ vss    Metal1    P+ tie ring
 Suppression divider
 -------------------
 
-The unit is a cap_cmim of 8.9 um by 8.9 um on an 11 um pitch. The procedure takes the counts of Cf1 and Cf2
-units from two variables at its top (1 and 30 today), picks the smallest grid that holds both groups point
-symmetric about its centre, and puts Cf1 nearest the centre and any spare places at the corners. Today's
-grid is 5 rows of 7 with Cf1 in the middle and four spare corners.
+The unit is a cap_cmim of 8.9 um by 8.9 um on an 11 um pitch, in a grid of 5 rows of 7. The procedure takes the
+count of Cf2 units from a variable at its top (30 today) and stops if the grid holds another number. Cf1 takes
+the top right corner, and the other three corners and the place left of Cf1 stay empty.
 
-All top plates of Cf1 and Cf2 are node a, joined on TopMetal1 along every row and down the second column from
-the right. Neighbouring bottom plates on the same node are joined on Metal5, and Cf2's plates meet x on a
-Metal5 bus along the left edge, with a TopMetal1 bar above it for the pin. Cf1's plate leaves for y on a thin
-Metal2 line under the Cf2 plates above it, far enough from them that little of y's swing reaches x. The spare
-corners are dummies with both plates on x, the top plate tied to the bottom one through TopVia1 on a tab
-outside the array, so that a sees none of their plates. The pins are x (TopMetal1, left), y (Metal4, upper
-edge) and a (TopMetal1, right edge, second row).
+Every bottom plate is node a, joined to each neighbour on Metal5, so that the plates' load on the substrate
+sits on a rather than on x. Cf2's top plates (x) are strapped on TopMetal1 along every row into a TopMetal1 bar
+left of the array, which carries the x pin. Cf1's top plate (y) rises on TopMetal1 past the array and drops to
+Metal4 at the upper edge. a leaves on a Metal5 strap from the second row to a TopVia1 at the right edge. The
+pins are x (TopMetal1, left), y (Metal4, upper edge, over Cf1) and a (TopMetal1, right edge, second row).
 
-The array has no outer ring of dummies. The kit's rules ask for none around a MIM array (they bound only the
-total MIM area, MIM.gR), and Cf1, whose unit alone sets the ratio's small side, already has Cf2 units on
-every side. A ring on a costs a its bottom plates' load on the substrate, and a ring on x adds the same load
-to the input.
+Cf1 sits at the corner because its top plate must leave on TopMetal1, which the x straps fill inside the array.
+A single unit against 30 keeps its ratio within the unit's own matching wherever it stands, and the trim takes
+up the rest. The array has no dummies. The kit's rules ask for none around a MIM array (they bound only the
+total MIM area, MIM.gR), and a dummy on a or on x adds its bottom plate's load to that node.
 
-``signoff extract`` gives these wiring capacitances, which the schematic does not hold. The substrate is
-not tied inside the block.
-
-=============== =====
-Between         fF
-=============== =====
-x and substrate 44
-a and x         40
-a and substrate 11
-x and y         3
-=============== =====
+In the core's extraction (``python3 scripts/net_caps.py build/lvs/rajah_hush_extracted.spice rajah_hush``) x
+has 45.5 fF to vss, where the divider's plates used to put 44 fF, and a has 53.4 fF to vss. a's coupling to x
+(33.6 fF) lies in parallel with Cf2, and x and y share 2.0 fF.
 
 Results
 -------
 
-DRC and LVS of the blocks come from ``signoff run CONFIG --only drc,lvs`` with a configuration of kind analog
+The kit's DRC was not rerun after Cin lost two plates and the divider's plates were turned, so those rows say
+so. DRC and LVS of the blocks come from ``signoff run CONFIG --only drc,lvs`` with a configuration of kind analog
 that lists the five blocks against build/xschem. The cancelling stage's schematic leaves its two isolboxes out
 there (see Extraction). The core's DRC and pex come from ``signoff run signoff/rajah_hush_core.toml``, its
 LVS from ``make core``. The rule figures come from ``make layout``.
@@ -178,12 +168,12 @@ LVS from ``make core``. The rule figures come from ``make layout``.
 ===================== ========== ===================== ============== ========= =======================
 Cell                  Area, um2  LVS                   Kit's DRC      LU.b, um  Least wide-metal space
 ===================== ========== ===================== ============== ========= =======================
-matching_stage        39,605     9 devices, 6 pins     no violation   5.6       none within reach
-suppression_divider   4,993      31 devices, 3 pins    no violation   no N+     0.90 um (Metal5)
+matching_stage        26,355     7 devices, 6 pins     not rerun      5.6       none within reach
+suppression_divider   4,853      31 devices, 3 pins    not rerun      no N+     none within reach
 cancelling_stage      15,493     20 devices, 10 pins   no violation   13.2      none within reach
 trim_dac              769        31 devices, 8 pins    no violation   1.1       0.38 um (Metal1)
 bias_generator        10,273     23 devices, 8 pins    no violation   12.7      0.80 um (Metal5)
-rajah_hush            77,646     114 devices, 9 pins   no violation   13.2      0.38 um (Metal1)
+rajah_hush            77,646     112 devices, 9 pins   not rerun      13.2      0.38 um (Metal1)
 ===================== ========== ===================== ============== ========= =======================
 
 LU.b is the farthest that any N+ area outside a well lies from a substrate tie. No layout breaks LU.b or the
@@ -212,24 +202,24 @@ rf_out on Metal5). The estimate is the wire load that spice/rajah_hush.spice car
 ======== =========== ========= ============= =========================================================
 Net      Earlier, fF Now, fF   Estimate, fF  Largest parts now, fF
 ======== =========== ========= ============= =========================================================
-rf_in    245.8       297.4     192           vss 240.4, x 53.9
-x        215.9       176.9     35            vss 76.9, rf_in 53.9, a 39.5, y 4.4
-a        186.4       73.8      15            x 39.5, vss 29.3, d2 3.3, y 1.0
-y        86.3        51.0      20            vss 32.4, vdd 7.9, x 4.4, g3 2.6, vbp 2.4
+rf_in    245.8       198.9     192           vss 163.1, x 33.7
+x        215.9       116.1     35            vss 45.5, rf_in 33.7, a 33.6, y 2.0
+a        186.4       92.0      15            vss 53.4, x 33.6, d2 3.3, y 0.9
+y        86.3        46.5      20            vss 30.5, vdd 7.9, g3 2.6, vbp 2.4, x 2.0
 rf_out   90.6        42.0      30            vdd 14.5, d2 9.8, vss 7.1, g3 3.2, vbinj 3.2, ota 2.5
 g3       21.6        20.3      12            vss 12.4, rf_out 3.2, y 2.6, vdd 1.8
 ======== =========== ========= ============= =========================================================
 
-rf_in grew with the sixth Cin plate, and nearly all of it is Cin's bottom plates over the substrate. Of x's
-load to vss, 44 fF are the divider's bottom plates and 26 fF the fringe of Cin's top plates at the grid's outer
-edge. Widening Cin's Metal5 beyond its top plates moved that fringe onto rf_in at a greater cost there, so the
-plates are as the kit draws them. a's coupling to x lies in parallel with Cf2 and adds about 1 % to it. a's
-load to vss is M2's gate (18 fF) and the fringe of the array's outer top plates with the a tab (11 fF). rf_out
+Nearly all of rf_in's load is Cin's bottom plates over the substrate, 240 fF with six plates and 163 fF with
+four. x's load to vss is now mostly the fringe of Cin's top plates at the grid's outer edge, since the
+divider's bottom plates moved to a. Widening Cin's Metal5 beyond its top plates moved that fringe onto rf_in at
+a greater cost there, so the plates are as the kit draws them. a's coupling to x lies in parallel with Cf2 and
+adds about 1 % to it. a's load to vss is now mostly the divider's bottom plates, with M2's gate wiring. rf_out
 also carries the isolbox junction, which the extracted netlist holds as the kit's isolbox model.
 
-Removing each node's wiring capacitance from the extracted netlist in turn shows what it costs S21's worst code
-at tt: x and rf_in together 0.49 dB (and 2.2 dB of S11), rf_out 0.26 dB, y 0.13 dB, a 0.08 dB and d2 0.07 dB.
-The 4.4 fF between x and y alone cost 0.06 dB, since Mi's gain multiplies them.
+On the drawing before these two changes, removing each node's wiring capacitance from the extracted netlist in
+turn showed what it cost S21's worst code at tt: x and rf_in together 0.49 dB (and 2.2 dB of S11), rf_out 0.26 dB, y 0.13 dB, a 0.08 dB and d2 0.07 dB.
+The 4.4 fF then between x and y alone cost 0.06 dB, since Mi's gain multiplies them.
 
 The sparam bench of ``signoff run signoff/rajah_hush_core.toml`` gives, at the worst trim code over 0.3 to
 2.5 GHz, the figures below. The schematic figures come from ``signoff sim signoff/rajah_hush.toml sparam`` at

@@ -772,3 +772,212 @@ The model's typical die picks code 11 and is best at code 15, 0.065 dB apart, wh
 14 (0.016 dB above its best code 15) and the samples pick codes 12 to 15. The model reads S21 0.21 dB high at code
 0 and 0.26 dB at code 15, so the gain that the procedure fits rises a little faster with code than on the core,
 which moves its pick down. NF is flat near the best code in both, so the excess stays small.
+
+Capacitance at x
+================
+
+S11 on the extracted core was worst at code 15 and 2.5 GHz at every corner: -6.60 dB at tt, -6.20 at slow and
+-6.55 at slow_lowr against the specification's -7 dB. The budget bench (Input at the band edge in the design
+notes) shows where x's load sits. Mi's gate overlap and its Cgd are set by its width, and a different finger
+layout changes neither, since the model's overlap is per width. The x-y wiring was 4.4 fF. The removable parts
+were the divider's bottom plates on x (44 fF to the substrate), the fringe of Cin's top plates (26 fF) and
+Cin's bottom plates on rf_in (240 fF), which sit on the input as much as x does, since Cin is nearly a short
+at 2.5 GHz.
+
+Levers on copies of the extracted netlist
+-----------------------------------------
+
+Each lever was first tried on an edited copy of the extracted netlist (capacitors added or removed inside the
+core's subcircuit, devices deleted or resized), and the sparam deck that ``signoff sim`` had written at tt was
+rerun on it with ngspice.
+The figures are the worst S11 over the codes and S21 at codes 0 and 15.
+
+.. list-table:: Levers on copies of the extracted core, tt
+   :header-rows: 1
+
+   * - Change
+     - S11 (dB)
+     - S21 code 0 (dB)
+     - S21 code 15 (dB)
+   * - none
+     - -6.60
+     - 9.64
+     - 11.62
+   * - divider's bottom plates from x to a (44 fF to vss, 3 fF to y)
+     - -6.68
+     - 9.63
+     - 11.60
+   * - 26 fF less from x to vss
+     - -6.75
+     - 9.68
+     - 11.66
+   * - 100 fF less from a to vss
+     - -7.01
+     - 9.81
+     - 11.81
+   * - 100 fF less from rf_in to vss
+     - -7.19
+     - 9.79
+     - 11.77
+   * - Cf2 of 27 units
+     - -6.64
+     - 9.54
+     - 11.49
+   * - Rf 7 % shorter
+     - -6.75
+     - 9.58
+     - 11.58
+   * - Cin of four plates (rf_in 240 to 160 fF, x 9 fF less)
+     - -7.01
+     - 9.74
+     - 11.73
+
+A capacitance on a costs about 70 % of what it costs on x, because a follows x by s = 0.77 and feeds back
+through Cf2. Moving the bottom plates to a therefore gains only 0.08 dB. Cin's bottom plates are the largest
+removable load. Fewer plates cost the real part of the input at the bottom of the band, but Cin of 29.5 pF still
+leaves 2.5 GHz the worst frequency. A smaller Cf2 unloads x but lowers s, and S21 and the cancelling path lose
+more than S11 gains. A shorter Rf raises the input's real part and its inductive part, but lowers A and adds
+Rf's noise.
+
+Kept: Cin of four plates and the divider's plates turned
+--------------------------------------------------------
+
+Cin is now four 70 um plates in the upper two rows of its old place, so that the amplifier, the x jump and the
+channel beside it stay where they were. The divider now has every bottom plate on a, joined on Metal5, and Cf2's
+top plates on x, strapped along the rows into a TopMetal1 bar on the left. Cf1 sits in the array's top right
+corner with its top plate on y, which leaves upwards on TopMetal1 and drops to Metal4 at the upper edge. The
+other corners and the place left of Cf1 are empty, with no dummies. a leaves on a Metal5 strap to a TopVia1 at
+the right edge. The planted open unit of the core's configuration follows the new strap loop and still fails
+Magic's match in ``make core`` (run on a copy of the tree with the patch applied).
+
+``make netlists core`` passed with the rule checks and Magic's match. ``python3 scripts/net_caps.py
+build/lvs/rajah_hush_extracted.spice rajah_hush`` gives the wiring below.
+
+.. list-table:: Wiring on the input nets, extracted core (fF)
+   :header-rows: 1
+
+   * - Net or pair
+     - Before
+     - Now
+   * - rf_in to vss
+     - 240.4
+     - 163.1
+   * - x, total
+     - 176.9
+     - 116.1
+   * - x to vss
+     - 76.9
+     - 45.5
+   * - x to y
+     - 4.4
+     - 2.0
+   * - x to a
+     - 39.5
+     - 33.6
+   * - a, total
+     - 73.8
+     - 92.0
+   * - a to vss
+     - 29.3
+     - 53.4
+
+The benches on that extraction gave the following (``signoff sim signoff/rajah_hush.toml sparam --corner
+tt,slow_lowr -j 2`` and ``--corner slow``, ``trim --corner tt,slow_lowr --samples 0 -j 2``, ``headroom power
+--corner tt -j 1``). The figures in parentheses are those of the tree before the change: S-parameters at tt
+and slow_lowr from the same sparam command, the rest from the results table of its full sign-off run.
+
+.. list-table:: Cin of four plates and the divider's plates turned, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_lowr
+   * - S11, worst code (dB)
+     - -7.05 (-6.60)
+     - -6.62 (-6.20)
+     - -7.01 (-6.55)
+   * - S21, worst code (dB)
+     - 9.78 (9.64)
+     - 9.20 (9.06)
+     - 9.06 (8.92)
+   * - S21 at code 15 (dB)
+     - 11.74 (11.62)
+     - 11.25
+     - 11.15 (11.03)
+   * - NF at 1 GHz, picked code (dB)
+     - 3.51 (3.51)
+     -
+     - 4.14 (4.13)
+   * - NF 0.3 to 2.5 GHz, picked code (dB)
+     - 4.42 (4.53)
+     -
+     - 5.11 (5.20)
+
+The procedure picks code 15 at both corners, which is also the best code. The least saturation margin at tt
+stays 91.2 mV and the supply power at code 15 stays 9.33 mW. S11 now meets the specification at tt and
+slow_lowr with little margin and still misses at slow by 0.38 dB. At slow the input's susceptance is the same
+as at tt, but A is lower and the real part of the input falls from 14.8 to 13.7 mS (design notes, Input at the
+band edge), so the rest of the miss lies in Mi's gain as much as in the capacitance. NF at slow_lowr rose by
+0.01 dB.
+
+The turned divider moves the null. Its bottom plates add 24 fF to a, which raises Avc* and lowers s, and the
+cancel bench (``signoff sim signoff/rajah_hush.toml cancel --corner tt,slow_lowr -j 2``) puts the in-circuit
+null at code 15.20 at tt (14.95 before) and 15.30 at slow_lowr (15.08 before). cancel_in_range then reads -0.20
+and -0.30 codes, and cancel_typical fails at tt, since a null past code 15 adds the DAC's whole span to the
+distance (16.2 codes). The least Mi share stays at 0.046 and 0.061 % (cancel_corners).
+
+Cin's change is a commit of its own. Drawn alone and extracted on a copy of the tree, it gave S11 of -6.99 dB at
+tt and -6.95 dB at slow_lowr, S21 at code 0 of 9.74 and 9.03 dB, NF at the picked code of 3.50 and 4.13 dB and
+the null at code 14.86 at tt (cancel_typical 0.14 codes), with the commands above. So Cin's change alone keeps
+the null in range and misses S11 by 0.01 to 0.05 dB, and the turned divider meets S11 at tt and slow_lowr but
+moves the null out of the range until the DAC's range is placed over it.
+
+Not kept: Rf of 3.24 um
+-----------------------
+
+A shorter Rf lowers Avc* (d ln Avc*/d ln Rf = 0.67) and raises the input's real part. With both changes above and
+Rf drawn 3.24 um long instead of 3.34 um (about 455 ohm against 467 ohm with its heads), the same commands gave
+the following.
+
+.. list-table:: Rf of 3.24 um on top of both changes, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_lowr
+   * - S11, worst code (dB)
+     - -7.12
+     - -6.68
+     - -7.07
+   * - S21, worst code (dB)
+     - 9.75
+     - 9.18
+     - 9.03
+   * - in-circuit null (code)
+     - 14.47
+     -
+     - 14.54
+   * - NF at 1 GHz, picked code (dB)
+     - 3.55
+     -
+     - 4.18
+
+It brings the null back inside the range at both corners (cancel_in_range 0.53 and 0.46 codes) and adds 0.06
+dB to S11, but costs 0.04 dB of NF at slow_lowr, where NF is missed, and 0.03 dB of S21. It was not kept.
+
+Not kept: Cin of three plates
+-----------------------------
+
+On a copy of the new extraction with one more Cin plate removed and rf_in's load scaled from 163 to 123 fF, the
+sparam deck gave S11 of -7.19 dB at tt and -7.16 dB at slow_lowr, and S21 at code 0 of 9.81 and 9.09 dB. It was
+not drawn, because the drawn Cin of 22 pF in an earlier pass cost NF at slow_lowr, where NF is missed, and the
+gain at slow (about 0.14 dB) does not close S11 there.
+
+What remains
+------------
+
+S11 at slow and the null's place against the DAC's range are open. The largest term at x is the divider seen through Cf2, 13.6 to 14.6 mS at tt, and it is set by a's load. About
+80 % of a's 0.6 pF is M2's gate, of which 414 fF is gate overlap. Every 100 fF less on a gains about 0.4 dB of
+S11 and 0.17 dB of S21 and raises s, so a shorter or narrower M2 at the same gm helps S11, S21 and NF together.
