@@ -238,8 +238,8 @@ codes 0 and 15.
 Trim
 ----
 
-The DAC has 15 PMOS units of about 4 uA (1, 2, 4 and 8 per bit), which add to the reference of M2's 1/42
-replica. I2 runs from 2.51 mA at code 0 to 5.04 mA at code 15 at tt, 0.169 mA a code, and gm2/gm3 rises by
+The DAC has 15 PMOS units of about 3.75 uA (1, 2, 4 and 8 per bit), which add to the reference of M2's 1/42
+replica. I2 runs from 2.67 mA at code 0 to 5.04 mA at code 15 at tt, 0.158 mA a code, and gm2/gm3 rises by
 the trim_span figure above from code 0 to code 15. A bit that is off feeds its units into the injector's
 reference, so the injector follows each step and M3's current stays within about 1 % over the codes. The
 pins are static CMOS inputs with their own inverters inside the macro, and the code is held for the life of

@@ -15,10 +15,10 @@ Figures in this section are from the schematic at tt, in ``signoff sim signoff/r
 tt`` of the cancel, power, servo and oppoint benches, unless another run is named.
 
 The macro sinks 50 uA at iref into a diode of four 1 um by 1 um units. One NMOS copy feeds the PMOS reference
-(vbp), which sets Mp (48 units, 2.3 mA), the code-0 part of M2's reference (about 60 uA) and the 25 uA of the
-cascode bias. A second copy feeds the DAC's unit reference, so one DAC unit carries about 4 uA. The DAC adds its
-current to M2's replica (1/42 of M2, cascoded by a 1/42 copy of M2c), so each code adds about 0.17 mA to I2,
-from 2.51 mA at code 0 to 5.04 mA at code 15.
+(vbp), which sets Mp (48 units, 2.3 mA), the code-0 part of M2's reference (about 64 uA) and the 25 uA of the
+cascode bias. A second copy feeds the DAC's unit reference, so one DAC unit carries about 3.75 uA (its diode is 1.86 um long against the units' 2 um). The DAC adds its
+current to M2's replica (1/42 of M2, cascoded by a 1/42 copy of M2c), so each code adds about 0.158 mA to I2,
+from 2.67 mA at code 0 to 5.04 mA at code 15 (cancel bench at tt).
 
 The cascode bias vbc is a diode at M2c's current density over an NMOS in triode whose gate is also on vbc. d2
 then sits at the triode device's Vds, which follows M2's saturation voltage over process and temperature, and
@@ -44,14 +44,14 @@ supply current still steps by one M2 step a code, since the off current only rep
 current that xg2 sinks.
 
 The off current feeds the code's step forward into the injector. With N the code, I_u the DAC's unit
-(4.0 uA), I_b the code-0 part of M2's reference (59.8 uA) and the injector 39 times xinjr:
+(3.75 uA), I_b the code-0 part of M2's reference (63.7 uA) and the injector 39 times xinjr:
 
-- I2 = 42 (I_b + N I_u), 2.51 mA at code 0 and 5.04 mA at code 15.
-- The off units give I_off = (15 - N) I_u into vbinj, 60.3 uA at code 0 and none at code 15.
+- I2 = 42 (I_b + N I_u), 2.67 mA at code 0 and 5.04 mA at code 15.
+- The off units give I_off = (15 - N) I_u into vbinj, 56.3 uA at code 0 and none at code 15.
 - xinjr carries what xg2 sinks less I_off, and the injector 39 times that, so I2 - I3 = 39 (I_g2 - I_off).
-- Then I_g2 = (42 I_b - I3)/39 + 15 I_u + (3/39) N I_u. With I3 at 0.46 mA this is 52.6 + 60.3 = 113 uA at
-  code 0, and it rises by 0.3 uA a code at an exact ratio of 39. The operating point gives 113.9, 117.8 and
-  121.6 uA at codes 0, 8 and 15 (0.5 uA a code), where xg2 carried the diode's whole current before, 53.6 to
+- Then I_g2 = (42 I_b - I3)/39 + 15 I_u + (3/39) N I_u. With I3 at 0.46 mA this is 56.8 + 56.3 = 113 uA at
+  code 0, and it rises by 0.3 uA a code at an exact ratio of 39. Before the range was moved, the operating point
+  gave 113.9, 117.8 and 121.6 uA at codes 0, 8 and 15 (0.5 uA a code), where xg2 carried the diode's whole current before, 53.6 to
   121.6 uA. The injector's drain sits about 0.1 V lower than its diode's, so its ratio is 38.3 at code 0 and
   37.6 at code 15 rather than 39.
 

@@ -695,11 +695,11 @@ proc bias_generator {{replica 1}} {
     set mirror_l 1.0
     set mirror_drains {vpd vbp iref iref vbp}
     set p0_w 3.0
-    set pb2_w 3.61
+    set pb2_w 3.86
     set pc_w 1.5
     set p_l 0.3
     set pd_w 1.0
-    set pd_l 2.0
+    set pd_l 1.86
     set pd_units 3
     set nc_w 1.5
     set nt_w 1.0

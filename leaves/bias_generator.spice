@@ -13,14 +13,14 @@ xn1_4 vbp iref vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xn2 vpd iref vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 * PMOS reference, 3u unit of Mp
 xp0 vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1 m=1
-* code-0 M2 reference, 60 uA
-xpb2 vb2 vbp vdd vdd sg13_lv_pmos w=3.61u l=0.3u ng=1 m=1
+* code-0 M2 reference, 64 uA, set by S21 at 2.5 GHz at code 0 with trim_span kept at 1.5
+xpb2 vb2 vbp vdd vdd sg13_lv_pmos w=3.86u l=0.3u ng=1 m=1
 * 25 uA cascode bias
 xpc vbc vbp vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 m=1
-* DAC reference, 3 units of 4.2 uA
-xpd_1 vpd vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
-xpd_2 vpd vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
-xpd_3 vpd vpd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
+* DAC reference, 3 units; the units at l=2u carry 0.93 of it, about 3.9 uA, so code 15 stays at 5.04 mA
+xpd_1 vpd vpd vdd vdd sg13_lv_pmos w=1u l=1.86u ng=1 m=1
+xpd_2 vpd vpd vdd vdd sg13_lv_pmos w=1u l=1.86u ng=1 m=1
+xpd_3 vpd vpd vdd vdd sg13_lv_pmos w=1u l=1.86u ng=1 m=1
 * cascoded M2 replica, 1/42
 xm2r d2r vb2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 xm2cr vb2 vbc d2r vss sg13_lv_nmos w=4.286u l=0.13u ng=1 m=1
