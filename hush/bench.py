@@ -114,6 +114,73 @@ def amplifier_devices(devices):
     return found
 
 
+def bias_devices(devices):
+    """Every other current-carrying device: the bias generator, the replicas, the servo's OTA and the DAC."""
+    nmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_nmos", **terminals)  # noqa: E731
+    pmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_pmos", **terminals)  # noqa: E731
+    found = {
+        "iref_diode": nmos(g="iref", d="iref", s="0"),
+        "mirror_vbp": nmos(g="iref", d="xdut.vbp", s="0"),
+        "mirror_vpd": nmos(g="iref", d="xdut.vpd", s="0"),
+        "p_reference": pmos(g="xdut.vbp", d="xdut.vbp", s="vdd"),
+        "code0_reference": pmos(g="xdut.vbp", d="xdut.vb2", s="vdd"),
+        "cascode_source": pmos(g="xdut.vbp", d="xdut.vbc", s="vdd"),
+        "dac_reference": pmos(g="xdut.vpd", d="xdut.vpd", s="vdd"),
+        "m2_replica": nmos(g="xdut.vb2", s="0"),
+        "m2c_replica": nmos(g="xdut.vbc", d="xdut.vb2"),
+        "cascode_diode": nmos(g="xdut.vbc", d="xdut.vbc"),
+        "m3_replica": nmos(g="vdd", d="vdd", s="xdut.xcancel.r3"),
+        "replica_sink": nmos(g="iref", d="xdut.xcancel.r3", s="0"),
+        "ota_pair": nmos(g="xdut.xcancel.r3", d="xdut.xcancel.dm"),
+        "ota_diode": pmos(g="xdut.xcancel.dm", d="xdut.xcancel.dm", s="vdd"),
+        "ota_load": pmos(g="xdut.xcancel.dm", d="xdut.xcancel.ota", s="vdd"),
+        "injector_diode": pmos(g="xdut.vbinj", d="xdut.vbinj", s="vdd"),
+    }
+    for bit in range(4):
+        found[f"dac_bit{bit}"] = pmos(g="xdut.vpd", d=f"xdut.xdac.p{bit}", s="vdd")
+    return found
+
+
+def triode_devices(devices, stage):
+    """The devices that are in triode or carry no current by design, which the headroom bench names and
+    leaves out of its least margin: the cascode bias's triode NMOS, whose Vds sets d2, the power-down
+    switch under the servo's second stage, the DAC's steering switches and its inverters."""
+    nmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_nmos", **terminals)  # noqa: E731
+    pmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_pmos", **terminals)  # noqa: E731
+    diode = nmos(g="xdut.vbc", d="xdut.vbc")
+    found = {
+        "cascode_triode": nmos(g="xdut.vbc", d=diode.nodes[2], s="0"),
+        "powerdown_switch": nmos(g="xdut.vbc", d=stage.nodes[2], s="0"),
+    }
+    for bit in range(4):
+        found[f"dac_on_switch{bit}"] = pmos(g=f"xdut.xdac.trimb{bit}", d="xdut.vb2", s=f"xdut.xdac.p{bit}")
+        found[f"dac_off_switch{bit}"] = pmos(g=f"trim{bit}", d="xdut.vbinj", s=f"xdut.xdac.p{bit}")
+        found[f"dac_inverter{bit}_p"] = pmos(g=f"trim{bit}", d=f"xdut.xdac.trimb{bit}", s="vdd")
+        found[f"dac_inverter{bit}_n"] = nmos(g=f"trim{bit}", d=f"xdut.xdac.trimb{bit}", s="0")
+    return found
+
+
+def saturation_margins(found, groups):
+    """Least Vds - Vdsat in mV over the fingers of each group, from the printed operating point.
+
+    Each finger of an extraction draws its own mismatch, so Vdsat differs between the fingers of a
+    mismatch sample and the least one counts.
+    """
+    margins = {}
+    for name, group in groups.items():
+        pairs = zip(group_probes(group, "vds"), group_probes(group, "vdss"))
+        margins[name] = min(1e3 * (probe(found, vds) - probe(found, vdss)) for vds, vdss in pairs)
+    return margins
+
+
+def least_margin(margins):
+    """(name, margin) of the group with the least margin."""
+    if not margins:
+        raise SystemExit("no saturation margins to compare")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
 def blocks(text, marker="@@code"):
     """{code: text printed after its marker line}."""
     parts = re.split(rf"(?m)^{marker} (\d+)\s*$", text)

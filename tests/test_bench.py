@@ -184,3 +184,42 @@ def test_includes_are_read_through(tmp_path):
     (tmp_path / "loop.spice").write_text(".include loop.spice\n")
     with pytest.raises(SystemExit, match="deeper"):
         bench.expand_includes(tmp_path / "loop.spice")
+
+
+# SATURATION MARGINS
+
+def test_margin_is_vds_less_vdsat_in_millivolts():
+    found = {**printed("vds", 0.30, 0.30), **printed("vdss", 0.18, 0.18)}
+    assert bench.saturation_margins(found, {"m2": PAIR}) == {"m2": pytest.approx(120.0)}
+
+
+@pytest.mark.parametrize("first, second", [(0.18, 0.21), (0.21, 0.18)])
+def test_margin_takes_the_worst_finger(first, second):
+    found = {**printed("vds", 0.20, 0.20), **printed("vdss", first, second)}
+    assert bench.saturation_margins(found, {"m2": PAIR})["m2"] == pytest.approx(-10.0)
+
+
+def test_margin_of_a_finger_in_triode_is_negative():
+    found = {**printed("vds", 0.15, 0.15), **printed("vdss", 0.20, 0.20)}
+    assert bench.saturation_margins(found, {"m2": PAIR})["m2"] == pytest.approx(-50.0)
+
+
+def test_margin_fails_on_a_missing_finger():
+    found = {**printed("vds", 0.30, 0.30), "@n.xdut.x1.nsg13_lv_nmos[vdss]": 0.18}
+    with pytest.raises(SystemExit, match="x2"):
+        bench.saturation_margins(found, {"m2": PAIR})
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({"mirror": 28.0, "cascode": -14.0}, ("cascode", -14.0)),
+    ({"cascode": -14.0, "mirror": 28.0}, ("cascode", -14.0)),
+    ({"tail": 42.0, "m2": 24.0}, ("m2", 24.0)),
+    ({"m2": 24.0, "tail": 42.0}, ("m2", 24.0)),
+])
+def test_least_margin_in_either_order(margins, expected):
+    assert bench.least_margin(margins) == expected
+
+
+def test_least_margin_refuses_an_empty_list():
+    with pytest.raises(SystemExit):
+        bench.least_margin({})
