@@ -39,7 +39,8 @@ def main():
     body = "\n".join([
         "  op",
         "  let supply_ma = -i(vdd) * 1e3",
-        "  print supply_ma",
+        "  let supply_mw = -i(vdd) * v(vdd) * 1e3",
+        "  print supply_ma supply_mw",
         *[f"  print {name}" for name in bench.group_probes(m2, "ids")],
         "  ac lin 1 1g 1g",
         "  let gain_db = db(2 * v(rf_out))",
@@ -98,7 +99,7 @@ def main():
                                          nodes(["probe_x", "probe_y", "probe_a"]))
         except ValueError as error:
             raise SystemExit(f"code {code}: {error}") from None
-        rows[code] = dict(supply=get("supply_ma"), gain=get("gain_db"), band=get("band_nf_max"),
+        rows[code] = dict(supply=get("supply_ma"), power=get("supply_mw"), gain=get("gain_db"), band=get("band_nf_max"),
                           nf=noise.noise_figure_db(spot["onoise_spectrum"], noise.source_vector(spot, "rsource")),
                           share=noise.share_pct(spot, [device.path for device in mi.devices]), s=get("mag(s_ac)"), a=get("mag(a_ac)"),
                           k3=get("mag(k3_ac)"), k3_null=get("mag(k3_null)"), avc=get("mag(avc_ac)"),
@@ -114,6 +115,7 @@ def main():
         bench.emit(f"nf_band_code{code}_db", row["band"])
         bench.emit(f"ratio_ac_code{code}", row["ratio"])
         bench.emit(f"af_code{code}", row["af"])
+    bench.emit("power_code15_mw", rows[15]["power"])
     best = figures.best_code(column("nf"))
     bench.emit("best_code", best)
     bench.emit("nf_best_db", rows[best]["nf"])
