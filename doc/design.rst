@@ -70,6 +70,70 @@ device of the old length could not meet both. The tail's drain follows r3 and th
 0.3 um: on the iref mirror's gate its higher threshold leaves a Vdsat of 0.16 V at slow_cold against 0.24 V,
 and it keeps 28 mV at slow and 24 mV at slow_cold on the extracted core (headroom bench).
 
+The cascode bias's source xpc hangs on vbp, so it has the Vsg and nearly the Vdsat of Mp's unit (0.30 V at tt,
+0.33 V at slow). Its margin is VDD - Vgs(xnc) - Vds(xnt) - Vdsat(xpc). At slow vbc sits at 0.95 V (xnc's Vgs
+0.62 V over xnt's 0.34 V), which leaves xpc 0.19 V, so xpc is in triode and carries 18 uA instead of 25 uA. On
+the extracted core its margin is -14 mV at tt, -143 mV at slow and slow_lowr, -11 mV at slow_cold and +160 mV at
+fast (headroom bench). The shortfall of current is what keeps d2 near 0.33 V at slow, because xnt's Vds is its
+current times its channel resistance.
+
+Matching of the references
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply current at code 15 is Mp's 2.34 mA, I2 of 5.08 mA and about 0.4 mA of bias, and each is a copy of
+iref through a chain of mirrors. Its spread over the mismatch samples follows Pelgrom's law:
+
+- sigma(dI/I) = (gm/I) sigma(dVT), with sigma(dVT) = A_VT sqrt(1/A1 + 1/A2) and A1, A2 the gate areas of the two
+  sides.
+- The kit's mismatch library gives A_VT = 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, 0.5 and
+  0.33 % um for the current factor, and 2 nm of length and 4 nm of width for each instance, which do not scale
+  with area. Copies made with m share one draw, and in the extraction every finger is an instance of its own.
+
+The spread of each ratio below is measured on the extracted core at tt over the 20 fixed seeds, from the
+currents that the headroom bench prints (``signoff sim signoff/rajah_hush.toml headroom --corner tt --samples 20
+-j 2``).
+
+.. list-table:: Mirror ratios at code 15, extracted core, tt, 20 samples
+   :header-rows: 1
+
+   * - Ratio
+     - Gate areas (um2)
+     - sigma(dVT) (mV)
+     - sigma, measured (%)
+   * - M2 over its replica xm2r (two fingers of 5 um by 0.13 um)
+     - 54.6 and 1.30
+     - 3.46
+     - 4.87 (6.02 at code 0)
+   * - vbp's copy over the iref diode (four 1 um by 1 um units each)
+     - 4 and 4
+     - 2.76
+     - 1.73
+   * - vpd's copy xn2 (one unit) over the iref diode
+     - 1 and 4
+     - 4.36
+     - 3.06
+   * - Mp over xp0 (one 3 um by 0.3 um unit of Mp's 48)
+     - 43.2 and 0.9
+     - 2.35
+     - 1.85
+
+The supply current at code 15 spreads by 0.374 mA (4.78 %) about 7.82 mA. I2 carries 0.317 mA of it (6.25 %),
+of which the replica's ratio is 4.87 % and the replica's reference current 2.83 %, and Mp carries 0.071 mA
+(3.04 %). With gm/I of M2 at about 13 per volt (gm2 of 52 mS at 3.9 mA), the replica alone gives
+13 x 3.46 mV = 4.5 %, close to what was measured, so the replica sets the spread.
+
+A larger replica costs current, because it must run at M2's own current density J to track M2 over process.
+With W_r = I_r / J the replica term is sigma = (gm/I) A_VT sqrt(J / (L I_r)), so sigma^2 I_r is fixed by M2, at
+(4.87 %)^2 x 118.6 uA. A spread of 1.5 % would need I_r = 1.25 mA at code 15, 1.13 mA and 1.36 mW more, and
+3 % needs 313 uA, 0.23 mW more. A wider replica at the same reference current only lowers J and raises gm/I: in
+schematic runs of scratch copies with M2 and M2c drawn without mismatch (60 samples), the ratio spread 4.55 %
+with two 5 um fingers, 3.32 % with four and 3.13 % with eight, all at 118 uA.
+
+The power row over the samples asks P(15) + k sigma_P <= 10 mW, with k about 2 for the largest of 20 samples
+and 3 for a design margin. With the replica at 313 uA and the iref mirrors at 1 %, sigma of I2 is about 3.2 %
+(0.16 mA) and sigma_P about 0.2 mW, on a nominal P(15) of about 9.56 mW. k = 3 then needs P(15) <= 9.41 mW,
+0.15 mW below that nominal.
+
 Design point
 ------------
 

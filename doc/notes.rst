@@ -772,3 +772,127 @@ The model's typical die picks code 11 and is best at code 15, 0.065 dB apart, wh
 14 (0.016 dB above its best code 15) and the samples pick codes 12 to 15. The model reads S21 0.21 dB high at code
 0 and 0.26 dB at code 15, so the gain that the procedure fits rises a little faster with code than on the core,
 which moves its pick down. NF is flat near the best code in both, so the excess stays small.
+
+Bias chain after the extracted core
+===================================
+
+Figures in this section are from the extracted core unless a schematic run is named. No device of the bias
+chain or the DAC was resized in this pass: the runs below measure the spread and the headroom of the drawn
+circuit and size the levers on scratch copies, which are not in the project.
+
+Headroom row over the whole bias chain
+--------------------------------------
+
+The headroom row judged only the amplifier's devices and the servo's output device, tail and second stage. The
+headroom bench now finds every current-carrying MOS group of the core by its terminals: the iref diode and its
+three copies, the PMOS reference xp0, the code-0 reference xpb2, the cascode source xpc, the DAC's reference and
+its four bits, M2's replica and its cascode, the cascode diode xnc, M3's replica and its sink xn3, the OTA's
+pair, diode and load, and the injector's diode. It prints the cascode bias's triode device xnt, the power-down
+switch, the DAC's steering switches and its inverters by name with their Vds, and judges none of them. The
+margin of a group is the least over its fingers, because each finger of the extraction draws its own mismatch,
+and the bench prints every group's current beside it.
+
+``signoff sim signoff/rajah_hush.toml headroom --corner tt,slow,fast,slow_cold,slow_lowr -j 2 --out
+build/runs/headroom1`` gave these least margins:
+
+.. list-table:: Least saturation margins over codes 0 and 15, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Least margin (mV)
+     - Device
+     - Next least
+   * - tt
+     - -14
+     - xpc, both codes
+     - M2's cascode replica xm2cr, +15 at code 0
+   * - slow
+     - -143
+     - xpc, both codes
+     - xm2cr, +10 at code 0, then xg2 and xn2 at +28
+   * - fast
+     - +37
+     - M2's replica, code 15
+     - M2, +50 at code 15
+   * - slow_cold
+     - -11
+     - xpc, both codes
+     - M2, +24 at code 15
+   * - slow_lowr
+     - -143
+     - xpc, both codes
+     - as slow
+
+So the row, which passed over its former list, now fails at four corners on xpc alone, and it is on the pending
+list. The DAC's units keep at least 70 mV and the OTA's loads 120 mV at slow.
+
+The cascode source at the slow corners
+--------------------------------------
+
+xpc hangs on vbp, whose Vdsat is Mp's (0.33 V at slow). We tried a source of its own on scratch copies of the
+schematic: two more units of the iref mirror (25 uA) into a PMOS diode of 8 um by 0.5 um, copied by xpc at the
+same size, run with the headroom bench at the five corners.
+
+.. list-table:: xpc from its own diode, schematic scratch copies (margins in mV)
+   :header-rows: 1
+
+   * - xnt
+     - xpc at slow
+     - xm2cr at slow, code 0
+     - M2 at slow_cold, code 15
+     - M2 at fast, code 15
+   * - 1 um by 2.6 um (as drawn)
+     - -77
+     - -29
+     - +42
+     - +57
+   * - 1 um by 2.2 um
+     - -50
+     - -4
+     - +18
+     - +29
+
+The diode lowers xpc's Vdsat to 0.22 V at slow (0.19 V at 16 um by 0.5 um), but xpc then carries its full
+25 uA, and xnt's Vds, which is d2's level, rises with it to 0.36 V. vbc reaches 1.0 V, and the gain in Vdsat is
+lost. A shorter xnt lowers d2 everywhere, while M2 at slow_cold and fast, code 15, has no more to give. The
+cause is the temperature coefficient of the triode reference: d2 goes from 0.22 V at slow_cold to 0.34 V at
+slow, while M2's Vdsat goes only from 0.125 to 0.155 V. A fix needs a reference for d2 that follows M2's Vdsat
+over temperature, not only a lower Vdsat for xpc. The drawn circuit stays as it is, and its xpc carries 18 uA
+at slow.
+
+Supply power over the mismatch samples
+--------------------------------------
+
+The trim bench now prints the supply power at code 15 of each run from its own operating point (v(vdd) times
+the supply current), and the own row power_mismatch holds each of the 20 samples at tt to 10 mW.
+``signoff sim signoff/rajah_hush.toml trim --corner tt --samples 20 -j 2 --out build/runs/trim_mismatch0`` gave
+9.33 mW on the nominal die and 8.62 to 10.19 mW over the samples (mean 9.39 mW, sigma 0.45 mW or 4.8 %). Samples
+6, 18 and 3 draw 10.19, 10.09 and 10.00 mW, so the row is missed and pending. In the same run the procedure's
+NF stays within 0.032 dB of the best code in every sample.
+
+The headroom bench's currents over the same seeds (``signoff sim signoff/rajah_hush.toml headroom --corner tt
+--samples 20 -j 2 --out build/runs/headroom_mismatch``) show where the spread comes from. The Design document's
+section Matching of the references gives the Pelgrom estimate. At code 15 the supply current is 7.82 mA with a
+sigma of 0.374 mA. I2 carries 0.317 mA of it (6.25 %), and M2's ratio to its replica spreads by 4.87 % (6.02 %
+at code 0), the replica's reference by 2.83 %, the iref copies into vbp and vpd by 1.73 and 3.06 %, and Mp's
+ratio to xp0 by 1.85 %. In the same samples xpc's margin lies between -35 and +5 mV, and the next least is
+M2's cascode replica at +5.5 mV (code 0). Every other device keeps 66 mV or more.
+
+Two levers were run on scratch copies of the schematic at tt:
+
+- Without mismatch in xm2r (20 samples) the supply spread at code 15 fell from 4.56 to 2.69 %, so the replica
+  is most of it.
+- Four or eight 5 um replica fingers at the same 118 uA gave 3.32 and 3.13 % for the ratio against 4.55 % with
+  two (60 samples, M2 and M2c without mismatch). The replica's current density falls and M2's gm/I rises with
+  it, so area helps only with current.
+
+A replica that brings the ratio to 3 % needs 313 uA at code 15, 0.23 mW more, and the power row then wants the
+nominal power at code 15 near 9.4 mW, below today's 9.33 mW plus that 0.23 mW. This pass leaves the circuit
+unchanged and the row pending.
+
+Trim range
+----------
+
+The DAC's range was not moved in this pass, because the range must be placed after the references and the
+replica are sized (their currents set code 0's I2 and the step). The nominal trim run above picks code 14 at
+tt with NF 3.51 dB, and the 20 samples pick codes 12 to 15.
