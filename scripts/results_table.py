@@ -74,10 +74,10 @@ def corner_table(found, rows):
     return lines
 
 
-def mismatch(found):
-    samples = [value for values in found.get("trim_excess_mismatch", {}).values() for value in values]
+def mismatch(found, name="trim_excess_mismatch"):
+    samples = [value for values in found.get(name, {}).values() for value in values]
     if len(samples) != MISMATCH_SAMPLES:
-        raise SystemExit(f"the run has {len(samples)} mismatch samples of trim_excess_mismatch, not {MISMATCH_SAMPLES}")
+        raise SystemExit(f"the run has {len(samples)} mismatch samples of {name}, not {MISMATCH_SAMPLES}")
     return max(samples)
 
 
@@ -97,7 +97,8 @@ def readme_table(found, core):
              "codes at each corner. The model row compares the Verilog-A model with the extracted core.", ""]
     lines += corner_table(found, ROWS)
     lines += ["", f"In the {MISMATCH_SAMPLES} mismatch samples at tt, NF at the picked code lies at most "
-              f"{mismatch(found):.3g} dB above the best code (trim_excess_mismatch, at most 0.3).", "",
+              f"{mismatch(found):.3g} dB above the best code (trim_excess_mismatch, at most 0.3), and the supply "
+              f"power at code 15 reaches {mismatch(found, 'power_mismatch'):.4g} mW (power_mismatch, at most 10).", "",
               f"The core's own configuration, `{CORE_RUN}` (DRC, LVS, LEF and one row on the drawn core):", ""]
     lines += corner_table(core, CORE_ROWS)
     lines += ["", f"NF at 1 GHz at tt is {float(trim['nf_best_db']):.2f} dB at its best code ({trim['best_code']}). "
