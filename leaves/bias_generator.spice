@@ -32,4 +32,13 @@ xcbp vbp vdd cap_cmim w=50u l=50u m=1
 xcbinj vbinj vdd cap_cmim w=50u l=50u m=1
 xcbc vbc vss cap_cmim w=20u l=20u m=1
 xcpd vpd vdd cap_cmim w=20u l=20u m=1
+* power-down sense, weak pull-up of about 1 uA
+xpdp pdn iref vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1 m=1
+* iref copy of 25 uA, then second inverter
+xpdn pdn iref vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xpdj pdb pdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xpdi pdb pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* power-down clamps, vb2 low and vbp high
+xpds vb2 pdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xpdv vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 .ends

@@ -54,7 +54,8 @@ LAYOUT = {
     'bias_generator': [[(0, None, 1), (1, None, 1), (2, None, 1)],
                        [(3, None, 1), (4, None, 1), (5, None, 1), (6, None, 1)],
                        [(7, None, 1), (8, None, 1)],
-                       [(9, None, 1)]],
+                       [(9, None, 1)],
+                       [(10, None, 1), (11, None, 1), (12, None, 1)]],
 }
 
 PINS = {  # (left, right, top, bottom) with directions

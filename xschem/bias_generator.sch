@@ -28,6 +28,12 @@ C {sg13g2_pr/cap_cmim.sym} 380 780 0 0 {name=cbp model=cap_cmim w=50u l=50u m=1 
 C {sg13g2_pr/cap_cmim.sym} 820 780 0 0 {name=cbinj model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=cbc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1700 780 0 0 {name=cpd model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1040 0 0 {name=pdp l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 532 1040 0 0 {name=pdn l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 732 1040 0 0 {name=pdj l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 932 1040 0 0 {name=pdi l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1232 1040 0 0 {name=pds l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1432 1040 0 0 {name=pdv l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=iref}
 N 120 0 120 30 {lab=vss}
 N 120 -30 120 -50 {lab=iref}
@@ -172,6 +178,45 @@ C {devices/lab_pin.sym} 1700 730 0 1 {name=l66 sig_type=std_logic lab=vpd}
 N 1700 810 1700 830 {lab=vdd}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {bypass against diode noise} 320 665 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 80 1040 0 0 {name=l68 sig_type=std_logic lab=iref}
+N 120 1040 120 1010 {lab=vdd}
+N 120 1010 120 990 {lab=vdd}
+C {devices/lab_pin.sym} 120 990 0 1 {name=l69 sig_type=std_logic lab=vdd}
+N 120 1070 120 1090 {lab=pdn}
+C {devices/lab_pin.sym} 120 1090 0 1 {name=l70 sig_type=std_logic lab=pdn}
+T {power-down sense, weak pull-up of about 1 uA} 20 925 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 512 1040 0 0 {name=l71 sig_type=std_logic lab=iref}
+N 552 1040 552 1070 {lab=vss}
+N 552 1010 552 990 {lab=pdn}
+C {devices/lab_pin.sym} 552 990 0 1 {name=l72 sig_type=std_logic lab=pdn}
+N 552 1070 552 1090 {lab=vss}
+C {devices/lab_pin.sym} 552 1090 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 712 1040 0 0 {name=l74 sig_type=std_logic lab=pdn}
+N 752 1040 752 1010 {lab=vdd}
+N 752 1010 752 990 {lab=vdd}
+C {devices/lab_pin.sym} 752 990 0 1 {name=l75 sig_type=std_logic lab=vdd}
+N 752 1070 752 1090 {lab=pdb}
+C {devices/lab_pin.sym} 752 1090 0 1 {name=l76 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 912 1040 0 0 {name=l77 sig_type=std_logic lab=pdn}
+N 952 1040 952 1070 {lab=vss}
+N 952 1010 952 990 {lab=pdb}
+C {devices/lab_pin.sym} 952 990 0 1 {name=l78 sig_type=std_logic lab=pdb}
+N 952 1070 952 1090 {lab=vss}
+C {devices/lab_pin.sym} 952 1090 0 1 {name=l79 sig_type=std_logic lab=vss}
+T {iref copy of 25 uA, then second inverter} 452 925 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1212 1040 0 0 {name=l80 sig_type=std_logic lab=pdn}
+N 1252 1040 1252 1070 {lab=vss}
+N 1252 1010 1252 990 {lab=vb2}
+C {devices/lab_pin.sym} 1252 990 0 1 {name=l81 sig_type=std_logic lab=vb2}
+N 1252 1070 1252 1090 {lab=vss}
+C {devices/lab_pin.sym} 1252 1090 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1412 1040 0 0 {name=l83 sig_type=std_logic lab=pdb}
+N 1452 1040 1452 1010 {lab=vdd}
+N 1452 1010 1452 990 {lab=vdd}
+C {devices/lab_pin.sym} 1452 990 0 1 {name=l84 sig_type=std_logic lab=vdd}
+N 1452 1070 1452 1090 {lab=vbp}
+C {devices/lab_pin.sym} 1452 1090 0 1 {name=l85 sig_type=std_logic lab=vbp}
+T {power-down clamps, vb2 low and vbp high} 1152 925 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -300 -90 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -300 -50 0 0 {name=p3 lab=vb2}
