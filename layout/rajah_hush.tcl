@@ -965,6 +965,108 @@ proc bias_generator {{replica 1}} {
     vias $x_vb2 $y_vb2 2 4
     vwire m4 $x_vb2 $y_vb2 $top_edge 0.4
 
+    # POWER-DOWN
+    # NMOS in the gap right of xnc on the vss tie, PMOS right of xpd in a widened well. iref, pdn and pdb
+    # cross on Metal2 tracks above the tracks of the capacitors, each drop placed so that no drop crosses a
+    # lower track.
+    set t_pdb 67.6
+    set t_pdn 68.4
+    set t_iref 69.2
+    set x_pdn 30.0
+    set x_pds 32.5
+    set x_pdi 35.0
+    set y_n1 [expr {$bottom + 0.5}]
+    set y_n2 [expr {$bottom + 1.0}]
+    fet xpdn sg13_lv_nmos 1.0 0.5 1 $x_pdn $y_n1 n
+    fet xpds sg13_lv_nmos 2.0 0.13 1 $x_pds $y_n2 n
+    fet xpdi sg13_lv_nmos 1.0 0.13 1 $x_pdi $y_n1 n
+    gate_bar $x_pdn $y_n1 1.0 0.5 1 n 0.4
+    gate_bar $x_pds $y_n2 2.0 0.13 1 n 0.4
+    gate_bar $x_pdi $y_n1 1.0 0.13 1 n 0.4
+    strips_to $x_pdn 0.5 1 0 1.0 $y_n1 $y_tie
+    strips_to $x_pds 0.13 1 0 2.0 $y_n2 $y_tie
+    strips_to $x_pdi 0.13 1 0 1.0 $y_n1 $y_tie
+    set y_gate1 [expr {$bottom + 1.34}]
+    set y_gate2 [expr {$bottom + 2.34}]
+
+    # iref and pdn from xpdn, pdn into xpds and xpdi, pdb from xpdi
+    via1 $x_pdn $y_gate1
+    vwire m2 $x_pdn [expr {$y_gate1 - 0.15}] [expr {$t_iref + 0.15}] 0.3
+    set x_drain [strip $x_pdn 0.5 1 1]
+    via1 $x_drain $y_n1
+    hwire m2 $y_n1 [expr {$x_drain - 0.15}] [expr {$x_pdn + 1.45}] 0.3
+    vwire m2 [expr {$x_pdn + 1.3}] [expr {$y_n1 - 0.15}] [expr {$t_pdn + 0.15}] 0.3
+    via1 $x_pds $y_gate2
+    vwire m2 $x_pds [expr {$y_gate2 - 0.15}] [expr {$t_pdn + 0.15}] 0.3
+    via1 $x_pdi $y_gate1
+    vwire m2 $x_pdi [expr {$y_gate1 - 0.15}] [expr {$t_pdn + 0.15}] 0.3
+    set x_drain [strip $x_pdi 0.13 1 1]
+    via1 $x_drain $y_n1
+    hwire m2 $y_n1 [expr {$x_drain - 0.15}] [expr {$x_pdi + 1.25}] 0.3
+    vwire m2 [expr {$x_pdi + 1.1}] [expr {$y_n1 - 0.15}] [expr {$t_pdb + 0.15}] 0.3
+
+    # xpds's drain down to vb2's Metal2 under the devices
+    set x_drain [strip $x_pds 0.13 1 1]
+    via1 $x_drain $y_n2
+    vwire m2 $x_drain $y_vb2 [expr {$y_n2 + 0.15}] 0.3
+    hwire m2 $y_vb2 [expr {$x_drain - 0.15}] [expr {$x_vb2 + 0.2}] 0.3
+
+    # PMOS: xpdv, xpdj and xpdp, sources on the right strip down to the tie
+    set p_bottom [expr {$bottom + 0.2}]
+    set x_pdv 73.0
+    set x_pdj 76.0
+    set x_pdp 82.0
+    set pd_edge [expr {$x_pdp + 5.2}]
+    rect nwell [expr {$pd_right + 1.0}] $well_low [expr {$pd_edge + 0.3}] [expr {$p_top + 1.2}]
+    tie nsd nsc [expr {$pd_right + 0.8}] $tie_low $pd_edge $tie_high
+    set y_v [expr {$p_bottom + 1.0}]
+    set y_j [expr {$p_bottom + 0.5}]
+    set y_p [expr {$p_bottom + 0.15}]
+    fet xpdv sg13_lv_pmos 2.0 0.13 1 $x_pdv $y_v n
+    fet xpdj sg13_lv_pmos 1.0 0.13 1 $x_pdj $y_j n
+    fet xpdp sg13_lv_pmos 0.3 8.0 1 $x_pdp $y_p n
+    gate_bar $x_pdv $y_v 2.0 0.13 1 n 0.4
+    gate_bar $x_pdj $y_j 1.0 0.13 1 n 0.4
+    gate_bar $x_pdp $y_p 0.3 8.0 1 n 0.4
+    strips_to $x_pdv 0.13 1 1 2.0 $y_v $y_tie
+    strips_to $x_pdj 0.13 1 1 1.0 $y_j $y_tie
+    strips_to $x_pdp 8.0 1 1 0.3 $y_p $y_tie
+
+    # vbp from xpdv's drain up to Metal4 and across to vbp's stack
+    set x_drain [strip $x_pdv 0.13 1 0]
+    via1 $x_drain $y_v
+    hwire m2 $y_v [expr {$x_pdv - 1.05}] [expr {$x_drain + 0.15}] 0.3
+    vwire m2 [expr {$x_pdv - 0.9}] [expr {$y_v - 0.15}] $t_vbp 0.3
+    vias [expr {$x_pdv - 0.9}] $t_vbp 2 4
+    vias $x_vbp_stack $t_vbp 3 4
+    hwire m4 $t_vbp $x_vbp_stack [expr {$x_pdv - 0.9}] 0.4
+
+    # pdb into xpdv, pdb from xpdj, pdn into xpdj, pdn from xpdp, iref into xpdp
+    set y_gate [expr {$p_bottom + 2.34}]
+    via1 $x_pdv $y_gate
+    vwire m2 $x_pdv [expr {$y_gate - 0.15}] [expr {$t_pdb + 0.15}] 0.3
+    set x_drain [strip $x_pdj 0.13 1 0]
+    via1 $x_drain $y_j
+    hwire m2 $y_j [expr {$x_pdj - 1.05}] [expr {$x_drain + 0.15}] 0.3
+    vwire m2 [expr {$x_pdj - 0.9}] [expr {$y_j - 0.15}] [expr {$t_pdb + 0.15}] 0.3
+    set y_gate [expr {$p_bottom + 1.34}]
+    via1 $x_pdj $y_gate
+    vwire m2 $x_pdj [expr {$y_gate - 0.15}] [expr {$t_pdn + 0.15}] 0.3
+    set x_drain [strip $x_pdp 8.0 1 0]
+    set y_drain [expr {$p_bottom - 0.3}]
+    rect m1 [expr {$x_drain - 0.13}] [expr {$y_drain - 0.15}] [expr {$x_drain + 0.13}] [expr {$p_bottom + 0.3}]
+    via1 $x_drain $y_drain
+    hwire m2 $y_drain [expr {$x_pdp - 5.15}] [expr {$x_drain + 0.15}] 0.3
+    vwire m2 [expr {$x_pdp - 5.0}] [expr {$y_drain - 0.15}] [expr {$t_pdn + 0.15}] 0.3
+    set y_gate [expr {$p_bottom + 0.64}]
+    via1 $x_pdp $y_gate
+    vwire m2 $x_pdp [expr {$y_gate - 0.15}] [expr {$t_iref + 0.15}] 0.3
+
+    # tracks
+    hwire m2 $t_iref [expr {$x_iref - 0.15}] [expr {$x_pdp + 0.15}] 0.3
+    hwire m2 $t_pdn [expr {$x_pdn + 1.15}] [expr {$x_pdp - 4.85}] 0.3
+    hwire m2 $t_pdb [expr {$x_pdi + 0.95}] [expr {$x_pdj - 0.75}] 0.3
+
     # TRACKS
     hwire m3 $t_vbp 0 [expr {$x_vbp_stack + 0.2}] 0.4
     hwire m3 $t_vpd [expr {[strip $x_mirror $mirror_l $mirror_fingers 0] - 0.3}] $right 0.4
