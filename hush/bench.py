@@ -144,7 +144,8 @@ def bias_devices(devices):
 def triode_devices(devices, stage):
     """The devices that are in triode or carry no current by design, which the headroom bench names and
     leaves out of its least margin: the cascode bias's triode NMOS, whose Vds sets d2, the power-down
-    switch under the servo's second stage, the DAC's steering switches and its inverters."""
+    switch under the servo's second stage, the DAC's steering switches and its inverters, and the bias
+    generator's power-down inverters and clamps."""
     nmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_nmos", **terminals)  # noqa: E731
     pmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_pmos", **terminals)  # noqa: E731
     diode = nmos(g="xdut.vbc", d="xdut.vbc")
@@ -157,6 +158,16 @@ def triode_devices(devices, stage):
         found[f"dac_off_switch{bit}"] = pmos(g=f"trim{bit}", d="xdut.vbinj", s=f"xdut.xdac.p{bit}")
         found[f"dac_inverter{bit}_p"] = pmos(g=f"trim{bit}", d=f"xdut.xdac.trimb{bit}", s="vdd")
         found[f"dac_inverter{bit}_n"] = nmos(g=f"trim{bit}", d=f"xdut.xdac.trimb{bit}", s="0")
+
+    # power-down sense and clamps, whose inner nets carry no label
+    found["powerdown_pullup"] = pmos(g="iref", s="vdd")
+    sense = found["powerdown_pullup"].nodes[0]
+    found["powerdown_sense"] = nmos(g="iref", d=sense, s="0")
+    found["powerdown_clamp_vb2"] = nmos(g=sense, d="xdut.vb2", s="0")
+    found["powerdown_inverter_p"] = pmos(g=sense, s="vdd")
+    release = found["powerdown_inverter_p"].nodes[0]
+    found["powerdown_inverter_n"] = nmos(g=sense, d=release, s="0")
+    found["powerdown_clamp_vbp"] = pmos(g=release, d="xdut.vbp", s="vdd")
     return found
 
 
