@@ -32,8 +32,12 @@ NMOS second stage xg2 that sinks the current of the injector's reference diode x
 the codes (1.1 % spread at tt). The 10 pF on the OTA's output is the dominant pole. After a 50 uA step into
 rf_out (servo bench) rf_out comes back without swinging past its settled level at any corner and code, with a
 static residue of 1.0 to 1.6 % of the first jump, and rf_out settles within 0.7 to 1.2 us after iref returns
-from power-down. A switch gated by vbc opens the second stage in power-down, and with iref at 0 the supply
-current is 0.12 uA (power bench).
+from power-down. A switch gated by vbc opens the second stage in power-down. With iref at 0 a copy of the
+iref diode (xpdn, 1 um by 0.5 um) lets a weak pull-up (xpdp, 0.3 um by 8 um) raise pdn, which pulls vb2 to
+ground through xpds and, through a second inverter, vbp to vdd through xpdv. M2 and every PMOS mirror are then
+off. With iref at 50 uA xpdn carries about twice a diode unit's current against less than 0.6 uA in the
+pull-up, so pdn stays below 3.3 mV at every corner and crossing. With iref at 0 the supply current of the
+extracted core is at most 0.025 uA at the five corners and 0.53 uA at fast_hot_low (power bench).
 
 I3 is then no longer the difference of two large currents. The first circuit took the injector's reference as a
 copy of M2's replica less a fixed current, so a 4 % error of a 10 um replica moved I3 by about 20 %.

@@ -896,3 +896,67 @@ Trim range
 The DAC's range was not moved in this pass, because the range must be placed after the references and the
 replica are sized (their currents set code 0's I2 and the step). The nominal trim run above picks code 14 at
 tt with NF 3.51 dB, and the 20 samples pick codes 12 to 15.
+
+Power-down leak at fast_hot_low
+-------------------------------
+
+The power-down row was met at the five corners, but at the crossing fast_hot_low (ff, 1.14 V, 85 C, passives
+bcs) the power bench on the extracted core gave 7.14 to 13.85 uA over codes 0 and 15 (``signoff sim
+crossings/rajah_hush.toml power --corner fast_hot_low --out build/runs/pd_before``).
+
+Cause. With iref at 0 the NMOS mirrors are off, but their off-current is mirrored up. An operating point of
+that run's deck with iref at 0 put vbp at 0.99 V, 0.15 V below vdd, so xpb2 and the DAC units leak into vb2,
+which sat at 0.194 V. M2 is 42 times its replica, so at a Vgs of 0.197 V it drew about 10 uA from rf_out
+through M3 and the injector. The DAC's leak is steered into vb2 at code 15, which made that code the worst.
+
+Fix. Six devices in the bias generator turn the mirrors off when iref is 0:
+
+- xpdn, a 1 um by 0.5 um copy of the iref diode, against the weak pull-up xpdp (0.3 um by 8 um) gives pdn.
+- xpds pulls vb2 to ground while pdn is high, so M2 and its replica are off.
+- The inverter xpdj and xpdi gives pdb, and xpdv pulls vbp to vdd while pdb is low, so every PMOS mirror is off.
+
+xpdn mirrors the iref diode, so it tracks the diode over process and temperature. An operating point of the
+schematic at the five corners and the three crossings (scratch decks, code 15, not in the project) gave the
+levels below. The pull-up draws 0.05 to 0.58 uA while iref flows.
+
+=================== ========= ========== ============= ==========
+Corner              iref, V   pdn, mV    pull-up, uA   pdn off, V
+=================== ========= ========== ============= ==========
+tt                  0.530     1.38       0.22          1.200
+slow                0.588     0.46       0.06          1.140
+fast                0.478     3.27       0.58          1.260
+slow_cold           0.580     0.31       0.05          1.140
+slow_lowr           0.588     0.46       0.06          1.140
+fast_hot_low        0.484     1.93       0.28          1.136
+slow_fast_passives  0.588     0.46       0.06          1.140
+fast_slow_passives  0.478     3.27       0.58          1.260
+=================== ========= ========== ============= ==========
+
+Figures on the extracted core after the fix, supply current with iref at 0, the worst of codes 0 and 15 (power
+bench, ``signoff sim crossings/rajah_hush.toml power --corner fast_hot_low,slow_fast_passives,fast_slow_passives
+-j 2 --out build/runs/pd_crossings`` and ``signoff sim signoff/rajah_hush.toml power --corner
+tt,slow,fast,slow_cold,slow_lowr -j 2 --out build/runs/pd_corners``). The figures before are from the results
+table of the last full run and from the run above.
+
+=================== ============ ===========
+Corner              Before, uA   After, uA
+=================== ============ ===========
+tt                  0.399        0.0148
+slow                1.047        0.0249
+fast                0.0837       0.0109
+slow_cold           0.0185       0.00058
+slow_lowr           1.047        0.0249
+fast_hot_low        13.85        0.530
+slow_fast_passives               0.0249
+fast_slow_passives               0.0109
+=================== ============ ===========
+
+The supply power at code 15 at tt stays at 9.328 mW in the same run. What remains at fast_hot_low is the DAC
+units' leak, which xpds now sinks to ground, and the off-current of the devices on vdd.
+
+At tt the servo still wakes within 0.75 us after iref returns, and it swings 0.0044 % past its level after a
+step (``signoff sim signoff/rajah_hush.toml servo --corner tt --out build/runs/pd_servo``, extracted core). The
+headroom bench names the six devices as in triode or off by design. At tt pdn sits at 1.38 mV and the least
+margin is still xpc's -14.3 mV, which stands on the pending list (``signoff sim signoff/rajah_hush.toml headroom
+--corner tt --out build/runs/pd_headroom``, extracted core). The headroom bench has not yet been run at the
+other corners with the new devices.
