@@ -958,5 +958,6 @@ At tt the servo still wakes within 0.75 us after iref returns, and it swings 0.0
 step (``signoff sim signoff/rajah_hush.toml servo --corner tt --out build/runs/pd_servo``, extracted core). The
 headroom bench names the six devices as in triode or off by design. At tt pdn sits at 1.38 mV and the least
 margin is still xpc's -14.3 mV, which stands on the pending list (``signoff sim signoff/rajah_hush.toml headroom
---corner tt --out build/runs/pd_headroom``, extracted core). The headroom bench has not yet been run at the
-other corners with the new devices.
+--corner tt --out build/runs/pd_headroom``, extracted core). At slow and fast the least margins are xpc's -142.6 and +36.7 mV as before, and pdn sits at
+0.46 and 3.27 mV (``signoff sim signoff/rajah_hush.toml headroom --corner slow,fast -j 2 --out
+build/runs/pd_headroom2``). The headroom bench has not been run at slow_cold and slow_lowr with the new devices.
