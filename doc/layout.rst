@@ -60,7 +60,7 @@ Cancelling stage
 
 rb2 lies along the bottom and its guard ring is M2's substrate tie. M2 has its gate bar (a) below it, strapped
 on Metal3. M2c sits over the middle of M2 with each of its sources straight above a drain of M2, joined on
-Metal1, and the rest of d2 on a Metal2 bus. The injector's well comes next, with xinjr as one more finger left
+Metal1, and the rest of d2 on a Metal2 bus. The injector's well comes next, with xinjr as a finger of its own width (4.4 um) left
 of the injector, then M3 in its isolbox with its sources and the box's P+ tie on out, and at the top C3 with
 rb3 beside it. g3 (M3's gate bar, rb3's lower end and C3's bottom plate) is on Metal5.
 
@@ -170,10 +170,10 @@ Cell                  Area, um2  LVS                   Kit's DRC      LU.b, um  
 ===================== ========== ===================== ============== ========= =======================
 matching_stage        26,355     7 devices, 6 pins     not rerun      5.6       none within reach
 suppression_divider   4,853      31 devices, 3 pins    not rerun      no N+     none within reach
-cancelling_stage      15,493     20 devices, 10 pins   no violation   13.2      none within reach
+cancelling_stage      15,493     20 devices, 10 pins   not rerun      13.3      none within reach
 trim_dac              769        31 devices, 8 pins    no violation   1.1       0.38 um (Metal1)
-bias_generator        10,273     23 devices, 8 pins    no violation   12.7      0.80 um (Metal5)
-rajah_hush            77,646     112 devices, 9 pins   not rerun      13.2      0.38 um (Metal1)
+bias_generator        10,273     29 devices, 8 pins    not rerun      12.7      0.80 um (Metal5)
+rajah_hush            77,646     118 devices, 9 pins   not rerun      13.3      0.38 um (Metal1)
 ===================== ========== ===================== ============== ========= =======================
 
 LU.b is the farthest that any N+ area outside a well lies from a substrate tie. No layout breaks LU.b or the

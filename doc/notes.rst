@@ -1348,3 +1348,54 @@ margin is still xpc's -14.3 mV, which stands on the pending list (``signoff sim 
 --corner tt --out build/runs/pd_headroom``, extracted core). At slow and fast the least margins are xpc's -142.6 and +36.7 mV as before, and pdn sits at
 0.46 and 3.27 mV (``signoff sim signoff/rajah_hush.toml headroom --corner slow,fast -j 2 --out
 build/runs/pd_headroom2``). The headroom bench has not been run at slow_cold and slow_lowr with the new devices.
+
+Trim range over the nulls
+-------------------------
+
+With the cancelling stage and the input of this pass merged, the nulls lie at code 12.7 at tt, 12.6 at
+slow_lowr, 9.6 at fast, 17.5 at slow and 23.0 at slow_cold (cancel bench, predicted code of the circuit), and
+S21 at 2.5 GHz is still least at code 0. gm2/gm3 from code 0 to code 15 spans 1.58 at slow_cold, so code 0's
+current can rise by about 7 % before trim_span reaches 1.5 (gm2 goes about as I2 to the power 0.7). We tried two
+placements on copies of the tree, drawn and extracted (``make netlists core``, then ``signoff sim
+signoff/rajah_hush.toml sparam cancel --corner tt,slow,slow_cold,slow_lowr,fast -j 7`` and ``power --corner
+tt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - I2 at tt, codes 0 / 15, mA
+     - S21 code 0, tt / slow / slow_lowr, dB
+     - S11 worst, tt / slow_lowr, dB
+     - trim_span, least
+     - Power at code 15, tt, mW
+   * - as merged
+     - 2.51 / 5.04
+     - 10.46 / 9.91 / 9.77
+     - -7.02 / -6.99
+     - 1.575 (slow_cold)
+     - 9.34
+   * - code 0 one step up, same step
+     - 2.67 / 5.20
+     - 10.64 / 10.10 / 9.96
+     - -7.00 / -6.97
+     - 1.536 (slow_cold)
+     - 9.54
+   * - code 0 one step up, step at 0.93 (kept)
+     - 2.67 / 5.04
+     - 10.64 / 10.10 / 9.96
+     - -7.02 / -6.99
+     - 1.509 (slow_cold)
+     - 9.34
+
+Moving the whole range up raises I2 at code 15 as well, which lowers s and costs S11 at code 15, the worst code
+for S11, and it spends 0.2 mW. The kept placement raises code 0's reference (xpb2 3.86 um) and makes the DAC's
+diode 1.86 um long against the units' 2 um, so the step falls to 0.93 of its former value and code 15 keeps
+5.04 mA. The nulls move by less than 0.2 codes, because code 0's rise and the smaller step cancel near the top
+of the range. NF at code 15 at 1 GHz is unchanged (3.44 dB at tt, 4.07 dB at slow_lowr, cancel bench). S21 at
+slow now meets 10 dB, and slow_lowr misses by 0.04 dB.
+
+A further step at code 0 would take trim_span at slow_cold below 1.5. The injector at 0.2 um (same W/L, 0.2 dB
+more S21 at slow_lowr on a scratch copy, with NF 0.05 dB worse and xg2 7.7 mV in triode at slow, code 15) was
+drawn with the parameters of the cancelling stage's layout, and the project's rule check then found a Metal2
+wide-metal spacing of 0.15 um (m2_e), so it was not pursued in this pass.

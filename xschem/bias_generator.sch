@@ -16,10 +16,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=n1_4 l=1u w=1u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=n2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=p0 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 412 260 0 0 {name=pb2 l=0.3u w=3.86u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 712 260 0 0 {name=pc l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1012 260 0 0 {name=pd_1 l=1.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1212 260 0 0 {name=pd_2 l=1.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1412 260 0 0 {name=pd_3 l=1.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 260 0 0 {name=pc l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 260 0 0 {name=pd_1 l=1.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=pd_2 l=1.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 260 0 0 {name=pd_3 l=1.86u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m2r l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=m2cr l=0.13u w=4.286u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=nc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,33 +104,33 @@ N 432 230 432 210 {lab=vdd}
 C {devices/lab_pin.sym} 432 210 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 432 290 432 310 {lab=vb2}
 C {devices/lab_pin.sym} 432 310 0 1 {name=l33 sig_type=std_logic lab=vb2}
-T {code-0 M2 reference, 60 uA} 332 145 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 692 260 0 0 {name=l34 sig_type=std_logic lab=vbp}
-N 732 260 732 230 {lab=vdd}
-N 732 230 732 210 {lab=vdd}
-C {devices/lab_pin.sym} 732 210 0 1 {name=l35 sig_type=std_logic lab=vdd}
-N 732 290 732 310 {lab=vbc}
-C {devices/lab_pin.sym} 732 310 0 1 {name=l36 sig_type=std_logic lab=vbc}
-T {25 uA cascode bias} 632 145 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 992 260 0 0 {name=l37 sig_type=std_logic lab=vpd}
-N 1032 260 1032 230 {lab=vdd}
-N 1032 230 1032 210 {lab=vdd}
-C {devices/lab_pin.sym} 1032 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
-N 1032 290 1032 310 {lab=vpd}
-C {devices/lab_pin.sym} 1032 310 0 1 {name=l39 sig_type=std_logic lab=vpd}
-C {devices/lab_pin.sym} 1192 260 0 0 {name=l40 sig_type=std_logic lab=vpd}
-N 1232 260 1232 230 {lab=vdd}
-N 1232 230 1232 210 {lab=vdd}
-C {devices/lab_pin.sym} 1232 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
-N 1232 290 1232 310 {lab=vpd}
-C {devices/lab_pin.sym} 1232 310 0 1 {name=l42 sig_type=std_logic lab=vpd}
-C {devices/lab_pin.sym} 1392 260 0 0 {name=l43 sig_type=std_logic lab=vpd}
-N 1432 260 1432 230 {lab=vdd}
-N 1432 230 1432 210 {lab=vdd}
-C {devices/lab_pin.sym} 1432 210 0 1 {name=l44 sig_type=std_logic lab=vdd}
-N 1432 290 1432 310 {lab=vpd}
-C {devices/lab_pin.sym} 1432 310 0 1 {name=l45 sig_type=std_logic lab=vpd}
-T {DAC reference, 3 units of 4.2 uA} 932 145 0 0 0.3 0.3 {}
+T {code-0 M2 reference, 64 uA, set by S21 at 2.5 GHz at code 0 with trim_span kept at 1.5} 332 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1160 260 0 0 {name=l34 sig_type=std_logic lab=vbp}
+N 1200 260 1200 230 {lab=vdd}
+N 1200 230 1200 210 {lab=vdd}
+C {devices/lab_pin.sym} 1200 210 0 1 {name=l35 sig_type=std_logic lab=vdd}
+N 1200 290 1200 310 {lab=vbc}
+C {devices/lab_pin.sym} 1200 310 0 1 {name=l36 sig_type=std_logic lab=vbc}
+T {25 uA cascode bias} 1100 145 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1460 260 0 0 {name=l37 sig_type=std_logic lab=vpd}
+N 1500 260 1500 230 {lab=vdd}
+N 1500 230 1500 210 {lab=vdd}
+C {devices/lab_pin.sym} 1500 210 0 1 {name=l38 sig_type=std_logic lab=vdd}
+N 1500 290 1500 310 {lab=vpd}
+C {devices/lab_pin.sym} 1500 310 0 1 {name=l39 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1660 260 0 0 {name=l40 sig_type=std_logic lab=vpd}
+N 1700 260 1700 230 {lab=vdd}
+N 1700 230 1700 210 {lab=vdd}
+C {devices/lab_pin.sym} 1700 210 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 1700 290 1700 310 {lab=vpd}
+C {devices/lab_pin.sym} 1700 310 0 1 {name=l42 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 1860 260 0 0 {name=l43 sig_type=std_logic lab=vpd}
+N 1900 260 1900 230 {lab=vdd}
+N 1900 230 1900 210 {lab=vdd}
+C {devices/lab_pin.sym} 1900 210 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 1900 290 1900 310 {lab=vpd}
+C {devices/lab_pin.sym} 1900 310 0 1 {name=l45 sig_type=std_logic lab=vpd}
+T {DAC reference, 3 units; the units at l=2u carry 0.93 of it, about 3.9 uA, so code 15 stays at 5.04 mA} 1400 145 0 0 0.3 0.3 {}
 C {devices/lab_pin.sym} 80 520 0 0 {name=l46 sig_type=std_logic lab=vb2}
 N 120 520 120 550 {lab=vss}
 N 120 490 120 470 {lab=d2r}
