@@ -939,7 +939,7 @@ proc bias_generator {{replica 1}} {
     vwire m2 $x_pdj [expr {$y_gate - 0.15}] [expr {$t_pdn + 0.15}] 0.3
     set x_drain [strip $x_pdp 8.0 1 0]
     set y_drain [expr {$p_bottom - 0.3}]
-    rect m1 [expr {$x_drain - 0.13}] [expr {$y_drain - 0.15}] [expr {$x_drain + 0.13}] [expr {$p_bottom + 0.3}]
+    rect m1 [expr {$x_drain - 0.13}] [expr {$y_drain - 0.15}] [expr {$x_drain + 0.13}] [expr {$p_bottom + 0.15}]
     via1 $x_drain $y_drain
     hwire m2 $y_drain [expr {$x_pdp - 5.15}] [expr {$x_drain + 0.15}] 0.3
     vwire m2 [expr {$x_pdp - 5.0}] [expr {$y_drain - 0.15}] [expr {$t_pdn + 0.15}] 0.3
