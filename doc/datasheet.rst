@@ -97,132 +97,132 @@ Written by ``make results`` from ``signoff run signoff/rajah_hush.toml``. Each f
      - View
    * - S21, 0.3 to 2.5 GHz, dB
      - >= 10
-     - 8.922 (slow_lowr)
-     - 9.639
-     - 10.26 (fast)
+     - 9.962 (slow_lowr)
+     - 10.64
+     - 11.21 (fast)
      - extracted
    * - S11, 0.3 to 2.5 GHz, dB
      - <= -7
-     - -6.203 (slow)
-     - -6.602
-     - -7.092 (fast)
+     - -6.611 (slow)
+     - -7.021
+     - -7.529 (fast)
      - extracted
    * - NF at 1 GHz, picked code, dB
      - <= 4.0
-     - 4.127 (slow_lowr)
-     - 3.51
-     - 2.709 (slow_cold)
+     - 4.065 (slow_lowr)
+     - 3.442
+     - 2.623 (slow_cold)
      - extracted
    * - NF at the picked code over the best code, dB
      - <= 0.3
-     - 0.01159 (tt)
-     - 0.01159
-     - 0 (slow)
+     - 6.07e-05 (slow_cold)
+     - 0
+     - 0 (tt)
      - extracted
    * - IIP3, codes 0 and 15, dBm
      - >= -10
-     - -4.435 (slow)
-     - -3.991
-     - -3.02 (slow_cold)
+     - -6.334 (tt)
+     - -6.334
+     - -2.962 (slow_cold)
      - extracted
    * - Rollett K, 10 MHz to 20 GHz
      - >= 1
-     - 4.101 (fast)
-     - 4.112
-     - 4.342 (slow_cold)
+     - 3.98 (fast)
+     - 4.026
+     - 4.189 (slow_lowr)
      - extracted
    * - predicted code against least Mi share, codes
      - <= 1
      - 
-     - 0.05042 (tt)
+     - 0.202 (tt)
      - 
      - extracted
    * - least Mi share of output noise, %
      - <= 10
-     - 0.2323 (slow_cold)
-     - 0.03478
-     - 0.03478 (tt)
+     - 0.1496 (slow_cold)
+     - 0.05577
+     - 0.03377 (slow)
      - extracted
    * - supply power at code 15, mW
      - <= 10
      - 
-     - 9.328 (tt)
+     - 9.338 (tt)
      - 
      - extracted
    * - S21 at 1 GHz, model against the transistors, dB
      - <= 0.5
-     - 0.2932 (slow_cold)
-     - 0.2652
-     - 0.2626 (slow_lowr)
+     - 0.2969 (slow_cold)
+     - 0.285
+     - 0.2812 (slow_lowr)
      - model against extracted
    * - NF 0.3 to 2.5 GHz, picked code, dB
      - <= 4.0
-     - 5.2 (slow_lowr)
-     - 4.528
-     - 3.755 (slow_cold)
+     - 4.983 (slow_lowr)
+     - 4.302
+     - 3.535 (slow_cold)
      - extracted
    * - least saturation margin, mV
      - >= 0
-     - 24.14 (slow_cold)
-     - 91.23
-     - 91.23 (tt)
+     - -142.6 (slow)
+     - -14.28
+     - 36.69 (fast)
      - extracted
    * - gm2/gm3 at code 15 over code 0
      - >= 1.5
-     - 1.575 (slow_cold)
-     - 1.625
-     - 1.625 (tt)
+     - 1.509 (slow_cold)
+     - 1.552
+     - 1.552 (tt)
      - extracted
    * - spread of I3 over the codes, %
      - <= 20
-     - 1.309 (slow_lowr)
-     - 1.057
-     - 0.6901 (slow_cold)
+     - 1.232 (slow_lowr)
+     - 1.072
+     - 0.605 (slow_cold)
      - extracted
    * - unclamped predicted code inside 0 to 15, codes
      - >= 0
-     - -10.45 (slow_cold)
-     - 0.05042
-     - 3.298 (fast)
+     - -8.575 (slow_cold)
+     - 2.491
+     - 5.748 (fast)
      - extracted
    * - least gm2 step over the mean step
      - >= 0.5
-     - 0.8219 (slow_cold)
-     - 0.8787
-     - 0.8787 (tt)
+     - 0.8325 (slow_cold)
+     - 0.8869
+     - 0.8869 (tt)
      - extracted
    * - supply current with iref at 0, uA
      - <= 5
-     - 1.047 (slow_lowr)
-     - 0.3987
-     - 0.01853 (slow_cold)
+     - 0.02475 (slow)
+     - 0.01477
+     - 0.0005646 (slow_cold)
      - extracted
    * - I3 servo, swing past its level after a step, %
      - <= 20
-     - 0.4325 (fast)
-     - 0.004446
-     - 0 (slow)
+     - 7.74 (fast)
+     - 2.02
+     - 0.01064 (slow_cold)
      - extracted
    * - I3 servo, settling after power-down, us
      - <= 10
-     - 1.559 (slow_cold)
-     - 0.7438
-     - 0.6521 (fast)
+     - 1.098 (slow)
+     - 0.9654
+     - 0.7296 (slow_cold)
      - extracted
    * - NF at 1 GHz, picked code, dB (stretch)
      - <= 3.5
-     - 4.127 (slow_lowr)
-     - 3.51
-     - 2.709 (slow_cold)
+     - 4.065 (slow_lowr)
+     - 3.442
+     - 2.623 (slow_cold)
      - extracted
    * - IIP3, codes 0 and 15, dBm (stretch)
      - >= -6
-     - -4.435 (slow)
-     - -3.991
-     - -3.02 (slow_cold)
+     - -6.334 (tt)
+     - -6.334
+     - -2.962 (slow_cold)
      - extracted
 
-Over the 20 mismatch samples at tt, NF at the picked code lies at most 0.0315 dB above the best code.
+Over the 20 mismatch samples at tt, NF at the picked code lies at most 0 dB above the best code, and the supply power at code 15 reaches 10.02 mW.
 
 .. electrical characteristics end
 
@@ -347,34 +347,41 @@ Known limits
 
 Written by ``make results`` from ``signoff run signoff/rajah_hush.toml`` and ``signoff run signoff/rajah_hush_core.toml``, the runs of the tables above. These rows miss their limits:
 
-- S21, 0.3 to 2.5 GHz, dB, limit >= 10 (s21_band): 9.639 at tt, 9.056 at slow, 8.922 at slow_lowr; met at fast, slow_cold.
-- S11, 0.3 to 2.5 GHz, dB, limit <= -7 (s11_band): -6.602 at tt, -6.203 at slow, -6.625 at slow_cold, -6.554 at slow_lowr; met at fast.
-- NF at 1 GHz, picked code, dB, limit <= 4.0 (nf_trimmed): 4.127 at slow_lowr; met at tt, slow, fast, slow_cold.
-- NF 0.3 to 2.5 GHz, picked code, dB, limit <= 4.0 (nf_band): 4.528 at tt, 5.105 at slow, 5.2 at slow_lowr; met at fast, slow_cold.
-- unclamped predicted code inside 0 to 15, codes, limit >= 0 (cancel_in_range): -5.165 at slow, -10.45 at slow_cold, -0.07737 at slow_lowr; met at tt, fast.
+- S21, 0.3 to 2.5 GHz, dB, limit >= 10 (s21_band): 9.962 at slow_lowr; met at tt, slow, fast, slow_cold.
+- S11, 0.3 to 2.5 GHz, dB, limit <= -7 (s11_band): -6.611 at slow, -6.992 at slow_lowr; met at tt, fast, slow_cold.
+- NF at 1 GHz, picked code, dB, limit <= 4.0 (nf_trimmed): 4.065 at slow_lowr; met at tt, slow, fast, slow_cold.
+- NF 0.3 to 2.5 GHz, picked code, dB, limit <= 4.0 (nf_band): 4.302 at tt, 4.882 at slow, 4.983 at slow_lowr; met at fast, slow_cold.
+- least saturation margin, mV, limit >= 0 (headroom): -14.28 at tt, -142.6 at slow, -10.87 at slow_cold, -142.6 at slow_lowr; met at fast.
+- unclamped predicted code inside 0 to 15, codes, limit >= 0 (cancel_in_range): -2.567 at slow, -8.575 at slow_cold; met at tt, fast, slow_lowr.
+- supply power at code 15 in the 20 mismatch samples at tt, mW (power_mismatch, <= 10): 1 over the limit, 10.02.
 
 Stretch rows, which gate nothing, miss as follows:
 
-- NF at 1 GHz, picked code, dB (stretch), limit <= 3.5 (nf_trimmed_stretch): 3.51 at tt, 3.876 at slow, 4.127 at slow_lowr; met at fast, slow_cold.
+- NF at 1 GHz, picked code, dB (stretch), limit <= 3.5 (nf_trimmed_stretch): 3.809 at slow, 4.065 at slow_lowr; met at tt, fast, slow_cold.
+- IIP3, codes 0 and 15, dBm (stretch), limit >= -6 (iip3_stretch): -6.334 at tt, -6.279 at slow, -6.181 at fast; met at slow_cold, slow_lowr.
 
 .. misses end
 
 Each row in the list above stays on the project's pending list (signoff/pending) with its reason, and
-doc/notes.rst records the attempts. The causes are these:
+doc/notes.rst records the attempts. doc/design.rst (Rows still missed) writes the equation that bounds each.
+The causes are these:
 
-- S21 and S11 miss at the top of the band, at tt as well as at the slow corners. The poles at rf_out (about
-  650 fF against 7 mS) and at y, and about 1.5 pF at x (Mi's gate, the divider's Cf2 (1 - s) and the drawn
-  wiring), set the band edge. S21 is least at code 0 and S11 worst at code 15. Raising gm3 or I2 moves the
-  null out of the trim range or takes the power at code 15 past 10 mW. Smaller Cin plates gained 0.1 dB of
-  S11 at a cost in NF and were not kept.
-- NF at 1 GHz at the picked code misses at slow_lowr only, where the gain is least and M2's and the
-  injector's noise, about half the output noise, is divided by it. The stretch limit of 3.5 dB is missed at
-  tt, slow and slow_lowr for the same reason.
-- The own rows nf_band (NF over the band at the picked code) and cancel_in_range (the unclamped predicted
-  code inside 0 to 15) miss. NF over the band misses at 2.5 GHz, on the poles that cost S21. The null lies
-  above code 15 at slow, slow_cold and slow_lowr, where NF is still least at code 15, so the procedure's code
-  stays within 0.3 dB of the best. Centring the null by a lower I3 cost 0.3 dB of S21 and 0.3 to 0.4 dB of
-  NF and was not kept.
-- Power-down current is met at the five corners. At the crossing ff, 1.14 V, 85 C a leak through the servo's
-  second stage, mirrored into the injector, reaches about 14 uA.
+- S21 misses 10 dB at slow_lowr by 0.04 dB, at code 0 and 2.5 GHz. rf_out carries about 660 fF with the
+  mixer, and more current at code 0 would take trim_span below 1.5 at slow_cold.
+- S11 misses -7 dB at slow (-6.61 dB) and slow_lowr (-6.99 dB), at code 15 and 2.5 GHz. The divider seen
+  through Cf2 sets the input's susceptance, and at slow the input's real part falls with Mi's gm.
+- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr only (4.07 dB), where the gain is least and M2's
+  and the injector's noise, about half the output noise, is divided by it. nf_band misses at 2.5 GHz on the
+  poles that bound S21 and S11.
+- The headroom row lists every current-carrying device of the bias chain. The cascode bias's source xpc is in
+  triode at tt (-14 mV), slow_cold (-11 mV), slow and slow_lowr (-143 mV), where it carries less than its
+  25 uA. The amplifier's own devices keep at least 14 mV at every corner.
+- One of the 20 mismatch samples at tt draws 10.02 mW at code 15 (mean 9.43 mW, sigma 0.32 mW). M2's ratio to
+  its replica sets the spread.
+- cancel_in_range misses at slow and slow_cold, where the null lies above code 15. NF still falls with the
+  code there, so the procedure's code is the best code.
+- Power-down current is met at the five corners, and at the crossing ff, 1.14 V, 85 C it is 0.53 uA with the
+  clamps on vb2 and vbp. At that crossing S21 (9.94 dB), S11 (-6.84 dB) and NF at the picked code (4.35 dB)
+  miss, and at ff, 1.26 V, -40 C the supply power at code 15 is 10.39 mW (signoff sim of every bench at the
+  three crossings, without the mismatch samples).
 - signoff's LVS does not accept the isolbox instances, so the core's match is Magic's, run by ``make core``.

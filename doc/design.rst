@@ -264,7 +264,7 @@ of the same schematic run. Node names follow the plan.
   injector 27 %, M2 24 %, M3 4 %, Rf 3.5 % and Mi 0.3 %. M2's and the injector's current noise reach rf_out
   directly and are divided by the whole gain, so both fall as 1/(gm3 (k3 A + s r))^2 with r = gm2/gm3.
 - Power. At code 15 the supply current at tt is 7.8 mA: Mi 2.3 mA, I2 5.0 mA and 0.4 mA of bias, replicas and
-  the servo, 9.33 mW (power bench).
+  the servo, 9.34 mW (power bench, 9.33 mW before the trim range moved).
 
 Capacitance at rf_out and d2
 ----------------------------
@@ -464,6 +464,94 @@ The equation agrees with the run within 0.01 dB. Three things set it:
 At slow (``--corner slow``) B is the same within 0.01 mS, but Mi's gm is lower, A falls to 3.10 and G falls to
 13.7 mS, so S11 is -6.62 dB at code 15 (equation and run). The miss at slow lies in the real part as much as
 in the capacitance. At slow_lowr S11 is -7.01 dB at code 15.
+
+Rows still missed
+-----------------
+
+The figures here are from ``signoff run signoff/rajah_hush.toml`` on the extracted core of this tree (the run
+that the README's table names). The two budgets above were taken before the input's and the trim range's
+changes of the same pass were merged, and they still describe the terms. Every lever of this pass, with its
+extracted figures, is listed in doc/notes.rst and summed up in the table below.
+
+- S21 at 2.5 GHz, code 0, slow_lowr: 9.96 dB against 10 dB. The bound is S21 = 2 \|I_sc\| / \|G_out + j w
+  C_out\| with C_out near 660 fF, of which 300 fF is the mixer and about 240 fF are the drains of the injector
+  and M2c, both sized by the current that they carry. At 0.8 dB per 100 fF the row needs about 5 fF less on
+  rf_out, or 0.5 % more of I_sc at code 0. More I_sc at code 0 takes trim_span below 1.5 at slow_cold (1.509
+  now), and more capacitance out of the drains needs shorter devices, which put xg2 or M2 in triode.
+- S11 at 2.5 GHz, code 15, slow: -6.61 dB against -7 dB, and slow_lowr -6.99 dB. The bound is the input
+  admittance above. At slow the susceptance is that of tt, while the real part falls from 14.8 to 13.7 mS with
+  Mi's gm, so the row wants either Mi's gm (current, and so power) or about 95 fF less at a (0.41 dB of S11 per
+  100 fF on a scratch copy). M2's gate is most of a, and a smaller M2 lowers gm2 and so S21 at code 0 and NF.
+- NF at 1 GHz at the picked code, slow_lowr: 4.07 dB against 4.0 dB. M2's and the injector's noise, about half
+  of the output noise, falls as 1/(gm3 (k3 A + s r))^2. The levers that close S21 and S11 at this corner (a
+  shorter injector, a shorter Rf) each cost 0.04 to 0.05 dB of NF, and the power that would raise gm3 is held
+  by power_mismatch.
+- Power at code 15 over the mismatch samples at tt: 8.80 to 10.02 mW (mean 9.43 mW, sigma 0.32 mW), one sample
+  of 20 over 10 mW. The spread is M2's ratio to its two-finger replica (Matching of the references). With
+  sigma squared times the replica's current held by its area, 3 % needs 313 uA in the replica.
+- Headroom: xpc is 143 mV in triode at slow and slow_lowr. Its margin is VDD - Vgs(xnc) - Vds(xnt) -
+  Vdsat(xpc), and Vds(xnt), d2's level, rises from 0.22 V at slow_cold to 0.34 V at slow while M2's Vdsat
+  rises from 0.125 to 0.155 V. A reference for d2 that follows M2's Vdsat over temperature is a change of
+  topology and was not made in this pass.
+
+.. list-table:: Levers of this pass, extracted core, S21 at code 0 and S11 worst in dB, NF at 1 GHz at the picked code
+   :header-rows: 1
+
+   * - Lever
+     - S21, tt / slow_lowr
+     - S11, tt / slow_lowr
+     - NF, tt / slow_lowr
+     - Kept
+   * - none (first extracted core)
+     - 9.64 / 8.92
+     - -6.60 / -6.55
+     - 3.51 / 4.13
+     -
+   * - injector 26 fingers, xg2 two fingers, M3's isolbox NWell on out
+     - 10.33 / 9.64
+     - -6.57 / -6.54
+     - 3.43 / 4.06
+     - yes
+   * - Cin four plates, divider's bottom plates on a (alone)
+     - 9.78 / 9.06
+     - -7.05 / -7.01
+     - 3.51 / 4.14
+     - yes
+   * - both merged
+     - 10.46 / 9.77
+     - -7.02 / -6.99
+     - 3.44 / 4.07
+     - yes
+   * - code 0 at 64 uA, DAC step at 0.93 (this tree)
+     - 10.64 / 9.96
+     - -7.02 / -6.99
+     - 3.44 / 4.07
+     - yes
+   * - whole range one step up
+     - 10.64 / 9.96
+     - -7.00 / -6.97
+     - not run
+     - no, 0.2 mW and S11
+   * - M2c 24 fingers
+     - 10.64 / 9.93 (on the first lever)
+     - 0.13 to 0.15 worse
+     - not run
+     - no, M2 7.7 mV in triode at slow_cold
+   * - injector at 0.2 um
+     - 10.52 / 9.84 (on the first lever)
+     - not run
+     - +0.05
+     - no, xg2 in triode at slow, drawn variant breaks m2_e
+   * - M3 and its replica with bulk on vss, no isolbox
+     - 10.28 / 9.56 (on the first lever)
+     - not run
+     - not run
+     - no
+   * - Rf 3.24 um
+     - not run
+     - -7.12 / -7.07 (slow -6.68)
+     - 3.55 / 4.18
+     - no, NF
 
 Sizing notes
 ------------

@@ -1399,3 +1399,51 @@ A further step at code 0 would take trim_span at slow_cold below 1.5. The inject
 more S21 at slow_lowr on a scratch copy, with NF 0.05 dB worse and xg2 7.7 mV in triode at slow, code 15) was
 drawn with the parameters of the cancelling stage's layout, and the project's rule check then found a Metal2
 wide-metal spacing of 0.15 um (m2_e), so it was not pursued in this pass.
+
+Crossings on the extracted core
+-------------------------------
+
+Every bench of the sign-off ran on the extracted core of this tree at the three crossings, without the
+mismatch samples (``signoff sim crossings/rajah_hush.toml servo iip3 trim model cancel power sparam stability
+headroom --corner fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0 -j 8``). ``make crossings`` as
+a whole, which repeats the five corners with the samples and the faults, was not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - S21, worst code, dB
+     - 9.94
+     - 9.99
+     - 11.33
+   * - S11, worst code, dB
+     - -6.84
+     - -7.05
+     - -7.00
+   * - NF at 1 GHz, picked code 15, dB
+     - 4.35
+     - 4.14
+     - 2.73
+   * - NF 0.3 to 2.5 GHz, dB
+     - 5.15
+     - 4.97
+     - 3.61
+   * - least saturation margin, mV
+     - -136.9 (xpc)
+     - -142.6 (xpc)
+     - 36.7
+   * - supply power at code 15, mW
+     - 9.15
+     - 8.36
+     - 10.39
+   * - power-down, uA
+     - 0.53
+     - 0.025
+     - 0.011
+
+fast_hot_low stays the worst case for the band edge and NF, as on the schematic (S21 9.41 dB and NF 4.28 dB
+then). The power-down leak there fell from 13.85 uA to 0.53 uA with the clamps on vb2 and vbp. IIP3 is at
+least -7.1 dBm, K at least 3.95, servo_wake at most 0.96 us and trim_span at least 1.51 at the crossings.

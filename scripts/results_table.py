@@ -75,11 +75,15 @@ def corner_table(found, rows):
     return lines
 
 
-def mismatch(found, name="trim_excess_mismatch"):
+def samples_of(found, name):
     samples = [value for values in found.get(name, {}).values() for value in values]
     if len(samples) != MISMATCH_SAMPLES:
         raise SystemExit(f"the run has {len(samples)} mismatch samples of {name}, not {MISMATCH_SAMPLES}")
-    return max(samples)
+    return samples
+
+
+def mismatch(found, name="trim_excess_mismatch"):
+    return max(samples_of(found, name))
 
 
 def trim_at_tt():
@@ -131,7 +135,8 @@ def sheet_table(found):
     for name, label, bound, worst in ROWS + STRETCH:
         lines += sheet_row(found, name, label, bound, worst)
     lines += ["", f"Over the {MISMATCH_SAMPLES} mismatch samples at tt, NF at the picked code lies at most "
-              f"{mismatch(found):.3g} dB above the best code.", "", SHEET_END]
+              f"{mismatch(found):.3g} dB above the best code, and the supply power at code 15 reaches "
+              f"{mismatch(found, 'power_mismatch'):.4g} mW.", "", SHEET_END]
     return "\n".join(lines)
 
 
@@ -166,6 +171,11 @@ def misses_block(found, core):
     if not meets(worst_sample, "<= 0.3"):
         entries.append(f"- NF at the picked code over the best code in the {MISMATCH_SAMPLES} mismatch samples at "
                        f"tt (trim_excess_mismatch, <= 0.3): {worst_sample:.4g}.")
+    over = sorted((value for value in samples_of(found, "power_mismatch") if not meets(value, "<= 10")), reverse=True)
+    if over:
+        figures = ", ".join(f"{value:.4g}" for value in over)
+        entries.append(f"- supply power at code 15 in the {MISMATCH_SAMPLES} mismatch samples at tt, mW "
+                       f"(power_mismatch, <= 10): {len(over)} over the limit, {figures}.")
     lines = [MISSES_BEGIN, "", f"Written by ``make results`` from ``{RUN}`` and ``{CORE_RUN}``, the runs of the "
              "tables above. These rows miss their limits:", "", *(entries or ["- none."])]
     if stretch := misses(found, STRETCH):

@@ -20,6 +20,7 @@ def run(**rows):
     found["cancel_typical"] = {"tt": [0.1]}
     found["power_max_code"] = {"tt": [9.3]}
     found["trim_excess_mismatch"] = {"tt": [0.02] * results_table.MISMATCH_SAMPLES}
+    found["power_mismatch"] = {"tt": [9.3] * results_table.MISMATCH_SAMPLES}
     for name, by_corner in rows.items():
         found[name].update(by_corner)
     return found
@@ -76,5 +77,24 @@ def test_stretch_core_and_mismatch_misses():
 def test_a_run_without_a_row_fails():
     found = run()
     del found["servo_wake"]
+    with pytest.raises(SystemExit):
+        results_table.misses_block(found, CORE)
+
+
+def test_power_samples_over_the_limit_are_listed_worst_first():
+    for first, second in ((10.02, 10.4), (10.4, 10.02)):
+        found = run()
+        found["power_mismatch"]["tt"][3] = first
+        found["power_mismatch"]["tt"][11] = second
+        block = results_table.misses_block(found, CORE)
+        assert "(power_mismatch, <= 10): 2 over the limit, 10.4, 10.02." in block
+    found = run()
+    found["power_mismatch"]["tt"][0] = 10.0
+    assert "power_mismatch" not in results_table.misses_block(found, CORE)
+
+
+def test_a_run_without_all_power_samples_fails():
+    found = run()
+    found["power_mismatch"]["tt"].pop()
     with pytest.raises(SystemExit):
         results_table.misses_block(found, CORE)

@@ -39,35 +39,35 @@ Extracted core, from `signoff run signoff/rajah_hush.toml` (written by `make res
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 9.639 | 9.056 | 10.26 | 10.22 | 8.922 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -6.602 | -6.203 | -7.092 | -6.625 | -6.554 |
-| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.51 | 3.876 | 3.074 | 2.709 | 4.127 |
-| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0.01159 | 0 | 0 | 0.0001118 | 0 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -3.991 | -4.435 | -3.66 | -3.02 | -3.766 |
-| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.112 | 4.231 | 4.101 | 4.342 | 4.271 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.05042 |  |  |  |  |
-| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.03478 | 0.1118 | 0.1032 | 0.2323 | 0.0501 |
-| supply power at code 15, mW (power_max_code) | <= 10 | 9.328 |  |  |  |  |
-| S21 at 1 GHz, model against the transistors, dB (model_s21) | <= 0.5 | 0.2652 | 0.2767 | 0.27 | 0.2932 | 0.2626 |
-| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.528 | 5.105 | 3.849 | 3.755 | 5.2 |
-| least saturation margin, mV (headroom) | >= 0 | 91.23 | 28.18 | 49.53 | 24.14 | 28.18 |
-| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.625 | 1.614 | 1.595 | 1.575 | 1.614 |
-| spread of I3 over the codes, % (i3_flat) | <= 20 | 1.057 | 1.309 | 0.943 | 0.6901 | 1.309 |
-| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 0.05042 | -5.165 | 3.298 | -10.45 | -0.07737 |
-| least gm2 step over the mean step (dac_step) | >= 0.5 | 0.8787 | 0.8762 | 0.8578 | 0.8219 | 0.8762 |
-| supply current with iref at 0, uA (power_down) | <= 5 | 0.3987 | 1.047 | 0.08374 | 0.01853 | 1.047 |
-| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 0.004446 | 0 | 0.4325 | 0.001598 | 0 |
-| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 0.7438 | 0.9834 | 0.6521 | 1.559 | 0.9222 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.64 | 10.1 | 11.21 | 11.19 | 9.962 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.021 | -6.611 | -7.529 | -7.069 | -6.992 |
+| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.442 | 3.809 | 3.025 | 2.623 | 4.065 |
+| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0 | 0 | 0 | 6.07e-05 | 0 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -6.334 | -6.279 | -6.181 | -2.962 | -5.618 |
+| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.026 | 4.148 | 3.98 | 4.175 | 4.189 |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.202 |  |  |  |  |
+| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.05577 | 0.03377 | 0.1421 | 0.1496 | 0.07234 |
+| supply power at code 15, mW (power_max_code) | <= 10 | 9.338 |  |  |  |  |
+| S21 at 1 GHz, model against the transistors, dB (model_s21) | <= 0.5 | 0.285 | 0.294 | 0.2883 | 0.2969 | 0.2812 |
+| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.302 | 4.882 | 3.671 | 3.535 | 4.983 |
+| least saturation margin, mV (headroom) | >= 0 | -14.28 | -142.6 | 36.69 | -10.87 | -142.6 |
+| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.552 | 1.545 | 1.526 | 1.509 | 1.545 |
+| spread of I3 over the codes, % (i3_flat) | <= 20 | 1.072 | 1.232 | 0.9502 | 0.605 | 1.232 |
+| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 2.491 | -2.567 | 5.748 | -8.575 | 2.566 |
+| least gm2 step over the mean step (dac_step) | >= 0.5 | 0.8869 | 0.8838 | 0.8673 | 0.8325 | 0.8838 |
+| supply current with iref at 0, uA (power_down) | <= 5 | 0.01477 | 0.02475 | 0.01102 | 0.0005646 | 0.02475 |
+| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.02 | 0.02662 | 7.74 | 0.01064 | 0.02457 |
+| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 0.9654 | 1.098 | 0.8133 | 0.7296 | 1.078 |
 
-In the 20 mismatch samples at tt, NF at the picked code lies at most 0.0315 dB above the best code (trim_excess_mismatch, at most 0.3).
+In the 20 mismatch samples at tt, NF at the picked code lies at most 0 dB above the best code (trim_excess_mismatch, at most 0.3), and the supply power at code 15 reaches 10.02 mW (power_mismatch, at most 10).
 
 The core's own configuration, `signoff run signoff/rajah_hush_core.toml` (DRC, LVS, LEF and one row on the drawn core):
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.112 | 4.231 | 4.101 | 4.342 | 4.271 |
+| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.026 | 4.148 | 3.98 | 4.175 | 4.189 |
 
-NF at 1 GHz at tt is 3.50 dB at its best code (15). The trim procedure picks code 14, and Mi's share of the output noise is least at code 15.0 (trim bench, same run).
+NF at 1 GHz at tt is 3.44 dB at its best code (15). The trim procedure picks code 15, and Mi's share of the output noise is least at code 12.7 (trim bench, same run).
 
 <!-- results end -->
 
@@ -75,12 +75,26 @@ Rows that are missed are listed with their reasons in signoff/pending, which CI 
 
 ## Use
 
+Set up a machine once. `make setup` installs the Python packages of requirements.txt (numpy, scikit-rf, pytest,
+klayout and matplotlib, at the versions tested here) into the Python that runs make, where they are missing or
+differ, and names every tool that no registry serves and that is missing: `signoff`, ngspice 45 or newer,
+xschem, Magic, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. The targets below that need the packages
+depend on it, so a fresh clone needs no step of its own:
+
+    make setup
+
 Run the amplifier at the typical corner and print every bench's figures:
 
     make tt
 
-It runs every bench even where a row is missed, and names the missed rows at the end. It fails only where a
-bench could not run or left a row without a value.
+It runs the netlists, the core's layout and extraction, then the benches (servo, iip3, trim, model, cancel,
+power, sparam, stability, headroom) side by side at tt, without the trim bench's 20 mismatch samples, and names
+the missed rows at the end. It fails only where a bench could not run or left a row without a value.
+TT_TIMES
+
+Run the trim bench's 20 mismatch samples at tt, which the check runs as well:
+
+    make mismatch
 
 Draw the blocks and the core into build/layout with Magic, and measure LU.b and the wide-metal spacing
 on them (doc/layout.rst describes the layout):
@@ -118,16 +132,17 @@ dies spread as the 20 mismatch samples show (outside CI, results in doc/notes.rs
     make model-sweeps
     make trim-yield
 
-Run the whole check, as CI does (netlists, tests, the core's layout and extraction, then `signoff run` on
-each configuration):
+Run the whole check, as CI does (the setup, netlists, tests, the core's layout and extraction, then
+`signoff run` on each configuration, with every bench at the five corners, the mismatch samples and the
+planted faults):
 
     make check
 
+CHECK_TIMES
+
 The check needs `signoff`, the project's sign-off command, which is installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list. It also needs xschem, Magic, OpenVAF and ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, which must be set, and Python 3 with numpy, scikit-rf, pytest and the klayout module (`.ci/run`
-installs the Python packages).
+failed is on the pending list. `.ci/run` runs `make check`, then prints signoff/pending and its CPU time.
 
 ## Layout of the repository
 
