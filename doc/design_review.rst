@@ -450,7 +450,9 @@ Review of the extracted core
 
 The drawn core was reviewed after its benches moved onto the extraction, from a clean clone's CI run, its logs
 and operating-point runs of the extracted core at the corners. The rows below are the findings on the benches
-and the views. Figures are from the extracted core.
+and the views. Figures are from the extracted core, and the answers give the figures of
+``signoff run signoff/rajah_hush.toml`` on this tree. The pass that answers them kept the topology, so no row
+below needed a review of a new topology.
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +463,48 @@ and the views. Figures are from the extracted core.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - EC1
+     - Power met its limit on the nominal die only. Three of the 20 mismatch samples at tt drew 10.00 to
+       10.19 mW at code 15 against 9.33 mW nominal, with a sigma of 4.9 %.
+     - serious
+     - The trim bench prints the supply power at code 15 of each run, and the own row power_mismatch holds
+       each of the 20 samples at tt to 10 mW. The headroom bench's currents over the same seeds show that M2's
+       ratio to its two-finger replica (4.87 %) sets the spread. The iref copies (1.7 and 3.1 %), the replica's
+       reference (2.8 %) and Mp over xp0 (1.9 %) add less, and they were not resized in this pass. A replica of 3 % needs 313 uA, 0.23 mW more. With this
+       pass's cancelling stage the samples draw 8.80 to 10.02 mW (sigma 0.32 mW), and one sample stays over
+       the limit. The row is pending with the bound in doc/design.rst (Matching of the references).
+     - own row power_mismatch over the 20 samples; power_max_code; tests/test_bench.py (power figure),
+       tests/test_results_table.py (samples over the limit)
+   * - EC2
+     - The cascode bias left its tracking region at the slow corners, and the headroom row did not watch it.
+     - serious
+     - The headroom bench now finds every current-carrying device of the bias chain, the replicas, the OTA
+       and the DAC by its terminals, judges the least margin over an extraction's fingers at codes 0 and 15,
+       and names the devices in triode by design. It shows xpc in triode at tt (-14 mV), slow_cold (-11 mV)
+       and slow and slow_lowr (-143 mV). A source of its own for xpc was run on scratch copies and is not
+       enough (-77 mV at slow), because xnt's Vds rises faster with temperature than M2's Vdsat. A reference
+       that follows M2's Vdsat is a change of topology, not made in this pass, and the row is pending.
+     - own row headroom at every corner, codes 0 and 15; tests/test_bench.py (worst finger in both orders,
+       a finger in triode, a missing finger)
+   * - EC3
+     - The bound of the band edge treated rf_out's capacitance as fixed.
+     - serious
+     - doc/design.rst budgets rf_out and d2 (Capacitance at rf_out and d2) and x and y (Input at the band
+       edge) device by device from the extracted core's operating point, with S21 at 2.5 GHz at codes 0 and
+       15 within 0.02 dB of the run (0.27 to 0.32 dB when the listed parts replace the measured C_out) and
+       S11 within 0.01 dB. The injector at 26 fingers, M3's isolbox with its NWell on out, the divider's bottom
+       plates on a and Cin at four plates were drawn and kept. S21 now misses at slow_lowr only (9.96 dB),
+       and S11 at slow (-6.61 dB) and slow_lowr (-6.99 dB). The levers not kept are in doc/notes.rst.
+     - s21_band, s11_band, nf_trimmed at every corner, extracted; budget bench; tests/test_admittance.py
+   * - EC4
+     - The trim range lay where it was not used, and codes 0 to 11 set the worst S21.
+     - moderate
+     - Code 0's reference rose to 64 uA and the DAC's unit to 0.93 of its diode, so I2 runs from 2.67 to
+       5.04 mA and S21 at code 0 gained 0.18 to 0.19 dB at every corner with trim_span at 1.509 or more. With
+       this pass's cancelling stage the nulls lie at code 12.5 at tt and slow_lowr and 9.3 at fast, and above
+       15 at slow (17.6) and slow_cold (23.6), where NF still falls with the code. A further step at code 0
+       would take trim_span below 1.5 at slow_cold.
+     - cancel_in_range, trim_span, s21_band; cancel bench at the five corners
    * - EC5
      - cancel_typical could pass on a clamp. At tt Mi's share still falls at code 15 (0.0401 % to 0.0348 %),
        the least share was read as code 15 itself, and a null at code 17 would have read the same 0.05 codes.
