@@ -82,6 +82,9 @@ resistors, slow capacitors). NF is taken with the source at 290 K at every corne
 Electrical characteristics
 --------------------------
 
+The tables in this section and in Known limits come from the reports of ``.ci/run`` on a clean clone of
+commit 555fc83, the extracted core at the five corners.
+
 .. electrical characteristics begin
 
 Written by ``make results`` from ``signoff run signoff/rajah_hush.toml``. Each figure is the worst over the trim codes at a corner. Worst and best are taken over the five corners.
@@ -201,7 +204,7 @@ Written by ``make results`` from ``signoff run signoff/rajah_hush.toml``. Each f
      - <= 20
      - 7.74 (fast)
      - 2.02
-     - 0.01064 (slow_cold)
+     - 0.01063 (slow_cold)
      - extracted
    * - I3 servo, settling after power-down, us
      - <= 10

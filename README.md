@@ -56,7 +56,7 @@ Extracted core, from `signoff run signoff/rajah_hush.toml` (written by `make res
 | unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 2.491 | -2.567 | 5.748 | -8.575 | 2.566 |
 | least gm2 step over the mean step (dac_step) | >= 0.5 | 0.8869 | 0.8838 | 0.8673 | 0.8325 | 0.8838 |
 | supply current with iref at 0, uA (power_down) | <= 5 | 0.01477 | 0.02475 | 0.01102 | 0.0005646 | 0.02475 |
-| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.02 | 0.02662 | 7.74 | 0.01064 | 0.02457 |
+| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.02 | 0.02662 | 7.74 | 0.01063 | 0.02457 |
 | I3 servo, settling after power-down, us (servo_wake) | <= 10 | 0.9654 | 1.098 | 0.8133 | 0.7296 | 1.078 |
 
 In the 20 mismatch samples at tt, NF at the picked code lies at most 0 dB above the best code (trim_excess_mismatch, at most 0.3), and the supply power at code 15 reaches 10.02 mW (power_mismatch, at most 10).
@@ -71,7 +71,9 @@ NF at 1 GHz at tt is 3.44 dB at its best code (15). The trim procedure picks cod
 
 <!-- results end -->
 
-Rows that are missed are listed with their reasons in signoff/pending, which CI prints.
+The tables above were written from the reports of `.ci/run` on a clean clone of commit 555fc83 with an empty
+HOME (both configurations SIGNOFF OPEN). Rows that are missed are listed with their reasons in signoff/pending,
+which CI prints.
 
 ## Use
 
@@ -140,6 +142,11 @@ Run the whole check, as CI does (the setup, netlists, tests, the core's layout a
 planted faults):
 
     make check
+
+On a clean clone with an empty HOME and a new virtual environment on an 8-core machine, `.ci/run` (which runs
+`make check`) took 15 min 4 s of wall time and 97.4 CPU-minutes (user 5,793 s, system 51 s, from
+/usr/bin/time), so a 2-core machine needs about 50 minutes. The model configuration's benches take 651 s of it
+and its planted faults 170 s.
 
 The check needs `signoff`, the project's sign-off command, which is installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
