@@ -177,32 +177,32 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic``, th
      - 341
      - 2.5 mA
    * - M2
-     - 3.86
-     - 52.3
-     - 4.25
-     - 13.6
-     - 124
+     - 3.94
+     - 53.1
+     - 4.32
+     - 13.5
+     - 122
      - gm 50 mS at 3.8 mA, gm/Id near 13
    * - M2c
-     - 3.86
-     - 39.3
-     - 2.87
-     - 10.2
-     - 204
+     - 3.94
+     - 39.8
+     - 2.88
+     - 10.1
+     - 210
      - same current as M2
    * - M3
-     - 0.47
-     - 6.4
-     - 0.41
-     - 13.6
-     - 366
+     - 0.43
+     - 6.0
+     - 0.39
+     - 13.9
+     - 363
      - gm 8.5 mS at 1.2 mA
    * - injector
-     - 3.39
-     - 19.8
-     - 0.69
-     - 5.9
-     - 234
+     - 3.50
+     - 16.3
+     - 0.82
+     - 4.6
+     - 173
      - I2 - I3
 
 .. list-table:: Capacitance at the named nodes, tt, code 8
@@ -218,13 +218,13 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic``, th
      - 171
      - none given
    * - a (Ca)
-     - 497
+     - 498
      - at most 600 fF
    * - g3 (Cg3)
      - 66
      - none given
    * - rf_out
-     - 610
+     - 564
      - at most 480 fF with the mixer
 
 .. design point ends
