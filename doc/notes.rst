@@ -1447,3 +1447,12 @@ a whole, which repeats the five corners with the samples and the faults, was not
 fast_hot_low stays the worst case for the band edge and NF, as on the schematic (S21 9.41 dB and NF 4.28 dB
 then). The power-down leak there fell from 13.85 uA to 0.53 uA with the clamps on vb2 and vbp. IIP3 is at
 least -7.1 dBm, K at least 3.95, servo_wake at most 0.96 us and trim_span at least 1.51 at the crossings.
+
+Metal1 spacing at the power-down pull-up
+----------------------------------------
+
+The first drawing of the power-down pull-up (0.3 um by 8 um) carried its drain's Metal1 stub up to the top of
+the finger, 0.14 um below the gate bar's Metal1 and 0.08 um to the side of it. The project's rule check in
+``make layout`` does not measure that corner, and the kit's deck in ``signoff run
+signoff/rajah_hush_core.toml`` reported M1.b (0.18 um) at (227.98, 81.77) in the core. The stub now ends at the
+middle of the finger, and the same run gives no DRC violation.
