@@ -35,7 +35,7 @@ let current = i(vport2)
 set high_current = "$&current"
 * A substituted figure keeps six digits, about 1 uV of level or 30 nA of current, so the steps stop at 20 nA
 repeat 4
-  let far = abs($high_current) > 2e-8
+  let far = abs($high_current) gt 2e-8
   if far
     let next = $high - ($high_current) * ($high - $low) / (($high_current) - ($low_current))
     set low = $high
