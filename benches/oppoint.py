@@ -17,6 +17,11 @@ def main():
     stack = bench.amplifier_devices(devices)
     found = {name: stack[name] for name in ("mi", "mp", "m2", "m3", "injector", "m2c")}
 
+    # The servo's OTA and second stage, for the loop's equations in doc/design.rst
+    servo = bench.bias_devices(devices)
+    found.update({name: stack[name] for name in ("ota", "tail", "stage")})
+    found.update({name: servo[name] for name in ("ota_pair", "ota_load", "stage_input", "stage_diode")})
+
     # OPERATING POINT
     lines = [f"alterparam code = {CODE}", "reset", "op"]
     lines += [f"print {name}" for group in found.values() for parameter in ("ids", "gm", "gds", "vds", "vdss")

@@ -100,69 +100,69 @@ Written by ``make results`` from ``signoff run signoff/rajah_hush.toml``. Each f
      - View
    * - S21, 0.3 to 2.5 GHz, dB
      - >= 10
-     - 9.962 (slow_lowr)
-     - 10.64
-     - 11.21 (fast)
+     - 9.954 (slow_lowr)
+     - 10.67
+     - 11.27 (fast)
      - extracted
    * - S11, 0.3 to 2.5 GHz, dB
      - <= -7
-     - -6.611 (slow)
-     - -7.021
-     - -7.529 (fast)
+     - -6.61 (slow)
+     - -7.019
+     - -7.524 (fast)
      - extracted
    * - NF at 1 GHz, picked code, dB
      - <= 4.0
-     - 4.065 (slow_lowr)
-     - 3.442
-     - 2.623 (slow_cold)
+     - 4.085 (slow_lowr)
+     - 3.408
+     - 2.648 (slow_cold)
      - extracted
    * - NF at the picked code over the best code, dB
      - <= 0.3
-     - 6.07e-05 (slow_cold)
-     - 0
-     - 0 (tt)
+     - 0.01052 (tt)
+     - 0.01052
+     - 0 (slow)
      - extracted
    * - IIP3, codes 0 and 15, dBm
      - >= -10
-     - -6.334 (tt)
-     - -6.334
-     - -2.962 (slow_cold)
+     - -6.328 (slow)
+     - -6.148
+     - -3.023 (slow_cold)
      - extracted
    * - Rollett K, 10 MHz to 20 GHz
      - >= 1
-     - 3.98 (fast)
-     - 4.026
-     - 4.189 (slow_lowr)
+     - 4.063 (tt)
+     - 4.063
+     - 4.175 (slow_lowr)
      - extracted
    * - predicted code against least Mi share, codes
      - <= 1
      - 
-     - 0.202 (tt)
+     - 0.2058 (tt)
      - 
      - extracted
    * - least Mi share of output noise, %
      - <= 10
-     - 0.1496 (slow_cold)
-     - 0.05577
-     - 0.03377 (slow)
+     - 0.1299 (fast)
+     - 0.05177
+     - 0.02819 (slow)
      - extracted
    * - supply power at code 15, mW
      - <= 10
      - 
-     - 9.338 (tt)
+     - 9.353 (tt)
      - 
      - extracted
    * - S21 at 1 GHz, model against the transistors, dB
      - <= 0.5
-     - 0.2969 (slow_cold)
-     - 0.285
-     - 0.2812 (slow_lowr)
+     - 0.2988 (slow_cold)
+     - 0.2829
+     - 0.2827 (slow_lowr)
      - model against extracted
    * - NF 0.3 to 2.5 GHz, picked code, dB
      - <= 4.0
-     - 4.983 (slow_lowr)
-     - 4.302
-     - 3.535 (slow_cold)
+     - 4.997 (slow_lowr)
+     - 4.29
+     - 3.563 (slow_cold)
      - extracted
    * - least saturation margin, mV
      - >= 0
@@ -172,60 +172,60 @@ Written by ``make results`` from ``signoff run signoff/rajah_hush.toml``. Each f
      - extracted
    * - gm2/gm3 at code 15 over code 0
      - >= 1.5
-     - 1.509 (slow_cold)
-     - 1.552
-     - 1.552 (tt)
+     - 1.507 (slow_cold)
+     - 1.55
+     - 1.55 (tt)
      - extracted
    * - spread of I3 over the codes, %
      - <= 20
-     - 1.232 (slow_lowr)
-     - 1.072
-     - 0.605 (slow_cold)
+     - 1.731 (slow)
+     - 1.257
+     - 0.8674 (slow_cold)
      - extracted
    * - unclamped predicted code inside 0 to 15, codes
      - >= 0
-     - -8.575 (slow_cold)
-     - 2.491
-     - 5.748 (fast)
+     - -7.087 (slow_cold)
+     - 1.107
+     - 3.146 (slow_lowr)
      - extracted
    * - least gm2 step over the mean step
      - >= 0.5
-     - 0.8325 (slow_cold)
-     - 0.8869
-     - 0.8869 (tt)
+     - 0.8326 (slow_cold)
+     - 0.8868
+     - 0.8868 (tt)
      - extracted
    * - supply current with iref at 0, uA
      - <= 5
-     - 0.02475 (slow)
-     - 0.01477
-     - 0.0005646 (slow_cold)
+     - 0.02479 (slow)
+     - 0.01328
+     - 0.0005546 (slow_cold)
      - extracted
    * - I3 servo, swing past its level after a step, %
      - <= 20
-     - 7.74 (fast)
-     - 2.02
-     - 0.01063 (slow_cold)
+     - 10.74 (fast)
+     - 2.545
+     - 0.03352 (slow)
      - extracted
    * - I3 servo, settling after power-down, us
      - <= 10
-     - 1.098 (slow)
-     - 0.9654
-     - 0.7296 (slow_cold)
+     - 2.511 (slow_cold)
+     - 1.199
+     - 0.9889 (fast)
      - extracted
    * - NF at 1 GHz, picked code, dB (stretch)
      - <= 3.5
-     - 4.065 (slow_lowr)
-     - 3.442
-     - 2.623 (slow_cold)
+     - 4.085 (slow_lowr)
+     - 3.408
+     - 2.648 (slow_cold)
      - extracted
    * - IIP3, codes 0 and 15, dBm (stretch)
      - >= -6
-     - -6.334 (tt)
-     - -6.334
-     - -2.962 (slow_cold)
+     - -6.328 (slow)
+     - -6.148
+     - -3.023 (slow_cold)
      - extracted
 
-Over the 20 mismatch samples at tt, NF at the picked code lies at most 0 dB above the best code, and the supply power at code 15 reaches 10.02 mW.
+Over the 20 mismatch samples at tt, NF at the picked code lies at most 0.0218 dB above the best code, and the supply power at code 15 reaches 10.22 mW.
 
 .. electrical characteristics end
 
@@ -244,14 +244,15 @@ Trim
 The DAC has 15 PMOS units of about 3.75 uA (1, 2, 4 and 8 per bit), which add to the reference of M2's 1/42
 replica. I2 runs from 2.67 mA at code 0 to 5.04 mA at code 15 at tt, 0.158 mA a code, and gm2/gm3 rises by
 the trim_span figure above from code 0 to code 15. A bit that is off feeds its units into the injector's
-reference, so the injector follows each step and M3's current stays within about 1 % over the codes. The
+reference, so the injector follows each step and M3's current stays within 2 % over the codes at the five
+corners and the four crossings of the ranges (i3_flat). The
 pins are static CMOS inputs with their own inverters inside the macro, and the code is held for the life of
 the die.
 
 The trim procedure uses only what a tester has. For each die:
 
 #. Apply vdd, iref of 50 uA, a 50 ohm source at rf_in and the mixer load at rf_out.
-#. For each code from 0 to 15, set the pins, wait at least 10 us for the I3 servo (it settles within 2 us),
+#. For each code from 0 to 15, set the pins, wait at least 10 us for the I3 servo (it settles within 3 us),
    and record the supply current and the small-signal gain at 1 GHz into the mixer load.
 #. Pass the 16 records (code, gain in dB, supply current in mA) to ``hush.trim.pick``. It infers I2's steps
    from the supply current, fits the gain against gm2/gm3 with the cancelling path's term computed from the
@@ -266,8 +267,8 @@ figure above of the best code, and on 1000 model dies spread as those samples sh
 Power-down
 ----------
 
-With iref at 0 every mirror turns off, the switch in the servo's second stage opens, and the supply current
-falls to the power_down figure above. After iref returns, rf_out settles within the servo_wake figure.
+With iref at 0 every mirror turns off, the servo's second stage is held off and its mirror opened, and the
+supply current falls to the power_down figure above. After iref returns, rf_out settles within the servo_wake figure.
 
 Physical
 --------
@@ -350,18 +351,18 @@ Known limits
 
 Written by ``make results`` from ``signoff run signoff/rajah_hush.toml`` and ``signoff run signoff/rajah_hush_core.toml``, the runs of the tables above. These rows miss their limits:
 
-- S21, 0.3 to 2.5 GHz, dB, limit >= 10 (s21_band): 9.962 at slow_lowr; met at tt, slow, fast, slow_cold.
-- S11, 0.3 to 2.5 GHz, dB, limit <= -7 (s11_band): -6.611 at slow, -6.992 at slow_lowr; met at tt, fast, slow_cold.
-- NF at 1 GHz, picked code, dB, limit <= 4.0 (nf_trimmed): 4.065 at slow_lowr; met at tt, slow, fast, slow_cold.
-- NF 0.3 to 2.5 GHz, picked code, dB, limit <= 4.0 (nf_band): 4.302 at tt, 4.882 at slow, 4.983 at slow_lowr; met at fast, slow_cold.
+- S21, 0.3 to 2.5 GHz, dB, limit >= 10 (s21_band): 9.954 at slow_lowr; met at tt, slow, fast, slow_cold.
+- S11, 0.3 to 2.5 GHz, dB, limit <= -7 (s11_band): -6.61 at slow, -6.992 at slow_lowr; met at tt, fast, slow_cold.
+- NF at 1 GHz, picked code, dB, limit <= 4.0 (nf_trimmed): 4.085 at slow_lowr; met at tt, slow, fast, slow_cold.
+- NF 0.3 to 2.5 GHz, picked code, dB, limit <= 4.0 (nf_band): 4.29 at tt, 4.889 at slow, 4.997 at slow_lowr; met at fast, slow_cold.
 - least saturation margin, mV, limit >= 0 (headroom): -14.28 at tt, -142.6 at slow, -10.87 at slow_cold, -142.6 at slow_lowr; met at fast.
-- unclamped predicted code inside 0 to 15, codes, limit >= 0 (cancel_in_range): -2.567 at slow, -8.575 at slow_cold; met at tt, fast, slow_lowr.
-- supply power at code 15 in the 20 mismatch samples at tt, mW (power_mismatch, <= 10): 1 over the limit, 10.02.
+- unclamped predicted code inside 0 to 15, codes, limit >= 0 (cancel_in_range): -2.285 at slow, -7.087 at slow_cold; met at tt, fast, slow_lowr.
+- supply power at code 15 in the 20 mismatch samples at tt, mW (power_mismatch, <= 10): 2 over the limit, 10.22, 10.02.
 
 Stretch rows, which gate nothing, miss as follows:
 
-- NF at 1 GHz, picked code, dB (stretch), limit <= 3.5 (nf_trimmed_stretch): 3.809 at slow, 4.065 at slow_lowr; met at tt, fast, slow_cold.
-- IIP3, codes 0 and 15, dBm (stretch), limit >= -6 (iip3_stretch): -6.334 at tt, -6.279 at slow, -6.181 at fast; met at slow_cold, slow_lowr.
+- NF at 1 GHz, picked code, dB (stretch), limit <= 3.5 (nf_trimmed_stretch): 3.818 at slow, 4.085 at slow_lowr; met at tt, fast, slow_cold.
+- IIP3, codes 0 and 15, dBm (stretch), limit >= -6 (iip3_stretch): -6.148 at tt, -6.328 at slow; met at fast, slow_cold, slow_lowr.
 
 .. misses end
 
@@ -369,22 +370,25 @@ Each row in the list above stays on the project's pending list (signoff/pending)
 doc/notes.rst records the attempts. doc/design.rst (Rows still missed) writes the equation that bounds each.
 The causes are these:
 
-- S21 misses 10 dB at slow_lowr by 0.04 dB, at code 0 and 2.5 GHz. rf_out carries about 660 fF with the
+- S21 misses 10 dB at slow_lowr by 0.05 dB, at code 0 and 2.5 GHz. rf_out carries about 660 fF with the
   mixer, and more current at code 0 would take trim_span below 1.5 at slow_cold.
 - S11 misses -7 dB at slow (-6.61 dB) and slow_lowr (-6.99 dB), at code 15 and 2.5 GHz. The divider seen
   through Cf2 sets the input's susceptance, and at slow the input's real part falls with Mi's gm.
-- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr only (4.07 dB), where the gain is least and M2's
-  and the injector's noise, about half the output noise, is divided by it. nf_band misses at 2.5 GHz on the
+- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr among the five corners (4.09 dB), where the gain
+  is least and M2's and the injector's noise, about half the output noise, is divided by it. On the hot dies
+  at the crossings it misses as well: 4.21 dB at ff, 1.26 V, 85 C, 4.24 dB at ff, 1.14 V, 85 C and 4.16 dB at
+  ss, 1.14 V, 85 C with fast passives. nf_band misses at 2.5 GHz on the
   poles that bound S21 and S11.
 - The headroom row lists every current-carrying device of the bias chain. The cascode bias's source xpc is in
   triode at tt (-14 mV), slow_cold (-11 mV), slow and slow_lowr (-143 mV), where it carries less than its
-  25 uA. The amplifier's own devices keep at least 14 mV at every corner.
-- One of the 20 mismatch samples at tt draws 10.02 mW at code 15 (mean 9.43 mW, sigma 0.32 mW). M2's ratio to
-  its replica sets the spread.
+  25 uA. The amplifier's own devices keep at least 11 mV at every corner.
+- Two of the 20 mismatch samples at tt draw 10.02 and 10.22 mW at code 15 (mean 9.46 mW, sigma 0.37 mW). M2's
+  ratio to its replica sets the spread.
 - cancel_in_range misses at slow and slow_cold, where the null lies above code 15. NF still falls with the
   code there, so the procedure's code is the best code.
-- Power-down current is met at the five corners, and at the crossing ff, 1.14 V, 85 C it is 0.53 uA with the
-  clamps on vb2 and vbp. At that crossing S21 (9.94 dB), S11 (-6.84 dB) and NF at the picked code (4.35 dB)
-  miss, and at ff, 1.26 V, -40 C the supply power at code 15 is 10.39 mW (signoff sim of every bench at the
-  three crossings, without the mismatch samples).
+- Power-down current is met at the five corners, and at the crossings it is at most 0.56 uA (ff, 1.26 V,
+  85 C) with the clamps on vb2 and vbp. S11 misses at ff, 1.14 V, 85 C (-6.85 dB) and ff, 1.26 V, 85 C
+  (-6.94 dB), S21 at ss, 1.14 V, 85 C with fast passives (9.98 dB), and the supply power at code 15 is
+  10.40 mW at ff, 1.26 V, -40 C and 10.58 mW at ff, 1.26 V, 85 C (signoff sim of every bench at the four
+  crossings, without the mismatch samples).
 - signoff's LVS does not accept the isolbox instances, so the core's match is Magic's, run by ``make core``.

@@ -24,20 +24,22 @@ The cascode bias vbc is a diode at M2c's current density over an NMOS in triode 
 then sits at the triode device's Vds, which follows M2's saturation voltage over process and temperature, and
 no resistor enters it, so slow and slow_lowr give the same margins.
 
-M3's current is set directly. A one-finger replica of M3 (1/23, gate and drain on vdd, in its own isolbox)
-carries 19 uA from the iref mirror, so its source r3 sits at vdd less M3's Vgs at I3. A five-transistor OTA
-compares r3 with rf_out, seen through 21 kohm so that the pair's gate stays off the output node, and drives an
-NMOS second stage xg2 that sinks the current of the injector's reference diode xinjr (1/39 of the
-26-finger injector). The loop moves the injector until rf_out sits at r3, which holds I3 at 0.46 to 0.47 mA over
-the codes (1.1 % spread at tt). The 10 pF on the OTA's output is the dominant pole. After a 50 uA step into
-rf_out (servo bench) rf_out comes back without swinging past its settled level at any corner and code, with a
-static residue of 1.0 to 1.6 % of the first jump, and rf_out settles within 0.7 to 1.2 us after iref returns
-from power-down. A switch gated by vbc opens the second stage in power-down. With iref at 0 a copy of the
-iref diode (xpdn, 1 um by 0.5 um) lets a weak pull-up (xpdp, 0.3 um by 8 um) raise pdn, which pulls vb2 to
-ground through xpds and, through a second inverter, vbp to vdd through xpdv. M2 and every PMOS mirror are then
-off. With iref at 50 uA xpdn carries about twice a diode unit's current against less than 0.6 uA in the
-pull-up, so pdn stays below 3.3 mV at every corner and crossing. With iref at 0 the supply current of the
-extracted core is at most 0.025 uA at the five corners and 0.53 uA at fast_hot_low (power bench).
+M3's current is set directly. A one-finger replica of M3 (1/23, gate and drain on vdd, in its own isolbox) carries
+18.6 to 19.6 uA from the iref mirror (xn3, 1.45 um by 1 um), so its source r3 sits at vdd less M3's Vgs at I3. A
+five-transistor OTA compares r3 with rf_out, seen through 21 kohm so that the pair's gate stays off the output
+node. Its output ota drives a PMOS second stage xg2p, whose current a 1:8 NMOS mirror (xg2d into xg2) takes out of
+the injector's reference diode xinjr (1/39 of the 26-finger injector). The loop moves the injector until rf_out
+sits at r3, which holds I3 at 0.436 to 0.465 mA over the codes and the five corners, 1 to 2.5 % above 23 times the
+replica's current (cancel and headroom benches of ``signoff run signoff/rajah_hush.toml``). The 10 pF on the OTA's
+output is the dominant pole. After a 50 uA step into rf_out (servo bench) rf_out swings at most 10.7 % past its
+settled level (fast, code 0), with a static residue of 0.7 to 1.6 % of the first jump, and it settles within 0.95
+to 2.5 us after iref returns from power-down. In power-down pdb is low and the pull-up xpu holds ota at vdd, so
+xg2p is off, and a switch gated by vbc opens the mirror. With iref at 0 a copy of the iref diode (xpdn, 1 um by 0.5
+um) lets a weak pull-up (xpdp, 0.3 um by 8 um) raise pdn, which pulls vb2 to ground through xpds and, through a
+second inverter, vbp to vdd through xpdv. M2 and every PMOS mirror are then off. With iref at 50 uA xpdn carries
+about twice a diode unit's current against less than 0.6 uA in the pull-up, so pdn stays below 3.3 mV at the five
+corners and the three crossings of doc/notes.rst (Power-down leak at fast_hot_low). With iref at 0 the supply current of the extracted core is at most 0.025 uA at the five
+corners and 0.56 uA at the crossings (fast_hot_high, power bench).
 
 I3 is then no longer the difference of two large currents. The first circuit took the injector's reference as a
 copy of M2's replica less a fixed current, so a 4 % error of a 10 um replica moved I3 by about 20 %.
@@ -53,28 +55,60 @@ The off current feeds the code's step forward into the injector. With N the code
 - I2 = 42 (I_b + N I_u), 2.67 mA at code 0 and 5.04 mA at code 15.
 - The off units give I_off = (15 - N) I_u into vbinj, 56.3 uA at code 0 and none at code 15.
 - xinjr carries what xg2 sinks less I_off, and the injector 39 times that, so I2 - I3 = 39 (I_g2 - I_off).
-- Then I_g2 = (42 I_b - I3)/39 + 15 I_u + (3/39) N I_u. With I3 at 0.46 mA this is 56.8 + 56.3 = 113 uA at
+- Then I_g2 = (42 I_b - I3)/39 + 15 I_u + (3/39) N I_u. With I3 at 0.45 mA this is 57.0 + 56.3 = 113 uA at
   code 0, and it rises by 0.3 uA a code at an exact ratio of 39. Before the range was moved, the operating point
   gave 113.9, 117.8 and 121.6 uA at codes 0, 8 and 15 (0.5 uA a code), where xg2 carried the diode's whole current before, 53.6 to
   121.6 uA. The injector's drain sits about 0.1 V lower than its diode's, so its ratio is 38.3 at code 0 and
   37.6 at code 15 rather than 39.
 
 The servo now makes up only the difference of the two ratios, about 4/42 of each step, so its finite gain costs
-little and I3 stays within 1.1 % over the codes at tt (0.7 to 1.3 % over the corners, cancel bench). The OTA's
-output sits at Vgs of xg2 over the switch, 0.81 to 0.84 V at tt over the codes.
+little and I3 stays within 1.3 % over the codes at tt (0.9 to 1.7 % over the corners, cancel bench).
 
-The OTA's output must stay above its tail node (r3 less the pair's Vgs, 0.46 V at fast) by xa2's Vdsat, about
-0.1 V, while at slow, code 15 the injector takes its largest Vsg and leaves xg2 the least Vds. xg2 is therefore
-short (0.13 um), where the channel is velocity saturated, so Vgs stays high while Vdsat stays low. The 26-finger
-injector runs at a higher Vsg than the 39-finger one before it, and xg2 went from 1.3 um to two fingers of 2 um
-to lower its Vdsat in step. At slow, code 15 it has 0.241 V across it against a Vdsat of 0.227 V (14.3 mV inside
-saturation), and xa2 keeps 75 mV at fast, code 0 (headroom bench on the extracted core, ``signoff sim
-signoff/rajah_hush.toml headroom --corner tt,slow,fast,slow_cold,slow_lowr -j 2``). In operating-point runs of
-scratch copies, a 6 um by 1 um second stage was 17 mV out of saturation at slow, code 15 while xa2 was 34 mV out
-at fast, so a wider device of the old length could not meet both. The tail's drain follows r3 and the pair, not
-the code, and a 1 um by 4 um tail was 17 mV out of saturation at slow and 53 mV at slow_cold. The tail is
-therefore 0.3 um by 0.3 um: on the iref mirror's gate its higher threshold leaves a Vdsat of 0.16 V at slow_cold
-against 0.24 V, and it keeps 53 mV at slow and 43 mV at slow_cold on the extracted core (headroom bench).
+I3 is set by xn3's width. At tt I3 is 0.449 mA and the null lies at code 13.9. With xn3 at 1.5 um I3 was
+0.465 mA and the null moved to code 15.1, outside the range, and at 1.4 um (0.433 mA) NF at slow_lowr rose by
+0.04 dB against 1.45 um (doc/notes.rst, Servo at the fast, hot, high-supply corner).
+
+The OTA's output must stay above its tail node by xa2's Vdsat. The tail sits one pair Vgs below r3, and r3 one
+Vgs of M3 below vdd, while the second stage holds the output one Vsg of xg2p and xrg's drop below vdd:
+
+- V_tail = VDD - Vgs3 - Vgs,a
+- V_ota = VDD - Vsg,g2p - I_p R_g
+- Margin of xa2 = V_ota - V_tail - Vdsat,a = Vgs3 + Vgs,a - Vsg,g2p - I_p R_g - Vdsat,a
+
+Both levels follow vdd, so the margin holds no supply term. On the extracted core (headroom bench of the same
+run) ota sits at 0.56 to 0.80 V and the tail at 0.20 to 0.45 V over the five corners, and xa2 keeps at least
+154 mV, the tail 43 mV (slow_cold), the pair's other side 232 mV and the mirror's output 324 mV. At ff, 1.26 V,
+85 C (fast_hot_high in crossings/rajah_hush.toml) the tail rises to 0.53 V, ota stands at 0.82 to 0.85 V and
+xa2 keeps 116 mV (``signoff sim crossings/rajah_hush.toml headroom --corner fast_hot_high``).
+
+xg2p is four fingers of 9.6 um by 1 um, so that it runs near weak inversion (gm/Id 16.5 at tt, code 8, oppoint
+bench on the schematic) and its Vsg stays small. In the kit's model a single finger of 38.4 um needs 0.58 V of
+Vsg at 15 uA and tt, against 0.44 V for two fingers of 19.2 um (a scratch deck of one device), so the fingers
+are kept under 10 um. I_p, what xg2 sinks over the mirror's ratio, is 11.5 to 15.3 uA over the codes and
+corners. The stage's transconductance into xg2 is
+
+- gm,eff = K gm,g2p / (1 + gm,g2p R_g), with K = gm,g2 / gm,g2d = 1.07 / 0.122 = 8.8 and gm,g2p R_g = 0.225 mS
+  x 4.71 kohm = 1.06, so gm,eff = 0.96 mS at tt, code 8.
+
+Without xrg it would be 2.0 mS, twice what xg2 gave as the second stage before (1.07 mS at the same current),
+and the loop's unity-gain frequency with it. With the pair's gm of 46 uS, the injector's ratio of 38, about
+7.4 mS at rf_out and Cc of 10.1 pF, f_u = gm,a gm,eff 38 / (2 pi G_out Cc) = 3.6 MHz.
+
+The mirror multiplies the current noise of xg2d, xg2p and xrg by K^2 = 78 into xinjr, and the injector by 39
+into rf_out. Below the loop's bandwidth the servo holds it, but in the band it set about half of the output
+noise at 0.3 GHz before xcg was added (doc/notes.rst). xcg (18 um by 18 um, 0.49 pF) on g2g puts a pole at
+gm,g2d / (2 pi C) = 40 MHz, which costs the loop about 5 degrees at f_u and divides that noise by 57 in power
+at 0.3 GHz.
+
+At slow, code 15 the injector takes its largest Vsg and leaves xg2 the least Vds. xg2 is therefore short
+(0.13 um), where the channel is velocity saturated, so Vgs stays high while Vdsat stays low, and it has 11 mV
+of margin at slow and slow_lowr, code 15. Since xg2's gate is g2g and not ota, this limit and xa2's are
+set at different nodes. The tail's drain follows r3 and the pair, not the code, and a 1 um by 4 um tail
+was 17 mV out of saturation at slow and 53 mV at slow_cold. The tail is therefore 0.3 um by 0.3 um: on the
+iref mirror's gate its higher threshold leaves a Vdsat of 0.16 V at slow_cold against 0.24 V.
+
+After power-down ota starts at vdd, and the tail's current (3.0 uA at slow_cold, 5.5 uA at tt) pulls it down over
+Cc, so servo_wake is longest at slow_cold (2.5 us).
 
 The cascode bias's source xpc hangs on vbp, so it has the Vsg and nearly the Vdsat of Mp's unit (0.30 V at tt,
 0.33 V at slow). Its margin is VDD - Vgs(xnc) - Vds(xnt) - Vdsat(xpc). At slow vbc sits at 0.95 V (xnc's Vgs
@@ -97,7 +131,9 @@ iref through a chain of mirrors. Its spread over the mismatch samples follows Pe
 
 The spread of each ratio below is measured on the extracted core at tt over the 20 fixed seeds, from the
 currents that the headroom bench prints (``signoff sim signoff/rajah_hush.toml headroom --corner tt --samples 20
--j 2``).
+-j 2``). It was measured on the core before the servo's second stage changed. That change added devices to the
+extraction, so the same seeds now draw other dies, and 600 seeds of a scratch deck give the supply power the
+same spread on both cores (doc/notes.rst).
 
 .. list-table:: Mirror ratios at code 15, extracted core, tt, 20 samples
    :header-rows: 1
@@ -186,23 +222,23 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic``, th
    * - M2c
      - 3.94
      - 39.8
-     - 2.88
+     - 2.89
      - 10.1
-     - 210
+     - 207
      - same current as M2
    * - M3
-     - 0.43
-     - 6.0
-     - 0.39
-     - 13.9
-     - 363
+     - 0.45
+     - 6.2
+     - 0.40
+     - 13.7
+     - 365
      - gm 8.5 mS at 1.2 mA
    * - injector
-     - 3.50
-     - 16.3
-     - 0.82
-     - 4.6
-     - 173
+     - 3.48
+     - 16.2
+     - 0.80
+     - 4.7
+     - 176
      - I2 - I3
 
 .. list-table:: Capacitance at the named nodes, tt, code 8
@@ -232,39 +268,38 @@ Run: ``signoff sim signoff/rajah_hush.toml oppoint --corner tt --schematic``, th
 Design equations
 ----------------
 
-The figures below are from the oppoint bench at tt and code 8 (table above) and from the cancel and trim benches
-of the same schematic run. Node names follow the plan.
+The figures below are from the oppoint bench at tt and code 8 (table above) and from the schematic's cancel, trim
+and power benches at tt (``signoff sim signoff/rajah_hush.toml cancel trim power --schematic --corner tt``). Node names follow the plan.
 
 - Matching. RL = 1/(gds,Mi + gds,Mp) = 1/(1.54 mS + 0.34 mS) = 532 ohm. With Rf of about 480 ohm and gmi of
   26.6 mS, Zin = (Rf + RL)/(1 + gmi RL) = 67 ohm at low frequency, against 72 - 30j ohm at 0.3 GHz in the sparam
-  deck. The gain A = (gmi - 1/Rf)(Rf || RL) is 6.2 at DC and 5.2 at 1 GHz in the circuit (trim bench term),
+  deck. The gain A = (gmi - 1/Rf)(Rf || RL) is 6.2 at DC and 5.3 at 1 GHz in the circuit (trim bench term),
   where the pole at y has begun.
 - Capacitance at x. x carries Mi's gate, Mi's Cgd under the gain, Cf2 under 1 - s and its own wiring, and
   Cin joins it to rf_in, which carries Cin's bottom plates. The large s that keeps NF down is what loads x.
   The budget at the band edge is given device by device below (Input at the band edge).
-- Signal at a. s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) = (3.6 - 5.2 x 0.12)/(0.12 + 3.6 + 0.51) = 0.70 pF/pF, against
-  0.667 measured at 1 GHz. s stays high on purpose. At the null the gain is af (k3 A + s gm2/gm3) vx, and
-  s gm2/gm3 = 0.667 x 8.7 = 5.8 is larger than k3 A = 5.0, so the cancelling path carries more than half of the
+- Signal at a. s = (Cf2 - A Cf1)/(Cf1 + Cf2 + Ca) = (3.6 - 5.3 x 0.12)/(0.12 + 3.6 + 0.51) = 0.70 pF/pF, against
+  0.660 measured at 1 GHz. s stays high on purpose. At the null the gain is af (k3 A + s gm2/gm3) vx, and
+  s gm2/gm3 = 0.660 x 8.7 = 5.7 is larger than k3 A = 5.1, so the cancelling path carries more than half of the
   gain. M2's and the injector's noise is referred to the input through that sum, 10.8 here. With s near 0.11,
   as in section 4.3 of "A Study of Wideband Low-Noise Amplifier Circuits", the sum would fall towards
-  k3 A = 5.0, which at the same gm3 raises their share of the output noise by up to (10.8/5.0)^2 = 4.7 times.
+  k3 A = 5.1, which at the same gm3 raises their share of the output noise by up to (10.8/5.1)^2 = 4.5 times.
   The price of the large s is the capacitance at x (above).
 - Null. Avc* = (Rs + Rf)(Cf1 + Cf2 + Ca)/(Rs (Cf1 + Cf2) + Rf Cf1) = 530 x 4.23 / (50 x 3.72 + 480 x 0.12) =
-  9.2, and 9.15 in the circuit from a test current at y. With k3 = 0.95 the target k3 Avc* is 8.71 at code 8.
-  gm2/gm3 in the circuit (gm2_eff 47.2 mS and gm3_eff 6.33 mS into a shorted rf_out) rises from 6.10 at code 0
-  to 9.91 at code 15, and crosses the target at code 14.5. Mi's share of the output noise is least at code 15,
-  the end of the range.
+  9.2, and 9.08 in the circuit from a test current at y. With k3 = 0.96 the target k3 Avc* is 8.70 at code 8.
+  gm2/gm3 in the circuit (gm2_eff 47.9 mS and gm3_eff 6.20 mS into a shorted rf_out) rises from 5.90 at code 0
+  to 9.06 at code 15, and crosses the target at code 13.4. Mi's share of the output noise is least at code 13.4.
   Cf1 is one unit: Rf Cf1 = 58 fF kohm is small against Rs (Cf1 + Cf2) = 186, so Avc* follows Rf by
   d ln Avc*/d ln Rf = Rf/(Rs + Rf) - Rf Cf1/(Rs (Cf1 + Cf2) + Rf Cf1) = 0.91 - 0.24 = 0.67, and slow_lowr's 10 %
   lower Rf lowers the target by about 6 %, or 2.5 codes.
 - Output pole. rf_out carries about 0.66 pF with the mixer against about 8 mS at 2.5 GHz on the extracted core
   (next section), so its pole sits near 2 GHz. The pole at y (171 fF of devices, 51 fF of wiring, Cf1 and C3 in
   series with Cg3) sits near 2 GHz as well.
-- Noise at 1 GHz, tt, code 8 (cancel bench breakdown). The source gives about 38 % of the output noise, the
-  injector 27 %, M2 24 %, M3 4 %, Rf 3.5 % and Mi 0.3 %. M2's and the injector's current noise reach rf_out
+- Noise at 1 GHz, tt, code 8 (cancel bench breakdown). The source gives about 46 % of the output noise, M2
+  22 %, the injector 20 %, Rf 6 %, M3 4 % and Mi 0.2 %. M2's and the injector's current noise reach rf_out
   directly and are divided by the whole gain, so both fall as 1/(gm3 (k3 A + s r))^2 with r = gm2/gm3.
 - Power. At code 15 the supply current at tt is 7.8 mA: Mi 2.3 mA, I2 5.0 mA and 0.4 mA of bias, replicas and
-  the servo, 9.34 mW (power bench, 9.33 mW before the trim range moved).
+  the servo, 9.35 mW (power bench).
 
 Capacitance at rf_out and d2
 ----------------------------
@@ -473,21 +508,23 @@ that the README's table names). The two budgets above were taken before the inpu
 changes of the same pass were merged, and they still describe the terms. Every lever of this pass, with its
 extracted figures, is listed in doc/notes.rst and summed up in the table below.
 
-- S21 at 2.5 GHz, code 0, slow_lowr: 9.96 dB against 10 dB. The bound is S21 = 2 \|I_sc\| / \|G_out + j w
+- S21 at 2.5 GHz, code 0, slow_lowr: 9.95 dB against 10 dB, and 9.98 dB at the crossing slow_fast_passives. The bound is S21 = 2 \|I_sc\| / \|G_out + j w
   C_out\| with C_out near 660 fF, of which 300 fF is the mixer and about 240 fF are the drains of the injector
   and M2c, both sized by the current that they carry. At 0.8 dB per 100 fF the row needs about 5 fF less on
-  rf_out, or 0.5 % more of I_sc at code 0. More I_sc at code 0 takes trim_span below 1.5 at slow_cold (1.509
+  rf_out, or 0.5 % more of I_sc at code 0. More I_sc at code 0 takes trim_span below 1.5 at slow_cold (1.507
   now), and more capacitance out of the drains needs shorter devices, which put xg2 or M2 in triode.
 - S11 at 2.5 GHz, code 15, slow: -6.61 dB against -7 dB, and slow_lowr -6.99 dB. The bound is the input
   admittance above. At slow the susceptance is that of tt, while the real part falls from 14.8 to 13.7 mS with
   Mi's gm, so the row wants either Mi's gm (current, and so power) or about 95 fF less at a (0.41 dB of S11 per
   100 fF on a scratch copy). M2's gate is most of a, and a smaller M2 lowers gm2 and so S21 at code 0 and NF.
-- NF at 1 GHz at the picked code, slow_lowr: 4.07 dB against 4.0 dB. M2's and the injector's noise, about half
+- NF at 1 GHz at the picked code, slow_lowr: 4.09 dB against 4.0 dB, and on the hot dies at the crossings
+  fast_hot_high (4.21 dB), fast_hot_low (4.24 dB) and slow_fast_passives (4.16 dB). M2's and the injector's noise, about half
   of the output noise, falls as 1/(gm3 (k3 A + s r))^2. The levers that close S21 and S11 at this corner (a
   shorter injector, a shorter Rf) each cost 0.04 to 0.05 dB of NF, and the power that would raise gm3 is held
   by power_mismatch.
-- Power at code 15 over the mismatch samples at tt: 8.80 to 10.02 mW (mean 9.43 mW, sigma 0.32 mW), one sample
-  of 20 over 10 mW. The spread is M2's ratio to its two-finger replica (Matching of the references). With
+- Power at code 15 over the mismatch samples at tt: 8.91 to 10.22 mW (mean 9.46 mW, sigma 0.37 mW), two
+  samples of 20 over 10 mW. Over 600 seeds of the same operating point (a scratch deck, doc/notes.rst) the
+  mean is 9.34 mW, the sigma 0.32 mW and 11 dies lie over 10 mW. The spread is M2's ratio to its two-finger replica (Matching of the references). With
   sigma squared times the replica's current held by its area, 3 % needs 313 uA in the replica.
 - Headroom: xpc is 143 mV in triode at slow and slow_lowr. Its margin is VDD - Vgs(xnc) - Vds(xnt) -
   Vdsat(xpc), and Vds(xnt), d2's level, rises from 0.22 V at slow_cold to 0.34 V at slow while M2's Vdsat
@@ -574,11 +611,12 @@ of devices. ``make schematics`` types out the xschem schematic and symbol of eac
 - The injector has 26 fingers of 6.6 um at 0.3 um and its diode xinjr is 4.4 um, the same ratio of 39. Its
   drain puts 93 to 104 fF on rf_out, where 39 fingers put 145 fF.
 - M2c is 180 um, narrower than M2, to take capacitance off rf_out.
-- The sizes of Mi, Mp, Rf, Cin, the divider, M2c, M3, the injector, I3, C3, the code-0 reference, the DAC step and
+- The sizes of Mi, Mp, Rf, Cin, the divider, M2c, M3, the injector, C3, the code-0 reference, the DAC step and
   the triode device were tuned around this point by scripts/tune.py, a local random search with a fixed seed and
   a fixed number of trials that runs the sparam, power and cancel benches at the five corners and scores the
   missed margins (S21, S11, NF at the least-share code, headroom, the typical null inside the range, I3's spread,
-  power). The last pass ran 25 trials with seed 6 from a point set by hand (doc/notes.rst).
+  power). The last pass ran 25 trials with seed 6 from a point set by hand (doc/notes.rst). xn3, which sets I3, was
+  set afterwards among three widths once the servo held I3 at the replica's value (Bias and trim).
 
 Trim procedure
 --------------

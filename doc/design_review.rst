@@ -536,4 +536,9 @@ below needed a review of a new topology.
        against 1.559 us from the fallback.
      - tests/test_servo.py (settling time, step figures, worst over the codes, the wave's reader); servo
        bench at tt and slow_cold; rows servo_stable, servo_wake
+   * - EC8
+     - At ff, 1.26 V, 85 C xa2 was 155 mV in triode and I3 0.15 mA against 0.46 mA
+     - moderate
+     - PMOS second stage into a 1:8 mirror, xa2 keeps 116 mV there
+     - crossing fast_hot_high, headroom and cancel benches
 

@@ -30,7 +30,8 @@ height of M2's gate strap and drops to Metal3 at the cancelling stage's edge, 8 
 Metal4 from the amplifier down to the divider's Cf1 line and over the cancelling stage to C3's top plate, so a
 and y meet only inside the divider. The amplifier's vss, vdd and vbp run down a channel between Cin and the
 divider, and the bias lines run in a channel above the bias generator, each on its own metal. The DAC's ioff
-rises on Metal4 from its right end and joins the vbinj line there.
+rises on Metal4 from its right end and joins the vbinj line there. pdb runs on Metal3 between the vbinj and
+vbc lines from the bias generator to the OTA's pull-up.
 
 ====== ========= ================================================
 Pin    Layer     Place
@@ -67,17 +68,22 @@ rb3 beside it. g3 (M3's gate bar, rb3's lower end and C3's bottom plate) is on M
 The servo's capacitors xcc_1 and xcc_2 stand one above the other at the right, with their bottom plates on vss
 and their top plates (ota) joined on a TopMetal1 bar at their left. out leaves the injector's drain bus on
 TopMetal2 over the 6 um gap between them. The OTA lies under the lower capacitor on the lower metals: the tail,
-xn3, the input pair as one two-finger device (xa1 left, xa2 right), xg2 with its power-down switch xsw, and the
-mirror as one two-finger device, with M3's replica in its own isolbox above xn3. rs lies between the injector
-and the pair, its left end on out and its right end on xa2's gate. The OTA's ties reach the lower capacitor's
-bottom plate straight up.
+xn3, the input pair as one two-finger device (xa2 left, xa1 right), xg2d and xg2 with the power-down switch xsw,
+and in one well the OTA's mirror as one two-finger device, the pull-up xpu and the second stage xg2p, with M3's
+replica in its own isolbox above xn3 and xg2p's source resistor xrg right of the well. rs lies between the
+injector and the pair, its left end on out and its right end on xa1's gate. The OTA's ties reach the lower
+capacitor's bottom plate straight up.
 
-xsw stands right of xg2 on the same P+ tie, its two outer strips on vss and its middle strip (g2s) joined to
-xg2's source on Metal2 under xg2's drain stack. xg2's gate bar rises 2 um above the device, so that ota comes
-down on Metal2 to it without crossing the dm track. The switch's gate bar takes vbc on a Metal3 line that
-branches from the stage's vbc line below its pin and runs right under the lower capacitor, 0.54 um clear of the
-ota line. The switch and its wiring add 0.13 fF between vbc and g2s and leave the wiring of rf_out, x, a, y and
-g3 as it was.
+The pair's left finger (gate r3) has its drain on ota and the right one (gate sense) on dm, so that each gate
+keeps its pad and only the drains' tracks changed sides. xsw stands right of xg2 on the same P+ tie, its two
+outer strips on vss and its middle strip (g2s) joined to the sources of xg2 and xg2d on Metal2. xg2d's drain
+and gate are bridged on Metal1 to xg2's gate bar, which carries g2g up to a Metal3 line right to xg2p's
+drains. The ota line runs on Metal2 from the pair past the mirror and xpu to xg2p's gate bar, which rises
+clear of its strips. pdb enters on Metal3 below the pair and runs on Metal2 under the tie to xpu's gate. xcg
+(18 um by 18 um) stands below the lower capacitor, its bottom plate joined to that capacitor's on vss by
+Metal5, and its top plate reaches g2g's Metal3 line through a TopMetal1 tab and a via stack. The switch's gate
+bar takes vbc on a Metal3 line that branches from the stage's vbc line below its pin and runs right under the
+lower capacitor.
 
 M2, M2c, the injector, xinjr, M3 and the replicas of M2, M2c and M3 are contacted over part of each finger's
 width (``diffcov``), half for M2 and M2's replica and 30 % for the devices on out and their replicas. The
@@ -94,7 +100,8 @@ Bias generator
 The four bypass capacitors stand in a row (cbc, cbp, cbinj, cpd) with their top plates taken up on TopMetal1
 tabs. The iref mirror is one row of nine unit fingers under a common gate, whose drains read vpd, vbp, iref,
 iref, vbp from the left, so that vbp and iref share a centre. xnt and xnc stand beside it, then M2's replica.
-p0, pb2 and pc share one vbp gate bar with their tops aligned, and the vpd diode stands beside them.
+p0, pb2 and pc share one vbp gate bar with their tops aligned, and the vpd diode stands beside them. pdb leaves
+its Metal2 track on Metal3 for a pin on the upper edge, between the vb2 line and the PMOS.
 
 Trim DAC
 --------
@@ -163,17 +170,21 @@ The kit's DRC was not rerun after Cin lost two plates and the divider's plates w
 so. DRC and LVS of the blocks come from ``signoff run CONFIG --only drc,lvs`` with a configuration of kind analog
 that lists the five blocks against build/xschem. The cancelling stage's schematic leaves its two isolboxes out
 there (see Extraction). The core's DRC and pex come from ``signoff run signoff/rajah_hush_core.toml``, its
-LVS from ``make core``. The rule figures come from ``make layout``.
+LVS from ``make core``. After the servo's second stage changed, that block configuration was run on the
+cancelling stage and the bias generator alone, and ``signoff run signoff/rajah_hush_core.toml`` on the core
+(its DRC passes). The bias generator as drawn with M2's replica does not match its schematic, because the
+stack that takes vbc up from the replica's cascode gate touches the pdn track. The core draws the block
+without the replica (bias_generator_core) and matches. The rule figures come from ``make layout``.
 
 ===================== ========== ===================== ============== ========= =======================
 Cell                  Area, um2  LVS                   Kit's DRC      LU.b, um  Least wide-metal space
 ===================== ========== ===================== ============== ========= =======================
 matching_stage        26,355     7 devices, 6 pins     not rerun      5.6       none within reach
 suppression_divider   4,853      31 devices, 3 pins    not rerun      no N+     none within reach
-cancelling_stage      15,493     20 devices, 10 pins   not rerun      13.3      none within reach
+cancelling_stage      18,195     25 devices, 11 pins   no violation   13.3      none within reach
 trim_dac              769        31 devices, 8 pins    no violation   1.1       0.38 um (Metal1)
-bias_generator        10,273     29 devices, 8 pins    not rerun      12.7      0.80 um (Metal5)
-rajah_hush            77,646     118 devices, 9 pins   not rerun      13.3      0.38 um (Metal1)
+bias_generator        10,273     no match (vbc, pdn)   no violation   12.7      0.80 um (Metal5)
+rajah_hush            77,646     123 devices, 9 pins   no violation   13.3      0.38 um (Metal1)
 ===================== ========== ===================== ============== ========= =======================
 
 LU.b is the farthest that any N+ area outside a well lies from a substrate tie. No layout breaks LU.b or the

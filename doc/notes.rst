@@ -1456,3 +1456,114 @@ the finger, 0.14 um below the gate bar's Metal1 and 0.08 um to the side of it. T
 ``make layout`` does not measure that corner, and the kit's deck in ``signoff run
 signoff/rajah_hush_core.toml`` reported M1.b (0.18 um) at (227.98, 81.77) in the core. The stub now ends at the
 middle of the finger, and the same run gives no DRC violation.
+
+Servo at the fast, hot, high-supply corner
+==========================================
+
+Loss of regulation at ff, 1.26 V, 85 C
+--------------------------------------
+
+The corner fast_hot_high (ff, 1.26 V, 85 C, passives bcs) was added to crossings/rajah_hush.toml. On the
+previous core (commit af26052, ``signoff sim crossings/rajah_hush.toml cancel headroom trim --corner
+fast_hot_high --samples 0``) M3 carried 0.147 mA at code 0 against 0.461 mA that the replica set, i3_flat was
+56.7 %, trim_span 0.98, and the trim bench stopped because gm2/gm3 fell with the code ("the corner's own terms
+give no constants"). xa2 was 155 mV out of saturation at code 0.
+
+Cause. The OTA's tail sits one pair Vgs below r3, so it follows vdd less M3's Vgs, while the NMOS second stage
+xg2 held the OTA's output one Vgs of xg2 above ground. On a fast die, hot and at 1.26 V the tail stood at
+0.53 V and the output near 0.59 V, which left xa2 54 mV from drain to source. The OTA's gain collapsed (9.3 dB
+of loop gain at code 0) and I3 fell. Operating points of scratch decks over tt, ss and ff, 1.14 and 1.26 V and
+-40 and 85 C (schematic with wire loads, typical passives) showed xa2 out of saturation also at tt, 1.26 V,
+85 C (6 mV) and ff, 1.14 V, 85 C (27 mV), and I3 4 to 10 % under the replica's value at tt and fast, which
+the trim range had been placed around.
+
+PMOS second stage
+-----------------
+
+The second stage is now a PMOS, xg2p, whose current a 1:8 mirror (xg2d into xg2) takes out of xinjr. The OTA's
+output then sits one Vsg of xg2p below vdd and follows vdd as the tail does (doc/design.rst, Bias and trim).
+The stage inverts, so the pair's inputs changed sides. The variants below were tried on the schematic in
+scratch copies of the cancelling stage (operating-point grid as above, the servo bench at the five corners,
+and a scratch loop-gain deck broken at xg2p's gate, none of them in the project):
+
+- xg2p of 12.8 um by 1 um (one finger) alone kept xa2 at least 89 mV over the grid, but the stage's gm into
+  xg2 rose to about twice what xg2 gave, and rf_out swung 15.3 % past its level at fast (7.6 % before).
+- Narrower xg2p (6.4 um) brought the swing back to 7 % but left xa2 8 mV at ff, 1.14 V, 85 C.
+- A lower tail current (0.3 um by 0.6 um, with a wider xg2p) raised the swing to 21.7 %.
+- A source resistor degenerates xg2p at the cost of its drop: 1.6 kohm gave 8.1 % and 56 mV, and 4.7 kohm with
+  38.4 um in fingers under 10 um gave the kept point.
+- One finger of 38.4 um needed 0.13 V more Vsg than two of 19.2 um, so wide single fingers were dropped.
+
+Noise of the mirror
+-------------------
+
+In the trim bench of the schematic (a scratch run at the five corners) nf_band rose from 3.97 to 5.23 dB at tt
+and from 3.55 to 5.72 dB at fast, at 0.3 GHz. A noise breakdown at tt, code 15 showed xg2p, xg2d and the
+source resistor at 52 to 62 % of the output noise at 0.3 GHz: the mirror multiplies their current noise by
+K^2 and the servo does not act there. xcg (0.49 pF) on g2g takes it to 4 to 6 % (3.2 to 4.2 % for xg2 alone
+before), at a cost of about 5 degrees of the loop's phase. A larger xcg (1 pF) raised the swing at fast to
+19.5 %, and a mirror of 1:4 with a 0.25 pF filter left 13 % of the noise.
+
+Power-down state
+----------------
+
+With the PMOS stage the servo bench's power-down operating point converged at slow_cold only through ngspice's
+transient fallback, since ota floated and xg2p with it. The previous schematic did the same there, while its
+extraction converged. pdb from the bias generator now drives a pull-up xpu that holds ota at vdd in
+power-down, so xg2p is off, and the operating point converges at every corner without the fallback. After the
+wake ota must come down from vdd on the tail's current, so servo_wake rose from 0.73 to 2.5 us at slow_cold.
+
+I3 at the replica's value
+-------------------------
+
+With the servo in regulation I3 sits 1 to 2.5 % above 23 times xn3's current at every corner. With xn3 at
+1.5 um I3 rose at tt from 0.431 to 0.465 mA, the null moved from code 12.5 to 15.1 and cancel_typical failed
+(16.1 codes). On the extracted core (trim, cancel and sparam benches at the five corners, ``--samples 0``):
+
+=========== ========= ============= ================= ====================== =====================
+xn3         I3 at tt  null at tt    NF slow_lowr, dB  S21 slow_lowr, dB      cancel_in_range, min
+=========== ========= ============= ================= ====================== =====================
+1.5 um      0.465 mA  15.1          4.046             9.970                  -9.01 (slow_cold)
+1.4 um      0.433 mA  12.7          4.126             9.938                  -5.15 (slow_cold)
+1.45 um     0.449 mA  13.9          4.085             9.954                  -7.09 (slow_cold)
+=========== ========= ============= ================= ====================== =====================
+
+1.45 um is kept. Against the previous core the listed misses move by -0.008 dB (S21 at slow_lowr), +0.001 dB
+(S11 at slow) and +0.020 dB (NF at slow_lowr), and headroom keeps its least margin. The trim constants of
+hush/trim.py were refitted (``make trim-constants``).
+
+Results
+-------
+
+``signoff run signoff/rajah_hush.toml`` on this tree gives the README's table. At fast_hot_high (``signoff sim
+crossings/rajah_hush.toml ... --corner fast_hot_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+--samples 0``, every bench) I3 is 0.448 to 0.456 mA against 0.445 mA from the replica, i3_flat 1.69 %, trim_span
+1.51, the loop's swing 5.2 % and xa2 keeps 116 mV. NF at the picked code is 4.21 dB there (4.52 dB at code 0),
+S11 -6.94 dB and S21 10.27 dB. The injector is 4 mV in triode at code 15, where rf_out stands at 0.83 V.
+
+Over the same grid of scratch operating points the final schematic keeps xa2 89 mV, the tail 43 mV, xa1
+148 mV, the OTA's mirror 213 mV, xg2p 199 mV and xg2d 335 mV, and I3 lies 1.1 to 3.9 % above the replica's
+value.
+Scratch copies of the headroom deck with the kit's mismatch libraries, 40 seeds on the extracted core, give at
+least 62 mV for xa2 at fast_hot_high and 41 mV at fast_hot_low, and 24 mV for the tail at slow_cold.
+
+Power over the mismatch samples
+-------------------------------
+
+power_mismatch reads 10.22 mW (two of 20 samples over 10 mW) against 10.02 mW (one) before. The new devices
+changed the order of the extraction, so the same seeds draw other dies. A scratch deck of the power bench's
+operating point at code 15 on both extractions, 600 seeds each, gives a mean of 9.342 mW and a sigma of
+0.324 mW with 11 dies over 10 mW on this core, against 9.366 mW, 0.312 mW and 12 dies on the previous one. The
+nominal power rose by 0.015 mW, the current of xg2p.
+
+The trim yield (``python3 scripts/trim_yield.py`` on the model bench at tt and the 20 samples of the same run,
+1000 dies, seed 7) is 100 % within 0.3 dB, with a mean excess of 0.030 dB and a largest of 0.113 dB.
+
+Touchstone bench's level search
+-------------------------------
+
+``make touchstone`` stopped at fast and slow_lowr with "argument out of range for divide". In ngspice's control
+language ``let far = abs(...) > 2e-8`` is a redirection: it wrote a file named 2e-8 and left far true, so the
+secant search on port 2's level always took four steps, and on this core two of them met the same current
+within six digits. The comparison is now written ``gt``, the search stops once the current is under 20 nA, and
+the five Touchstone files are written (port 2 draws -6.9 to 6.4 nA).

@@ -106,10 +106,10 @@ def amplifier_devices(devices):
         "m2": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.a", s="0"),
         "m3": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.g3", s="rf_out"),
         "injector": netlist.find_group(devices, "sg13_lv_pmos", g="xdut.vbinj", d="rf_out"),
-        "stage": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.xcancel.ota", d="xdut.vbinj"),
+        "stage": netlist.find_group(devices, "sg13_lv_nmos", g="xdut.xcancel.g2g", d="xdut.vbinj"),
     }
     found["m2c"] = netlist.find_group(devices, "sg13_lv_nmos", s=found["m2"].nodes[0], d="rf_out")
-    found["ota"] = netlist.find_group(devices, "sg13_lv_nmos", d="xdut.xcancel.ota", g="xdut.xcancel.sense")
+    found["ota"] = netlist.find_group(devices, "sg13_lv_nmos", d="xdut.xcancel.ota", g="xdut.xcancel.r3")
     found["tail"] = netlist.find_group(devices, "sg13_lv_nmos", d=found["ota"].nodes[2], s="0")
     return found
 
@@ -131,9 +131,11 @@ def bias_devices(devices):
         "cascode_diode": nmos(g="xdut.vbc", d="xdut.vbc"),
         "m3_replica": nmos(g="vdd", d="vdd", s="xdut.xcancel.r3"),
         "replica_sink": nmos(g="iref", d="xdut.xcancel.r3", s="0"),
-        "ota_pair": nmos(g="xdut.xcancel.r3", d="xdut.xcancel.dm"),
+        "ota_pair": nmos(g="xdut.xcancel.sense", d="xdut.xcancel.dm"),
         "ota_diode": pmos(g="xdut.xcancel.dm", d="xdut.xcancel.dm", s="vdd"),
         "ota_load": pmos(g="xdut.xcancel.dm", d="xdut.xcancel.ota", s="vdd"),
+        "stage_input": pmos(g="xdut.xcancel.ota", d="xdut.xcancel.g2g"),
+        "stage_diode": nmos(g="xdut.xcancel.g2g", d="xdut.xcancel.g2g"),
         "injector_diode": pmos(g="xdut.vbinj", d="xdut.vbinj", s="vdd"),
     }
     for bit in range(4):
@@ -144,8 +146,8 @@ def bias_devices(devices):
 def triode_devices(devices, stage):
     """The devices that are in triode or carry no current by design, which the headroom bench names and
     leaves out of its least margin: the cascode bias's triode NMOS, whose Vds sets d2, the power-down
-    switch under the servo's second stage, the DAC's steering switches and its inverters, and the bias
-    generator's power-down inverters and clamps."""
+    switch under the servo's mirror, the DAC's steering switches and its inverters, the bias generator's
+    power-down inverters and clamps, and the servo's power-down pull-up."""
     nmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_nmos", **terminals)  # noqa: E731
     pmos = lambda **terminals: netlist.find_group(devices, "sg13_lv_pmos", **terminals)  # noqa: E731
     diode = nmos(g="xdut.vbc", d="xdut.vbc")
@@ -168,6 +170,7 @@ def triode_devices(devices, stage):
     release = found["powerdown_inverter_p"].nodes[0]
     found["powerdown_inverter_n"] = nmos(g=sense, d=release, s="0")
     found["powerdown_clamp_vbp"] = pmos(g=release, d="xdut.vbp", s="vdd")
+    found["servo_pullup"] = pmos(g="xdut.pdb", d="xdut.xcancel.ota", s="vdd")
     return found
 
 

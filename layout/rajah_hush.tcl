@@ -952,6 +952,11 @@ proc bias_generator {{replica 1}} {
     hwire m2 $t_pdn [expr {$x_pdn + 1.15}] [expr {$x_pdp - 4.85}] 0.3
     hwire m2 $t_pdb [expr {$x_pdi + 0.95}] [expr {$x_pdj - 0.75}] 0.3
 
+    # pdb up to its pin on Metal3, between the vb2 line and the PMOS
+    set x_pdb_pin 60.0
+    via2 $x_pdb_pin $t_pdb
+    vwire m3 $x_pdb_pin [expr {$t_pdb - 0.15}] $top_edge 0.3
+
     # TRACKS
     hwire m3 $t_vbp 0 [expr {$x_vbp_stack + 0.2}] 0.4
     hwire m3 $t_vpd [expr {[strip $x_mirror $mirror_l $mirror_fingers 0] - 0.3}] $right 0.4
@@ -984,6 +989,7 @@ proc bias_generator {{replica 1}} {
     pin vbinj m4 [expr {$centre(cbinj) - 0.2}] [expr {$top_edge - 0.4}] [expr {$centre(cbinj) + 0.2}] $top_edge
     pin vbc m3 [expr {$x_vbc_pin - 0.2}] [expr {$top_edge - 0.4}] [expr {$x_vbc_pin + 0.2}] $top_edge
     pin vpd m3 [expr {$right - 0.4}] [expr {$t_vpd - 0.2}] $right [expr {$t_vpd + 0.2}]
+    pin pdb m3 [expr {$x_pdb_pin - 0.15}] [expr {$top_edge - 0.3}] [expr {$x_pdb_pin + 0.15}] $top_edge
     pin vdd m5 [expr {$right - 1.0}] [expr {$plate_top - 12.0}] $right [expr {$plate_top - 10.0}]
     pin vss m5 0.4 [expr {$plate_top - 12.0}] 1.4 [expr {$plate_top - 10.0}]
 
@@ -1016,17 +1022,24 @@ proc cancelling_stage {} {
     set mirror_l 3.0
     set tail_w 0.3
     set tail_l 0.3
-    set n3_w 1.5
+    set n3_w 1.45
     set n3_l 1.0
     set g2_w 4.0
     set g2_fingers 2
     set g2_l 0.13
+    set g2d_w 0.5
+    set g2p_w 38.4
+    set g2p_fingers 4
+    set g2p_l 1.0
+    set rg_l 9.0
+    set pu_w 1.0
     set switch_w 10.0
     set switch_fingers 2
     set rb_w 0.5
     set rb_l 40.0
     set c3_side 31.6
     set cc_side 58.0
+    set cg_side 18.0
     set l 0.13
     set coverage 50
     set out_coverage 30
@@ -1208,8 +1221,10 @@ proc cancelling_stage {} {
 
     # OTA
     # One row of devices with their gates above, under the lower capacitor: the tail, the replica's
-    # sink xn3, the input pair as one device of two fingers (xa1 left, xa2 right), the second stage
-    # xg2 with its power-down switch xsw, and the mirror as one device (xal1 left)
+    # sink xn3, the input pair as one device of two fingers (xa2 left, xa1 right), the second stage's
+    # mirror xg2d and xg2 with the power-down switch xsw, and in one well the OTA's mirror as one device
+    # (xal1 left), the pull-up xpu and the second stage xg2p. xg2p's source resistor xrg stands right
+    # of the well, and the mirror's filter capacitor xcg below the lower capacitor.
     set bottom -8.0
     set x_tail [expr {$cc_left + 4.0}]
     set x_n3 [expr {$x_tail + 5.5}]
@@ -1217,6 +1232,10 @@ proc cancelling_stage {} {
     set x_g2 [expr {$x_pair + 7.0}]
     set x_switch [expr {$x_g2 + 2.4}]
     set x_mirror [expr {$x_switch + 8.0}]
+    set x_g2d [expr {$x_g2 - 1.84}]
+    set x_pu [expr {$x_mirror + 5.36}]
+    set x_g2p [expr {$x_pu + 4.7}]
+    set x_rg [expr {$x_g2p + 5.8}]
 
     set y_tail [expr {$bottom + $tail_w / 2.0}]
     set y_n3 [expr {$bottom + $n3_w / 2.0}]
@@ -1226,24 +1245,34 @@ proc cancelling_stage {} {
     set y_g2 [expr {$bottom + $g2_finger / 2.0}]
     set switch_finger [expr {$switch_w / $switch_fingers}]
     set y_switch [expr {$bottom + $switch_finger / 2.0}]
+    set y_g2d [expr {$bottom + $g2d_w / 2.0}]
+    set g2p_finger [expr {$g2p_w / $g2p_fingers}]
+    set y_g2p [expr {$bottom + $g2p_finger / 2.0}]
+    set y_pu [expr {$bottom + $pu_w / 2.0}]
     set pair_pitch [expr {$pair_l + 0.38}]
     fet xat sg13_lv_nmos $tail_w $tail_l 1 $x_tail $y_tail n
     fet xn3 sg13_lv_nmos $n3_w $n3_l 1 $x_n3 $y_n3 n
     fet xa sg13_lv_nmos $pair_w $pair_l 2 $x_pair $y_pair n
     fet xal sg13_lv_pmos $mirror_w $mirror_l 2 $x_mirror $y_mirror n
     fet xg2 sg13_lv_nmos $g2_finger $g2_l $g2_fingers $x_g2 $y_g2 n
+    fet xg2d sg13_lv_nmos $g2d_w $g2_l 1 $x_g2d $y_g2d n
     fet xsw sg13_lv_nmos $switch_finger $l $switch_fingers $x_switch $y_switch n
+    fet xpu sg13_lv_pmos $pu_w $l 1 $x_pu $y_pu n
+    fet xg2p sg13_lv_pmos $g2p_finger $g2p_l $g2p_fingers $x_g2p $y_g2p n
 
     # ties: P+ under the NMOS, N+ under the mirror in its well
     set ota_tie [expr {$bottom - 0.6}]
     tie psd psc [expr {$x_tail - 3.0}] [expr {$ota_tie - 0.6}] [expr {$x_switch + 1.5}] $ota_tie
     set mirror_half [expr {2 * $pair_pitch / 2.0 + 0.15}]
-    tie nsd nsc [expr {$x_mirror - $mirror_half - 0.4}] [expr {$ota_tie - 0.6}] [expr {$x_mirror + $mirror_half + 0.4}] $ota_tie
-    rect nwell [expr {$x_mirror - $mirror_half - 1.0}] [expr {$ota_tie - 1.2}] [expr {$x_mirror + $mirror_half + 1.0}] [expr {$bottom + $mirror_w + 1.2}]
+    set g2p_half [expr {$g2p_fingers * ($g2p_l + 0.38) / 2.0 + 0.15}]
+    set well_right [expr {$x_g2p + $g2p_half + 1.0}]
+    tie nsd nsc [expr {$x_mirror - $mirror_half - 0.4}] [expr {$ota_tie - 0.6}] [expr {$well_right - 0.6}] $ota_tie
+    rect nwell [expr {$x_mirror - $mirror_half - 1.0}] [expr {$ota_tie - 1.2}] $well_right [expr {$bottom + $mirror_w + 1.2}]
     strips_to $x_tail $tail_l 1 0 $tail_w $y_tail [expr {$ota_tie - 0.3}]
     strips_to $x_n3 $n3_l 1 1 $n3_w $y_n3 [expr {$ota_tie - 0.3}]
     strips_to $x_switch $l $switch_fingers 0 $switch_finger $y_switch [expr {$ota_tie - 0.3}]
     strips_to $x_mirror $mirror_l 2 1 $mirror_w $y_mirror [expr {$ota_tie - 0.3}]
+    strips_to $x_pu $l 1 0 $pu_w $y_pu [expr {$ota_tie - 0.3}]
 
     # vbn: the tail's and xn3's gates, to a pin on the lower edge
     set n3_gate [expr {$bottom + $n3_w + 0.14}]
@@ -1270,7 +1299,7 @@ proc cancelling_stage {} {
 
     # dm: xa1's drain, xal1's drain and the mirror's gates
     set dm_track [expr {$bottom + 2.5}]
-    set x_dm_pair [strip $x_pair $pair_l 2 0]
+    set x_dm_pair [strip $x_pair $pair_l 2 2]
     set x_dm_mirror [strip $x_mirror $mirror_l 2 0]
     via1 $x_dm_pair $dm_track
     via1 $x_dm_mirror $dm_track
@@ -1278,29 +1307,58 @@ proc cancelling_stage {} {
     gate_bar $x_mirror $y_mirror $mirror_w $mirror_l 2 n 0.4
     rect m1 [expr {$x_dm_mirror - 0.13}] [expr {$bottom + $mirror_w - 0.3}] [expr {$x_dm_mirror + 0.5}] [expr {$bottom + $mirror_w + 0.54}]
 
-    # ota: xa2's and xal2's drains and xg2's gate on Metal2, then Metal3 left to the capacitors' bar
+    # ota: xa2's and xal2's drains, xpu's drain and xg2p's gate on Metal2, then Metal3 left to the
+    # capacitors' bar. xg2p's gate bar rises clear of its strips and reaches right to the ota line.
     set ota_track [expr {$bottom + 4.5}]
-    set x_ota_pair [strip $x_pair $pair_l 2 2]
+    set x_ota_pair [strip $x_pair $pair_l 2 0]
     set x_ota_mirror [strip $x_mirror $mirror_l 2 2]
+    set g2p_top [expr {$bottom + $g2p_finger + 0.14}]
+    set g2p_gate [expr {$g2p_top + 0.6}]
+    set x_ota_rise [expr {$x_g2p + $g2p_half + 0.65}]
     via1 $x_ota_pair $ota_track
     via1 $x_ota_mirror $ota_track
-    # xg2's gate bar rises over the dm track, so that ota crosses it on Metal1
-    set g2_gate [expr {$bottom + 3.34}]
-    gate_bar $x_g2 $y_g2 $g2_finger $g2_l $g2_fingers n [expr {$g2_gate + 0.2 - ($bottom + $g2_finger + 0.14)}]
-    via1 $x_g2 $g2_gate
-    hwire m2 $ota_track [expr {$x_ota_pair - 0.15}] [expr {$x_ota_mirror + 0.15}] 0.3
-    vwire m2 $x_g2 [expr {$g2_gate - 0.15}] [expr {$ota_track + 0.15}] 0.3
+    hwire m2 $ota_track [expr {$x_ota_pair - 0.15}] [expr {$x_ota_rise + 0.15}] 0.3
+    gate_bar $x_g2p $y_g2p $g2p_finger $g2p_l $g2p_fingers n 0.8
+    rect m1 $x_g2p [expr {$g2p_gate - 0.2}] [expr {$x_ota_rise + 0.15}] [expr {$g2p_gate + 0.2}]
+    via1 $x_ota_rise $g2p_gate
+    vwire m2 $x_ota_rise [expr {$ota_track - 0.15}] [expr {$g2p_gate + 0.15}] 0.3
+    set x_pu_drain [strip $x_pu $l 1 1]
+    set y_pu_drain [expr {$bottom + 0.5}]
+    via1 $x_pu_drain $y_pu_drain
+    hwire m2 $y_pu_drain [expr {$x_pu_drain - 0.15}] [expr {$x_pu + 1.15}] 0.3
+    vwire m2 [expr {$x_pu + 1.0}] [expr {$y_pu_drain - 0.15}] [expr {$ota_track + 0.15}] 0.3
     via2 $x_ota_pair $ota_track
     set y_ota_stack [expr {$ota_track}]
     hwire m3 $ota_track [expr {$x_ota_bar - 0.2}] [expr {$x_ota_pair + 0.15}] 0.3
     vias $x_ota_bar $y_ota_stack 3 6
 
-    # g2s: xg2's sources to the switch's middle strip on Metal2, under the vbinj stack
+    # g2s: xg2's and xg2d's sources to the switch's middle strip on Metal2, under the vbinj stack
     set g2s_track [expr {$bottom + 0.3}]
-    set x_g2_source [strip $x_g2 $g2_l $g2_fingers 0]
+    set x_g2d_source [strip $x_g2d $g2_l 1 0]
     strip_vias $x_g2 $g2_l $g2_fingers 0 [expr {$g2s_track - 0.1}] [expr {$g2s_track + 0.1}]
+    # xg2d's strip is short, so its via sits low with a Metal2 pad of its own
+    set y_g2d_source [expr {$bottom + $g2d_w / 2.0}]
+    via1 $x_g2d_source $y_g2d_source
+    rect m2 [expr {$x_g2d_source - 0.15}] [expr {$y_g2d_source - 0.15}] [expr {$x_g2d_source + 0.15}] [expr {$g2s_track + 0.15}]
     via1 $x_switch $g2s_track
-    hwire m2 $g2s_track [expr {$x_g2_source - 0.15}] [expr {$x_switch + 0.15}] 0.3
+    hwire m2 $g2s_track [expr {$x_g2d_source - 0.15}] [expr {$x_switch + 0.15}] 0.3
+
+    # g2g: xg2d's drain and gate bridged on Metal1 to xg2's gate bar, then Metal3 right to xg2p's
+    # drains and down to xcg
+    set g2_gate [expr {$bottom + 3.34}]
+    set bridge [expr {$bottom + 2.95}]
+    gate_bar $x_g2 $y_g2 $g2_finger $g2_l $g2_fingers n [expr {$g2_gate + 0.2 - ($bottom + $g2_finger + 0.14)}]
+    gate_bar $x_g2d $y_g2d $g2d_w $g2_l 1 n [expr {$bridge + 0.15 - ($bottom + $g2d_w + 0.14)}]
+    set x_g2d_drain [strip $x_g2d $g2_l 1 1]
+    rect m1 [expr {$x_g2d_drain - 0.13}] [expr {$bottom + $g2d_w - 0.2}] [expr {$x_g2d_drain + 0.13}] [expr {$bridge + 0.15}]
+    rect m1 [expr {$x_g2d - 0.13}] [expr {$bridge - 0.15}] [expr {$x_g2 + 0.2}] [expr {$bridge + 0.15}]
+    vias $x_g2 $g2_gate 1 3
+    set x_g2p_last [strip $x_g2p $g2p_l $g2p_fingers [expr {$g2p_fingers - 1}]]
+    hwire m3 $g2_gate [expr {$x_g2 - 0.15}] [expr {$x_g2p_last + 0.15}] 0.3
+    for {set k 1} {$k < $g2p_fingers} {incr k 2} {
+        set x [strip $x_g2p $g2p_l $g2p_fingers $k]
+        vias $x $g2_gate 1 3
+    }
 
     # vbc: the switch's gate bar on Metal3 left to the vbc line
     gate_bar $x_switch $y_switch $switch_finger $l $switch_fingers n 0.4
@@ -1311,7 +1369,46 @@ proc cancelling_stage {} {
     hwire m3 $switch_gate [expr {$x_vbc - 0.2}] [expr {$x_switch + 0.15}] 0.3
     vwire m3 $x_vbc [expr {$switch_gate - 0.15}] 0 0.4
 
-    # xa1's gate is r3, xa2's is sense, each on its own Metal1 pad above the pair
+    # g2e: xg2p's sources on Metal2 right to xrg's lower end; xrg's upper end to the vdd spine on Metal3
+    set g2e_track [expr {$bottom + 1.5}]
+    for {set k 0} {$k <= $g2p_fingers} {incr k 2} {
+        via1 [strip $x_g2p $g2p_l $g2p_fingers $k] $g2e_track
+    }
+    set rg_end [expr {$rg_l / 2.0 + 0.26}]
+    set y_rg [expr {$g2e_track + $rg_end}]
+    device xrg rppd [list w $rb_w l $rg_l m 1 nx 1 bar 0 doports 0] $x_rg $y_rg
+    via1 $x_rg $g2e_track
+    hwire m2 $g2e_track [expr {[strip $x_g2p $g2p_l $g2p_fingers 0] - 0.15}] [expr {$x_rg + 0.15}] 0.3
+    set y_rg_top [expr {$y_rg + $rg_end}]
+
+    # pdb: from its pin under the tie on Metal2, up left of xpu and into its gate bar
+    set pdb_track [expr {$ota_low + 1.1}]
+    set x_pdb_pin [expr {$x_pair + 2.0}]
+    set x_pdb_rise [expr {$x_pu - 0.9}]
+    set pu_gate [expr {$bottom + $pu_w + 0.34}]
+    gate_bar $x_pu $y_pu $pu_w $l 1 n 0.4
+    via1 $x_pu $pu_gate
+    hwire m2 $pu_gate [expr {$x_pdb_rise - 0.15}] [expr {$x_pu + 0.15}] 0.3
+    vwire m2 $x_pdb_rise $pdb_track [expr {$pu_gate + 0.15}] 0.3
+    hwire m2 $pdb_track [expr {$x_pdb_pin - 0.15}] [expr {$x_pdb_rise + 0.15}] 0.3
+    via2 $x_pdb_pin $pdb_track
+    vwire m3 $x_pdb_pin $ota_low [expr {$pdb_track + 0.15}] 0.3
+
+    # XCG
+    # Below the lower capacitor, its bottom plate joined to that capacitor's on vss by Metal5, and its
+    # top plate on a TopMetal1 tab right to a stack that takes g2g up on Metal3
+    set cg_half [expr {$cg_side / 2.0}]
+    set x_cg [expr {$x_cc - 6.14}]
+    set y_cg [expr {$y_cc1 - $cc_half - 3.7 - $cg_half}]
+    device xcg cap_cmim [list w $cg_side l $cg_side nx 1 ny 1 doports 0] $x_cg $y_cg
+    rect m5 [expr {$x_cg - 5.0}] [expr {$y_cg + $cg_half}] [expr {$x_cg + 5.0}] [expr {$y_cc1 - $cc_half}]
+    set x_cg_stack [expr {$x_cg + $cg_half + 3.0}]
+    set y_cg_stack [expr {$y_cg + 4.0}]
+    rect m6 [expr {$x_cg + $cg_half - 1.0}] [expr {$y_cg_stack - 1.0}] $x_cg_stack [expr {$y_cg_stack + 1.0}]
+    vias $x_cg_stack $y_cg_stack 3 6
+    vwire m3 $x_cg_stack [expr {$y_cg_stack - 0.2}] [expr {$g2_gate + 0.15}] 0.3
+
+    # xa2's gate is r3, xa1's is sense, each on its own Metal1 pad above the pair
     set pair_gate [expr {$bottom + $pair_w + 0.14}]
     set gate_half [expr {($pair_l - 0.04) / 2.0}]
     set x_r3_gate [expr {$x_pair - $pair_pitch / 2.0}]
@@ -1406,6 +1503,8 @@ proc cancelling_stage {} {
     hwire m3 [expr {$ota_tie - 0.3}] [expr {$x_mirror + $mirror_half}] [expr {$x_vdd + 0.2}] 0.4
     vias [expr {$r_x + $r_l - 0.525}] [expr {$r_y + $r_w - 0.525}] 1 3
     hwire m3 [expr {$r_y + $r_w - 0.525}] [expr {$r_x + $r_l - 0.725}] [expr {$x_vdd + 0.2}] 0.4
+    vias $x_rg $y_rg_top 1 3
+    hwire m3 $y_rg_top [expr {$x_rg - 0.2}] [expr {$x_vdd + 0.2}] 0.4
     vias $x_rb3 [expr {$y_rb3 + $rb_end}] 1 4
     hwire m4 [expr {$y_rb3 + $rb_end}] [expr {$x_rb3 - 0.2}] [expr {$x_vdd + 0.2}] 0.4
     vwire m4 $x_vdd [expr {$inj_tie + 0.3}] [expr {$y_rb3 + $rb_end + 0.2}] 0.4
@@ -1419,6 +1518,7 @@ proc cancelling_stage {} {
     pin vb2 m2 [expr {$xm + $m2_half + 0.75}] 0 [expr {$xm + $m2_half + 1.05}] 0.3
     pin vbc m3 [expr {$x_vbc - 0.2}] 0 [expr {$x_vbc + 0.2}] 0.4
     pin vbn m2 [expr {$x_vbn - 0.15}] $ota_low [expr {$x_vbn + 0.15}] [expr {$ota_low + 0.3}]
+    pin pdb m3 [expr {$x_pdb_pin - 0.15}] $ota_low [expr {$x_pdb_pin + 0.15}] [expr {$ota_low + 0.3}]
     pin vbinj m4 [expr {$x_vbinj_pin - 0.2}] $ota_low [expr {$x_vbinj_pin + 0.2}] [expr {$ota_low + 0.4}]
     pin vdd m3 [expr {$x_vdd - 0.2}] $ota_low [expr {$x_vdd + 0.2}] [expr {$ota_low + 0.4}]
     pin vss m4 [expr {$right - 4.4}] [expr {$y_vss_pin - 0.4}] [expr {$right - 3.6}] [expr {$y_vss_pin + 0.4}]
@@ -1450,8 +1550,8 @@ proc rajah_hush {} {
     foreach {cell names} {
         matching_stage {rf_in x y vbp vdd vss}
         suppression_divider {x y a}
-        cancelling_stage {a y out vb2 vbc vbn vbinj vdd vss g3}
-        bias_generator_core {iref vbp vb2 vbinj vbc vpd vdd vss}
+        cancelling_stage {a y out vb2 vbc vbn pdb vbinj vdd vss g3}
+        bias_generator_core {iref vbp vb2 vbinj vbc vpd pdb vdd vss}
         trim_dac {trim3 trim2 trim1 trim0 vpd iout ioff vdd vss}
     } {
         lassign $origin($cell) x0 y0
@@ -1528,8 +1628,8 @@ proc rajah_hush {} {
     hwire m3 $yb [expr {$x_vbp - 0.2}] [expr {$xb + 0.2}] 0.4
 
     # BIAS LINES
-    # iref on Metal2 at 97 (also down to its pin), vbinj on Metal4 at 98 rising on Metal3, vbc on
-    # Metal3 at 100, vb2 on Metal4 at 101
+    # iref on Metal2 at 97 (also down to its pin), vbinj on Metal4 at 98 rising on Metal3, pdb on
+    # Metal3 at 99, vbc on Metal3 at 100, vb2 on Metal4 at 101
     lassign $at(bias_generator_core,iref) x y
     lassign $at(cancelling_stage,vbn) xn yn
     set t_iref 97.0
@@ -1573,6 +1673,14 @@ proc rajah_hush {} {
     hwire m2 $yi [expr {$xi - 0.15}] [expr {$x_iout + 0.2}] 0.26
     vias $x_iout $yi 2 4
     vwire m4 $x_iout $yi $t_vb2 0.4
+
+    # pdb on Metal3 at 99 from the bias generator to the OTA's pull-up, left of the vbinj rise
+    lassign $at(bias_generator_core,pdb) x y
+    lassign $at(cancelling_stage,pdb) xp yp
+    set t_pdb 99.0
+    vwire m3 $x [expr {$y - 0.15}] [expr {$t_pdb + 0.15}] 0.3
+    hwire m3 $t_pdb [expr {$x - 0.15}] [expr {$xp + 0.15}] 0.3
+    vwire m3 $xp [expr {$t_pdb - 0.15}] [expr {$yp + 0.15}] 0.3
 
     # vpd from the bias generator's right edge to the DAC's bus, on a Metal2 stub of its own
     lassign $at(bias_generator_core,vpd) x y

@@ -1,4 +1,4 @@
-.subckt bias_generator iref vbp vb2 vbinj vbc vpd vdd vss
+.subckt bias_generator iref vbp vb2 vbinj vbc vpd pdb vdd vss
 * iref diode, 4 x 12.5 uA
 xn0_1 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xn0_2 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1

@@ -43,10 +43,11 @@ def parse(path):
 LAYOUT = {
     'matching_stage': [[(0, None, 1), (3, None, 1)], [(1, None, 1), (2, None, 1)]],
     'suppression_divider': [[(0, None, 1)], [(1, None, 1)]],
-    'cancelling_stage': [[(1, None, 1), (5, None, 1), (13, None, 1), (4, None, 1)],
+    'cancelling_stage': [[(1, None, 1), (5, None, 1), (16, None, 1), (4, None, 1)],
                          [(0, None, 1), (3, None, 1), (2, None, 1)],
                          [(6, None, 1), (7, None, 1), (8, None, 1)],
-                         [(9, None, 1), (10, None, 1), (11, None, 1), (12, None, 1)]],
+                         [(9, None, 1), (10, None, 1), (11, None, 1), (12, None, 1)],
+                         [(13, None, 1), (14, None, 1), (15, None, 1)]],
     'trim_dac': [[(0, None, 1)],
                  [(1, ['u0_1', 'u1_1', 'u1_2', 'u2_1', 'u2_2', 'u2_3', 'u2_4'], 1)],
                  [(1, ['u3_%d' % i for i in range(1, 9)], 0)],
@@ -61,10 +62,10 @@ LAYOUT = {
 PINS = {  # (left, right, top, bottom) with directions
     'matching_stage': ({'rf_in': 'in', 'vbp': 'in'}, {'x': 'inout', 'y': 'out'}),
     'suppression_divider': ({'x': 'inout', 'y': 'inout'}, {'a': 'inout'}),
-    'cancelling_stage': ({'a': 'in', 'y': 'in', 'vb2': 'in', 'vbc': 'in', 'vbn': 'in'},
+    'cancelling_stage': ({'a': 'in', 'y': 'in', 'vb2': 'in', 'vbc': 'in', 'vbn': 'in', 'pdb': 'in'},
                          {'g3': 'inout', 'out': 'out', 'vbinj': 'out'}),
     'trim_dac': ({'trim3': 'in', 'trim2': 'in', 'trim1': 'in', 'trim0': 'in', 'vpd': 'in'}, {'iout': 'out', 'ioff': 'out'}),
-    'bias_generator': ({'iref': 'in', 'vbinj': 'inout'}, {'vbp': 'out', 'vb2': 'out', 'vbc': 'out', 'vpd': 'out'}),
+    'bias_generator': ({'iref': 'in', 'vbinj': 'inout'}, {'vbp': 'out', 'vb2': 'out', 'vbc': 'out', 'vpd': 'out', 'pdb': 'out'}),
 }
 
 ROW_PITCH = 260

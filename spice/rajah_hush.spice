@@ -5,10 +5,10 @@
 * SIGNAL PATH
 xmatch rf_in x y vbp vdd vss matching_stage
 xdiv x a y suppression_divider
-xcancel a y g3 rf_out vb2 vbinj vbc iref vdd vss cancelling_stage
+xcancel a y g3 rf_out vb2 vbinj vbc iref pdb vdd vss cancelling_stage
 
 * BIAS AND TRIM
-xbias iref vbp vb2 vbinj vbc vpd vdd vss bias_generator
+xbias iref vbp vb2 vbinj vbc vpd pdb vdd vss bias_generator
 xdac trim3 trim2 trim1 trim0 vpd vb2 vbinj vdd vss trim_dac
 
 * ESTIMATED WIRE LOADS (drop once the core is drawn and extracted)

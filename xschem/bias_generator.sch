@@ -223,6 +223,7 @@ C {devices/opin.sym} -300 -50 0 0 {name=p3 lab=vb2}
 C {devices/iopin.sym} -300 -10 0 0 {name=p4 lab=vbinj}
 C {devices/opin.sym} -300 30 0 0 {name=p5 lab=vbc}
 C {devices/opin.sym} -300 70 0 0 {name=p6 lab=vpd}
-C {devices/iopin.sym} -300 110 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vss}
+C {devices/opin.sym} -300 110 0 0 {name=p7 lab=pdb}
+C {devices/iopin.sym} -300 150 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 190 0 0 {name=p9 lab=vss}
 T {typed out by scripts/draw_schematics.py from leaves/bias_generator.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

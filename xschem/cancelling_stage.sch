@@ -14,7 +14,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 524 0 0 0 {name=m3 l=0.13u w=57.5u ng=23 m=1 mode
 C {sg13g2_pr/isolbox.sym} 724 0 0 0 {name=iso3 model=isolbox l=7.59u w=15.53u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=m3r l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/isolbox.sym} 300 520 0 0 {name=iso3r model=isolbox l=6.54u w=5.4u spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 520 0 0 {name=n3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 520 0 0 {name=n3 l=1u w=1.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 520 0 0 {name=at l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 520 0 0 {name=a1 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=a2 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -23,8 +23,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1660 520 0 0 {name=al2 l=3u w=16u ng=1 m=1 model=
 C {sg13g2_pr/rppd.sym} 60 780 0 0 {name=rs w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 456 780 0 0 {name=cc_1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 596 780 0 0 {name=cc_2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 796 780 0 0 {name=g2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1436 780 0 0 {name=sw l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 756 780 0 0 {name=rg w=0.5u l=9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 956 780 0 0 {name=g2p l=1u w=38.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1516 780 0 0 {name=g2d l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1716 780 0 0 {name=g2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 1040 0 0 {name=cg model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 856 1040 0 0 {name=sw l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1312 1040 0 0 {name=pu l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=injr l=0.3u w=4.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=inj l=0.3u w=171.6u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l1 sig_type=std_logic lab=vbc}
@@ -110,7 +115,7 @@ N 880 490 880 470 {lab=tail}
 C {devices/lab_pin.sym} 880 470 0 1 {name=l36 sig_type=std_logic lab=tail}
 N 880 550 880 570 {lab=vss}
 C {devices/lab_pin.sym} 880 570 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1040 520 0 0 {name=l38 sig_type=std_logic lab=r3}
+C {devices/lab_pin.sym} 1040 520 0 0 {name=l38 sig_type=std_logic lab=sense}
 N 1080 520 1088 520 {lab=vss}
 N 1088 520 1088 480 {lab=vss}
 C {devices/lab_pin.sym} 1088 480 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -118,7 +123,7 @@ N 1080 490 1080 450 {lab=dm}
 C {devices/lab_pin.sym} 1080 450 0 1 {name=l40 sig_type=std_logic lab=dm}
 N 1080 550 1080 570 {lab=tail}
 C {devices/lab_pin.sym} 1080 570 0 1 {name=l41 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1240 520 0 0 {name=l42 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1240 520 0 0 {name=l42 sig_type=std_logic lab=r3}
 N 1280 520 1288 520 {lab=vss}
 N 1288 520 1288 480 {lab=vss}
 C {devices/lab_pin.sym} 1288 480 0 1 {name=l43 sig_type=std_logic lab=vss}
@@ -138,7 +143,7 @@ N 1680 490 1680 470 {lab=vdd}
 C {devices/lab_pin.sym} 1680 470 0 1 {name=l50 sig_type=std_logic lab=vdd}
 N 1680 550 1680 570 {lab=ota}
 C {devices/lab_pin.sym} 1680 570 0 1 {name=l51 sig_type=std_logic lab=ota}
-T {I3 servo, out against the replica, short tail for a low Vdsat} 780 405 0 0 0.3 0.3 {}
+T {I3 servo, out against the replica, short tail for a low Vdsat, sense on the diode side as the second stage inverts} 780 405 0 0 0.3 0.3 {}
 N 60 750 60 730 {lab=out}
 C {devices/lab_pin.sym} 60 730 0 1 {name=l52 sig_type=std_logic lab=out}
 N 60 810 60 830 {lab=sense}
@@ -153,22 +158,55 @@ N 456 840 596 840 {lab=vss}
 C {devices/lab_pin.sym} 456 720 0 0 {name=l54 sig_type=std_logic lab=ota}
 C {devices/lab_pin.sym} 456 840 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {dominant pole of the servo} 396 665 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 776 780 0 0 {name=l56 sig_type=std_logic lab=ota}
-N 816 780 824 780 {lab=vss}
-N 824 780 824 740 {lab=vss}
-C {devices/lab_pin.sym} 824 740 0 1 {name=l57 sig_type=std_logic lab=vss}
-N 816 750 816 710 {lab=vbinj}
-C {devices/lab_pin.sym} 816 710 0 1 {name=l58 sig_type=std_logic lab=vbinj}
-N 816 810 816 830 {lab=g2s}
-C {devices/lab_pin.sym} 816 830 0 1 {name=l59 sig_type=std_logic lab=g2s}
-T {second stage into the injector's diode, short and wide for a low Vdsat} 716 665 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1416 780 0 0 {name=l60 sig_type=std_logic lab=vbc}
-N 1456 780 1456 810 {lab=vss}
-N 1456 750 1456 730 {lab=g2s}
-C {devices/lab_pin.sym} 1456 730 0 1 {name=l61 sig_type=std_logic lab=g2s}
-N 1456 810 1456 830 {lab=vss}
-C {devices/lab_pin.sym} 1456 830 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {opens the second stage when iref and so vbc fall to 0} 1356 665 0 0 0.3 0.3 {}
+N 756 750 756 730 {lab=g2e}
+C {devices/lab_pin.sym} 756 730 0 1 {name=l56 sig_type=std_logic lab=g2e}
+N 756 810 756 830 {lab=vdd}
+C {devices/lab_pin.sym} 756 830 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 936 780 0 0 {name=l58 sig_type=std_logic lab=ota}
+N 976 780 984 780 {lab=vdd}
+N 984 780 984 740 {lab=vdd}
+C {devices/lab_pin.sym} 984 740 0 1 {name=l59 sig_type=std_logic lab=vdd}
+N 976 750 976 710 {lab=g2e}
+C {devices/lab_pin.sym} 976 710 0 1 {name=l60 sig_type=std_logic lab=g2e}
+N 976 810 976 830 {lab=g2g}
+C {devices/lab_pin.sym} 976 830 0 1 {name=l61 sig_type=std_logic lab=g2g}
+T {PMOS second stage at one Vsg below vdd, degenerated by 4.7 kohm for phase margin} 716 665 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1496 780 0 0 {name=l62 sig_type=std_logic lab=g2g}
+N 1536 780 1544 780 {lab=vss}
+N 1544 780 1544 740 {lab=vss}
+C {devices/lab_pin.sym} 1544 740 0 1 {name=l63 sig_type=std_logic lab=vss}
+N 1536 750 1536 710 {lab=g2g}
+C {devices/lab_pin.sym} 1536 710 0 1 {name=l64 sig_type=std_logic lab=g2g}
+N 1536 810 1536 830 {lab=g2s}
+C {devices/lab_pin.sym} 1536 830 0 1 {name=l65 sig_type=std_logic lab=g2s}
+C {devices/lab_pin.sym} 1696 780 0 0 {name=l66 sig_type=std_logic lab=g2g}
+N 1736 780 1744 780 {lab=vss}
+N 1744 780 1744 740 {lab=vss}
+C {devices/lab_pin.sym} 1744 740 0 1 {name=l67 sig_type=std_logic lab=vss}
+N 1736 750 1736 710 {lab=vbinj}
+C {devices/lab_pin.sym} 1736 710 0 1 {name=l68 sig_type=std_logic lab=vbinj}
+N 1736 810 1736 830 {lab=g2s}
+C {devices/lab_pin.sym} 1736 830 0 1 {name=l69 sig_type=std_logic lab=g2s}
+T {1:8 mirror into the injector's diode, short and wide for a low Vdsat} 1436 665 0 0 0.3 0.3 {}
+N 380 1010 380 990 {lab=g2g}
+C {devices/lab_pin.sym} 380 990 0 1 {name=l70 sig_type=std_logic lab=g2g}
+N 380 1070 380 1090 {lab=vss}
+C {devices/lab_pin.sym} 380 1090 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {0.5 pF takes the mirror's noise out of the band} 320 925 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 836 1040 0 0 {name=l72 sig_type=std_logic lab=vbc}
+N 876 1040 876 1070 {lab=vss}
+N 876 1010 876 990 {lab=g2s}
+C {devices/lab_pin.sym} 876 990 0 1 {name=l73 sig_type=std_logic lab=g2s}
+N 876 1070 876 1090 {lab=vss}
+C {devices/lab_pin.sym} 876 1090 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {opens the mirror when iref and so vbc fall to 0} 776 925 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1292 1040 0 0 {name=l75 sig_type=std_logic lab=pdb}
+N 1332 1040 1332 1010 {lab=vdd}
+N 1332 1010 1332 990 {lab=vdd}
+C {devices/lab_pin.sym} 1332 990 0 1 {name=l76 sig_type=std_logic lab=vdd}
+N 1332 1070 1332 1090 {lab=ota}
+C {devices/lab_pin.sym} 1332 1090 0 1 {name=l77 sig_type=std_logic lab=ota}
+T {holds ota at vdd in power-down, so that the second stage is off} 1232 925 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -130 0 0 {name=p1 lab=a}
 C {devices/ipin.sym} -300 -90 0 0 {name=p2 lab=y}
 C {devices/iopin.sym} -300 -50 0 0 {name=p3 lab=g3}
@@ -177,6 +215,7 @@ C {devices/ipin.sym} -300 30 0 0 {name=p5 lab=vb2}
 C {devices/opin.sym} -300 70 0 0 {name=p6 lab=vbinj}
 C {devices/ipin.sym} -300 110 0 0 {name=p7 lab=vbc}
 C {devices/ipin.sym} -300 150 0 0 {name=p8 lab=vbn}
-C {devices/iopin.sym} -300 190 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -300 230 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} -300 190 0 0 {name=p9 lab=pdb}
+C {devices/iopin.sym} -300 230 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -300 270 0 0 {name=p11 lab=vss}
 T {typed out by scripts/draw_schematics.py from leaves/cancelling_stage.spice; edit the source} -300 -220 0 0 0.3 0.3 {}

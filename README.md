@@ -39,35 +39,35 @@ Extracted core, from `signoff run signoff/rajah_hush.toml` (written by `make res
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.64 | 10.1 | 11.21 | 11.19 | 9.962 |
-| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.021 | -6.611 | -7.529 | -7.069 | -6.992 |
-| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.442 | 3.809 | 3.025 | 2.623 | 4.065 |
-| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0 | 0 | 0 | 6.07e-05 | 0 |
-| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -6.334 | -6.279 | -6.181 | -2.962 | -5.618 |
-| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.026 | 4.148 | 3.98 | 4.175 | 4.189 |
-| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.202 |  |  |  |  |
-| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.05577 | 0.03377 | 0.1421 | 0.1496 | 0.07234 |
-| supply power at code 15, mW (power_max_code) | <= 10 | 9.338 |  |  |  |  |
-| S21 at 1 GHz, model against the transistors, dB (model_s21) | <= 0.5 | 0.285 | 0.294 | 0.2883 | 0.2969 | 0.2812 |
-| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.302 | 4.882 | 3.671 | 3.535 | 4.983 |
+| S21, 0.3 to 2.5 GHz, dB (s21_band) | >= 10 | 10.67 | 10.09 | 11.27 | 11.18 | 9.954 |
+| S11, 0.3 to 2.5 GHz, dB (s11_band) | <= -7 | -7.019 | -6.61 | -7.524 | -7.071 | -6.992 |
+| NF at 1 GHz, picked code, dB (nf_trimmed) | <= 4.0 | 3.408 | 3.818 | 2.922 | 2.648 | 4.085 |
+| NF at the picked code over the best code, dB (trim_excess) | <= 0.3 | 0.01052 | 0 | 0 | 0 | 0 |
+| IIP3, codes 0 and 15, dBm (iip3) | >= -10 | -6.148 | -6.328 | -5.714 | -3.023 | -5.727 |
+| Rollett K, 10 MHz to 20 GHz (stability_k) | >= 1 | 4.063 | 4.141 | 4.065 | 4.14 | 4.175 |
+| predicted code against least Mi share, codes (cancel_typical) | <= 1 | 0.2058 |  |  |  |  |
+| least Mi share of output noise, % (cancel_corners) | <= 10 | 0.05177 | 0.02819 | 0.1299 | 0.1045 | 0.07371 |
+| supply power at code 15, mW (power_max_code) | <= 10 | 9.353 |  |  |  |  |
+| S21 at 1 GHz, model against the transistors, dB (model_s21) | <= 0.5 | 0.2829 | 0.2946 | 0.2837 | 0.2988 | 0.2827 |
+| NF 0.3 to 2.5 GHz, picked code, dB (nf_band) | <= 4.0 | 4.29 | 4.889 | 3.59 | 3.563 | 4.997 |
 | least saturation margin, mV (headroom) | >= 0 | -14.28 | -142.6 | 36.69 | -10.87 | -142.6 |
-| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.552 | 1.545 | 1.526 | 1.509 | 1.545 |
-| spread of I3 over the codes, % (i3_flat) | <= 20 | 1.072 | 1.232 | 0.9502 | 0.605 | 1.232 |
-| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 2.491 | -2.567 | 5.748 | -8.575 | 2.566 |
-| least gm2 step over the mean step (dac_step) | >= 0.5 | 0.8869 | 0.8838 | 0.8673 | 0.8325 | 0.8838 |
-| supply current with iref at 0, uA (power_down) | <= 5 | 0.01477 | 0.02475 | 0.01102 | 0.0005646 | 0.02475 |
-| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.02 | 0.02662 | 7.74 | 0.01063 | 0.02457 |
-| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 0.9654 | 1.098 | 0.8133 | 0.7296 | 1.078 |
+| gm2/gm3 at code 15 over code 0 (trim_span) | >= 1.5 | 1.55 | 1.539 | 1.526 | 1.507 | 1.541 |
+| spread of I3 over the codes, % (i3_flat) | <= 20 | 1.257 | 1.731 | 0.9015 | 0.8674 | 1.554 |
+| unclamped predicted code inside 0 to 15, codes (cancel_in_range) | >= 0 | 1.107 | -2.285 | 2.719 | -7.087 | 3.146 |
+| least gm2 step over the mean step (dac_step) | >= 0.5 | 0.8868 | 0.8837 | 0.8671 | 0.8326 | 0.8838 |
+| supply current with iref at 0, uA (power_down) | <= 5 | 0.01328 | 0.02479 | 0.006493 | 0.0005546 | 0.02479 |
+| I3 servo, swing past its level after a step, % (servo_stable) | <= 20 | 2.545 | 0.03352 | 10.74 | 0.06038 | 0.2068 |
+| I3 servo, settling after power-down, us (servo_wake) | <= 10 | 1.199 | 1.581 | 0.9889 | 2.511 | 1.507 |
 
-In the 20 mismatch samples at tt, NF at the picked code lies at most 0 dB above the best code (trim_excess_mismatch, at most 0.3), and the supply power at code 15 reaches 10.02 mW (power_mismatch, at most 10).
+In the 20 mismatch samples at tt, NF at the picked code lies at most 0.0218 dB above the best code (trim_excess_mismatch, at most 0.3), and the supply power at code 15 reaches 10.22 mW (power_mismatch, at most 10).
 
 The core's own configuration, `signoff run signoff/rajah_hush_core.toml` (DRC, LVS, LEF and one row on the drawn core):
 
 | Figure | Bound | tt | slow | fast | slow_cold | slow_lowr |
 |---|---|---|---|---|---|---|
-| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.026 | 4.148 | 3.98 | 4.175 | 4.189 |
+| Rollett K, 10 MHz to 20 GHz (stability_extracted) | >= 1 | 4.063 | 4.141 | 4.065 | 4.14 | 4.175 |
 
-NF at 1 GHz at tt is 3.44 dB at its best code (15). The trim procedure picks code 15, and Mi's share of the output noise is least at code 12.7 (trim bench, same run).
+NF at 1 GHz at tt is 3.40 dB at its best code (15). The trim procedure picks code 14, and Mi's share of the output noise is least at code 14.1 (trim bench, same run).
 
 <!-- results end -->
 
