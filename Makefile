@@ -58,7 +58,8 @@ layout:
 
 # The core's schematic over its leaves, without the estimated wire loads. Magic extracts no
 # isolbox, so its match runs on a copy without them (layout/extract.toml), and the netlist that
-# signoff simulates is Magic's extraction with the drawn isolboxes added.
+# signoff simulates is Magic's extraction with the drawn isolboxes added. The bias generator, which the
+# core draws without M2's replica, is matched as its own block too, replica and all (layout/extract.toml).
 build/lvs/rajah_hush.spice: spice/rajah_hush.spice scripts/core_netlist.py $(NETLISTS)
 	python3 scripts/core_netlist.py spice/rajah_hush.spice build/xschem $@
 
@@ -71,6 +72,8 @@ core: layout build/lvs/rajah_hush.spice build/lvs/rajah_hush_magic.spice
 	signoff extract layout/extract.toml rajah_hush
 	python3 scripts/isolbox.py build/extracted/rajah_hush.spice build/layout/rajah_hush.isolbox \
 		build/layout/rajah_hush.gds rajah_hush build/lvs/rajah_hush_extracted.spice
+	rm -f build/extracted/bias_generator.spice
+	signoff extract layout/extract.toml bias_generator
 
 # The core's abstract, written by Magic from the GDS that make layout leaves. Magic can exit 0
 # without writing it, so the file is checked afterwards.

@@ -541,4 +541,9 @@ below needed a review of a new topology.
      - moderate
      - PMOS second stage into a 1:8 mirror, xa2 keeps 116 mV there
      - crossing fast_hot_high, headroom and cancel benches
+   * - EC9
+     - The bias generator drawn with M2's replica joined pdn to vbc, unmatched
+     - minor
+     - vbc's stack moved below the power-down tracks
+     - make core's match of the block
 

@@ -172,9 +172,10 @@ that lists the five blocks against build/xschem. The cancelling stage's schemati
 there (see Extraction). The core's DRC and pex come from ``signoff run signoff/rajah_hush_core.toml``, its
 LVS from ``make core``. After the servo's second stage changed, that block configuration was run on the
 cancelling stage and the bias generator alone, and ``signoff run signoff/rajah_hush_core.toml`` on the core
-(its DRC passes). The bias generator as drawn with M2's replica does not match its schematic, because the
-stack that takes vbc up from the replica's cascode gate touches the pdn track. The core draws the block
-without the replica (bias_generator_core) and matches. The rule figures come from ``make layout``.
+(its DRC passes). The core draws the bias generator without M2's replica (bias_generator_core), so ``make
+core`` also matches the block as drawn with the replica against its leaf's netlist (``signoff extract
+layout/extract.toml bias_generator``) and fails on any mismatch; the bias generator's LVS row comes from that
+run, and its DRC from the block configuration. The rule figures come from ``make layout``.
 
 ===================== ========== ===================== ============== ========= =======================
 Cell                  Area, um2  LVS                   Kit's DRC      LU.b, um  Least wide-metal space
@@ -183,7 +184,7 @@ matching_stage        26,355     7 devices, 6 pins     not rerun      5.6       
 suppression_divider   4,853      31 devices, 3 pins    not rerun      no N+     none within reach
 cancelling_stage      18,195     25 devices, 11 pins   no violation   13.3      none within reach
 trim_dac              769        31 devices, 8 pins    no violation   1.1       0.38 um (Metal1)
-bias_generator        10,273     no match (vbc, pdn)   no violation   12.7      0.80 um (Metal5)
+bias_generator        10,273     29 devices, 9 pins    no violation   12.7      0.80 um (Metal5)
 rajah_hush            77,646     123 devices, 9 pins   no violation   13.3      0.38 um (Metal1)
 ===================== ========== ===================== ============== ========= =======================
 

@@ -1567,3 +1567,23 @@ language ``let far = abs(...) > 2e-8`` is a redirection: it wrote a file named 2
 secant search on port 2's level always took four steps, and on this core two of them met the same current
 within six digits. The comparison is now written ``gt``, the search stops once the current is under 20 nA, and
 the five Touchstone files are written (port 2 draws -6.9 to 6.4 nA).
+
+Bias generator's own match
+==========================
+
+``make layout`` draws the bias generator as a block of its own with M2's replica, while the core draws it
+without the replica (bias_generator_core) and draws the replica beside M2. Only the core was matched, so
+nothing extracted the block as drawn. ``make core`` now also runs ``signoff extract layout/extract.toml
+bias_generator`` against build/xschem/bias_generator.spice; on the previous drawing it failed with pdn joined
+to vbc (xpdn's and xpdp's drains and the gates of xpdj, xpdi and xpds on vbc).
+
+Cause. The Metal1-to-Metal3 stack that took vbc up from the replica cascode's gate bar stood at the bar's
+height (y 68.64 um), and its Metal2 pad overlapped the pdn track (y 68.4 um, 0.3 um wide). In an operating
+point of the block alone at tt (iref 50 uA, vbinj 0.5 V) vbc sat at 0.573 V against 0.911 V in the schematic,
+and vb2 at 0.482 V against 0.502 V, since xpds, gated by vbc, pulled on vb2.
+
+Fix. A Metal1 drop on vbc's pin line takes the bar down to a stack 1 um above the vbc track, below the
+power-down tracks. The block now matches (29 devices, 9 pins), the block configuration's DRC gives no
+violation, and the same operating point gives vbc 0.911 V and vb2 0.502 V, as the schematic does. The
+change lies in the replica's branch of the drawing, so the core's GDS and extraction are as before (its
+extracted netlist compared line by line with that of the previous drawing).

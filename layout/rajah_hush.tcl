@@ -970,14 +970,17 @@ proc bias_generator {{replica 1}} {
     vwire m5 $x_vdd [expr {$plate_top - 1.0}] $y_tie 0.8
 
     # REPLICA
+    # The cascode's gate bar lies on the pdn track's height, so vbc drops on Metal1 from the bar's end to a
+    # stack below the power-down tracks
     set x_vbc_pin 38.85
     if {$replica} {
         set x_replica 40.0
         set y_stub [m2_replica $x_replica [expr {$y_vb2 + 6.0}]]
         via1 38.4 $y_tie
         vwire m2 38.4 [expr {$y_tie - 0.15}] [expr {$y_vb2 + 6.0 - 0.75}] 0.3
-        vias $x_vbc_pin $y_stub 1 3
-        vwire m3 $x_vbc_pin $t_vbc $y_stub 0.4
+        set y_vbc_stack [expr {$t_vbc + 1.0}]
+        vwire m1 $x_vbc_pin [expr {$y_vbc_stack - 0.2}] [expr {$y_stub + 0.2}] 0.4
+        vias $x_vbc_pin $y_vbc_stack 1 3
     }
     vwire m3 $x_vbc_pin $t_vbc $top_edge 0.4
     hwire m3 $t_vbc $centre(cbc) [expr {$x_vbc_pin + 0.2}] 0.4

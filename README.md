@@ -106,7 +106,8 @@ on them (doc/layout.rst describes the layout):
 
     make layout
 
-Write the core's schematic and extracted netlists into build/lvs, after the layout:
+Write the core's schematic and extracted netlists into build/lvs, after the layout, and match the bias
+generator as drawn with M2's replica against its leaf's netlist:
 
     make core
 
