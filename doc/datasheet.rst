@@ -82,8 +82,8 @@ resistors, slow capacitors). NF is taken with the source at 290 K at every corne
 Electrical characteristics
 --------------------------
 
-The tables in this section and in Known limits come from the reports of ``.ci/run`` on a clean clone of
-commit 555fc83, the extracted core at the five corners.
+The tables in this section and in Known limits are what ``make results`` writes from the reports of
+``.ci/run`` on a clean clone of commit 0ab5882, the extracted core at the five corners.
 
 .. electrical characteristics begin
 

@@ -71,9 +71,9 @@ NF at 1 GHz at tt is 3.40 dB at its best code (15). The trim procedure picks cod
 
 <!-- results end -->
 
-The tables above were written from the reports of `.ci/run` on a clean clone of commit 555fc83 with an empty
-HOME (both configurations SIGNOFF OPEN). The run of a0ddc8e gave the same tables. Rows that are missed are listed with their reasons in signoff/pending,
-which CI prints.
+The tables above are what `make results` writes from the reports of `.ci/run` on a clean clone of commit
+0ab5882 with an empty HOME (both configurations SIGNOFF OPEN). Rows that are missed are listed with their
+reasons in signoff/pending, which CI prints.
 
 ## Use
 
@@ -144,10 +144,10 @@ planted faults):
 
     make check
 
-On a clean clone of commit a0ddc8e beside the project's shared folder, with an empty HOME, CI=true and a new
-virtual environment on an 8-core machine, `.ci/run` (which runs `make check`) took 16 min 52 s of wall time and
-107.3 CPU-minutes (user 6,385 s, system 55 s, from /usr/bin/time), so a 2-core machine needs about 54 minutes.
-The model configuration's benches take 710 s of it and its planted faults 218 s.
+On a clean clone of commit 0ab5882 beside the project's shared folder, with an empty HOME, CI=true and a new
+virtual environment on an 8-core machine, `.ci/run` (which runs `make check`) took 19 min 56 s of wall time and
+132.4 CPU-minutes (user 7,943 s, system 36 s, from /usr/bin/time), so a 2-core machine needs about 66 minutes.
+The model configuration's benches take 838 s of it and its planted faults 256 s.
 
 The check needs `signoff`, the project's sign-off command, which is installed on the design machines. Its
 last line is the verdict, and only `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
