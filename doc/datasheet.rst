@@ -370,15 +370,18 @@ Each row in the list above stays on the project's pending list (signoff/pending)
 doc/notes.rst records the attempts. doc/design.rst (Rows still missed) writes the equation that bounds each.
 The causes are these:
 
-- S21 misses 10 dB at slow_lowr by 0.05 dB, at code 0 and 2.5 GHz. rf_out carries about 660 fF with the
-  mixer, and more current at code 0 would take trim_span below 1.5 at slow_cold.
-- S11 misses -7 dB at slow (-6.61 dB) and slow_lowr (-6.99 dB), at code 15 and 2.5 GHz. The divider seen
-  through Cf2 sets the input's susceptance, and at slow the input's real part falls with Mi's gm.
-- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr among the five corners (4.09 dB), where the gain
-  is least and M2's and the injector's noise, about half the output noise, is divided by it. On the hot dies
-  at the crossings it misses as well: 4.21 dB at ff, 1.26 V, 85 C, 4.24 dB at ff, 1.14 V, 85 C and 4.16 dB at
-  ss, 1.14 V, 85 C with fast passives. nf_band misses at 2.5 GHz on the
-  poles that bound S21 and S11.
+- S21 misses 10 dB at slow_lowr by 0.05 dB, at code 0 and 2.5 GHz, at the crossing ss, 1.14 V, 85 C with
+  fast passives (9.98 dB), and at code 0 on the typical die at 1.14 V and 85 C. rf_out carries about 660 fF
+  with the mixer, and more current at code 0 would take trim_span below 1.5 at slow_cold.
+- S11 misses -7 dB at slow (-6.61 dB) and slow_lowr (-6.99 dB), at code 15 and 2.5 GHz, and at the crossings
+  ff, 1.14 V, 85 C (-6.85 dB) and ff, 1.26 V, 85 C (-6.94 dB). It also misses at 85 C on the typical die at
+  both ends of the supply, and on the slow die at 1.26 V. The divider seen through Cf2 sets the input's
+  susceptance, and on a slow or hot die the input's real part falls with Mi's gm.
+- NF at 1 GHz at the picked code misses 4.0 dB at slow_lowr among the five corners (4.09 dB), and also on the
+  typical die at 85 C at both ends of the supply. The gain falls on a hot die, and M2's and the injector's
+  noise, about half the output noise, is divided by it. On the hot dies at the crossings it misses as well:
+  4.21 dB at ff, 1.26 V, 85 C, 4.24 dB at ff, 1.14 V, 85 C and 4.16 dB at ss, 1.14 V, 85 C with fast
+  passives. nf_band misses at 2.5 GHz on the poles that bound S21 and S11.
 - The headroom row lists every current-carrying device of the bias chain. The cascode bias's source xpc is in
   triode at tt (-14 mV), slow_cold (-11 mV), slow and slow_lowr (-143 mV), where it carries less than its
   25 uA. The amplifier's own devices keep at least 11 mV at every corner.
@@ -387,8 +390,7 @@ The causes are these:
 - cancel_in_range misses at slow and slow_cold, where the null lies above code 15. NF still falls with the
   code there, so the procedure's code is the best code.
 - Power-down current is met at the five corners, and at the crossings it is at most 0.56 uA (ff, 1.26 V,
-  85 C) with the clamps on vb2 and vbp. S11 misses at ff, 1.14 V, 85 C (-6.85 dB) and ff, 1.26 V, 85 C
-  (-6.94 dB), S21 at ss, 1.14 V, 85 C with fast passives (9.98 dB), and the supply power at code 15 is
-  10.40 mW at ff, 1.26 V, -40 C and 10.58 mW at ff, 1.26 V, 85 C (signoff sim of every bench at the four
-  crossings, without the mismatch samples).
+  85 C) with the clamps on vb2 and vbp. The supply power at code 15 is 10.40 mW at ff, 1.26 V, -40 C and
+  10.58 mW at ff, 1.26 V, 85 C. The crossings' figures here and above come from signoff sim of every bench
+  at the four crossings, without the mismatch samples.
 - signoff's LVS does not accept the isolbox instances, so the core's match is Magic's, run by ``make core``.

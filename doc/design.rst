@@ -508,20 +508,23 @@ that the README's table names). The two budgets above were taken before the inpu
 changes of the same pass were merged, and they still describe the terms. Every lever of this pass, with its
 extracted figures, is listed in doc/notes.rst and summed up in the table below.
 
-- S21 at 2.5 GHz, code 0, slow_lowr: 9.95 dB against 10 dB, and 9.98 dB at the crossing slow_fast_passives. The bound is S21 = 2 \|I_sc\| / \|G_out + j w
+- S21 at 2.5 GHz, code 0, slow_lowr: 9.95 dB against 10 dB, 9.98 dB at the crossing slow_fast_passives,
+  and a miss at code 0 on the typical die at 1.14 V and 85 C. The bound is S21 = 2 \|I_sc\| / \|G_out + j w
   C_out\| with C_out near 660 fF, of which 300 fF is the mixer and about 240 fF are the drains of the injector
   and M2c, both sized by the current that they carry. At 0.8 dB per 100 fF the row needs about 5 fF less on
   rf_out, or 0.5 % more of I_sc at code 0. More I_sc at code 0 takes trim_span below 1.5 at slow_cold (1.507
   now), and more capacitance out of the drains needs shorter devices, which put xg2 or M2 in triode.
-- S11 at 2.5 GHz, code 15, slow: -6.61 dB against -7 dB, and slow_lowr -6.99 dB. The bound is the input
-  admittance above. At slow the susceptance is that of tt, while the real part falls from 14.8 to 13.7 mS with
-  Mi's gm, so the row wants either Mi's gm (current, and so power) or about 95 fF less at a (0.41 dB of S11 per
-  100 fF on a scratch copy). M2's gate is most of a, and a smaller M2 lowers gm2 and so S21 at code 0 and NF.
+- S11 at 2.5 GHz, code 15, slow: -6.61 dB against -7 dB, and slow_lowr -6.99 dB; it misses as well at 85 C on
+  the fast die at both ends of the supply (the crossings), on the typical die at both ends of the supply and
+  on the slow die at 1.26 V. The bound is the input admittance above. At slow the susceptance is that of tt,
+  while the real part falls from 14.8 to 13.7 mS with Mi's gm, so the row wants either Mi's gm (current, and
+  so power) or about 95 fF less at a (0.41 dB of S11 per 100 fF on a scratch copy). M2's gate is most of a,
+  and a smaller M2 lowers gm2 and so S21 at code 0 and NF.
 - NF at 1 GHz at the picked code, slow_lowr: 4.09 dB against 4.0 dB, and on the hot dies at the crossings
-  fast_hot_high (4.21 dB), fast_hot_low (4.24 dB) and slow_fast_passives (4.16 dB). M2's and the injector's noise, about half
-  of the output noise, falls as 1/(gm3 (k3 A + s r))^2. The levers that close S21 and S11 at this corner (a
-  shorter injector, a shorter Rf) each cost 0.04 to 0.05 dB of NF, and the power that would raise gm3 is held
-  by power_mismatch.
+  fast_hot_high (4.21 dB), fast_hot_low (4.24 dB) and slow_fast_passives (4.16 dB), and on the typical die at
+  85 C at both ends of the supply. M2's and the injector's noise, about half of the output noise, falls as
+  1/(gm3 (k3 A + s r))^2. The levers that close S21 and S11 at this corner (a shorter injector, a shorter Rf)
+  each cost 0.04 to 0.05 dB of NF, and the power that would raise gm3 is held by power_mismatch.
 - Power at code 15 over the mismatch samples at tt: 8.91 to 10.22 mW (mean 9.46 mW, sigma 0.37 mW), two
   samples of 20 over 10 mW. Over 600 seeds of the same operating point (a scratch deck, doc/notes.rst) the
   mean is 9.34 mW, the sigma 0.32 mW and 11 dies lie over 10 mW. The spread is M2's ratio to its two-finger replica (Matching of the references). With

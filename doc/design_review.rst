@@ -493,8 +493,8 @@ below needed a review of a new topology.
        edge) device by device from the extracted core's operating point, with S21 at 2.5 GHz at codes 0 and
        15 within 0.02 dB of the run (0.27 to 0.32 dB when the listed parts replace the measured C_out) and
        S11 within 0.01 dB. The injector at 26 fingers, M3's isolbox with its NWell on out, the divider's bottom
-       plates on a and Cin at four plates were drawn and kept. S21 now misses at slow_lowr only (9.96 dB),
-       and S11 at slow (-6.61 dB) and slow_lowr (-6.99 dB). The levers not kept are in doc/notes.rst.
+       plates on a and Cin at four plates were drawn and kept. S21 now misses at slow_lowr among the five
+       corners (9.96 dB), and S11 at slow (-6.61 dB) and slow_lowr (-6.99 dB). The levers not kept are in doc/notes.rst.
      - s21_band, s11_band, nf_trimmed at every corner, extracted; budget bench; tests/test_admittance.py
    * - EC4
      - The trim range lay where it was not used, and codes 0 to 11 set the worst S21.
@@ -546,4 +546,10 @@ below needed a review of a new topology.
      - minor
      - vbc's stack moved below the power-down tracks
      - make core's match of the block
+   * - EC10
+     - Known limits and the pending reasons named fewer corners than S21, S11 and NF miss at, read as met over
+       temperature
+     - minor
+     - The typical die at 85 C and the slow die at 1.26 V are named in words
+     - signoff/pending, datasheet
 
